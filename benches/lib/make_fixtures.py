@@ -49,16 +49,17 @@ def tile_fixture():
     (HERE / "tile_fixture.sp").write_text("\n".join(text))
 
 
-def latch_ones(instance):
+def latch_ones(instance, array=".xcore.xarray"):
     text = [BANNER, "* ALL ONES"]
     for r in range(ROWS):
         for c in range(COLUMNS):
-            cell = f"{instance}.xcore.xarray.xr{r}q{c // 4}.xc{c % 4}"
+            cell = f"{instance}{array}.xr{r}q{c // 4}.xc{c % 4}"
             text.append(f".ic v({cell}.q)={{vdd}} v({cell}.qb)=0")
-    (HERE / f"ones_{instance}.sp").write_text("\n".join(text) + "\n")
+    (HERE / f"ones_{instance}{array.replace('.', '_') if not array.startswith('.xcore') else ''}.sp").write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":
     tile_fixture()
     latch_ones("xtile")
     latch_ones("xstar")
+    latch_ones("xarray", "")
