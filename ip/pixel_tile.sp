@@ -1,6 +1,8 @@
 .include hold_chain.sp
 
-.subckt tile_core vdd vss a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2
+* The supply is named vpwr inside tile_core. ngspice rewrote a node named vdd near the end of
+* the long xarray line into the parameter {vdd}, which left the whole array unpowered.
+.subckt tile_core vpwr vss a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2
 + q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pre_n wl_en we sae holdb0 holdb1 holdb2 holdb3 holdb4
 + holdb5 holdb6 holdb7 holdb8 holdb9 holdb10 holdb11 holdb12 holdb13 holdb14 holdb15 e0_0 e0_1 e0_2
 + e0_3 e0_4 e0_5 e0_6 e0_7 e0_8 e0_9 e0_10 e0_11 e0_12 e0_13 e0_14 e0_15 e1_0 e1_1 e1_2 e1_3 e1_4
@@ -39,47 +41,47 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb
 + e12_6 e12_7 e12_8 e12_9 e12_10 e12_11 e12_12 e12_13 e12_14 e12_15 e13_0 e13_1 e13_2 e13_3 e13_4
 + e13_5 e13_6 e13_7 e13_8 e13_9 e13_10 e13_11 e13_12 e13_13 e13_14 e13_15 e14_0 e14_1 e14_2 e14_3
 + e14_4 e14_5 e14_6 e14_7 e14_8 e14_9 e14_10 e14_11 e14_12 e14_13 e14_14 e14_15 e15_0 e15_1 e15_2
-+ e15_3 e15_4 e15_5 e15_6 e15_7 e15_8 e15_9 e15_10 e15_11 e15_12 e15_13 e15_14 e15_15 vdd vss
++ e15_3 e15_4 e15_5 e15_6 e15_7 e15_8 e15_9 e15_10 e15_11 e15_12 e15_13 e15_14 e15_15 vpwr vss
 + pixel_array
 
 * ROWS
-xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd
+xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vpwr
 + vss row_decoder
 
 * COLUMNS
-xcolumn0 bl0 blb0 pre_n we d0 vdd vss col_io
-xcolumn1 bl1 blb1 pre_n we d1 vdd vss col_io
-xcolumn2 bl2 blb2 pre_n we d2 vdd vss col_io
-xcolumn3 bl3 blb3 pre_n we d3 vdd vss col_io
-xcolumn4 bl4 blb4 pre_n we d4 vdd vss col_io
-xcolumn5 bl5 blb5 pre_n we d5 vdd vss col_io
-xcolumn6 bl6 blb6 pre_n we d6 vdd vss col_io
-xcolumn7 bl7 blb7 pre_n we d7 vdd vss col_io
-xcolumn8 bl8 blb8 pre_n we d8 vdd vss col_io
-xcolumn9 bl9 blb9 pre_n we d9 vdd vss col_io
-xcolumn10 bl10 blb10 pre_n we d10 vdd vss col_io
-xcolumn11 bl11 blb11 pre_n we d11 vdd vss col_io
-xcolumn12 bl12 blb12 pre_n we d12 vdd vss col_io
-xcolumn13 bl13 blb13 pre_n we d13 vdd vss col_io
-xcolumn14 bl14 blb14 pre_n we d14 vdd vss col_io
-xcolumn15 bl15 blb15 pre_n we d15 vdd vss col_io
+xcolumn0 bl0 blb0 pre_n we d0 vpwr vss col_io
+xcolumn1 bl1 blb1 pre_n we d1 vpwr vss col_io
+xcolumn2 bl2 blb2 pre_n we d2 vpwr vss col_io
+xcolumn3 bl3 blb3 pre_n we d3 vpwr vss col_io
+xcolumn4 bl4 blb4 pre_n we d4 vpwr vss col_io
+xcolumn5 bl5 blb5 pre_n we d5 vpwr vss col_io
+xcolumn6 bl6 blb6 pre_n we d6 vpwr vss col_io
+xcolumn7 bl7 blb7 pre_n we d7 vpwr vss col_io
+xcolumn8 bl8 blb8 pre_n we d8 vpwr vss col_io
+xcolumn9 bl9 blb9 pre_n we d9 vpwr vss col_io
+xcolumn10 bl10 blb10 pre_n we d10 vpwr vss col_io
+xcolumn11 bl11 blb11 pre_n we d11 vpwr vss col_io
+xcolumn12 bl12 blb12 pre_n we d12 vpwr vss col_io
+xcolumn13 bl13 blb13 pre_n we d13 vpwr vss col_io
+xcolumn14 bl14 blb14 pre_n we d14 vpwr vss col_io
+xcolumn15 bl15 blb15 pre_n we d15 vpwr vss col_io
 
-xsense0 bl0 blb0 sae q0 vdd vss sense_amp
-xsense1 bl1 blb1 sae q1 vdd vss sense_amp
-xsense2 bl2 blb2 sae q2 vdd vss sense_amp
-xsense3 bl3 blb3 sae q3 vdd vss sense_amp
-xsense4 bl4 blb4 sae q4 vdd vss sense_amp
-xsense5 bl5 blb5 sae q5 vdd vss sense_amp
-xsense6 bl6 blb6 sae q6 vdd vss sense_amp
-xsense7 bl7 blb7 sae q7 vdd vss sense_amp
-xsense8 bl8 blb8 sae q8 vdd vss sense_amp
-xsense9 bl9 blb9 sae q9 vdd vss sense_amp
-xsense10 bl10 blb10 sae q10 vdd vss sense_amp
-xsense11 bl11 blb11 sae q11 vdd vss sense_amp
-xsense12 bl12 blb12 sae q12 vdd vss sense_amp
-xsense13 bl13 blb13 sae q13 vdd vss sense_amp
-xsense14 bl14 blb14 sae q14 vdd vss sense_amp
-xsense15 bl15 blb15 sae q15 vdd vss sense_amp
+xsense0 bl0 blb0 sae q0 vpwr vss sense_amp
+xsense1 bl1 blb1 sae q1 vpwr vss sense_amp
+xsense2 bl2 blb2 sae q2 vpwr vss sense_amp
+xsense3 bl3 blb3 sae q3 vpwr vss sense_amp
+xsense4 bl4 blb4 sae q4 vpwr vss sense_amp
+xsense5 bl5 blb5 sae q5 vpwr vss sense_amp
+xsense6 bl6 blb6 sae q6 vpwr vss sense_amp
+xsense7 bl7 blb7 sae q7 vpwr vss sense_amp
+xsense8 bl8 blb8 sae q8 vpwr vss sense_amp
+xsense9 bl9 blb9 sae q9 vpwr vss sense_amp
+xsense10 bl10 blb10 sae q10 vpwr vss sense_amp
+xsense11 bl11 blb11 sae q11 vpwr vss sense_amp
+xsense12 bl12 blb12 sae q12 vpwr vss sense_amp
+xsense13 bl13 blb13 sae q13 vpwr vss sense_amp
+xsense14 bl14 blb14 sae q14 vpwr vss sense_amp
+xsense15 bl15 blb15 sae q15 vpwr vss sense_amp
 .ends tile_core
 
 .subckt pixel_tile vdd vss a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1

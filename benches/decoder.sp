@@ -1,0 +1,242 @@
+row decoder bench: word-line timing and selection into the pixel array
+
+* SUPPLIES
+vdrv vdrv 0 {vdd}
+vdec vdec 0 {vdd}
+vcell vcell 0 {vdd}
+
+* PIN DRIVERS
+va0 a0_src 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd})
+xbuf_a0 a0 a0_src vdrv 0 sg13g2_buf_2
+va1 a1_src 0 pwl(0 0 20n 0 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n {vdd} 80n {vdd} 80.1n {vdd} 100n {vdd} 100.1n 0)
+xbuf_a1 a1 a1_src vdrv 0 sg13g2_buf_2
+va2 a2_src 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n {vdd} 100n {vdd} 100.1n 0)
+xbuf_a2 a2 a2_src vdrv 0 sg13g2_buf_2
+va3 a3_src 0 pwl(0 0 20n 0 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd})
+xbuf_a3 a3 a3_src vdrv 0 sg13g2_buf_2
+ven wl_en_src 0 pwl(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0)
+xbuf_en wl_en wl_en_src vdrv 0 sg13g2_buf_2
+
+* DECODER
+xdut a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec 0 row_decoder
+
+* PIXEL ARRAY LOAD
+* Bit lines sit at VDD as after a precharge, and Hold is low, so every electrode is held at VSS.
+xarray vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell
++ e0_0 e0_1 e0_2 e0_3 e0_4 e0_5 e0_6 e0_7 e0_8 e0_9 e0_10 e0_11 e0_12 e0_13 e0_14 e0_15 e1_0 e1_1
++ e1_2 e1_3 e1_4 e1_5 e1_6 e1_7 e1_8 e1_9 e1_10 e1_11 e1_12 e1_13 e1_14 e1_15 e2_0 e2_1 e2_2 e2_3
++ e2_4 e2_5 e2_6 e2_7 e2_8 e2_9 e2_10 e2_11 e2_12 e2_13 e2_14 e2_15 e3_0 e3_1 e3_2 e3_3 e3_4 e3_5
++ e3_6 e3_7 e3_8 e3_9 e3_10 e3_11 e3_12 e3_13 e3_14 e3_15 e4_0 e4_1 e4_2 e4_3 e4_4 e4_5 e4_6 e4_7
++ e4_8 e4_9 e4_10 e4_11 e4_12 e4_13 e4_14 e4_15 e5_0 e5_1 e5_2 e5_3 e5_4 e5_5 e5_6 e5_7 e5_8 e5_9
++ e5_10 e5_11 e5_12 e5_13 e5_14 e5_15 e6_0 e6_1 e6_2 e6_3 e6_4 e6_5 e6_6 e6_7 e6_8 e6_9 e6_10
++ e6_11 e6_12 e6_13 e6_14 e6_15 e7_0 e7_1 e7_2 e7_3 e7_4 e7_5 e7_6 e7_7 e7_8 e7_9 e7_10 e7_11
++ e7_12 e7_13 e7_14 e7_15 e8_0 e8_1 e8_2 e8_3 e8_4 e8_5 e8_6 e8_7 e8_8 e8_9 e8_10 e8_11 e8_12
++ e8_13 e8_14 e8_15 e9_0 e9_1 e9_2 e9_3 e9_4 e9_5 e9_6 e9_7 e9_8 e9_9 e9_10 e9_11 e9_12 e9_13
++ e9_14 e9_15 e10_0 e10_1 e10_2 e10_3 e10_4 e10_5 e10_6 e10_7 e10_8 e10_9 e10_10 e10_11 e10_12
++ e10_13 e10_14 e10_15 e11_0 e11_1 e11_2 e11_3 e11_4 e11_5 e11_6 e11_7 e11_8 e11_9 e11_10 e11_11
++ e11_12 e11_13 e11_14 e11_15 e12_0 e12_1 e12_2 e12_3 e12_4 e12_5 e12_6 e12_7 e12_8 e12_9 e12_10
++ e12_11 e12_12 e12_13 e12_14 e12_15 e13_0 e13_1 e13_2 e13_3 e13_4 e13_5 e13_6 e13_7 e13_8 e13_9
++ e13_10 e13_11 e13_12 e13_13 e13_14 e13_15 e14_0 e14_1 e14_2 e14_3 e14_4 e14_5 e14_6 e14_7 e14_8
++ e14_9 e14_10 e14_11 e14_12 e14_13 e14_14 e14_15 e15_0 e15_1 e15_2 e15_3 e15_4 e15_5 e15_6 e15_7
++ e15_8 e15_9 e15_10 e15_11 e15_12 e15_13 e15_14 e15_15
++ vcell 0 pixel_array
+
+.control
+save wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec#branch vdec
+tran 10p 320n
+meas tran supply find v(vdec) at=1n
+let half = supply / 2
+let tenth = supply / 10
+let rise_worst = 0
+let fall_worst = 0
+let off_worst = 0
+let wrong = 0
+let missing = 0
+
+* ADDRESS 0
+meas tran rise0 trig v(wl_en) val=$&half rise=1 td=9n targ v(wl0) val=$&half rise=1 td=9n
+meas tran fall0 trig v(wl_en) val=$&half fall=1 td=14n targ v(wl0) val=$&half fall=1 td=14n
+meas tran off0 trig v(wl_en) val=$&half fall=1 td=14n targ v(wl0) val=$&tenth fall=1 td=14n
+let rise_worst = max(rise_worst, rise0)
+let fall_worst = max(fall_worst, fall0)
+let off_worst = max(off_worst, off0)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran early find v(wl$r) at=9.5n
+  meas tran during find v(wl$r) at=14.5n
+  meas tran late find v(wl$r) at=19.5n
+  if early > half
+    let wrong = wrong + 1
+  end
+  if late > half
+    let wrong = wrong + 1
+  end
+  if $r = 0
+    if during < half
+      let missing = missing + 1
+    end
+  else
+    if during > half
+      let wrong = wrong + 1
+    end
+  end
+end
+
+* ADDRESS 5
+meas tran rise1 trig v(wl_en) val=$&half rise=1 td=29n targ v(wl5) val=$&half rise=1 td=29n
+meas tran fall1 trig v(wl_en) val=$&half fall=1 td=34n targ v(wl5) val=$&half fall=1 td=34n
+meas tran off1 trig v(wl_en) val=$&half fall=1 td=34n targ v(wl5) val=$&tenth fall=1 td=34n
+let rise_worst = max(rise_worst, rise1)
+let fall_worst = max(fall_worst, fall1)
+let off_worst = max(off_worst, off1)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran early find v(wl$r) at=29.5n
+  meas tran during find v(wl$r) at=34.5n
+  meas tran late find v(wl$r) at=39.5n
+  if early > half
+    let wrong = wrong + 1
+  end
+  if late > half
+    let wrong = wrong + 1
+  end
+  if $r = 5
+    if during < half
+      let missing = missing + 1
+    end
+  else
+    if during > half
+      let wrong = wrong + 1
+    end
+  end
+end
+
+* ADDRESS 10
+meas tran rise2 trig v(wl_en) val=$&half rise=1 td=49n targ v(wl10) val=$&half rise=1 td=49n
+meas tran fall2 trig v(wl_en) val=$&half fall=1 td=54n targ v(wl10) val=$&half fall=1 td=54n
+meas tran off2 trig v(wl_en) val=$&half fall=1 td=54n targ v(wl10) val=$&tenth fall=1 td=54n
+let rise_worst = max(rise_worst, rise2)
+let fall_worst = max(fall_worst, fall2)
+let off_worst = max(off_worst, off2)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran early find v(wl$r) at=49.5n
+  meas tran during find v(wl$r) at=54.5n
+  meas tran late find v(wl$r) at=59.5n
+  if early > half
+    let wrong = wrong + 1
+  end
+  if late > half
+    let wrong = wrong + 1
+  end
+  if $r = 10
+    if during < half
+      let missing = missing + 1
+    end
+  else
+    if during > half
+      let wrong = wrong + 1
+    end
+  end
+end
+
+* ADDRESS 15
+meas tran rise3 trig v(wl_en) val=$&half rise=1 td=69n targ v(wl15) val=$&half rise=1 td=69n
+meas tran fall3 trig v(wl_en) val=$&half fall=1 td=74n targ v(wl15) val=$&half fall=1 td=74n
+meas tran off3 trig v(wl_en) val=$&half fall=1 td=74n targ v(wl15) val=$&tenth fall=1 td=74n
+let rise_worst = max(rise_worst, rise3)
+let fall_worst = max(fall_worst, fall3)
+let off_worst = max(off_worst, off3)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran early find v(wl$r) at=69.5n
+  meas tran during find v(wl$r) at=74.5n
+  meas tran late find v(wl$r) at=79.5n
+  if early > half
+    let wrong = wrong + 1
+  end
+  if late > half
+    let wrong = wrong + 1
+  end
+  if $r = 15
+    if during < half
+      let missing = missing + 1
+    end
+  else
+    if during > half
+      let wrong = wrong + 1
+    end
+  end
+end
+
+* ADDRESS 6
+meas tran rise4 trig v(wl_en) val=$&half rise=1 td=89n targ v(wl6) val=$&half rise=1 td=89n
+meas tran fall4 trig v(wl_en) val=$&half fall=1 td=94n targ v(wl6) val=$&half fall=1 td=94n
+meas tran off4 trig v(wl_en) val=$&half fall=1 td=94n targ v(wl6) val=$&tenth fall=1 td=94n
+let rise_worst = max(rise_worst, rise4)
+let fall_worst = max(fall_worst, fall4)
+let off_worst = max(off_worst, off4)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran early find v(wl$r) at=89.5n
+  meas tran during find v(wl$r) at=94.5n
+  meas tran late find v(wl$r) at=99.5n
+  if early > half
+    let wrong = wrong + 1
+  end
+  if late > half
+    let wrong = wrong + 1
+  end
+  if $r = 6
+    if during < half
+      let missing = missing + 1
+    end
+  else
+    if during > half
+      let wrong = wrong + 1
+    end
+  end
+end
+
+* ADDRESS 9
+meas tran rise5 trig v(wl_en) val=$&half rise=1 td=109n targ v(wl9) val=$&half rise=1 td=109n
+meas tran fall5 trig v(wl_en) val=$&half fall=1 td=114n targ v(wl9) val=$&half fall=1 td=114n
+meas tran off5 trig v(wl_en) val=$&half fall=1 td=114n targ v(wl9) val=$&tenth fall=1 td=114n
+let rise_worst = max(rise_worst, rise5)
+let fall_worst = max(fall_worst, fall5)
+let off_worst = max(off_worst, off5)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran early find v(wl$r) at=109.5n
+  meas tran during find v(wl$r) at=114.5n
+  meas tran late find v(wl$r) at=119.5n
+  if early > half
+    let wrong = wrong + 1
+  end
+  if late > half
+    let wrong = wrong + 1
+  end
+  if $r = 9
+    if during < half
+      let missing = missing + 1
+    end
+  else
+    if during > half
+      let wrong = wrong + 1
+    end
+  end
+end
+
+* STANDBY
+* Pins rest from 120 ns. The first 80 ns let the internal stack nodes settle.
+meas tran idle avg i(vdec) from=220n to=320n
+let standby = -idle * 1e6
+
+let rise_ns = rise_worst * 1e9
+let fall_ns = fall_worst * 1e9
+let off_ns = off_worst * 1e9
+echo "wl_rise_ns = $&rise_ns"
+echo "wl_fall_ns = $&fall_ns"
+echo "wl_off_ns = $&off_ns"
+echo "wrong_wl = $&wrong"
+echo "missing_wl = $&missing"
+echo "decoder_standby_ua = $&standby"
+.endc
+
+.end

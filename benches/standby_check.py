@@ -1,0 +1,51 @@
+"""Standby current of the tile, from the samples that its deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import tile_program as plan
+from frame_check import BadSamples, read_samples
+
+SETTLED = 0.05  # the two windows of a state agree within this share
+
+
+def figures(samples):
+    states = {name: (data, hold) for name, data, hold in plan.STANDBY_STATES}
+    keys = {("level_vdd", "0", 0, 0), ("level_vdrv", "0", 0, 0)}
+    for name in states:
+        keys |= {("latch", name, row, column) for row in range(plan.ROWS) for column in range(plan.COLUMNS)}
+        keys |= {("current", name, index, 0) for index in range(len(plan.WINDOWS))}
+    if missing := keys - samples.keys():
+        raise BadSamples(f"{len(missing)} samples missing, for example {sorted(missing)[0]}")
+    vdd = samples[("level_vdd", "0", 0, 0)]
+
+    # LATCH STATE
+    for key, (q, qb) in ((key, value) for key, value in samples.items() if key[0] == "latch"):
+        if abs(q - qb) <= 0.9 * vdd or (q > qb) != bool(states[key[1]][0]):
+            raise BadSamples(f"latch {key[1:]} holds q = {q:.3f} V, qb = {qb:.3f} V")
+
+    # CURRENT
+    # The source current is negative while the supply delivers charge.
+    found = {}
+    for name in states:
+        early, late = (-samples[("current", name, index, 0)] for index in range(2))
+        if abs(late - early) > SETTLED * abs(late):
+            raise BadSamples(f"{name}: {early * 1e6:.4f} uA then {late * 1e6:.4f} uA, not settled")
+        found[f"idd_{name}_ua"] = late * 1e6
+    return {"idd_ua": max(found.values()), **found}
+
+
+def main(folder):
+    try:
+        found = figures(read_samples(Path(folder) / "samples.txt"))
+    except (OSError, BadSamples) as error:
+        print(f"standby samples unusable: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]))

@@ -1,0 +1,249 @@
+"""Pin programs and sample points of the whole-tile testbenches."""
+
+import sys
+from pathlib import Path
+
+ROWS = COLUMNS = 16
+CYCLE = 20.0  # ns, 50 MHz
+START = 20.0  # power-up settling before the first write
+DISPLAY = 1000.0
+RAMP = 100.0
+EDGE = 0.1  # ns, pin source edges ahead of the kit buffers
+READ_ROWS = (0, ROWS - 1)
+STATE = 40000.0  # ns, each standby state
+WINDOWS = ((20000.0, 30000.0), (30000.0, 40000.0))  # ns into a standby state
+
+INPUTS = [f"a{bit}" for bit in range(4)] + [f"d{column}" for column in range(COLUMNS)] + ["pre_n", "wl_en", "we", "sae", "hold"]
+
+
+def bit(subframe, row, column):
+    """Checkerboard in sub-frame A, its inverse in sub-frame B."""
+    value = (row + column) % 2
+    return value if subframe == "A" else 1 - value
+
+
+# FRAME PAIR
+# Each sub-frame: 16 write cycles, Hold high for the display, Hold low, reads of rows 0
+# and 15, then the VCOM ramp while every electrode is held at VSS.
+def timeline():
+    events, time = {}, START
+    for subframe in "AB":
+        events[f"load_{subframe}"] = time
+        time += ROWS * CYCLE
+        events[f"hold_rise_{subframe}"] = time
+        time += DISPLAY
+        events[f"hold_fall_{subframe}"] = time
+        time += CYCLE
+        events[f"read_{subframe}"] = time
+        time += 2 * CYCLE
+        events[f"ramp_{subframe}"] = time
+        time += RAMP + CYCLE
+    events["end"] = time
+    return events
+
+
+def cycles():
+    """(start, kind, row, data) of every memory cycle of the frame pair."""
+    events = timeline()
+    found = []
+    for subframe in "AB":
+        for row in range(ROWS):
+            found.append((events[f"load_{subframe}"] + row * CYCLE, "write", row, [bit(subframe, row, column) for column in range(COLUMNS)]))
+        for index, row in enumerate(READ_ROWS):
+            found.append((events[f"read_{subframe}"] + index * CYCLE, "read", row, None))
+    return found
+
+
+def hold_edges():
+    events = timeline()
+    return [(events[f"hold_{edge}_{subframe}"], int(edge == "rise")) for subframe in "AB" for edge in ("rise", "fall")]
+
+
+def energy_windows():
+    """Windows of the energy integral: the whole pair less the read cycles."""
+    events = timeline()
+    return [(START, events["read_A"]), (events["read_A"] + 2 * CYCLE, events["read_B"]), (events["read_B"] + 2 * CYCLE, events["end"])]
+
+
+def ramp_windows():
+    events = timeline()
+    return [(events[f"ramp_{subframe}"], events[f"ramp_{subframe}"] + RAMP + CYCLE) for subframe in "AB"]
+
+
+# STANDBY
+# All ones loaded with Hold low, then Hold high, then all zeros loaded with Hold high,
+# then Hold low. Each state rests for STATE with every pin at rest.
+STANDBY_STATES = (("ones_low", 1, 0), ("ones_high", 1, 1), ("zeros_high", 0, 1), ("zeros_low", 0, 0))
+
+
+def standby_timeline():
+    events, time = {}, START
+    for name, data, hold in STANDBY_STATES:
+        if name in ("ones_low", "zeros_high"):
+            events[f"load_{name}"] = time
+            time += ROWS * CYCLE
+        events[name] = time
+        time += STATE
+    events["end"] = time
+    return events
+
+
+def standby_cycles():
+    events = standby_timeline()
+    return [(events[f"load_{name}"] + row * CYCLE, "write", row, [data] * COLUMNS)
+            for name, data, hold in STANDBY_STATES if f"load_{name}" in events for row in range(ROWS)]
+
+
+def standby_hold_edges():
+    events = standby_timeline()
+    return [(events["ones_high"], 1), (events["zeros_low"], 0)]
+
+
+# PIN WAVEFORMS
+def levels(pin, program_cycles, edges):
+    """(time, level) steps of one pin at its source, level 0 or 1."""
+    steps = [(0.0, 1 if pin == "pre_n" else 0)]
+    if pin == "we":
+        steps += [(start + CYCLE, 0) for start, kind, row, data in program_cycles]
+    for start, kind, row, data in program_cycles:
+        if pin.startswith("a"):
+            steps.append((start, (row >> int(pin[1:])) & 1))
+        elif pin.startswith("d"):
+            steps.append((start, data[int(pin[1:])] if kind == "write" else 0))
+        elif pin == "we":
+            steps.append((start, int(kind == "write")))
+        elif pin == "pre_n":
+            steps += [(start, 0), (start + 5, 1)]
+        elif pin == "wl_en":
+            steps += [(start + 10, 1), (start + 15, 0)]
+        elif pin == "sae" and kind == "read":
+            steps += [(start + 15, 1), (start + 20, 0)]
+    if pin == "hold":
+        steps += edges
+    # a later step at the same time wins, so a cycle start overrides the end of the one before
+    return sorted(dict(steps).items())
+
+
+def pwl(pin, program_cycles, edges):
+    points, level = [], None
+    for time, new in levels(pin, program_cycles, edges):
+        if new == level:
+            continue
+        if level is None:
+            points.append(f"0 {{{new}*vdd}}")
+        else:
+            points.append(f"{time:g}n {{{level}*vdd}} {time + EDGE:g}n {{{new}*vdd}}")
+        level = new
+    return f"vsource_{pin} source_{pin} 0 pwl(" + " ".join(points) + ")"
+
+
+def vcom(ramps):
+    """VCOM at vito, moved by 100 ns ramps only."""
+    points, level = ["0 {vito}"], "{vito}"
+    for start in ramps:
+        other = "{vdd-vito}" if level == "{vito}" else "{vito}"
+        points.append(f"{start:g}n {level} {start + RAMP:g}n {other}")
+        level = other
+    return "vsource_vcom source_vcom 0 pwl(" + " ".join(points) + ")"
+
+
+# LOADS SHARED BY THE TILE BENCHES
+def lc_loads():
+    return [f"clc_{row}_{column} e{row}_{column} vcom 5f" for row in range(ROWS) for column in range(COLUMNS)]
+
+
+def output_loads():
+    return [f"xload_q{column} open_q{column} q{column} vdrv 0 sg13g2_buf_2" for column in range(COLUMNS)]
+
+
+def latch(row, column):
+    cell = f"xtile.xcore.xarray.xr{row}q{column // 4}.xc{column % 4}"
+    return f"{cell}.q", f"{cell}.qb"
+
+
+def saves(nodes):
+    lines = [".save i(vsource_vdd) i(vsource_vdrv)"]
+    return lines + [".save " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+
+
+def latch_nodes():
+    return [node for row in range(ROWS) for column in range(COLUMNS) for node in latch(row, column)]
+
+
+# SAMPLES
+# Each line of a samples file is: kind label row column value(s).
+def sample(kind, label, row, column, measures, first=False):
+    lines = [f"meas tran sample{index} {measure}" for index, measure in enumerate(measures)]
+    values = " ".join(f"$&sample{index}" for index in range(len(measures)))
+    return lines + [f"echo \"{kind} {label} {row} {column} {values}\" {'>' if first else '>>'} samples.txt"]
+
+
+def latch_samples(label, time):
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            q, qb = latch(row, column)
+            lines += sample("latch", label, row, column, [f"find v({q}) at={time:g}n", f"find v({qb}) at={time:g}n"])
+    return lines
+
+
+def supply_samples():
+    lines = sample("level_vdd", "0", 0, 0, [f"find v(vdd) at={START:g}n"], first=True)
+    return lines + sample("level_vdrv", "0", 0, 0, [f"find v(vdrv) at={START:g}n"])
+
+
+def frame_samples():
+    events = timeline()
+    lines = [".control"] + supply_samples()
+    for subframe in "AB":
+        lines += latch_samples(subframe, events[f"hold_rise_{subframe}"] - 1)
+        end = events[f"hold_fall_{subframe}"] - 1
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                lines += sample("electrode", subframe, row, column, [f"find v(e{row}_{column}) at={end:g}n"])
+        for index, row in enumerate(READ_ROWS):
+            when = events[f"read_{subframe}"] + index * CYCLE + 19
+            for column in range(COLUMNS):
+                lines += sample("read", subframe, row, column, [f"find v(q{column}) at={when:g}n"])
+    for subframe, (start, end) in zip("AB", ramp_windows()):
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                for kind in ("min", "max"):
+                    lines += sample(f"ramp_{kind}", subframe, row, column, [f"{kind} v(e{row}_{column}) from={start:g}n to={end:g}n"])
+    for supply in ("vdd", "vdrv"):
+        for index, (start, end) in enumerate(energy_windows()):
+            lines += sample(f"charge_{supply}", str(index), 0, 0, [f"integ i(vsource_{supply}) from={start:g}n to={end:g}n"])
+    return lines + [".endc"]
+
+
+def standby_samples():
+    events = standby_timeline()
+    lines = [".control"] + supply_samples()
+    for name, data, hold in STANDBY_STATES:
+        lines += latch_samples(name, events[name] + WINDOWS[0][0])
+        for index, (start, end) in enumerate(WINDOWS):
+            lines += sample("current", name, index, 0, [f"avg i(vsource_vdd) from={events[name] + start:g}n to={events[name] + end:g}n"])
+    return lines + [".endc"]
+
+
+def main(folder):
+    folder = Path(folder)
+    note = ["* Generated by benches/tile_program.py; edit that file and run it again."]
+    files = {
+        "lc_loads.inc": lc_loads(),
+        "output_loads.inc": output_loads(),
+        "frame_stimulus.inc": [pwl(pin, cycles(), hold_edges()) for pin in INPUTS]
+        + [vcom(start for start, end in ramp_windows()), f".param frame_end={timeline()['end']:g}n"]
+        + saves(["vdd", "vdrv"] + [f"q{column}" for column in range(COLUMNS)]
+                + [f"e{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)] + latch_nodes()),
+        "frame_samples.inc": frame_samples(),
+        "standby_stimulus.inc": [pwl(pin, standby_cycles(), standby_hold_edges()) for pin in INPUTS]
+        + [vcom([]), f".param standby_end={standby_timeline()['end']:g}n"] + saves(["vdd", "vdrv"] + latch_nodes()),
+        "standby_samples.inc": standby_samples(),
+    }
+    for name, lines in files.items():
+        (folder / name).write_text("\n".join(note + lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent / "lib")
