@@ -1,0 +1,34 @@
+# PulsePixelTile
+
+PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, on IHP SG13G2 with sg13_lv devices and one 1.2 V core supply. Each pixel is a 9T cell, a 6T latch with a Hold-gated NOR electrode driver whose Hold PMOS is shared by four cells, driving a 5 fF liquid-crystal load. The hybrid control scheme of "Hybrid control scheme for LCoS pixels" (reference paper, section II-A) swaps the common electrode between VITO and VDD - VITO on the inverted sub-frame, so the pixel only swings 0 to VDD.
+
+```
+                 pre_n  we  d[15:0]             sae  q[15:0]
+              +---------------------------------------------+
+              |  col_io x16 (precharge, equaliser, write)    |
+   a[3:0] --> +------------+--------------------+-----------+
+   wl_en  --> | row_decoder| pixel_array        | hold_chain| <-- hold
+              |            | 16 rows x 4 quads  | row 0 first|
+              +------------+--------------------+-----------+
+              |  sense_amp x16 (latch type, output latch)    |
+              +---------------------------------------------+
+                   e<r>_<c>: 256 electrodes, each 5 fF to VCOM
+```
+
+## Results
+
+| Row | Figure | Limit | Source | Run |
+|---|---|---|---|---|
+| function_typical | 0 frame errors | 0 | schematic, tt | `signoff sim signoff/tile.toml frame --corner tt` |
+| write_read_50mhz | 0 read errors | 0 | schematic, tt | same run |
+| frame_energy | 39.3 pJ (driver supply 7.3 pJ beside it) | 60 pJ | schematic, tt | same run |
+| hold_delay | 3.60 ns | 10 ns | schematic, tt | `signoff sim signoff/tile.toml hold --corner tt` |
+
+Electrodes stayed within 0.6 mV of VSS during the VCOM ramps in the frame run. Every other row is open and listed in signoff/pending.
+
+## Commands
+
+    make frame    # the frame pair at tt, printing its figures
+    make test     # the project's tests and signoff run on every configuration in signoff/
+
+The sign-off tool `signoff` is needed and is not part of this project. Only SIGNOFF PASS is signed off.
