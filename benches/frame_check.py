@@ -86,15 +86,19 @@ def figures(samples):
     }
 
 
-def main(folder):
+def report(folder, bench, measure):
     try:
-        found = figures(read_samples(Path(folder) / "samples.txt"))
+        found = measure(read_samples(Path(folder) / "samples.txt"))
     except (OSError, BadSamples) as error:
-        print(f"frame samples unusable: {error}", file=sys.stderr)
+        print(f"{bench} samples unusable: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(folder):
+    return report(folder, "frame", figures)
 
 
 if __name__ == "__main__":

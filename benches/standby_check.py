@@ -2,10 +2,9 @@
 
 import os
 import sys
-from pathlib import Path
 
 import tile_program as plan
-from frame_check import BadSamples, read_samples
+from frame_check import BadSamples, report
 
 SETTLED = 0.05  # the two windows of a state agree within this share
 
@@ -37,14 +36,7 @@ def figures(samples):
 
 
 def main(folder):
-    try:
-        found = figures(read_samples(Path(folder) / "samples.txt"))
-    except (OSError, BadSamples) as error:
-        print(f"standby samples unusable: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(folder, "standby", figures)
 
 
 if __name__ == "__main__":
