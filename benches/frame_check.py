@@ -1,5 +1,3 @@
-"""Figures of the frame-pair testbench, from the samples that its deck writes."""
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Standby current of the tile, from the samples that its deck writes."""
-
 import os
 import sys
 

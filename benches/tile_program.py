@@ -1,5 +1,3 @@
-"""Pin programs and sample points of the whole-tile testbenches."""
-
 import sys
 from pathlib import Path
 
