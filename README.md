@@ -24,7 +24,7 @@ PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon sp
 | frame_energy | 39.3 pJ (driver supply 7.3 pJ beside it) | 60 pJ | schematic, tt | same run |
 | hold_delay | 3.60 ns | 10 ns | schematic, tt | `signoff sim signoff/tile.toml hold --corner tt` |
 
-Electrodes stayed within 0.6 mV of VSS during the VCOM ramps in the frame run. Every other row is open and listed in signoff/pending.
+In the same frame run (schematic, tt), every electrode stayed within 0.6 mV of VSS during the VCOM ramps. Every other row is open and listed in signoff/pending.
 
 ## Commands
 
