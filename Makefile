@@ -11,7 +11,7 @@ frame:
 test: unit signoff
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop
 signoff:

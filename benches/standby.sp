@@ -5,7 +5,7 @@ standby: all ones and all zeros at both Hold levels, pins at rest
 .include lib/standby_stimulus.inc
 
 .options klu
-.tran 10n {standby_end}
+.tran 10n {standby_end} 0 1u
 
 .control
 run

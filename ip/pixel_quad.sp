@@ -7,7 +7,7 @@ xc2 bl2 blb2 wl holdb vh e2 vdd vss pixel9t
 xc3 bl3 blb3 wl holdb vh e3 vdd vss pixel9t
 
 * SHARED HOLD PMOS
-xpd1 vh holdb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xpd1 vh holdb vdd vdd sg13_lv_pmos w=0.60u l=0.13u $ twice a driver, four electrodes share it
 
 * WIRE LOADS
 * One quad spans 4 um of bit line and 16 um of word and Hold line. These go

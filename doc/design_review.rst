@@ -1,0 +1,69 @@
+Design review
+=============
+
+The tile plan was reviewed before any design work by reviewers who read only the specification and the plan. Each finding below is a failing case worked through the plan, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The write driver conducted while pre_n was low, so every column write fought the precharge (0.3 to 1.2 pJ each, up to 720 pJ a frame pair), and the next row's data reached the bit lines while the last word line was still up at ss.
+     - Serious
+     - col_io drives a bit line only while we and pre_n are both high, through a break-before-make enable, and the word line is down by 16.5 ns at ss.
+     - frame_energy and the function rows (frame bench). The col_io bench prints the VDD charge of a write cycle's precharge phase with we high beside the bit line's own recharge.
+   * - R2
+     - A 100 MHz controller puts pin edges on a 10 ns grid, so sae came either before any split or raced the next precharge, and the self-test bench on the model alone could not show it.
+     - Serious
+     - Every pin edge lies on a 5 ns grid (pre_n low 0 to 5 ns, wl_en 10 to 15 ns, sae at 15 ns), the controller runs at 200 MHz, the model marks off-table timing as unknown, and one March element runs on the transistor tile.
+     - The frame bench, which runs the 5 ns cycle table. The March element on transistors is open.
+   * - R3
+     - At ff, 1.32 V, 85 C four NMOS and one PMOS per pixel sit off with VDD across them, about 0.83 uA for the array against its share of the 1 uA limit.
+     - Serious
+     - Bit lines float at rest, NMOS stay at minimum width and length, off PMOS are lengthened, wide periphery NMOS are stacked, and the sizes follow a leakage sweep at ff.
+     - The leakage deck (figures in the design notes), the standby bench over all four data and Hold states, and standby_current.
+   * - R4
+     - A latch left metastable by an operating point passes a margin sweep as 1080 mV, mid-rail electrodes pass a 90 % threshold taken from their own final value, and a failed measure keeps the previous value.
+     - Serious
+     - Every bench proves its starting state (each latch holding its data with \|v(q) - v(qb)\| > 0.9 VDD) or prints no figure, t90 is taken at 0.9 VDD, and every measure that feeds a figure starts from a sentinel.
+     - The state checks of the frame, standby, hold, margins and col_io benches, and the unset-latch test bug in tests/faults, which a test applies to a copy and which must leave the margins and hold benches without a figure.
+   * - R5
+     - The kit's slow timing corner is hot, while ss had been locked cold, so the Hold delay could pass in CI and reach 8.5 to 9.3 ns in the field.
+     - Serious
+     - ss is locked at 1.08 V, 85 C, sf and fs at 1.08 V, 0 C, and slow and cold, fast and hot at low supply, and fast and cold run outside CI as crossings.
+     - hold_delay and function_corners at ss in every signoff run. The crossings are open.
+   * - R6
+     - Blanking is not charge-balanced: a pair leaves about VDD x t_blank, 190 mV with 1 us displays.
+     - Minor
+     - The model counts the blanked intervals, and the datasheet gives the shortest display for a given balance.
+     - model_mean_vlc (stretch), open.
+   * - R7
+     - A checkerboard under-reports the display-state driver leakage.
+     - Minor
+     - The standby bench runs all ones and all zeros at both Hold levels and reports the worst.
+     - The standby bench.
+   * - R8
+     - A VCOM step through 50 ohm into 1.28 pF kicks every electrode 2.8 V, and the driver gate oxide sees 2 V against its 1.65 V rating.
+     - Minor
+     - Benches ramp VCOM over 100 ns while every electrode is held at VSS.
+     - The frame bench prints the lowest and highest electrode voltage during the ramps.
+   * - R9
+     - Latch flips with access contention and pin-driven distribution nets were left out of the energy budget.
+     - Minor
+     - Every input is buffered inside the tile, and the budget is 47 pJ.
+     - frame_energy, with the driver supply's energy printed beside it.
+   * - R10
+     - A 0.2 ns stage against a 1 ns flat-topped row current gives about 25 % peak ratio, and a lengthened pull-up can push it past 35 %.
+     - Minor
+     - The stage delay at tt is at least 0.11 times the electrode's 0.9 VDD time, and pull-up and chain are sized together.
+     - hold_peak_ratio (peak bench).
+   * - R11
+     - About 3,000 PSP devices over 14k to 25k time points take 10 to 35 minutes a corner, against 8 in the plan.
+     - Minor
+     - The frame bench is timed at tt, saves only measured nodes, uses KLU, and no fault is aimed at it.
+     - The CPU time of every bench at tt and CI's wall time, recorded with each landing.
