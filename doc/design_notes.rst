@@ -33,3 +33,7 @@ The NMOS leaks more as it gets longer (reverse short-channel effect, ten times f
 PWL edges late in the standby run
 ---------------------------------
 The standby stimulus ended its Hold-high state with a zero-time step, because the generator printed times with six significant digits and 120660.1 ns became 120660 ns. The generator now prints ten digits, and a test checks that every PWL time rises.
+
+Standby run time
+----------------
+With `.tran 10n` over 160 us the standby bench capped its step at 10 ns and was stopped after 20 minutes at ff. It now sets a 1 us maximum step. The run at ff (`signoff sim signoff/tile.toml standby --corner ff`, schematic) then finished in 14 min 37 s of CPU and gave 0.986 uA, worst with all zeros and Hold high (0.856 uA all ones with Hold high, 0.727 and 0.626 uA with Hold low). A 20 us scratch copy of the same run, with ngspice's statistics, took 3,078 accepted time points in 7 minutes: about 24 ms of device evaluation for each Newton iteration of the 3,300-device tile, and nearly every point inside the two 16-row writes that set the states. The quiet windows cost little with the longer step. Setting the states by .ic in place of the writes is the remaining lever on this bench's run time, and M_PD0 at L >= 0.25 um is the lever on its figure, which sits 1.4 % under the limit.
