@@ -1,4 +1,4 @@
-column bench: precharge charge of a write cycle, and write and read through one column
+column bench: precharge charge of a write cycle, and writes and reads through one column
 
 .include ../ip/pixel9t.sp
 
@@ -10,18 +10,27 @@ vcell vcell 0 {vdd}
 vcom vcom 0 {vito}
 
 * PIN DRIVERS
-vpre pre_n_src 0 pwl(0 {vdd} 0n {vdd} 0.1n 0 5n 0 5.1n {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd} 60n {vdd} 60.1n 0 65n 0 65.1n {vdd} 80n {vdd} 80.1n 0 85n 0 85.1n {vdd} 100n {vdd} 100.1n 0 105n 0 105.1n {vdd} 120n {vdd} 120.1n 0 125n 0 125.1n {vdd} 140n {vdd} 140.1n 0 145n 0 145.1n {vdd})
+* Cycles of 20 ns from 20 ns: idle, write row 15 to 1, write row 0 to 0, write row 0 to 1, read row 0,
+* write row 15 to 0, read row 15, read row 0. The pulse at 0 ns loads the data latch, which the
+* operating point leaves at random. we stays low until 40 ns, so both bit lines start the first two
+* measured pulses at VDD.
+vpre pre_n_src 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 5n 0 5.1n {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd}
++ 60n {vdd} 60.1n 0 65n 0 65.1n {vdd} 80n {vdd} 80.1n 0 85n 0 85.1n {vdd} 100n {vdd} 100.1n 0 105n 0 105.1n {vdd}
++ 120n {vdd} 120.1n 0 125n 0 125.1n {vdd} 140n {vdd} 140.1n 0 145n 0 145.1n {vdd} 160n {vdd} 160.1n 0 165n 0 165.1n {vdd})
 xbuf_pre pre_n pre_n_src vdrv 0 sg13g2_buf_2
-vwe we_src 0 pwl(0 {vdd} 20.0n {vdd} 20.1n {vdd} 40.0n {vdd} 40.1n 0 60.0n 0 60.1n 0 80.0n 0 80.1n {vdd} 100.0n {vdd} 100.1n 0 120.0n 0 120.1n {vdd} 140.0n {vdd} 140.1n 0 160.0n 0 160.1n 0)
+vwe we_src 0 pwl(0 0 40n 0 40.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0)
 xbuf_we we we_src vdrv 0 sg13g2_buf_2
-vd d_src 0 pwl(0 {vdd} 20.0n {vdd} 20.1n 0 40.0n 0 40.1n 0 60.0n 0 60.1n 0 80.0n 0 80.1n {vdd} 100.0n {vdd} 100.1n {vdd} 120.0n {vdd} 120.1n 0 140.0n 0 140.1n 0)
+vd d_src 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0)
 xbuf_d d d_src vdrv 0 sg13g2_buf_2
-vsae sae_src 0 pwl(0 0 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd} 80n {vdd} 80.1n 0 115n 0 115.1n {vdd} 120n {vdd} 120.1n 0 155n 0 155.1n {vdd} 160n {vdd} 160.1n 0)
-xbuf_sae sae sae_src vdrv 0 sg13g2_buf_2
-vwl0 wl0_src 0 pwl(0 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0)
+vwl0 wl0_src 0 pwl(0 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0
++ 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0 170n 0 170.1n {vdd} 175n {vdd} 175.1n 0)
 xbuf_wl0 wl0 wl0_src vdrv 0 sg13g2_buf_2
-vwl15 wl15_src 0 pwl(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 130n 0 130.1n {vdd} 135n {vdd} 135.1n 0 150n 0 150.1n {vdd} 155n {vdd} 155.1n 0)
+vwl15 wl15_src 0 pwl(0 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0 130n 0 130.1n {vdd} 135n {vdd} 135.1n 0
++ 150n 0 150.1n {vdd} 155n {vdd} 155.1n 0)
 xbuf_wl15 wl15 wl15_src vdrv 0 sg13g2_buf_2
+vsae sae_src 0 pwl(0 0 115n 0 115.1n {vdd} 120n {vdd} 120.1n 0 155n 0 155.1n {vdd} 160n {vdd} 160.1n 0
++ 175n 0 175.1n {vdd} 180n {vdd} 180.1n 0)
+xbuf_sae sae sae_src vdrv 0 sg13g2_buf_2
 
 * COLUMN
 xcolio bl blb pre_n we d vcolio 0 col_io
@@ -29,336 +38,383 @@ xsense bl blb sae q vsense 0 sense_amp
 xreader q_out q vdrv 0 sg13g2_buf_2
 
 * PIXEL LOAD
-* One column of 16 cells with the quad's wire loads and Hold PMOS, Hold low.
+* One column of 16 cells with the quad's wire loads, Hold low. Each cell has its own Hold PMOS
+* here, since the quad shares one across four columns.
 xcell0 bl blb wl0 vcell vh0 el0 vcell 0 pixel9t
+xhold0 vh0 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl0 bl 0 cparasitic c=0.7f
 xwblb0 blb 0 cparasitic c=0.7f
+xwel0 el0 0 cparasitic c=1f
 clc0 el0 vcom 5f
-xcell1 bl blb 0 vcell vh0 el1 vcell 0 pixel9t
+xcell1 bl blb 0 vcell vh1 el1 vcell 0 pixel9t
+xhold1 vh1 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl1 bl 0 cparasitic c=0.7f
 xwblb1 blb 0 cparasitic c=0.7f
+xwel1 el1 0 cparasitic c=1f
 clc1 el1 vcom 5f
-xcell2 bl blb 0 vcell vh0 el2 vcell 0 pixel9t
+xcell2 bl blb 0 vcell vh2 el2 vcell 0 pixel9t
+xhold2 vh2 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl2 bl 0 cparasitic c=0.7f
 xwblb2 blb 0 cparasitic c=0.7f
+xwel2 el2 0 cparasitic c=1f
 clc2 el2 vcom 5f
-xcell3 bl blb 0 vcell vh0 el3 vcell 0 pixel9t
+xcell3 bl blb 0 vcell vh3 el3 vcell 0 pixel9t
+xhold3 vh3 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl3 bl 0 cparasitic c=0.7f
 xwblb3 blb 0 cparasitic c=0.7f
+xwel3 el3 0 cparasitic c=1f
 clc3 el3 vcom 5f
-xcell4 bl blb 0 vcell vh1 el4 vcell 0 pixel9t
+xcell4 bl blb 0 vcell vh4 el4 vcell 0 pixel9t
+xhold4 vh4 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl4 bl 0 cparasitic c=0.7f
 xwblb4 blb 0 cparasitic c=0.7f
+xwel4 el4 0 cparasitic c=1f
 clc4 el4 vcom 5f
-xcell5 bl blb 0 vcell vh1 el5 vcell 0 pixel9t
+xcell5 bl blb 0 vcell vh5 el5 vcell 0 pixel9t
+xhold5 vh5 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl5 bl 0 cparasitic c=0.7f
 xwblb5 blb 0 cparasitic c=0.7f
+xwel5 el5 0 cparasitic c=1f
 clc5 el5 vcom 5f
-xcell6 bl blb 0 vcell vh1 el6 vcell 0 pixel9t
+xcell6 bl blb 0 vcell vh6 el6 vcell 0 pixel9t
+xhold6 vh6 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl6 bl 0 cparasitic c=0.7f
 xwblb6 blb 0 cparasitic c=0.7f
+xwel6 el6 0 cparasitic c=1f
 clc6 el6 vcom 5f
-xcell7 bl blb 0 vcell vh1 el7 vcell 0 pixel9t
+xcell7 bl blb 0 vcell vh7 el7 vcell 0 pixel9t
+xhold7 vh7 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl7 bl 0 cparasitic c=0.7f
 xwblb7 blb 0 cparasitic c=0.7f
+xwel7 el7 0 cparasitic c=1f
 clc7 el7 vcom 5f
-xcell8 bl blb 0 vcell vh2 el8 vcell 0 pixel9t
+xcell8 bl blb 0 vcell vh8 el8 vcell 0 pixel9t
+xhold8 vh8 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl8 bl 0 cparasitic c=0.7f
 xwblb8 blb 0 cparasitic c=0.7f
+xwel8 el8 0 cparasitic c=1f
 clc8 el8 vcom 5f
-xcell9 bl blb 0 vcell vh2 el9 vcell 0 pixel9t
+xcell9 bl blb 0 vcell vh9 el9 vcell 0 pixel9t
+xhold9 vh9 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl9 bl 0 cparasitic c=0.7f
 xwblb9 blb 0 cparasitic c=0.7f
+xwel9 el9 0 cparasitic c=1f
 clc9 el9 vcom 5f
-xcell10 bl blb 0 vcell vh2 el10 vcell 0 pixel9t
+xcell10 bl blb 0 vcell vh10 el10 vcell 0 pixel9t
+xhold10 vh10 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl10 bl 0 cparasitic c=0.7f
 xwblb10 blb 0 cparasitic c=0.7f
+xwel10 el10 0 cparasitic c=1f
 clc10 el10 vcom 5f
-xcell11 bl blb 0 vcell vh2 el11 vcell 0 pixel9t
+xcell11 bl blb 0 vcell vh11 el11 vcell 0 pixel9t
+xhold11 vh11 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl11 bl 0 cparasitic c=0.7f
 xwblb11 blb 0 cparasitic c=0.7f
+xwel11 el11 0 cparasitic c=1f
 clc11 el11 vcom 5f
-xcell12 bl blb 0 vcell vh3 el12 vcell 0 pixel9t
+xcell12 bl blb 0 vcell vh12 el12 vcell 0 pixel9t
+xhold12 vh12 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl12 bl 0 cparasitic c=0.7f
 xwblb12 blb 0 cparasitic c=0.7f
+xwel12 el12 0 cparasitic c=1f
 clc12 el12 vcom 5f
-xcell13 bl blb 0 vcell vh3 el13 vcell 0 pixel9t
+xcell13 bl blb 0 vcell vh13 el13 vcell 0 pixel9t
+xhold13 vh13 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl13 bl 0 cparasitic c=0.7f
 xwblb13 blb 0 cparasitic c=0.7f
+xwel13 el13 0 cparasitic c=1f
 clc13 el13 vcom 5f
-xcell14 bl blb 0 vcell vh3 el14 vcell 0 pixel9t
+xcell14 bl blb 0 vcell vh14 el14 vcell 0 pixel9t
+xhold14 vh14 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl14 bl 0 cparasitic c=0.7f
 xwblb14 blb 0 cparasitic c=0.7f
+xwel14 el14 0 cparasitic c=1f
 clc14 el14 vcom 5f
-xcell15 bl blb wl15 vcell vh3 el15 vcell 0 pixel9t
+xcell15 bl blb wl15 vcell vh15 el15 vcell 0 pixel9t
+xhold15 vh15 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xwbl15 bl 0 cparasitic c=0.7f
 xwblb15 blb 0 cparasitic c=0.7f
+xwel15 el15 0 cparasitic c=1f
 clc15 el15 vcom 5f
-xhold0 vh0 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u $ shared Hold PMOS of a quad
-xhold1 vh1 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u $ shared Hold PMOS of a quad
-xhold2 vh2 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u $ shared Hold PMOS of a quad
-xhold3 vh3 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u $ shared Hold PMOS of a quad
 
-* CAPACITANCE COPY
-* Same column at rest, with blb charged from 0 V by a known current. The charge to reach a given
-* voltage is the bit line's own charge over that swing, junctions included.
-vcopy vcopy 0 {vdd}
-xcopy_pre copy_pre_n copy_high vdrv 0 sg13g2_buf_2
-xcopy_we copy_we copy_low vdrv 0 sg13g2_buf_2
-xcopy_d copy_d copy_low vdrv 0 sg13g2_buf_2
-xcopy_sae copy_sae copy_low vdrv 0 sg13g2_buf_2
-vcopy_high copy_high 0 {vdd}
-vcopy_low copy_low 0 0
-xcopy_colio copy_bl copy_blb copy_pre_n copy_we copy_d vcopy 0 col_io
-xcopy_sense copy_bl copy_blb copy_sae copy_q vcopy 0 sense_amp
-xcopy_reader copy_q_out copy_q vdrv 0 sg13g2_buf_2
-xcopy_cell0 copy_bl copy_blb 0 vcopy copy_vh0 copy_el0 vcopy 0 pixel9t
-xcopy_wbl0 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb0 copy_blb 0 cparasitic c=0.7f
-ccopy_lc0 copy_el0 vcom 5f
-xcopy_cell1 copy_bl copy_blb 0 vcopy copy_vh0 copy_el1 vcopy 0 pixel9t
-xcopy_wbl1 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb1 copy_blb 0 cparasitic c=0.7f
-ccopy_lc1 copy_el1 vcom 5f
-xcopy_cell2 copy_bl copy_blb 0 vcopy copy_vh0 copy_el2 vcopy 0 pixel9t
-xcopy_wbl2 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb2 copy_blb 0 cparasitic c=0.7f
-ccopy_lc2 copy_el2 vcom 5f
-xcopy_cell3 copy_bl copy_blb 0 vcopy copy_vh0 copy_el3 vcopy 0 pixel9t
-xcopy_wbl3 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb3 copy_blb 0 cparasitic c=0.7f
-ccopy_lc3 copy_el3 vcom 5f
-xcopy_cell4 copy_bl copy_blb 0 vcopy copy_vh1 copy_el4 vcopy 0 pixel9t
-xcopy_wbl4 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb4 copy_blb 0 cparasitic c=0.7f
-ccopy_lc4 copy_el4 vcom 5f
-xcopy_cell5 copy_bl copy_blb 0 vcopy copy_vh1 copy_el5 vcopy 0 pixel9t
-xcopy_wbl5 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb5 copy_blb 0 cparasitic c=0.7f
-ccopy_lc5 copy_el5 vcom 5f
-xcopy_cell6 copy_bl copy_blb 0 vcopy copy_vh1 copy_el6 vcopy 0 pixel9t
-xcopy_wbl6 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb6 copy_blb 0 cparasitic c=0.7f
-ccopy_lc6 copy_el6 vcom 5f
-xcopy_cell7 copy_bl copy_blb 0 vcopy copy_vh1 copy_el7 vcopy 0 pixel9t
-xcopy_wbl7 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb7 copy_blb 0 cparasitic c=0.7f
-ccopy_lc7 copy_el7 vcom 5f
-xcopy_cell8 copy_bl copy_blb 0 vcopy copy_vh2 copy_el8 vcopy 0 pixel9t
-xcopy_wbl8 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb8 copy_blb 0 cparasitic c=0.7f
-ccopy_lc8 copy_el8 vcom 5f
-xcopy_cell9 copy_bl copy_blb 0 vcopy copy_vh2 copy_el9 vcopy 0 pixel9t
-xcopy_wbl9 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb9 copy_blb 0 cparasitic c=0.7f
-ccopy_lc9 copy_el9 vcom 5f
-xcopy_cell10 copy_bl copy_blb 0 vcopy copy_vh2 copy_el10 vcopy 0 pixel9t
-xcopy_wbl10 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb10 copy_blb 0 cparasitic c=0.7f
-ccopy_lc10 copy_el10 vcom 5f
-xcopy_cell11 copy_bl copy_blb 0 vcopy copy_vh2 copy_el11 vcopy 0 pixel9t
-xcopy_wbl11 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb11 copy_blb 0 cparasitic c=0.7f
-ccopy_lc11 copy_el11 vcom 5f
-xcopy_cell12 copy_bl copy_blb 0 vcopy copy_vh3 copy_el12 vcopy 0 pixel9t
-xcopy_wbl12 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb12 copy_blb 0 cparasitic c=0.7f
-ccopy_lc12 copy_el12 vcom 5f
-xcopy_cell13 copy_bl copy_blb 0 vcopy copy_vh3 copy_el13 vcopy 0 pixel9t
-xcopy_wbl13 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb13 copy_blb 0 cparasitic c=0.7f
-ccopy_lc13 copy_el13 vcom 5f
-xcopy_cell14 copy_bl copy_blb 0 vcopy copy_vh3 copy_el14 vcopy 0 pixel9t
-xcopy_wbl14 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb14 copy_blb 0 cparasitic c=0.7f
-ccopy_lc14 copy_el14 vcom 5f
-xcopy_cell15 copy_bl copy_blb 0 vcopy copy_vh3 copy_el15 vcopy 0 pixel9t
-xcopy_wbl15 copy_bl 0 cparasitic c=0.7f
-xcopy_wblb15 copy_blb 0 cparasitic c=0.7f
-ccopy_lc15 copy_el15 vcom 5f
-xcopy_hold0 copy_vh0 vcopy vcopy vcopy sg13_lv_pmos w=0.6u l=0.13u $ shared Hold PMOS of a quad
-xcopy_hold1 copy_vh1 vcopy vcopy vcopy sg13_lv_pmos w=0.6u l=0.13u $ shared Hold PMOS of a quad
-xcopy_hold2 copy_vh2 vcopy vcopy vcopy sg13_lv_pmos w=0.6u l=0.13u $ shared Hold PMOS of a quad
-xcopy_hold3 copy_vh3 vcopy vcopy vcopy sg13_lv_pmos w=0.6u l=0.13u $ shared Hold PMOS of a quad
-iramp vcopy copy_blb pwl(0 10u 6n 10u 6.1n 0)
+* BIT-LINE CHARGE CURVE
+* After the last read leaves blb near 0 V, a known current charges it at rest. The time between two
+* levels gives the bit line's own charge over that swing, junctions included.
+icurve 0 blb pwl(0 0 181n 0 181.01n 10u 183.2n 10u 183.21n 0)
 
 * STARTING STATE
-.ic v(xcell0.q)={vdd} v(xcell0.qb)={0} v(xcopy_cell0.q)={vdd} v(xcopy_cell0.qb)={0}
-.ic v(xcell1.q)={vdd} v(xcell1.qb)={0} v(xcopy_cell1.q)={vdd} v(xcopy_cell1.qb)={0}
-.ic v(xcell2.q)={0} v(xcell2.qb)={vdd} v(xcopy_cell2.q)={0} v(xcopy_cell2.qb)={vdd}
-.ic v(xcell3.q)={vdd} v(xcell3.qb)={0} v(xcopy_cell3.q)={vdd} v(xcopy_cell3.qb)={0}
-.ic v(xcell4.q)={0} v(xcell4.qb)={vdd} v(xcopy_cell4.q)={0} v(xcopy_cell4.qb)={vdd}
-.ic v(xcell5.q)={vdd} v(xcell5.qb)={0} v(xcopy_cell5.q)={vdd} v(xcopy_cell5.qb)={0}
-.ic v(xcell6.q)={0} v(xcell6.qb)={vdd} v(xcopy_cell6.q)={0} v(xcopy_cell6.qb)={vdd}
-.ic v(xcell7.q)={vdd} v(xcell7.qb)={0} v(xcopy_cell7.q)={vdd} v(xcopy_cell7.qb)={0}
-.ic v(xcell8.q)={0} v(xcell8.qb)={vdd} v(xcopy_cell8.q)={0} v(xcopy_cell8.qb)={vdd}
-.ic v(xcell9.q)={vdd} v(xcell9.qb)={0} v(xcopy_cell9.q)={vdd} v(xcopy_cell9.qb)={0}
-.ic v(xcell10.q)={0} v(xcell10.qb)={vdd} v(xcopy_cell10.q)={0} v(xcopy_cell10.qb)={vdd}
-.ic v(xcell11.q)={vdd} v(xcell11.qb)={0} v(xcopy_cell11.q)={vdd} v(xcopy_cell11.qb)={0}
-.ic v(xcell12.q)={0} v(xcell12.qb)={vdd} v(xcopy_cell12.q)={0} v(xcopy_cell12.qb)={vdd}
-.ic v(xcell13.q)={vdd} v(xcell13.qb)={0} v(xcopy_cell13.q)={vdd} v(xcopy_cell13.qb)={0}
-.ic v(xcell14.q)={0} v(xcell14.qb)={vdd} v(xcopy_cell14.q)={0} v(xcopy_cell14.qb)={vdd}
-.ic v(xcell15.q)={0} v(xcell15.qb)={vdd} v(xcopy_cell15.q)={0} v(xcopy_cell15.qb)={vdd}
-.ic v(bl)={vdd} v(blb)={vdd} v(copy_bl)={vdd} v(copy_blb)=0
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0
+.ic v(xcell1.q)={vdd} v(xcell1.qb)=0
+.ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
+.ic v(xcell3.q)={vdd} v(xcell3.qb)=0
+.ic v(xcell4.q)=0 v(xcell4.qb)={vdd}
+.ic v(xcell5.q)={vdd} v(xcell5.qb)=0
+.ic v(xcell6.q)=0 v(xcell6.qb)={vdd}
+.ic v(xcell7.q)={vdd} v(xcell7.qb)=0
+.ic v(xcell8.q)=0 v(xcell8.qb)={vdd}
+.ic v(xcell9.q)={vdd} v(xcell9.qb)=0
+.ic v(xcell10.q)=0 v(xcell10.qb)={vdd}
+.ic v(xcell11.q)={vdd} v(xcell11.qb)=0
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdd}
+.ic v(xcell13.q)={vdd} v(xcell13.qb)=0
+.ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
+.ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
+.ic v(bl)={vdd} v(blb)={vdd}
 
 .control
-save pre_n sae q bl blb wl0 wl15 copy_blb vcolio#branch vsense#branch vcell#branch vcell vdrv
-save xcell0.q xcell0.qb xcell1.q xcell1.qb xcell2.q xcell2.qb xcell3.q xcell3.qb xcell4.q xcell4.qb xcell5.q xcell5.qb xcell6.q xcell6.qb xcell7.q xcell7.qb xcell8.q xcell8.qb xcell9.q xcell9.qb xcell10.q xcell10.qb xcell11.q xcell11.qb xcell12.q xcell12.qb xcell13.q xcell13.qb xcell14.q xcell14.qb xcell15.q xcell15.qb
-tran 20p 340n
-meas tran supply find v(vcell) at=1n
-let half = supply / 2
-let ok = 1
-let errors = 0
+save pre_n sae q bl blb wl0 wl15 vcell xcolio.wen xcolio.pch_g
+save vcolio#branch vsense#branch vcell#branch vdrv#branch
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save xcell{$r}.q xcell{$r}.qb
+end
+tran 20p 186n 0 0.1n
 
-* LATCHES SET BEFORE EACH CYCLE
-foreach t 0.5n 19.5n 39.5n 59.5n 79.5n 99.5n 119.5n 139.5n 159.5n
+* SUPPLY AND SENTINELS
+* Every measure starts from -1, which no level, time or charge here can reach, and is checked after.
+let failed = 0
+let supply = -1
+meas tran supply find v(vcell) at=1n
+if supply < 0.5
+  let failed = failed + 1
+end
+let half = 0.5 * supply
+let low = 0.1 * supply
+let high = 0.9 * supply
+
+* CELL DATA AT EVERY CYCLE BOUNDARY
+* The first check is the starting state. Rows 0 and 15 are written, and every other row must keep
+* its data.
+compose checks values 19.5n 39.5n 59.5n 79.5n 99.5n 119.5n 139.5n 159.5n 179.5n
+compose row0 values 1 1 1 0 1 1 1 1 1
+compose row15 values 0 0 1 1 1 1 0 0 0
+compose start values 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0
+let start_bad = 0
+let write_errors = 0
+let k = 0
+while k < length(checks)
+  let t = checks[k]
+  let expect = start
+  let expect[0] = row0[k]
+  let expect[15] = row15[k]
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran vq find v(xcell{$r}.q) at=$t
-    meas tran vqb find v(xcell{$r}.qb) at=$t
-    if abs(vq - vqb) < 0.9 * supply
-      let ok = 0
+    let cell_q = -1
+    let cell_qb = -1
+    meas tran cell_q find v(xcell{$r}.q) at=$&t
+    meas tran cell_qb find v(xcell{$r}.qb) at=$&t
+    let margin = (cell_q - cell_qb) * (2 * expect[$r] - 1)
+    if cell_q < -0.5 | cell_qb < -0.5 | margin < 0.9 * supply
+      if k = 0
+        let start_bad = start_bad + 1
+      else
+        let write_errors = write_errors + 1
+      end
     end
   end
+  let k = k + 1
 end
 
-* STORED BITS AFTER EACH WRITE
-meas tran cell0 find v(xcell15.q) at=19.5n
-if cell0 < half
-  let errors = errors + 1
-end
-meas tran cell1 find v(xcell0.q) at=39.5n
-if cell1 > half
-  let errors = errors + 1
-end
-meas tran cell4 find v(xcell0.q) at=99.5n
-if cell4 < half
-  let errors = errors + 1
-end
-meas tran cell6 find v(xcell15.q) at=139.5n
-if cell6 > half
-  let errors = errors + 1
+* READ RESULTS
+* q is checked at the end of each read and again after the next precharge, since it must hold.
+compose read_at values 119.5n 124.5n 159.5n 164.5n 179.5n
+compose read_bit values 1 1 0 0 1
+let read_errors = 0
+let k = 0
+while k < length(read_at)
+  let t = read_at[k]
+  let q_level = -1
+  meas tran q_level find v(q) at=$&t
+  if q_level < -0.5
+    let failed = failed + 1
+  end
+  if (q_level - half) * (2 * read_bit[k] - 1) < 0.4 * supply
+    let read_errors = read_errors + 1
+  end
+  let k = k + 1
 end
 
-* READ RESULTS, HELD THROUGH THE NEXT PRECHARGE
-meas tran read2_595 find v(q) at=59.5n
-if read2_595 > half
-  let errors = errors + 1
+* BIT-LINE SPLIT OF EACH READ
+* Taken 3.5 ns after the word line crosses 50 % and at the sae edge, the least of the three reads.
+compose read_start values 100n 140n 160n
+let split_early = 2 * supply
+let split_sae = 2 * supply
+let k = 0
+foreach line wl0 wl15 wl0
+  let wl_from = read_start[k] + 9n
+  let sae_from = read_start[k] + 14n
+  let t_wl = -1
+  let t_sae = -1
+  meas tran t_wl when v($line)=$&half rise=1 td=$&wl_from
+  meas tran t_sae when v(sae)=$&half rise=1 td=$&sae_from
+  if t_wl < 0 | t_sae < 0
+    let failed = failed + 1
+  end
+  let t_early = t_wl + 3.5n
+  let bl_early = -1
+  let blb_early = -1
+  let bl_sae = -1
+  let blb_sae = -1
+  meas tran bl_early find v(bl) at=$&t_early
+  meas tran blb_early find v(blb) at=$&t_early
+  meas tran bl_sae find v(bl) at=$&t_sae
+  meas tran blb_sae find v(blb) at=$&t_sae
+  if bl_early < -0.5 | blb_early < -0.5 | bl_sae < -0.5 | blb_sae < -0.5
+    let failed = failed + 1
+  end
+  if abs(bl_early - blb_early) < split_early
+    let split_early = abs(bl_early - blb_early)
+  end
+  if abs(bl_sae - blb_sae) < split_sae
+    let split_sae = abs(bl_sae - blb_sae)
+  end
+  let k = k + 1
 end
-meas tran read2_645 find v(q) at=64.5n
-if read2_645 > half
-  let errors = errors + 1
-end
-meas tran wl2 when v(wl0)=$&half rise=1 td=49n
-let at2 = wl2 + 3.5n
-meas tran early_bl2 find v(bl) at=$&at2
-meas tran early_blb2 find v(blb) at=$&at2
-meas tran sae2 when v(sae)=$&half rise=1 td=54n
-meas tran bl2 find v(bl) when v(sae)=$&half rise=1 td=54n
-meas tran blb2 find v(blb) when v(sae)=$&half rise=1 td=54n
-meas tran read3_795 find v(q) at=79.5n
-if read3_795 < half
-  let errors = errors + 1
-end
-meas tran read3_845 find v(q) at=84.5n
-if read3_845 < half
-  let errors = errors + 1
-end
-meas tran wl3 when v(wl15)=$&half rise=1 td=69n
-let at3 = wl3 + 3.5n
-meas tran early_bl3 find v(bl) at=$&at3
-meas tran early_blb3 find v(blb) at=$&at3
-meas tran sae3 when v(sae)=$&half rise=1 td=74n
-meas tran bl3 find v(bl) when v(sae)=$&half rise=1 td=74n
-meas tran blb3 find v(blb) when v(sae)=$&half rise=1 td=74n
-meas tran read5_1195 find v(q) at=119.5n
-if read5_1195 < half
-  let errors = errors + 1
-end
-meas tran read5_1245 find v(q) at=124.5n
-if read5_1245 < half
-  let errors = errors + 1
-end
-meas tran wl5 when v(wl0)=$&half rise=1 td=109n
-let at5 = wl5 + 3.5n
-meas tran early_bl5 find v(bl) at=$&at5
-meas tran early_blb5 find v(blb) at=$&at5
-meas tran sae5 when v(sae)=$&half rise=1 td=114n
-meas tran bl5 find v(bl) when v(sae)=$&half rise=1 td=114n
-meas tran blb5 find v(blb) when v(sae)=$&half rise=1 td=114n
-meas tran read7_1595 find v(q) at=159.5n
-if read7_1595 > half
-  let errors = errors + 1
-end
-meas tran read7_1645 find v(q) at=164.5n
-if read7_1645 > half
-  let errors = errors + 1
-end
-meas tran wl7 when v(wl15)=$&half rise=1 td=149n
-let at7 = wl7 + 3.5n
-meas tran early_bl7 find v(bl) at=$&at7
-meas tran early_blb7 find v(blb) at=$&at7
-meas tran sae7 when v(sae)=$&half rise=1 td=154n
-meas tran bl7 find v(bl) when v(sae)=$&half rise=1 td=154n
-meas tran blb7 find v(blb) when v(sae)=$&half rise=1 td=154n
-let split = abs(bl2 - blb2)
-let split = min(split, abs(bl3 - blb3))
-let split = min(split, abs(bl5 - blb5))
-let split = min(split, abs(bl7 - blb7))
-let split_mv = split * 1000
-let early_split = abs(early_bl2 - early_blb2)
-let early_split = min(early_split, abs(early_bl3 - early_blb3))
-let early_split = min(early_split, abs(early_bl5 - early_blb5))
-let early_split = min(early_split, abs(early_bl7 - early_blb7))
-let early_split_mv = early_split * 1000
 
-* PRECHARGE CHARGE OF THE WRITE CYCLE AT 20 NS
-* The first cycle starts with both bit lines at VDD, so its precharge window gives the control
-* logic's own charge for comparison.
-* The window ends 1 ns after pre_n rises, so it also covers the write driver turning on.
-let icolumn = -(vcolio#branch + vsense#branch + vcell#branch)
-meas tran charge integ icolumn from=20n to=26n
-meas tran pre_fall when v(pre_n)=$&half fall=1 td=19n
-meas tran pre_rise when v(pre_n)=$&half rise=1 td=24n
-meas tran blb_start find v(blb) at=pre_fall
-meas tran blb_end find v(blb) at=pre_rise
-meas tran bl_start find v(bl) at=pre_fall
-meas tran bl_end find v(bl) at=pre_rise
-let ramp_start = max(blb_start, 0.005)
-meas tran t_start when v(copy_blb)=$&ramp_start rise=1
-meas tran t_end when v(copy_blb)=$&blb_end rise=1
-let blb_charge = 10u * (t_end - t_start)
-let cap = blb_charge / (blb_end - ramp_start)
-let recharge = blb_charge + cap * (bl_end - bl_start)
-let precharge_fc = charge * 1e15
-let recharge_fc = recharge * 1e15
-meas tran control integ icolumn from=0n to=6n
-let control_fc = control * 1e15
-let excess = 100 * (charge - recharge) / recharge
-let cap_ff = cap * 1e15
+* CONTROL CHARGE OF A PULSE
+* Each window runs from the pre_n fall to 3 ns after its rise, so it also covers the write driver
+* turning on. The idle pulse and the first write start with both bit lines at VDD.
+let icolio = -vcolio#branch
+let isense = -vsense#branch
+let icell = -vcell#branch
+let idriver = -vdrv#branch
+let icolumn = icolio + isense + icell
+let control_low = -1
+let control_high = -1
+let control_colio = -1
+let control_sense = -1
+let control_cell = -1
+let control_driver = -1
+meas tran control_low integ icolumn from=20n to=28n
+meas tran control_high integ icolumn from=40n to=48n
+meas tran control_colio integ icolio from=40n to=48n
+meas tran control_sense integ isense from=40n to=48n
+meas tran control_cell integ icell from=40n to=48n
+meas tran control_driver integ idriver from=40n to=48n
+if control_low < -0.5 | control_high < -0.5 | control_colio < -0.5 | control_sense < -0.5 | control_cell < -0.5 | control_driver < -0.5
+  let failed = failed + 1
+end
 
-* STANDBY
-* Pins rest from 160 ns. The floating bit lines and the stack nodes settle for 100 ns first.
-meas tran colio_idle avg vcolio#branch from=240n to=340n
-meas tran sense_idle avg vsense#branch from=240n to=340n
-let colio_na = -colio_idle * 1e9
-let sense_na = -sense_idle * 1e9
-let column_x16_ua = 16 * (colio_na + sense_na) / 1000
+* BIT-LINE CHARGE CURVE
+* The charge between two levels is the curve current times the time between them. Below 5 mV the
+* curve's low-end capacitance is used, since the write leaves the line a few millivolts under 0 V.
+let curve_current = 10u
+let floor = 0.005
+let t_floor = -1
+let t_knee = -1
+let t_full = -1
+meas tran t_floor when v(blb)=$&floor rise=1 td=181n
+meas tran t_knee when v(blb)=0.1 rise=1 td=181n
+meas tran t_full when v(blb)=$&supply rise=1 td=181n
+if t_floor < 0 | t_knee < 0 | t_full < 0
+  let failed = failed + 1
+end
+let cap_low = curve_current * (t_knee - t_floor) / (0.1 - floor)
+let bitline_cap = curve_current * (t_full - t_floor) / (supply - floor)
 
-if ok = 1
-  echo "precharge_charge_fc = $&precharge_fc"
-  echo "bitline_recharge_fc = $&recharge_fc"
-  echo "precharge_excess_pct = $&excess"
+* WRITES AFTER A WRITE
+* Cycle 2 recharges blb from the first write, cycle 3 recharges bl from the second. Each line
+* recovers from its level as the precharge gate starts to fall to its level as it starts to rise.
+* The gaps between the enable and the precharge gate show that the two never conduct together.
+compose write_start values 60n 80n
+let precharge = vector(2)
+let recharge = vector(2)
+let gap = 1
+let k = 0
+while k < 2
+  let window_start = write_start[k]
+  let window_end = window_start + 8n
+  let rise_from = window_start + 4n
+  let t_on = -1
+  let t_off = -1
+  let t_pch_on = -1
+  let t_pch_off = -1
+  let t_wen_off = -1
+  let t_wen_on = -1
+  let charge = -1
+  meas tran t_on when v(xcolio.pch_g)=$&high fall=1 td=$&window_start
+  meas tran t_off when v(xcolio.pch_g)=$&low rise=1 td=$&rise_from
+  meas tran t_pch_off when v(xcolio.pch_g)=$&high rise=1 td=$&rise_from
+  meas tran t_wen_off when v(xcolio.wen)=$&low fall=1 td=$&window_start
+  meas tran t_wen_on when v(xcolio.wen)=$&low rise=1 td=$&rise_from
+  meas tran charge integ icolumn from=$&window_start to=$&window_end
+  if t_on < 0 | t_off < 0 | t_pch_off < 0 | t_wen_off < 0 | t_wen_on < 0 | charge < -0.5
+    let failed = failed + 1
+  end
+  if t_on - t_wen_off < gap
+    let gap = t_on - t_wen_off
+  end
+  if t_wen_on - t_pch_off < gap
+    let gap = t_wen_on - t_pch_off
+  end
+  let precharge[k] = charge
+  let recharge[k] = 0
+  foreach line bl blb
+    let v_from = -1
+    let v_to = -1
+    meas tran v_from find v($line) at=$&t_on
+    meas tran v_to find v($line) at=$&t_off
+    if v_from < -0.5 | v_to < -0.5
+      let failed = failed + 1
+    end
+    if v_from < floor
+      let recharge[k] = recharge[k] + cap_low * (floor - v_from)
+      let v_from = floor
+    end
+    if v_to - v_from > 0.001
+      let t_from = -1
+      let t_to = -1
+      meas tran t_from when v(blb)=$&v_from rise=1 td=181n
+      meas tran t_to when v(blb)=$&v_to rise=1 td=181n
+      if t_from < 0 | t_to < 0
+        let failed = failed + 1
+      end
+      let recharge[k] = recharge[k] + curve_current * (t_to - t_from)
+    end
+  end
+  let k = k + 1
+end
+let excess = precharge - recharge
+let over_control = excess - control_high
+
+* FIGURES
+if start_bad = 0 & failed = 0
+  let control_low_fc = control_low * 1e15
+  let control_high_fc = control_high * 1e15
+  let control_colio_fc = control_colio * 1e15
+  let control_sense_fc = control_sense * 1e15
+  let control_cell_fc = control_cell * 1e15
+  let control_driver_fc = control_driver * 1e15
+  let blb_precharge_fc = precharge[0] * 1e15
+  let blb_recharge_fc = recharge[0] * 1e15
+  let bl_precharge_fc = precharge[1] * 1e15
+  let bl_recharge_fc = recharge[1] * 1e15
+  let excess_fc = vecmax(excess) * 1e15
+  let over_control_fc = vecmax(over_control) * 1e15
+  let gap_ps = gap * 1e12
+  let cap_ff = bitline_cap * 1e15
+  let split_early_mv = split_early * 1000
+  let split_sae_mv = split_sae * 1000
+  echo "control_we_low_fc = $&control_low_fc"
+  echo "control_we_high_fc = $&control_high_fc"
+  echo "control_colio_fc = $&control_colio_fc"
+  echo "control_sense_fc = $&control_sense_fc"
+  echo "control_cell_fc = $&control_cell_fc"
+  echo "control_pin_driver_fc = $&control_driver_fc"
+  echo "write_blb_precharge_fc = $&blb_precharge_fc"
+  echo "write_blb_recharge_fc = $&blb_recharge_fc"
+  echo "write_bl_precharge_fc = $&bl_precharge_fc"
+  echo "write_bl_recharge_fc = $&bl_recharge_fc"
+  echo "write_excess_fc = $&excess_fc"
+  echo "write_excess_over_control_fc = $&over_control_fc"
+  echo "break_before_make_ps = $&gap_ps"
   echo "bitline_cap_ff = $&cap_ff"
-  echo "control_charge_fc = $&control_fc"
-  echo "split_3p5ns_mv = $&early_split_mv"
-  echo "split_at_sae_mv = $&split_mv"
-  echo "col_errors = $&errors"
-  echo "colio_standby_na = $&colio_na"
-  echo "sense_standby_na = $&sense_na"
-  echo "column_standby_x16_ua = $&column_x16_ua"
+  echo "col_write_errors = $&write_errors"
+  echo "col_read_errors = $&read_errors"
+  echo "read_split_3p5ns_mv = $&split_early_mv"
+  echo "read_split_at_sae_mv = $&split_sae_mv"
 else
-  echo "a pixel latch was not set, no figures"
+  echo "starting state not proven or a measure failed, so no figures"
 end
+rusage all
 .endc
 
 .end

@@ -1,5 +1,8 @@
 row decoder bench: word-line timing and selection into the pixel array
 
+.include ../ip/pixel_array.sp
+.include lib/ones_xarray.sp
+
 * SUPPLIES
 vdrv vdrv 0 {vdd}
 vdec vdec 0 {vdd}
@@ -22,6 +25,7 @@ xdut a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl
 
 * PIXEL ARRAY LOAD
 * Bit lines sit at VDD as after a precharge, and Hold is low, so every electrode is held at VSS.
+* Every latch starts at one.
 xarray vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell
@@ -43,200 +47,122 @@ xarray vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell v
 + e15_8 e15_9 e15_10 e15_11 e15_12 e15_13 e15_14 e15_15
 + vcell 0 pixel_array
 
+.options klu noinit
+
 .control
-save wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec#branch vdec
-tran 10p 320n
+save wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3
+    foreach k 0 1 2 3
+      save xarray.xr{$r}q{$c}.xc{$k}.q xarray.xr{$r}q{$c}.xc{$k}.qb
+    end
+  end
+end
+
+* The run starts with uic, because the operating point of 256 latches costs a fifth of the run
+* and every latch is set by .ic and checked before the first word line rises.
+tran 10p 120n 0 0.5n uic
+
+* SUPPLY AND SENTINELS
+* Every measure starts from -1, which no level or delay here can reach, and is checked after.
+let failed = 0
+let supply = -1
 meas tran supply find v(vdec) at=1n
-let half = supply / 2
-let tenth = supply / 10
+if supply < 0.5
+  let failed = failed + 1
+end
+let half = 0.5 * supply
+let tenth = 0.1 * supply
+
+* STARTING STATE
+* Every latch must hold its one before the first word line rises.
+let start_bad = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3
+    foreach k 0 1 2 3
+      let cell_q = -1
+      let cell_qb = -1
+      meas tran cell_q find v(xarray.xr{$r}q{$c}.xc{$k}.q) at=9.5n
+      meas tran cell_qb find v(xarray.xr{$r}q{$c}.xc{$k}.qb) at=9.5n
+      if cell_q < -0.5 | cell_qb < -0.5 | cell_q - cell_qb < 0.9 * supply
+        let start_bad = start_bad + 1
+      end
+    end
+  end
+end
+
+* ADDRESSES 0 5 10 15 6 9
+* In each 20 ns cycle the selected word line must be high at 14.5 ns and every other word line low
+* at 9.5, 14.5 and 19.5 ns.
 let rise_worst = 0
 let fall_worst = 0
 let off_worst = 0
 let wrong = 0
-let missing = 0
-
-* ADDRESS 0
-meas tran rise0 trig v(wl_en) val=$&half rise=1 td=9n targ v(wl0) val=$&half rise=1 td=9n
-meas tran fall0 trig v(wl_en) val=$&half fall=1 td=14n targ v(wl0) val=$&half fall=1 td=14n
-meas tran off0 trig v(wl_en) val=$&half fall=1 td=14n targ v(wl0) val=$&tenth fall=1 td=14n
-let rise_worst = max(rise_worst, rise0)
-let fall_worst = max(fall_worst, fall0)
-let off_worst = max(off_worst, off0)
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran early find v(wl$r) at=9.5n
-  meas tran during find v(wl$r) at=14.5n
-  meas tran late find v(wl$r) at=19.5n
-  if early > half
-    let wrong = wrong + 1
+let k = 0
+foreach row 0 5 10 15 6 9
+  let cycle = 20n * k
+  let rise_from = cycle + 9n
+  let fall_from = cycle + 14n
+  let rise = -1
+  let fall = -1
+  let off = -1
+  meas tran rise trig v(wl_en) val=$&half rise=1 td=$&rise_from targ v(wl$row) val=$&half rise=1 td=$&rise_from
+  meas tran fall trig v(wl_en) val=$&half fall=1 td=$&fall_from targ v(wl$row) val=$&half fall=1 td=$&fall_from
+  meas tran off trig v(wl_en) val=$&half fall=1 td=$&fall_from targ v(wl$row) val=$&tenth fall=1 td=$&fall_from
+  if rise < 0 | fall < 0 | off < 0
+    let failed = failed + 1
   end
-  if late > half
-    let wrong = wrong + 1
+  if rise > rise_worst
+    let rise_worst = rise
   end
-  if $r = 0
-    if during < half
-      let missing = missing + 1
+  if fall > fall_worst
+    let fall_worst = fall
+  end
+  if off > off_worst
+    let off_worst = off
+  end
+  let t_before = cycle + 9.5n
+  let t_during = cycle + 14.5n
+  let t_after = cycle + 19.5n
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let before = -1
+    let during = -1
+    let after = -1
+    meas tran before find v(wl$r) at=$&t_before
+    meas tran during find v(wl$r) at=$&t_during
+    meas tran after find v(wl$r) at=$&t_after
+    if before < -0.5 | during < -0.5 | after < -0.5
+      let failed = failed + 1
     end
-  else
-    if during > half
+    if before > half | after > half
       let wrong = wrong + 1
     end
+    if $r = $row
+      if during < half
+        let wrong = wrong + 1
+      end
+    else
+      if during > half
+        let wrong = wrong + 1
+      end
+    end
   end
+  let k = k + 1
 end
 
-* ADDRESS 5
-meas tran rise1 trig v(wl_en) val=$&half rise=1 td=29n targ v(wl5) val=$&half rise=1 td=29n
-meas tran fall1 trig v(wl_en) val=$&half fall=1 td=34n targ v(wl5) val=$&half fall=1 td=34n
-meas tran off1 trig v(wl_en) val=$&half fall=1 td=34n targ v(wl5) val=$&tenth fall=1 td=34n
-let rise_worst = max(rise_worst, rise1)
-let fall_worst = max(fall_worst, fall1)
-let off_worst = max(off_worst, off1)
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran early find v(wl$r) at=29.5n
-  meas tran during find v(wl$r) at=34.5n
-  meas tran late find v(wl$r) at=39.5n
-  if early > half
-    let wrong = wrong + 1
-  end
-  if late > half
-    let wrong = wrong + 1
-  end
-  if $r = 5
-    if during < half
-      let missing = missing + 1
-    end
-  else
-    if during > half
-      let wrong = wrong + 1
-    end
-  end
+* FIGURES
+if start_bad = 0 & failed = 0
+  let rise_ns = rise_worst * 1e9
+  let fall_ns = fall_worst * 1e9
+  let off_ns = off_worst * 1e9
+  echo "wl_en_to_wl_rise_ns = $&rise_ns"
+  echo "wl_en_to_wl_fall_ns = $&fall_ns"
+  echo "wl_en_to_wl_off_ns = $&off_ns"
+  echo "wrong_wl = $&wrong"
+else
+  echo "starting state not proven or a measure failed, so no figures"
 end
-
-* ADDRESS 10
-meas tran rise2 trig v(wl_en) val=$&half rise=1 td=49n targ v(wl10) val=$&half rise=1 td=49n
-meas tran fall2 trig v(wl_en) val=$&half fall=1 td=54n targ v(wl10) val=$&half fall=1 td=54n
-meas tran off2 trig v(wl_en) val=$&half fall=1 td=54n targ v(wl10) val=$&tenth fall=1 td=54n
-let rise_worst = max(rise_worst, rise2)
-let fall_worst = max(fall_worst, fall2)
-let off_worst = max(off_worst, off2)
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran early find v(wl$r) at=49.5n
-  meas tran during find v(wl$r) at=54.5n
-  meas tran late find v(wl$r) at=59.5n
-  if early > half
-    let wrong = wrong + 1
-  end
-  if late > half
-    let wrong = wrong + 1
-  end
-  if $r = 10
-    if during < half
-      let missing = missing + 1
-    end
-  else
-    if during > half
-      let wrong = wrong + 1
-    end
-  end
-end
-
-* ADDRESS 15
-meas tran rise3 trig v(wl_en) val=$&half rise=1 td=69n targ v(wl15) val=$&half rise=1 td=69n
-meas tran fall3 trig v(wl_en) val=$&half fall=1 td=74n targ v(wl15) val=$&half fall=1 td=74n
-meas tran off3 trig v(wl_en) val=$&half fall=1 td=74n targ v(wl15) val=$&tenth fall=1 td=74n
-let rise_worst = max(rise_worst, rise3)
-let fall_worst = max(fall_worst, fall3)
-let off_worst = max(off_worst, off3)
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran early find v(wl$r) at=69.5n
-  meas tran during find v(wl$r) at=74.5n
-  meas tran late find v(wl$r) at=79.5n
-  if early > half
-    let wrong = wrong + 1
-  end
-  if late > half
-    let wrong = wrong + 1
-  end
-  if $r = 15
-    if during < half
-      let missing = missing + 1
-    end
-  else
-    if during > half
-      let wrong = wrong + 1
-    end
-  end
-end
-
-* ADDRESS 6
-meas tran rise4 trig v(wl_en) val=$&half rise=1 td=89n targ v(wl6) val=$&half rise=1 td=89n
-meas tran fall4 trig v(wl_en) val=$&half fall=1 td=94n targ v(wl6) val=$&half fall=1 td=94n
-meas tran off4 trig v(wl_en) val=$&half fall=1 td=94n targ v(wl6) val=$&tenth fall=1 td=94n
-let rise_worst = max(rise_worst, rise4)
-let fall_worst = max(fall_worst, fall4)
-let off_worst = max(off_worst, off4)
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran early find v(wl$r) at=89.5n
-  meas tran during find v(wl$r) at=94.5n
-  meas tran late find v(wl$r) at=99.5n
-  if early > half
-    let wrong = wrong + 1
-  end
-  if late > half
-    let wrong = wrong + 1
-  end
-  if $r = 6
-    if during < half
-      let missing = missing + 1
-    end
-  else
-    if during > half
-      let wrong = wrong + 1
-    end
-  end
-end
-
-* ADDRESS 9
-meas tran rise5 trig v(wl_en) val=$&half rise=1 td=109n targ v(wl9) val=$&half rise=1 td=109n
-meas tran fall5 trig v(wl_en) val=$&half fall=1 td=114n targ v(wl9) val=$&half fall=1 td=114n
-meas tran off5 trig v(wl_en) val=$&half fall=1 td=114n targ v(wl9) val=$&tenth fall=1 td=114n
-let rise_worst = max(rise_worst, rise5)
-let fall_worst = max(fall_worst, fall5)
-let off_worst = max(off_worst, off5)
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran early find v(wl$r) at=109.5n
-  meas tran during find v(wl$r) at=114.5n
-  meas tran late find v(wl$r) at=119.5n
-  if early > half
-    let wrong = wrong + 1
-  end
-  if late > half
-    let wrong = wrong + 1
-  end
-  if $r = 9
-    if during < half
-      let missing = missing + 1
-    end
-  else
-    if during > half
-      let wrong = wrong + 1
-    end
-  end
-end
-
-* STANDBY
-* Pins rest from 120 ns. The first 80 ns let the internal stack nodes settle.
-meas tran idle avg i(vdec) from=220n to=320n
-let standby = -idle * 1e6
-
-let rise_ns = rise_worst * 1e9
-let fall_ns = fall_worst * 1e9
-let off_ns = off_worst * 1e9
-echo "wl_rise_ns = $&rise_ns"
-echo "wl_fall_ns = $&fall_ns"
-echo "wl_off_ns = $&off_ns"
-echo "wrong_wl = $&wrong"
-echo "missing_wl = $&missing"
-echo "decoder_standby_ua = $&standby"
+rusage all
 .endc
 
 .end

@@ -12,3 +12,66 @@ A 20 ps maximum time step made the frame bench crawl, and the initial operating 
 Frame time
 ----------
 The frame pair took 17 min 25 s of CPU at tt on the schematic, over the 15 minute budget of the plan.
+
+Column control charge
+---------------------
+The col_io bench runs one col_io, one sense_amp and a column of 16 pixel9t cells on the 5 ns table, with col_io, the sense amplifier, the cells and the kit pin buffers each on its own supply. Every charge below is integrated from the pre_n fall to 3 ns after the pre_n rise, so the window also covers the write driver turning on. The bit line's own recharge is its charge, read from a known-current charging curve of blb at rest, between its level as the precharge gate starts to fall and its level as it starts to rise.
+
+Figures of the col_io bench on the schematic:
+
+==================================  =======  =======  =======  =======  =======
+Figure                              tt       ss       ff       sf       fs
+==================================  =======  =======  =======  =======  =======
+control_we_low_fc                   12.6     11.0     15.2     11.2     11.1
+control_we_high_fc                  24.9     21.8     29.7     22.0     22.1
+write_blb_precharge_fc              46.8     42.9     52.4     41.9     41.9
+write_blb_recharge_fc               20.9     20.0     21.7     18.7     18.8
+write_excess_over_control_fc        1.1      1.1      1.0      1.2      1.0
+break_before_make_ps                58       106      37       80       64
+bitline_cap_ff                      15.3     16.5     14.1     15.3     15.3
+col_write_errors, col_read_errors   0, 0     0, 0     0, 0     0, 0     0, 0
+read_split_at_sae_mv                1233     1105     1359     1110     1107
+==================================  =======  =======  =======  =======  =======
+
+The write driver does not fight the precharge. A write that follows a write draws 46.8 fC at tt, which is the 20.9 fC recharge of its bit lines plus 25.9 fC, and that excess is within 1.1 fC of the 24.9 fC drawn by the same pulse when both bit lines start at VDD. On both pre_n edges the enable stays below 0.1 VDD while the precharge gate is below 0.9 VDD, with at least 37 ps to spare (ff). A fight would add hundreds of femtocoulombs.
+
+The 35 fC that the first cut of this bench reported for a pulse with both bit lines at VDD was mostly a bit-line recharge. Its stimulus held we high from 0 ns, so the enabled write driver pulled blb down before the first precharge, and the data latch also came out of the operating point opposite to d and flipped in that pulse. The bench now keeps we low until the second measured pulse and loads the latch with a pulse at 0 ns.
+
+The control charge is still larger than the bit line's own charge. To split it by stage, a copy of col_io with every PMOS on its own supply was run through the same stimulus at tt (the copy is not kept in the project). Per pulse:
+
+===============================================  ==============  ==================
+Stage (nodes)                                    Idle, we low    Write after write
+===============================================  ==============  ==================
+pre_n input pair (pre_b, pre_t)                  4.5 fC          4.6 fC
+Write enable (wen_b, wen, enable gates)          0               6.8 fC
+Precharge gate (pch_gb, pch_g, latch clock)      8.0 fC          8.0 to 8.7 fC
+Data input pair and latch (d_b, d_t, dl_b, dl)   0               4.1 to 6.3 fC
+sense_amp supply                                 0               0.6 fC at most
+Cells                                            0               0
+===============================================  ==============  ==================
+
+The data stage costs 4.1 fC when d rises and 6.3 fC when it falls, and only when d changes. The we input pair adds 2.0 fC in a cycle where we changes. The kit pin buffers of the bench draw a further 28.6 fC, which is not tile charge. At about 25 fC a write pulse, the 512 column writes of a frame pair (16 columns, 32 writes) take about 15 pJ of column control at tt, next to about 13 pJ for the bit lines, where the energy budget allows 6 pJ for pin buffers and column control together.
+
+Fix, not made yet:
+
+- Within col_io, pch_g can come from one NAND2 of pre_b and wen_b in place of the NOR2 and its inverter, and the data latch clocked from wen and wen_b, since those also open it only once the enable is off. This removes the pch_gb node and the latch clock load on pch_g, roughly 2 to 3 fC a pulse once the wider NAND2 inputs are counted. The leakage stacks and long PMOS on switching nodes (pre_buf_n1 and n2, pg_drv_n and n2, wen_p at L = 0.35 um) cost another 1 to 2 fC, to be traded against the 0.20 uA periphery share.
+- About 20 fC of every pulse is the same pch_g and wen logic repeated in all 16 columns. One generator driving the 16 columns would leave each column its precharge, equaliser, latch clock and enable gates with their local wire (about 7 fC, estimated from the kit's gate capacitance) plus a sixteenth of the generator and of three 64 um lines, about 11 fC in all, which would save about 5 pJ a frame pair. This changes the ports of col_io and the rule that each input enters through its own inverter pair, so it needs the same review as the plan.
+
+A read also discharges its bit line almost fully (1.23 V of split at sae at tt), because 16 cells load it lightly, so each read costs a full recharge as well.
+
+Column bench run time
+---------------------
+The first cut of the col_io bench took 102 s of CPU at tt with its 20 ps step cap over 340 ns and a second copy of the column for the capacitance curve. The curve now runs on the measured column after its last read, the run stops at 186 ns, and the maximum step is 0.1 ns with the PWL breakpoints forcing small steps at the edges. It takes 14 s of CPU at tt, and its charges agree within 2 % with a run capped at 20 ps.
+
+Decoder bench run time
+----------------------
+The first cut of the decoder bench did not finish within 10 minutes at tt. It stepped 10 ps over 320 ns with the whole 256-cell array as the word-line load, and started from an operating point of 256 latches. The bench now stops after the sixth address at 120 ns, caps the step at 0.5 ns, sets every latch by .ic and starts with uic, and uses KLU. It takes 75 s of CPU at tt, 77 s at ss and 79 s at ff. Its standby window was dropped, since the standby bench measures the whole tile.
+
+==========================  =======  =======  =======
+Figure                      tt       ss       ff
+==========================  =======  =======  =======
+wl_en_to_wl_rise_ns         0.58     0.94     0.43
+wl_en_to_wl_fall_ns         0.56     0.94     0.39
+wl_en_to_wl_off_ns          0.65     1.10     0.46
+wrong_wl                    0        0        0
+==========================  =======  =======  =======
