@@ -90,7 +90,7 @@ The first cut of the col_io bench took 102 s of CPU at tt with its 20 ps step ca
 
 Decoder bench run time
 ----------------------
-The first cut of the decoder bench did not finish within 10 minutes at tt. It stepped 10 ps over 320 ns with the whole 256-cell array as the word-line load, and started from an operating point of 256 latches. The bench now stops after the sixth address at 120 ns, caps the step at 0.5 ns, sets every latch by .ic and starts with uic, and uses KLU. It takes 75 s of CPU at tt, 77 s at ss and 79 s at ff. Its standby window was dropped, since the standby bench measures the whole tile.
+The first cut of the decoder bench did not finish within 10 minutes at tt. It stepped 10 ps over 320 ns with the whole 256-cell array as the word-line load, and started from an operating point of 256 latches. The bench now stops after the sixth address at 120 ns, caps the step at 0.5 ns, sets every latch by .ic and starts with uic, and uses KLU. It takes 75 s of CPU at tt, 77 s at ss and 79 s at ff. The figures below come from `signoff sim signoff/tile.toml decoder --corner CORNER` on the schematic. Its standby window was dropped, since the standby bench measures the whole tile.
 
 ==========================  =======  =======  =======
 Figure                      tt       ss       ff
