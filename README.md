@@ -17,14 +17,19 @@ PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon sp
 
 ## Results
 
+Every figure below is from the schematic (the array is not drawn yet) and from the run named beside it.
+
 | Row | Figure | Limit | Source | Run |
 |---|---|---|---|---|
 | function_typical | 0 frame errors | 0 | schematic, tt | `signoff sim signoff/tile.toml frame --corner tt` |
 | write_read_50mhz | 0 read errors | 0 | schematic, tt | same run |
-| frame_energy | 39.3 pJ (driver supply 7.3 pJ beside it) | 60 pJ | schematic, tt | same run |
-| hold_delay | 3.60 ns | 10 ns | schematic, tt | `signoff sim signoff/tile.toml hold --corner tt` |
+| frame_energy | 39.27 pJ (driver supply 7.28 pJ beside it) | 60 pJ | schematic, tt | same run |
+| hold_delay | 3.60 ns at tt, 6.20 ns at ss (worst of the five corners) | 10 ns | schematic, tt ss ff sf fs | `signoff sim signoff/tile.toml hold --corner tt` and `--corner ss,ff,sf,fs` |
+| hold_peak_ratio | 18.3 % | 35 % | schematic, tt | `signoff sim signoff/tile.toml peak --corner tt` |
+| standby_current | 0.986 uA | 1 uA | schematic, ff | `signoff sim signoff/tile.toml standby --corner ff` |
+MARGINS_ROWS
 
-In the same frame run (schematic, tt), every electrode stayed within 0.6 mV of VSS during the VCOM ramps. Every other row is open and listed in signoff/pending.
+In the same frame run, every electrode stayed within 0.6 mV of VSS during the VCOM ramps. `make test` runs every row at each of its corners. The rows still open, with their reasons, and the parts not built yet are listed in signoff/pending, which CI prints.
 
 ## Commands
 
