@@ -66,7 +66,8 @@ end
 tran 50p 12n uic
 
 * LATCH STATE BEFORE THE EDGE
-* Each sentinel starts at zero, so a failed measure counts as a bad latch.
+* A latch counts as bad unless it holds the ones that the bench set, which also catches one that
+* resolved to zero on its own. Each sentinel starts at zero, so a failed measure counts as bad too.
 let supply = 0
 meas tran supply find v(vdd) at=1.95n
 let bad = 0
@@ -77,13 +78,13 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let vqb = 0
       meas tran vq find v(xtile.xcore.xarray.xr{$r}q{$c}.xc{$k}.q) at=1.95n
       meas tran vqb find v(xtile.xcore.xarray.xr{$r}q{$c}.xc{$k}.qb) at=1.95n
-      if abs(vq - vqb) <= 0.9 * supply
+      if vq - vqb <= 0.9 * supply
         let bad = bad + 1
       end
     end
   end
 end
-echo "latches not set: $&bad"
+echo "latches not holding ones: $&bad"
 
 * EDGE TIMES
 let half = 0.5 * supply

@@ -23,6 +23,9 @@ PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon sp
 | write_read_50mhz | 0 read errors | 0 | schematic, tt | same run |
 | frame_energy | 39.3 pJ (driver supply 7.3 pJ beside it) | 60 pJ | schematic, tt | same run |
 | hold_delay | 3.60 ns | 10 ns | schematic, tt | `signoff sim signoff/tile.toml hold --corner tt` |
+| write_margin | 265.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic, tt, 1.08 V, 0 and 85 C | `signoff sim signoff/tile.toml margins --corner tt --samples 100 --at vdd=1.08 --at temp=0,85` |
+| read_snm | 152.0 mV, worst of 100 samples (85 C) | at least 80 mV | schematic, tt, 1.08 V, 0 and 85 C | same run |
+| write_margin_1v0 (stretch) | 226.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic, tt, 1.0 V, 0 and 85 C | `signoff sim signoff/tile.toml margins --corner tt --samples 100 --at vdd=1.0 --at temp=0,85` |
 
 In the same frame run (schematic, tt), every electrode stayed within 0.6 mV of VSS during the VCOM ramps. Every other row is open and listed in signoff/pending.
 
