@@ -27,7 +27,9 @@ Every figure below is from the schematic (the array is not drawn yet) and from t
 | hold_delay | 3.60 ns at tt, 6.20 ns at ss (worst of the five corners) | 10 ns | schematic, tt ss ff sf fs | `signoff sim signoff/tile.toml hold --corner tt` and `--corner ss,ff,sf,fs` |
 | hold_peak_ratio | 18.3 % | 35 % | schematic, tt | `signoff sim signoff/tile.toml peak --corner tt` |
 | standby_current | 0.986 uA | 1 uA | schematic, ff | `signoff sim signoff/tile.toml standby --corner ff` |
-MARGINS_ROWS
+| write_margin | 265.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic, tt, 1.08 V, 0 and 85 C | `signoff sim signoff/tile.toml margins --corner tt --samples 100 --at vdd=1.08 --at temp=0,85` |
+| read_snm | 152.0 mV, worst of 100 samples (85 C) | at least 80 mV | schematic, tt, 1.08 V, 0 and 85 C | same run |
+| write_margin_1v0 (stretch) | 226.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic, tt, 1.0 V, 0 and 85 C | `signoff sim signoff/tile.toml margins --corner tt --samples 100 --at vdd=1.0 --at temp=0,85` |
 
 In the same frame run, every electrode stayed within 0.6 mV of VSS during the VCOM ramps. `make test` runs every row at each of its corners. The rows still open, with their reasons, and the parts not built yet are listed in signoff/pending, which CI prints.
 
