@@ -137,7 +137,8 @@ end
 tran 20p 8n uic
 
 * LATCH STATE BEFORE THE EDGE
-* Each sentinel starts at zero, so a failed measure counts as a bad latch.
+* A latch counts as bad unless it holds the ones that the bench set. Each sentinel starts at zero,
+* so a failed measure counts as bad too.
 let supply = 0
 meas tran supply find v(vdd_chain) at=1.95n
 let bad = 0
@@ -149,14 +150,14 @@ foreach t xtile xstar
         let vqb = 0
         meas tran vq find v({$t}.xcore.xarray.xr{$r}q{$c}.xc{$k}.q) at=1.95n
         meas tran vqb find v({$t}.xcore.xarray.xr{$r}q{$c}.xc{$k}.qb) at=1.95n
-        if abs(vq - vqb) <= 0.9 * supply
+        if vq - vqb <= 0.9 * supply
           let bad = bad + 1
         end
       end
     end
   end
 end
-echo "latches not set: $&bad"
+echo "latches not holding ones: $&bad"
 
 * PEAK CURRENTS OVER THE EDGE
 * Supply currents are negative while sourcing, so the peak is the minimum.

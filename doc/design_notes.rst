@@ -11,7 +11,7 @@ A 20 ps maximum time step made the frame bench crawl, and the initial operating 
 
 Frame time
 ----------
-The frame pair took 17 min 25 s of CPU at tt on the schematic, over the 15 minute budget of the plan.
+The frame pair took 17 min 25 s of CPU at tt on the schematic in its first timed run, and 19 min 8 s in `signoff sim signoff/tile.toml frame --corner tt` with six other simulations sharing the machine. Both are over the plan's budget of 10 minutes a corner. The 1 ns print step still caps the step through the two 1 us displays and the settling after each VCOM ramp, and every write cycle forces small steps at its pin edges.
 
 Leakage sweep and sizing
 ------------------------
