@@ -14,6 +14,11 @@ WINDOWS = ((20000.0, 30000.0), (30000.0, 40000.0))  # ns into a standby state
 INPUTS = [f"a{bit}" for bit in range(4)] + [f"d{column}" for column in range(COLUMNS)] + ["pre_n", "wl_en", "we", "sae", "hold"]
 
 
+def ns(time):
+    """Ten significant digits, so a 0.1 ns edge late in a long run keeps its width."""
+    return f"{time:.10g}n"
+
+
 def bit(subframe, row, column):
     """Checkerboard in sub-frame A, its inverse in sub-frame B."""
     value = (row + column) % 2
@@ -130,7 +135,7 @@ def pwl(pin, program_cycles, edges):
         if level is None:
             points.append(f"0 {{{new}*vdd}}")
         else:
-            points.append(f"{time:.10g}n {{{level}*vdd}} {time + EDGE:.10g}n {{{new}*vdd}}")
+            points.append(f"{ns(time)} {{{level}*vdd}} {ns(time + EDGE)} {{{new}*vdd}}")
         level = new
     return f"vsource_{pin} source_{pin} 0 pwl(" + " ".join(points) + ")"
 
@@ -140,7 +145,7 @@ def vcom(ramps):
     points, level = ["0 {vito}"], "{vito}"
     for start in ramps:
         other = "{vdd-vito}" if level == "{vito}" else "{vito}"
-        points.append(f"{start:.10g}n {level} {start + RAMP:.10g}n {other}")
+        points.append(f"{ns(start)} {level} {ns(start + RAMP)} {other}")
         level = other
     return "vsource_vcom source_vcom 0 pwl(" + " ".join(points) + ")"
 
@@ -181,13 +186,13 @@ def latch_samples(label, time):
     for row in range(ROWS):
         for column in range(COLUMNS):
             q, qb = latch(row, column)
-            lines += sample("latch", label, row, column, [f"find v({q}) at={time:.10g}n", f"find v({qb}) at={time:.10g}n"])
+            lines += sample("latch", label, row, column, [f"find v({q}) at={ns(time)}", f"find v({qb}) at={ns(time)}"])
     return lines
 
 
 def supply_samples():
-    lines = sample("level_vdd", "0", 0, 0, [f"find v(vdd) at={START:.10g}n"], first=True)
-    return lines + sample("level_vdrv", "0", 0, 0, [f"find v(vdrv) at={START:.10g}n"])
+    lines = sample("level_vdd", "0", 0, 0, [f"find v(vdd) at={ns(START)}"], first=True)
+    return lines + sample("level_vdrv", "0", 0, 0, [f"find v(vdrv) at={ns(START)}"])
 
 
 def frame_samples():
@@ -198,19 +203,19 @@ def frame_samples():
         end = events[f"hold_fall_{subframe}"] - 1
         for row in range(ROWS):
             for column in range(COLUMNS):
-                lines += sample("electrode", subframe, row, column, [f"find v(e{row}_{column}) at={end:.10g}n"])
+                lines += sample("electrode", subframe, row, column, [f"find v(e{row}_{column}) at={ns(end)}"])
         for index, row in enumerate(READ_ROWS):
             when = events[f"read_{subframe}"] + index * CYCLE + 19
             for column in range(COLUMNS):
-                lines += sample("read", subframe, row, column, [f"find v(q{column}) at={when:.10g}n"])
+                lines += sample("read", subframe, row, column, [f"find v(q{column}) at={ns(when)}"])
     for subframe, (start, end) in zip("AB", ramp_windows()):
         for row in range(ROWS):
             for column in range(COLUMNS):
                 for kind in ("min", "max"):
-                    lines += sample(f"ramp_{kind}", subframe, row, column, [f"{kind} v(e{row}_{column}) from={start:.10g}n to={end:.10g}n"])
+                    lines += sample(f"ramp_{kind}", subframe, row, column, [f"{kind} v(e{row}_{column}) from={ns(start)} to={ns(end)}"])
     for supply in ("vdd", "vdrv"):
         for index, (start, end) in enumerate(energy_windows()):
-            lines += sample(f"charge_{supply}", str(index), 0, 0, [f"integ i(vsource_{supply}) from={start:.10g}n to={end:.10g}n"])
+            lines += sample(f"charge_{supply}", str(index), 0, 0, [f"integ i(vsource_{supply}) from={ns(start)} to={ns(end)}"])
     return lines + [".endc"]
 
 
@@ -220,7 +225,7 @@ def standby_samples():
     for name, data, hold in STANDBY_STATES:
         lines += latch_samples(name, events[name] + WINDOWS[0][0])
         for index, (start, end) in enumerate(WINDOWS):
-            lines += sample("current", name, index, 0, [f"avg i(vsource_vdd) from={events[name] + start:.10g}n to={events[name] + end:.10g}n"])
+            lines += sample("current", name, index, 0, [f"avg i(vsource_vdd) from={ns(events[name] + start)} to={ns(events[name] + end)}"])
     return lines + [".endc"]
 
 
@@ -231,12 +236,12 @@ def main(folder):
         "lc_loads.inc": lc_loads(),
         "output_loads.inc": output_loads(),
         "frame_stimulus.inc": [pwl(pin, cycles(), hold_edges()) for pin in INPUTS]
-        + [vcom(start for start, end in ramp_windows()), f".param frame_end={timeline()['end']:.10g}n"]
+        + [vcom(start for start, end in ramp_windows()), f".param frame_end={ns(timeline()['end'])}"]
         + saves(["vdd", "vdrv"] + [f"q{column}" for column in range(COLUMNS)]
                 + [f"e{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)] + latch_nodes()),
         "frame_samples.inc": frame_samples(),
         "standby_stimulus.inc": [pwl(pin, standby_cycles(), standby_hold_edges()) for pin in INPUTS]
-        + [vcom([]), f".param standby_end={standby_timeline()['end']:.10g}n"] + saves(["vdd", "vdrv"] + latch_nodes()),
+        + [vcom([]), f".param standby_end={ns(standby_timeline()['end'])}"] + saves(["vdd", "vdrv"] + latch_nodes()),
         "standby_samples.inc": standby_samples(),
     }
     for name, lines in files.items():
