@@ -40,7 +40,7 @@ def expected_keys():
             for column in range(plan.COLUMNS):
                 keys |= {("latch", subframe, row, column), ("electrode", subframe, row, column),
                          ("ramp_min", subframe, row, column), ("ramp_max", subframe, row, column)}
-        keys |= {("read", subframe, row, column) for row in plan.READ_ROWS for column in range(plan.COLUMNS)}
+        keys |= {("read", subframe, row, column) for row in plan.read_rows(subframe) for column in range(plan.COLUMNS)}
     for index in range(len(plan.energy_windows())):
         keys |= {("charge_vdd", str(index), 0, 0), ("charge_vdrv", str(index), 0, 0)}
     return keys

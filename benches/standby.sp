@@ -4,11 +4,9 @@ standby: all ones and all zeros at both Hold levels, pins at rest
 .include lib/tile_harness.inc
 .include lib/standby_stimulus.inc
 
+* The control block sets data for each run, and .ic with the operating point loads it.
+.param data=1
 .options klu
-.tran 10n {standby_end} 0 1u
 
-.control
-run
-.endc
-.include lib/standby_samples.inc
+.include lib/standby_control.inc
 .end

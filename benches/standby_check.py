@@ -27,6 +27,8 @@ def figures(samples):
     found = {}
     for name in states:
         early, late = (-samples[("current", name, index, 0)] for index in range(2))
+        if min(early, late) <= 0:
+            raise BadSamples(f"{name}: {early:.4g} A then {late:.4g} A drawn, so a measure failed")
         if abs(late - early) > SETTLED * abs(late):
             raise BadSamples(f"{name}: {early * 1e6:.4f} uA then {late * 1e6:.4f} uA, not settled")
         found[f"idd_{name}_ua"] = late * 1e6

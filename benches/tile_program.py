@@ -7,9 +7,8 @@ START = 20.0  # power-up settling before the first write
 DISPLAY = 1000.0
 RAMP = 100.0
 EDGE = 0.1  # ns, pin source edges ahead of the kit buffers
-READ_ROWS = (0, ROWS - 1)
-STATE = 40000.0  # ns, each standby state
-WINDOWS = ((20000.0, 30000.0), (30000.0, 40000.0))  # ns into a standby state
+STATE = 20000.0  # ns, each standby state
+WINDOWS = ((10000.0, 15000.0), (15000.0, 20000.0))  # ns into a standby state
 
 INPUTS = [f"a{bit}" for bit in range(4)] + [f"d{column}" for column in range(COLUMNS)] + ["pre_n", "wl_en", "we", "sae", "hold"]
 
@@ -25,11 +24,17 @@ def bit(subframe, row, column):
     return value if subframe == "A" else 1 - value
 
 
+def read_rows(subframe):
+    """Sub-frame B reads row 15 first, so every read expects the inverse of the word before it."""
+    return (0, ROWS - 1) if subframe == "A" else (ROWS - 1, 0)
+
+
 # FRAME PAIR
-# Each sub-frame: 16 write cycles, Hold high for the display, Hold low, reads of rows 0
-# and 15, then the VCOM ramp while every electrode is held at VSS.
+# The inverse of sub-frame A is loaded first, outside the energy window, so that every
+# cell flips in the first counted load. Each sub-frame: 16 write cycles, Hold high for
+# the display, Hold low, two reads, then the VCOM ramp while every electrode is held at VSS.
 def timeline():
-    events, time = {}, START
+    events, time = {"preload": START}, START + ROWS * CYCLE
     for subframe in "AB":
         events[f"load_{subframe}"] = time
         time += ROWS * CYCLE
@@ -48,11 +53,12 @@ def timeline():
 def cycles():
     """(start, kind, row, data) of every memory cycle of the frame pair."""
     events = timeline()
-    found = []
+    found = [(events["preload"] + row * CYCLE, "write", row, [bit("B", row, column) for column in range(COLUMNS)])
+             for row in range(ROWS)]
     for subframe in "AB":
         for row in range(ROWS):
             found.append((events[f"load_{subframe}"] + row * CYCLE, "write", row, [bit(subframe, row, column) for column in range(COLUMNS)]))
-        for index, row in enumerate(READ_ROWS):
+        for index, row in enumerate(read_rows(subframe)):
             found.append((events[f"read_{subframe}"] + index * CYCLE, "read", row, None))
     return found
 
@@ -63,9 +69,9 @@ def hold_edges():
 
 
 def energy_windows():
-    """Windows of the energy integral: the whole pair less the read cycles."""
+    """Windows of the energy integral: the whole pair less the preload and the read cycles."""
     events = timeline()
-    return [(START, events["read_A"]), (events["read_A"] + 2 * CYCLE, events["read_B"]), (events["read_B"] + 2 * CYCLE, events["end"])]
+    return [(events["load_A"], events["read_A"]), (events["read_A"] + 2 * CYCLE, events["read_B"]), (events["read_B"] + 2 * CYCLE, events["end"])]
 
 
 def ramp_windows():
@@ -74,32 +80,14 @@ def ramp_windows():
 
 
 # STANDBY
-# All ones loaded with Hold low, then Hold high, then all zeros loaded with Hold high,
-# then Hold low. Each state rests for STATE with every pin at rest.
-STANDBY_STATES = (("ones_low", 1, 0), ("ones_high", 1, 1), ("zeros_high", 0, 1), ("zeros_low", 0, 0))
-
-
-def standby_timeline():
-    events, time = {}, START
-    for name, data, hold in STANDBY_STATES:
-        if name in ("ones_low", "zeros_high"):
-            events[f"load_{name}"] = time
-            time += ROWS * CYCLE
-        events[name] = time
-        time += STATE
-    events["end"] = time
-    return events
-
-
-def standby_cycles():
-    events = standby_timeline()
-    return [(events[f"load_{name}"] + row * CYCLE, "write", row, [data] * COLUMNS)
-            for name, data, hold in STANDBY_STATES if f"load_{name}" in events for row in range(ROWS)]
+# Two runs, one for each data, with every latch set by .ic and the operating point.
+# Hold is low for the first state and high for the second, and every pin rests.
+STANDBY_STATES = (("ones_low", 1, 0), ("ones_high", 1, 1), ("zeros_low", 0, 0), ("zeros_high", 0, 1))
+STANDBY_STEP = 1000.0  # ns, the solver strides through the settling windows
 
 
 def standby_hold_edges():
-    events = standby_timeline()
-    return [(events["ones_high"], 1), (events["zeros_low"], 0)]
+    return [(STATE, 1)]
 
 
 # PIN WAVEFORMS
@@ -150,9 +138,44 @@ def vcom(ramps):
     return "vsource_vcom source_vcom 0 pwl(" + " ".join(points) + ")"
 
 
-# LOADS SHARED BY THE TILE BENCHES
-def lc_loads():
-    return [f"clc_{row}_{column} e{row}_{column} vcom 5f" for row in range(ROWS) for column in range(COLUMNS)]
+# FIXTURES SHARED BY THE TILE BENCHES
+def electrodes():
+    return [f"e{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)]
+
+
+def wrap(words, first):
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def tile_fixture():
+    pins = [f"a{bit}" for bit in range(4)] + [f"d{column}" for column in range(COLUMNS)]
+    outputs = [f"q{column}" for column in range(COLUMNS)]
+    lines = ["* LIQUID-CRYSTAL LOADS"] + wrap(electrodes() + ["vcom"], ".subckt lc_loads")
+    lines += [f"c{name} {name} vcom 5f" for name in electrodes()] + [".ends lc_loads", ""]
+    lines += ["* PINS AT REST", "* Every input is driven by a kit buffer from the driver supply, and every q output",
+              "* sees one buffer input as its load."]
+    lines += wrap(pins + ["pre_n", "wl_en", "we", "sae"] + outputs + ["drive", "vss"], ".subckt pins_at_rest")
+    lines += [f"xbuf_{pin} {pin} vss drive vss sg13g2_buf_2" for pin in pins + ["wl_en", "we", "sae"]]
+    lines += ["xbuf_pre_n pre_n drive drive vss sg13g2_buf_2"]
+    lines += [f"xload_{pin} sink_{pin} {pin} drive vss sg13g2_buf_2" for pin in outputs]
+    return lines + [".ends pins_at_rest"]
+
+
+def latch_ic(array, data="1"):
+    """.ic on every latch of the array at hierarchical path array, q at data times VDD."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            cell = f"{array}.xr{row}q{column // 4}.xc{column % 4}"
+            high, low = ("{vdd}", "0") if data == "1" else (f"{{{data}*vdd}}", f"{{vdd-{data}*vdd}}")
+            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+    return lines
 
 
 def output_loads():
@@ -204,7 +227,7 @@ def frame_samples():
         for row in range(ROWS):
             for column in range(COLUMNS):
                 lines += sample("electrode", subframe, row, column, [f"find v(e{row}_{column}) at={ns(end)}"])
-        for index, row in enumerate(READ_ROWS):
+        for index, row in enumerate(read_rows(subframe)):
             when = events[f"read_{subframe}"] + index * CYCLE + 19
             for column in range(COLUMNS):
                 lines += sample("read", subframe, row, column, [f"find v(q{column}) at={ns(when)}"])
@@ -219,30 +242,52 @@ def frame_samples():
     return lines + [".endc"]
 
 
-def standby_samples():
-    events = standby_timeline()
-    lines = [".control"] + supply_samples()
-    for name, data, hold in STANDBY_STATES:
-        lines += latch_samples(name, events[name] + WINDOWS[0][0])
-        for index, (start, end) in enumerate(WINDOWS):
-            lines += sample("current", name, index, 0, [f"avg i(vsource_vdd) from={ns(events[name] + start)} to={ns(events[name] + end)}"])
-    return lines + [".endc"]
+def standby_control():
+    """The standby runs as an ngspice control block that writes samples.txt."""
+    rows = " ".join(str(row) for row in range(ROWS))
+    quads = " ".join(str(quad) for quad in range(COLUMNS // 4))
+    cell = "xtile.xcore.xarray.xr{$row}q{$quad}.xc{$cell}"
+    loop = [f"foreach row {rows}", f"  foreach quad {quads}", "    foreach cell 0 1 2 3"]
+    close = ["    end", "  end", "end"]
+    lines = [".control", "save i(vsource_vdd) v(vdd) v(vdrv)"] + loop + [f"      save v({cell}.q) v({cell}.qb)"] + close
+    for run, data in (("ones", 1), ("zeros", 0)):
+        lines += ["", f"* ALL {run.upper()}"]
+        if data != 1:
+            lines += [f"alterparam data={data}", "reset"]
+        lines += [f"tran {ns(CYCLE / 2)} {ns(2 * STATE)} 0 {ns(STANDBY_STEP)}"]
+        if data == 1:
+            lines += supply_samples()
+        for name, state_data, hold in STANDBY_STATES:
+            if state_data != data:
+                continue
+            offset = hold * STATE
+            # sentinels make a failed measure read as a bad latch or an unsettled state
+            lines += loop + ["      let column = $quad * 4 + $cell", "      let vq = 0", "      let vqb = 0",
+                             f"      meas tran vq find v({cell}.q) at={ns(offset + WINDOWS[0][0])}",
+                             f"      meas tran vqb find v({cell}.qb) at={ns(offset + WINDOWS[0][0])}",
+                             f"      echo \"latch {name} $row $&column $&vq $&vqb\" >> samples.txt"] + close
+            for index, (begin, end) in enumerate(WINDOWS):
+                lines += ["let current = 1", f"meas tran current avg i(vsource_vdd) from={ns(offset + begin)} to={ns(offset + end)}",
+                          f"echo \"current {name} {index} 0 $&current\" >> samples.txt"]
+    return lines + ["rusage all", ".endc"]
 
 
 def main(folder):
     folder = Path(folder)
     note = ["* Generated by benches/tile_program.py; edit that file and run it again."]
     files = {
-        "lc_loads.inc": lc_loads(),
+        "tile_fixture.sp": tile_fixture(),
+        "ones_xtile.sp": latch_ic("xtile.xcore.xarray"),
+        "ones_xstar.sp": latch_ic("xstar.xcore.xarray"),
+        "ones_xarray.sp": latch_ic("xarray"),
         "output_loads.inc": output_loads(),
         "frame_stimulus.inc": [pwl(pin, cycles(), hold_edges()) for pin in INPUTS]
         + [vcom(start for start, end in ramp_windows()), f".param frame_end={ns(timeline()['end'])}"]
-        + saves(["vdd", "vdrv"] + [f"q{column}" for column in range(COLUMNS)]
-                + [f"e{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)] + latch_nodes()),
+        + saves(["vdd", "vdrv"] + [f"q{column}" for column in range(COLUMNS)] + electrodes() + latch_nodes()),
         "frame_samples.inc": frame_samples(),
-        "standby_stimulus.inc": [pwl(pin, standby_cycles(), standby_hold_edges()) for pin in INPUTS]
-        + [vcom([]), f".param standby_end={ns(standby_timeline()['end'])}"] + saves(["vdd", "vdrv"] + latch_nodes()),
-        "standby_samples.inc": standby_samples(),
+        "standby_stimulus.inc": [pwl(pin, [], standby_hold_edges()) for pin in INPUTS] + [vcom([])]
+        + latch_ic("xtile.xcore.xarray", "data"),
+        "standby_control.inc": standby_control(),
     }
     for name, lines in files.items():
         (folder / name).write_text("\n".join(note + lines) + "\n")

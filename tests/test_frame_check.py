@@ -21,7 +21,7 @@ def good_samples():
                 samples[("electrode", subframe, row, column)] = level
                 samples[("ramp_min", subframe, row, column)] = -0.01
                 samples[("ramp_max", subframe, row, column)] = 0.01
-        for row in plan.READ_ROWS:
+        for row in plan.read_rows(subframe):
             for column in range(16):
                 samples[("read", subframe, row, column)] = VDD * plan.bit(subframe, row, column)
     for index in range(3):
@@ -141,7 +141,8 @@ def test_write_cycles_address_each_row_with_its_pattern():
         assert level_at("we", middle) == (kind == "write")
         assert level_at("wl_en", middle) == 1 and level_at("pre_n", middle) == 1 and level_at("pre_n", start + 2) == 0
         if kind == "write":
-            subframe = "A" if start < plan.timeline()["hold_rise_A"] else "B"
+            events = plan.timeline()
+            subframe = "A" if events["load_A"] <= start < events["hold_rise_A"] else "B"
             assert [level_at(f"d{column}", middle) for column in range(16)] == [plan.bit(subframe, row, column) for column in range(16)]
         else:
             assert level_at("sae", start + 17) == 1

@@ -6,14 +6,37 @@ import tile_program as plan  # noqa: E402
 
 
 def test_late_edges_keep_their_rise_time():
-    line = plan.pwl("hold", plan.standby_cycles(), plan.standby_hold_edges())
-    assert "120660n {1*vdd} 120660.1n {0*vdd}" in line
-    assert "40340n {0*vdd} 40340.1n {1*vdd}" in line
+    line = plan.pwl("hold", [], [(120660.0, 1), (160660.0, 0)])
+    assert "120660n {0*vdd} 120660.1n {1*vdd}" in line
+    assert "160660n {1*vdd} 160660.1n {0*vdd}" in line
+    assert "20000n {0*vdd} 20000.1n {1*vdd}" in plan.pwl("hold", [], plan.standby_hold_edges())
 
 
 def test_every_pwl_time_rises():
-    for program, edges in ((plan.cycles(), plan.hold_edges()), (plan.standby_cycles(), plan.standby_hold_edges())):
+    for program, edges in ((plan.cycles(), plan.hold_edges()), ([], plan.standby_hold_edges())):
         for pin in plan.INPUTS:
             words = plan.pwl(pin, program, edges).split("(")[1].rstrip(")").split()
             times = [float(word.rstrip("n")) for word in words[0::2]]
             assert all(later > earlier for earlier, later in zip(times, times[1:])), pin
+
+
+def test_every_read_expects_the_inverse_of_the_read_before():
+    reads = [(row, kind) for start, kind, row, data in plan.cycles() if kind == "read"]
+    words = [[plan.bit(subframe, row, column) for column in range(plan.COLUMNS)]
+             for subframe, (row, kind) in zip("AABB", reads)]
+    assert len(words) == 4
+    for earlier, later in zip(words, words[1:]):
+        assert all(a != b for a, b in zip(earlier, later))
+
+
+def test_preload_writes_the_inverse_of_the_first_counted_load():
+    writes = [(start, row, data) for start, kind, row, data in plan.cycles() if kind == "write"]
+    first_counted = plan.energy_windows()[0][0]
+    preload = [(row, data) for start, row, data in writes if start < first_counted]
+    counted = {}
+    for start, row, data in writes:
+        if start >= first_counted:
+            counted.setdefault(row, data)
+    assert len(preload) == plan.ROWS
+    for row, data in preload:
+        assert all(a != b for a, b in zip(data, counted[row]))
