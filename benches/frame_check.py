@@ -27,6 +27,8 @@ def read_samples(path):
             raise BadSamples(f"line {number}: {line!r}") from None
         if not all(map(math.isfinite, values)):
             raise BadSamples(f"line {number}: {line!r} is not a number")
+        if plan.MISSING in values:
+            raise BadSamples(f"line {number}: {line!r} holds a failed measure")
         if key in samples:
             raise BadSamples(f"line {number}: {key} sampled twice")
         samples[key] = values if len(values) > 1 else values[0]

@@ -30,11 +30,11 @@ def read_rows(subframe):
 
 
 # FRAME PAIR
-# The inverse of sub-frame A is loaded first, outside the energy window, so that every
-# cell flips in the first counted load. Each sub-frame: 16 write cycles, Hold high for
-# the display, Hold low, two reads, then the VCOM ramp while every electrode is held at VSS.
+# Every latch starts from .ic with the inverse of sub-frame A, so that every cell flips in
+# the first counted load. Each sub-frame: 16 write cycles, Hold high for the display, Hold
+# low, two reads, then the VCOM ramp while every electrode is held at VSS.
 def timeline():
-    events, time = {"preload": START}, START + ROWS * CYCLE
+    events, time = {}, START
     for subframe in "AB":
         events[f"load_{subframe}"] = time
         time += ROWS * CYCLE
@@ -53,8 +53,7 @@ def timeline():
 def cycles():
     """(start, kind, row, data) of every memory cycle of the frame pair."""
     events = timeline()
-    found = [(events["preload"] + row * CYCLE, "write", row, [bit("B", row, column) for column in range(COLUMNS)])
-             for row in range(ROWS)]
+    found = []
     for subframe in "AB":
         for row in range(ROWS):
             found.append((events[f"load_{subframe}"] + row * CYCLE, "write", row, [bit(subframe, row, column) for column in range(COLUMNS)]))
@@ -69,7 +68,7 @@ def hold_edges():
 
 
 def energy_windows():
-    """Windows of the energy integral: the whole pair less the preload and the read cycles."""
+    """Windows of the energy integral: the whole pair less the read cycles."""
     events = timeline()
     return [(events["load_A"], events["read_A"]), (events["read_A"] + 2 * CYCLE, events["read_B"]), (events["read_B"] + 2 * CYCLE, events["end"])]
 
@@ -167,13 +166,15 @@ def tile_fixture():
     return lines + [".ends pins_at_rest"]
 
 
-def latch_ic(array, data="1"):
-    """.ic on every latch of the array at hierarchical path array, q at data times VDD."""
+def latch_ic(array, level=lambda row, column: 1):
+    """.ic on every latch of the array at hierarchical path array. level gives q as 0, 1 or a
+    parameter name, which sets q to that share of VDD."""
     lines = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             cell = f"{array}.xr{row}q{column // 4}.xc{column % 4}"
-            high, low = ("{vdd}", "0") if data == "1" else (f"{{{data}*vdd}}", f"{{vdd-{data}*vdd}}")
+            value = level(row, column)
+            high, low = {1: ("{vdd}", "0"), 0: ("0", "{vdd}")}.get(value, (f"{{{value}*vdd}}", f"{{vdd-{value}*vdd}}"))
             lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
     return lines
 
@@ -197,25 +198,39 @@ def latch_nodes():
 
 
 # SAMPLES
-# Each line of a samples file is: kind label row column value(s).
-def sample(kind, label, row, column, measures, first=False):
-    lines = [f"meas tran sample{index} {measure}" for index, measure in enumerate(measures)]
-    values = " ".join(f"$&sample{index}" for index in range(len(measures)))
-    return lines + [f"echo \"{kind} {label} {row} {column} {values}\" {'>' if first else '>>'} samples.txt"]
+# Each line of samples.txt is: kind label row column value(s). Every measure starts from
+# MISSING, so one that fails keeps a value that the checks refuse.
+MISSING = 1e30
+ROW_NUMBERS = " ".join(str(row) for row in range(ROWS))
+COLUMN_NUMBERS = " ".join(str(column) for column in range(COLUMNS))
+
+
+def grid(body):
+    """body inside a loop over every pixel, with $row, $column and the latch path $cell_path."""
+    head = [f"foreach row {ROW_NUMBERS}", f"  foreach quad {' '.join(str(quad) for quad in range(COLUMNS // 4))}",
+            "    foreach cell 0 1 2 3", "      let column = $quad * 4 + $cell"]
+    return head + [f"      {line}" for line in body] + ["    end", "  end", "end"]
+
+
+def measured(name, measure):
+    return [f"let {name} = {MISSING:g}", f"meas tran {name} {measure}"]
 
 
 def latch_samples(label, time):
-    lines = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            q, qb = latch(row, column)
-            lines += sample("latch", label, row, column, [f"find v({q}) at={ns(time)}", f"find v({qb}) at={ns(time)}"])
-    return lines
+    cell = "xtile.xcore.xarray.xr{$row}q{$quad}.xc{$cell}"
+    return grid(measured("vq", f"find v({cell}.q) at={ns(time)}") + measured("vqb", f"find v({cell}.qb) at={ns(time)}")
+                + [f"echo \"latch {label} $row $&column $&vq $&vqb\" >> samples.txt"])
+
+
+def electrode_samples(kind, label, measure):
+    """measure uses {node} for the electrode."""
+    body = measured("value", measure.format(node="e{$row}_{$column}")) + [f"echo \"{kind} {label} $row $column $&value\" >> samples.txt"]
+    return [f"foreach row {ROW_NUMBERS}", f"  foreach column {COLUMN_NUMBERS}"] + [f"    {line}" for line in body] + ["  end", "end"]
 
 
 def supply_samples():
-    lines = sample("level_vdd", "0", 0, 0, [f"find v(vdd) at={ns(START)}"], first=True)
-    return lines + sample("level_vdrv", "0", 0, 0, [f"find v(vdrv) at={ns(START)}"])
+    lines = measured("value", f"find v(vdd) at={ns(START)}") + ["echo \"level_vdd 0 0 0 $&value\" > samples.txt"]
+    return lines + measured("value", f"find v(vdrv) at={ns(START)}") + ["echo \"level_vdrv 0 0 0 $&value\" >> samples.txt"]
 
 
 def frame_samples():
@@ -223,33 +238,28 @@ def frame_samples():
     lines = [".control"] + supply_samples()
     for subframe in "AB":
         lines += latch_samples(subframe, events[f"hold_rise_{subframe}"] - 1)
-        end = events[f"hold_fall_{subframe}"] - 1
-        for row in range(ROWS):
-            for column in range(COLUMNS):
-                lines += sample("electrode", subframe, row, column, [f"find v(e{row}_{column}) at={ns(end)}"])
+        lines += electrode_samples("electrode", subframe, f"find v({{node}}) at={ns(events[f'hold_fall_{subframe}'] - 1)}")
         for index, row in enumerate(read_rows(subframe)):
             when = events[f"read_{subframe}"] + index * CYCLE + 19
-            for column in range(COLUMNS):
-                lines += sample("read", subframe, row, column, [f"find v(q{column}) at={ns(when)}"])
+            lines += [f"foreach column {COLUMN_NUMBERS}"] + [f"  {line}" for line in measured("value", f"find v(q{{$column}}) at={ns(when)}")]
+            lines += [f"  echo \"read {subframe} {row} $column $&value\" >> samples.txt", "end"]
     for subframe, (start, end) in zip("AB", ramp_windows()):
-        for row in range(ROWS):
-            for column in range(COLUMNS):
-                for kind in ("min", "max"):
-                    lines += sample(f"ramp_{kind}", subframe, row, column, [f"{kind} v(e{row}_{column}) from={ns(start)} to={ns(end)}"])
+        for kind in ("min", "max"):
+            lines += electrode_samples(f"ramp_{kind}", subframe, f"{kind} v({{node}}) from={ns(start)} to={ns(end)}")
+
+    # Charge comes from an integrator in the deck, which shares the solver's own integration
+    # of every device charge. Integrating the sampled supply current instead read 4 % low.
     for supply in ("vdd", "vdrv"):
         for index, (start, end) in enumerate(energy_windows()):
-            lines += sample(f"charge_{supply}", str(index), 0, 0, [f"integ i(vsource_{supply}) from={ns(start)} to={ns(end)}"])
-    return lines + [".endc"]
+            lines += measured("before", f"find v(charge_{supply}) at={ns(start)}") + measured("after", f"find v(charge_{supply}) at={ns(end)}")
+            lines += ["let value = after - before", f"if before = {MISSING:g} | after = {MISSING:g}", f"  let value = {MISSING:g}", "end", f"echo \"charge_{supply} {index} 0 0 $&value\" >> samples.txt"]
+    return lines + ["rusage all", ".endc"]
 
 
 def standby_control():
     """The standby runs as an ngspice control block that writes samples.txt."""
-    rows = " ".join(str(row) for row in range(ROWS))
-    quads = " ".join(str(quad) for quad in range(COLUMNS // 4))
-    cell = "xtile.xcore.xarray.xr{$row}q{$quad}.xc{$cell}"
-    loop = [f"foreach row {rows}", f"  foreach quad {quads}", "    foreach cell 0 1 2 3"]
-    close = ["    end", "  end", "end"]
-    lines = [".control", "save i(vsource_vdd) v(vdd) v(vdrv)"] + loop + [f"      save v({cell}.q) v({cell}.qb)"] + close
+    lines = [".control", "save i(vsource_vdd) v(vdd) v(vdrv)"]
+    lines += grid(["save v(xtile.xcore.xarray.xr{$row}q{$quad}.xc{$cell}.q) v(xtile.xcore.xarray.xr{$row}q{$quad}.xc{$cell}.qb)"])
     for run, data in (("ones", 1), ("zeros", 0)):
         lines += ["", f"* ALL {run.upper()}"]
         if data != 1:
@@ -261,14 +271,10 @@ def standby_control():
             if state_data != data:
                 continue
             offset = hold * STATE
-            # sentinels make a failed measure read as a bad latch or an unsettled state
-            lines += loop + ["      let column = $quad * 4 + $cell", "      let vq = 0", "      let vqb = 0",
-                             f"      meas tran vq find v({cell}.q) at={ns(offset + WINDOWS[0][0])}",
-                             f"      meas tran vqb find v({cell}.qb) at={ns(offset + WINDOWS[0][0])}",
-                             f"      echo \"latch {name} $row $&column $&vq $&vqb\" >> samples.txt"] + close
+            lines += latch_samples(name, offset + WINDOWS[0][0])
             for index, (begin, end) in enumerate(WINDOWS):
-                lines += ["let current = 1", f"meas tran current avg i(vsource_vdd) from={ns(offset + begin)} to={ns(offset + end)}",
-                          f"echo \"current {name} {index} 0 $&current\" >> samples.txt"]
+                lines += measured("value", f"avg i(vsource_vdd) from={ns(offset + begin)} to={ns(offset + end)}")
+                lines += [f"echo \"current {name} {index} 0 $&value\" >> samples.txt"]
     return lines + ["rusage all", ".endc"]
 
 
@@ -282,11 +288,12 @@ def main(folder):
         "ones_xarray.sp": latch_ic("xarray"),
         "output_loads.inc": output_loads(),
         "frame_stimulus.inc": [pwl(pin, cycles(), hold_edges()) for pin in INPUTS]
-        + [vcom(start for start, end in ramp_windows()), f".param frame_end={ns(timeline()['end'])}"]
+        + [vcom(start for start, end in ramp_windows()), f".param frame_end={ns(timeline()['end'] + CYCLE)}"]
         + saves(["vdd", "vdrv"] + [f"q{column}" for column in range(COLUMNS)] + electrodes() + latch_nodes()),
         "frame_samples.inc": frame_samples(),
+        "frame_start.inc": latch_ic("xtile.xcore.xarray", lambda row, column: bit("B", row, column)),
         "standby_stimulus.inc": [pwl(pin, [], standby_hold_edges()) for pin in INPUTS] + [vcom([])]
-        + latch_ic("xtile.xcore.xarray", "data"),
+        + latch_ic("xtile.xcore.xarray", lambda row, column: "data"),
         "standby_control.inc": standby_control(),
     }
     for name, lines in files.items():

@@ -11,7 +11,11 @@ A 20 ps maximum time step made the frame bench crawl, and the initial operating 
 
 Frame time
 ----------
-The frame pair took 17 min 25 s of CPU at tt on the schematic in its first timed run, and 19 min 8 s in `signoff sim signoff/tile.toml frame --corner tt` with six other simulations sharing the machine. Both are over the plan's budget of 10 minutes a corner. The 1 ns print step still caps the step through the two 1 us displays and the settling after each VCOM ramp, and every write cycle forces small steps at its pin edges.
+The frame pair took 17 min 25 s of CPU at tt on the schematic in its first timed run, and 19 min 8 s in `signoff sim signoff/tile.toml frame --corner tt` with six other simulations sharing the machine, against the plan's budget of 10 minutes a corner. A 20 ns maximum step alone changed little, because the time goes into the write cycles, not into the displays. Each cycle has about ten pin edges, and each edge is followed by the decoder, word line, bit line and latch transitions, so a write cycle costs about 80 accepted time points whatever the step cap.
+
+The lever is the tolerance. With ngspice's default reltol of 1e-3 in place of 1e-4, and a 20 ns step cap, a scratch copy of the first-cut bench on the first-cut pixel took 4,310 time points and 8 min 41 s at tt. It read 37.68 pJ by integrating the saved supply current, 4 % under the 39.27 pJ of the reltol = 1e-4 run, but 39.17 pJ from a charge integrator in the deck (a B source carrying i(vsource_vdd) into a 1 F capacitor), 0.25 % under. The integrator's charge is integrated by the solver with the same formula as every device charge, so charge is conserved step by step, while the sampled current misses the narrow pulses between coarse points. The frame bench now uses reltol = 1e-3, the 20 ns cap and the integrators, and the errors and the ramp extremes agree with the tighter run.
+
+With every latch starting from .ic at the inverse of sub-frame A and the reads of sub-frame B taken row 15 first, the frame at tt gives 0 frame errors, 0 read errors and 40.09 pJ, in 8 min 11 s of CPU (`signoff sim signoff/tile.toml frame --corner tt`, schematic, pixel with L = 0.25 um PMOS). The energy rises by about 1 pJ over the first cut because every cell now flips in the first counted load.
 
 Leakage sweep and sizing
 ------------------------
@@ -28,7 +32,27 @@ PMOS 0.3 um   1596     593      332      218      152
 PMOS 1.0 um   4259     1284     691      461      333
 ============  =======  =======  =======  =======  =======
 
-The NMOS leaks more as it gets longer (reverse short-channel effect, ten times from 0.13 to 0.5 um), and at 0.15 and 0.3 um it leaks the same per device, so every NMOS stays at minimum length and the pixel's NMOS at or near minimum width. The PMOS gains about five times from 0.13 to 0.25 um at 0.3 um width. We therefore lengthen the PMOS devices that sit off at rest (the col_io input and enable stages at 0.25 to 0.35 um, the sense amplifier's output latch at 0.35 um) and stack the NMOS of wide drivers that sit off at rest. The pixel keeps minimum-length devices in this cut. M_PD0 (0.30/0.13 um) is off with VDD across it in every display-state zero, 1.6 nA each and 0.41 uA over the array, which is the lever left for the standby row.
+The NMOS leaks more as it gets longer (reverse short-channel effect, ten times from 0.13 to 0.5 um), and at 0.15 and 0.3 um it leaks the same per device, so every NMOS stays at minimum length and the pixel's NMOS at or near minimum width. The PMOS gains about five times from 0.13 to 0.25 um at 0.3 um width. We therefore lengthen the PMOS devices that sit off at rest (the col_io input and enable stages at 0.25 to 0.35 um, the sense amplifier's output latch at 0.35 um) and stack the NMOS of wide drivers that sit off at rest. In the first cut the pixel kept minimum-length devices, and M_PD0 (0.30/0.13 um) was off with VDD across it in every display-state zero, 1.6 nA each and 0.41 uA over the array. The standby run at ff then gave 0.986 uA, 1.4 % under the limit.
+
+Pixel sizes for standby
+-----------------------
+M_PD0 and both latch pull-ups now have L = 0.25 um (0.30/0.25 and 0.15/0.25 um). M_PD1 stays at 0.60/0.13 um, because it sits off only with Hold low, where the tile draws least, and it carries the current of four electrodes on every Hold edge. The NMOS stay at minimum size. Figures on the schematic, each from one ``signoff sim signoff/tile.toml BENCH --corner CORNER`` run:
+
+=====================================  ==================  ==================
+Figure                                 Minimum-length PMOS  PMOS at L = 0.25 um
+=====================================  ==================  ==================
+Standby, all ones, Hold low (ff)       0.626 uA            0.641 uA
+Standby, all ones, Hold high (ff)      0.856 uA            0.778 uA
+Standby, all zeros, Hold low (ff)      0.727 uA            0.528 uA
+Standby, all zeros, Hold high (ff)     0.986 uA            0.589 uA
+hold_delay (ss)                        6.20 ns             6.36 ns
+Row 15 electrode from its holdb (ss)   0.90 ns             1.07 ns
+hold_peak_ratio (tt)                   18.3 %              22.3 %
+Write margin, nominal (tt, 1.2 V)      402.6 mV            487.6 mV
+Read SNM, nominal (tt, 1.2 V)          228.2 mV            207.9 mV
+=====================================  ==================  ==================
+
+The worst state is now all ones with Hold high, 0.778 uA, which meets the plan's 0.8 uA target for the tile at ff. In that state each pixel has both electrode NMOS off with VDD across them (about 1.05 nA together) and the 0.30 um pull-down of q off (about 0.5 nA), and none of them gains from a longer channel. The first-column figures with minimum-length PMOS came from the standby bench before it set its states by .ic, so they include the writes' own settling, which the agreement of the two windows bounds at 5 %.
 
 PWL edges late in the standby run
 ---------------------------------
@@ -36,7 +60,9 @@ The standby stimulus ended its Hold-high state with a zero-time step, because th
 
 Standby run time
 ----------------
-With `.tran 10n` over 160 us the standby bench capped its step at 10 ns and was stopped after 20 minutes at ff. It now sets a 1 us maximum step. The run at ff (`signoff sim signoff/tile.toml standby --corner ff`, schematic) then finished in 14 min 37 s of CPU and gave 0.986 uA, worst with all zeros and Hold high (0.856 uA all ones with Hold high, 0.727 and 0.626 uA with Hold low). A 20 us scratch copy of the same run, with ngspice's statistics, took 3,078 accepted time points in 7 minutes: about 24 ms of device evaluation for each Newton iteration of the 3,300-device tile, and nearly every point inside the two 16-row writes that set the states. The quiet windows cost little with the longer step. Setting the states by .ic in place of the writes is the remaining lever on this bench's run time, and M_PD0 at L >= 0.25 um is the lever on its figure, which sits 1.4 % under the limit.
+With `.tran 10n` over 160 us the standby bench capped its step at 10 ns and was stopped after 20 minutes at ff. A 1 us maximum step brought it to 14 min 37 s of CPU at ff, and nearly all of that went into the two 16-row writes that set its states (3,078 accepted time points in a 20 us scratch copy, about 24 ms of device evaluation for each Newton iteration of the 3,300-device tile).
+
+The bench now sets every latch by .ic and the operating point, in two runs of 40 us (all ones, then all zeros through alterparam and reset). Hold rises at 20 us in each run, and the current is averaged over 10 to 15 us and 15 to 20 us of each state, which must agree within 5 %. At ff the second run takes 276 time points (70 of them rejected), and the whole bench 2 min 16 s of CPU (`signoff sim signoff/tile.toml standby --corner ff`, schematic), and the two windows of every state agree within 0.01 %. The operating point of each run takes about 200 of its 1,228 Newton iterations.
 
 Column control charge
 ---------------------

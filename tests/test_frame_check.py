@@ -101,6 +101,18 @@ def test_missing_sample_fails(tmp_path):
     assert frame_check.main(tmp_path) == 1
 
 
+def test_failed_measure_fails(tmp_path):
+    samples = good_samples()
+    samples[("read", "A", 0, 4)] = plan.MISSING
+    write(tmp_path / "samples.txt", samples)
+    assert frame_check.main(tmp_path) == 1
+
+
+def test_generated_charge_refuses_a_failed_end(tmp_path):
+    text = "\n".join(plan.frame_samples())
+    assert text.count(f"if before = {plan.MISSING:g} | after = {plan.MISSING:g}") == 2 * len(plan.energy_windows())
+
+
 def test_garbled_line_fails(tmp_path):
     write(tmp_path / "samples.txt", good_samples())
     with open(tmp_path / "samples.txt", "a") as handle:

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -29,14 +30,18 @@ def test_every_read_expects_the_inverse_of_the_read_before():
         assert all(a != b for a, b in zip(earlier, later))
 
 
-def test_preload_writes_the_inverse_of_the_first_counted_load():
-    writes = [(start, row, data) for start, kind, row, data in plan.cycles() if kind == "write"]
-    first_counted = plan.energy_windows()[0][0]
-    preload = [(row, data) for start, row, data in writes if start < first_counted]
-    counted = {}
-    for start, row, data in writes:
-        if start >= first_counted:
-            counted.setdefault(row, data)
-    assert len(preload) == plan.ROWS
-    for row, data in preload:
-        assert all(a != b for a, b in zip(data, counted[row]))
+def test_latches_start_from_the_inverse_of_the_first_load():
+    lines = plan.latch_ic("xarray", lambda row, column: plan.bit("B", row, column))
+    assert len(lines) == plan.ROWS * plan.COLUMNS
+    first = {row: data for start, kind, row, data in reversed(plan.cycles()) if kind == "write" and start < plan.timeline()["hold_rise_A"]}
+    for line in lines:
+        row, quad, cell = map(int, re.match(r"\.ic v\(xarray\.xr(\d+)q(\d)\.xc(\d)\.q\)", line).groups())
+        q_high = ".q)={vdd}" in line and ".qb)=0" in line
+        q_low = ".q)=0" in line and ".qb)={vdd}" in line
+        assert q_high != q_low
+        assert q_high == (first[row][4 * quad + cell] == 0)
+
+
+def test_parameter_sets_the_share_of_the_supply():
+    line = plan.latch_ic("xarray", lambda row, column: "data")[0]
+    assert line == ".ic v(xarray.xr0q0.xc0.q)={data*vdd} v(xarray.xr0q0.xc0.qb)={vdd-data*vdd}"
