@@ -13,7 +13,7 @@ Frame time
 ----------
 The frame pair took 17 min 25 s of CPU at tt on the schematic in its first timed run, and 19 min 8 s in `signoff sim signoff/tile.toml frame --corner tt` with six other simulations sharing the machine, against the plan's budget of 10 minutes a corner. A 20 ns maximum step alone changed little, because the time goes into the write cycles, not into the displays. Each cycle has about ten pin edges, and each edge is followed by the decoder, word line, bit line and latch transitions, so a write cycle costs about 80 accepted time points whatever the step cap.
 
-The lever is the tolerance. With ngspice's default reltol of 1e-3 in place of 1e-4, and a 20 ns step cap, a scratch copy of the first-cut bench on the first-cut pixel took 4,310 time points and 8 min 41 s at tt. It read 37.68 pJ by integrating the saved supply current, 4 % under the 39.27 pJ of the reltol = 1e-4 run, but 39.17 pJ from a charge integrator in the deck (a B source carrying i(vsource_vdd) into a 1 F capacitor), 0.25 % under. The integrator's charge is integrated by the solver with the same formula as every device charge, so charge is conserved step by step, while the sampled current misses the narrow pulses between coarse points. The frame bench now uses reltol = 1e-3, the 20 ns cap and the integrators, and the errors and the ramp extremes agree with the tighter run.
+The lever is the tolerance. With ngspice's default reltol of 1e-3 in place of 1e-4, and a 20 ns step cap, a scratch copy of the first-cut bench on the first-cut pixel took 4,310 time points and 8 min 41 s at tt. It read 37.68 pJ by integrating the saved supply current, 4 % under the 39.27 pJ of the reltol = 1e-4 run, but 39.17 pJ from a charge integrator in the deck (a B source carrying i(vsource_vdd) into a 1 F capacitor), 0.25 % under. The integrator's charge is integrated by the solver with the same formula as every device charge, so charge is conserved step by step, while the sampled current misses the narrow pulses between coarse points. The frame bench now uses reltol = 1e-3, the 20 ns cap and the integrators, and its error counts agree with the tighter run.
 
 With every latch starting from .ic at the inverse of sub-frame A and the reads of sub-frame B taken row 15 first, the frame at tt gives 0 frame errors, 0 read errors and 40.09 pJ, in 8 min 11 s of CPU (`signoff sim signoff/tile.toml frame --corner tt`, schematic, pixel with L = 0.25 um PMOS). The energy rises by about 1 pJ over the first cut because every cell now flips in the first counted load.
 
