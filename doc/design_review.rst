@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tile plan was reviewed before any design work by reviewers who read only the specification and the plan. Each finding below is a failing case worked through the plan, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
+The tile plan was reviewed before any design work by reviewers who read only the specification and the plan, and the first landing was reviewed again from its netlists, benches and runs (R12 to R18). Each finding below is a failing case, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,23 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - Minor
      - The frame bench is timed at tt, saves only measured nodes, uses KLU, and no fault is aimed at it.
      - The CPU time of every bench at tt and CI's wall time, recorded with each landing.
+   * - R12
+     - At ff, 1.32 V, 85 C the tile drew 0.986 uA with all zeros and Hold high, 1.4 % under the limit, and the standby bench was stopped after 20 minutes.
+     - Serious
+     - M_PD0 and the latch pull-ups at L = 0.25 um. The bench sets its states by .ic in two short runs with a 1 us step cap and two settling windows that must agree within 5 %.
+     - standby_current at ff (0.778 uA, all ones with Hold high), with the bench's CPU time recorded with each landing. hold_delay, hold_peak_ratio and the margins rows were run again after the change (design notes, Pixel sizes for standby).
+   * - R13
+     - The frame cost about 25 minutes of CPU a corner, and CI 2.6 CPU-hours.
+     - Serious
+     - reltol = 1e-3 and a 20 ns step cap in the frame deck, with the energy taken from charge integrators in the deck, which kept it within 0.25 % of the reltol = 1e-4 run.
+     - The CPU time of each bench and of CI, recorded with each landing. The frame at tt took 8 min 11 s on the schematic.
+   * - R14
+     - Sub-frame B's first read expected the word of the read before it, so a stale sense amplifier passed.
+     - Serious
+     - Sub-frame B reads row 15 first, so every read expects the inverse of the word read before it.
+     - write_read_50mhz, and a unit test of the bench generator that checks every pair of successive reads.
+   * - R15
+     - The first counted load flipped only the cells that came up the other way at power-up.
+     - Minor
+     - Every latch starts from .ic at the inverse of sub-frame A, so every cell flips in the first counted load.
+     - frame_energy, and a unit test of the bench generator that compares the starting state with the first load.
