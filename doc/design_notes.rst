@@ -109,20 +109,27 @@ The margins bench runs DC sweeps on one pixel9t with the loads it has in the arr
 - Read SNM. With the word line and both bit lines at VDD, one inner node is forced through 1 ohm to follow the other along a line of slope one (q = qb - d, then qb = q + d). This breaks the loop at that node alone, so each half-cell is traced on the sample's own transistors and on the same 1 mV grid of d. Along each line the two curves differ in q + qb by twice the side of the square whose diagonal lies on that line. The largest square between the metastable crossing and each stable point is that lobe's square, and the smaller lobe is the figure. A raster search for the largest square on the exported curves of three samples agreed with the bench within 0.5 mV.
 - Checks. The first point of each write sweep must show the latch holding its set data, q - qb beyond 0.9 VDD with the expected sign. The cell must flip only after the word line has reached VDD, and must be written at the last point. The forced node must stay within 1 mV of its line, and the two halves must cross once (a monostable cell, SNM 0) or three times. A failed check prints no figure.
 
-Results on the schematic at tt, in mV. Nominal figures come from ``signoff sim signoff/tile.toml margins --corner tt --samples 0 --at vdd=1.08,1.0 --at temp=0,25,85``, and the worst of 100 samples from the same command with ``--samples 100 --at vdd=1.08 --at temp=0,85`` and with ``--samples 100 --at vdd=1.0 --at temp=0,85``.
+The latch pull-ups are 0.15/0.25 um and the electrode PMOS M_PD0 is 0.30/0.25 um, lengthened from 0.13 um for standby leakage. Results on the schematic at tt, in mV. Nominal figures come from ``signoff sim signoff/tile.toml margins --corner tt --samples 0 --at vdd=1.08,1.0,1.2 --at temp=0,25,85``, and the worst of 100 samples from ``signoff sim signoff/tile.toml margins --corner tt --at vdd=1.08 --at temp=0,85`` and the same command with ``--at vdd=1.0``, which run the rows' 100 fixed-seed samples.
 
 ======  ===========  =====================  ===================  =================  ===============
 Supply  Temperature  Write margin, nominal  Write margin, worst  Read SNM, nominal  Read SNM, worst
 ======  ===========  =====================  ===================  =================  ===============
-1.08 V  0 C          337.6                  265.6                215.4              169.6
-1.08 V  25 C         345.6                                       210.4
-1.08 V  85 C         365.6                  292.6                196.0              152.0
-1.0 V   0 C          299.6                  226.6                202.8              156.4
-1.0 V   85 C         326.6                  254.6                185.3              140.7
-1.2 V   25 C         402.6                                       228.2
+1.08 V  0 C          402.6                  326.6                203.9              160.9
+1.08 V  25 C         414.6                                       196.5
+1.08 V  85 C         441.6                  364.6                175.1              133.6
+1.0 V   0 C          354.6                  279.6                195.5              152.1
+1.0 V   25 C         365.6                                       188.6
+1.0 V   85 C         392.6                  316.6                168.7              126.6
+1.2 V   0 C          475.6                                       216.1
+1.2 V   25 C         487.6                                       207.9
+1.2 V   85 C         515.6                                       184.2
 ======  ===========  =====================  ===================  =================  ===============
 
-The worst write margin is at 0 C and the worst read SNM at 85 C at both supplies. The spread is about 27 mV (one sigma) on each side of the write margin and 17 mV on each lobe. At DC the driver gates on qb carry no current, so the nominal cell is symmetric and both sides give the same figure. The first-cut figures in the Budgets section of the PulsePixelTile architecture (338 and 215 mV nominal at 0 C, 261 and 151 mV worst) agree within 5 mV.
+The worst write margin is at 0 C and the worst read SNM at 85 C at both supplies, in samples 81 and 94. The 1.0 V lines are the conditions of the write_margin_1v0 stretch row. The spread is about 23 mV (one sigma) on the write margin, 13 mV on the read SNM and 17 mV on each lobe. At DC the driver gates on qb carry no current, so the nominal cell is symmetric and both sides give the same figure.
+
+The longer pull-ups are weaker, so they give way to a write sooner and hold the high node less firmly in read. With 0.13 um pull-ups the same commands gave 265.6 mV worst write margin at 1.08 V (226.6 mV at 1.0 V) and 152.0 mV worst read SNM, so the write margin gains 61 mV and the read SNM loses 18 mV. The read SNM stays 54 mV above its limit, and its nominal figure at 1.08 V and 85 C stays above the 160 mV that the Budgets section of the PulsePixelTile architecture asks for.
+
+Each sample takes about 2.0 s of CPU at 1.08 V and 1.8 s at 1.0 V (402 s and 352 s of user time for the 200 runs of each command, with two jobs), so the 400 sampled runs at the two supplies cost about 13 minutes of CPU.
 
 Metastable start of the write sweeps
 ------------------------------------
