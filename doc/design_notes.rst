@@ -142,3 +142,30 @@ In the read condition the low node of the cell rests at about 0.15 V at 1.08 V, 
 Hold check blind to wrong data
 ------------------------------
 The hold bench accepted every latch whose q and qb were more than 0.9 VDD apart. A latch in row 7 left without an initial condition resolved to zero before the check at 1.95 ns and passed it, and the bench printed 3.603 ns. The check now asks for q - qb above 0.9 VDD, so every latch must hold the ones that the bench set. The unset-latch test bug (tests/faults/unset_latch.patch) makes both the margins and the hold bench print no figure, for their latch checks alone.
+
+Wide pull-up test bug
+---------------------
+The wide_pull_up test bug (tests/faults/wide_pull_up.patch) is a [[fault]] of signoff/tile.toml that must fail the write_margin row. It draws the pull-up on q 1.5 um wide in place of 0.15 um, a misplaced decimal point, and leaves the rest of the cell as it is. The faults check applies it to a copy and reruns the row's 200 sample runs at tt. The figures below come from copies of the project with the same edit, through the margins commands of the Cell margins section, on the schematic, in mV.
+
+=====================================  =====================  ===================  ===============
+Pull-up on q                           Write margin, nominal  Write margin, worst  Read SNM, worst
+=====================================  =====================  ===================  ===============
+0.15/0.25 um (the cell)                402.6                  326.6                133.6
+1.5/0.25 um (wide_pull_up)             140.6                  59.6                 133.5
+=====================================  =====================  ===================  ===============
+
+Nominal figures are at 1.08 V and 0 C, and the worst over 100 samples at 1.08 V, 0 and 85 C. With the bug, 42 of the 200 sample runs fall under the limit, the worst being sample 81 at 0 C, and the write of 0 to qb keeps its 402.6 mV nominal. In ``signoff run signoff/tile.toml --only faults`` the faulted row failed at 59.6 mV after 207 s with two jobs, and its 200 ngspice runs took 407 s in all, about 2.0 s each. Note that with ``--only faults`` signoff also runs every row of the specification on a clean copy, the frame included, to show which items pass without the fault.
+
+A pull-up drawn at the pull-down's width, or an access device drawn long, leaves the write margin far above the limit, so the fault uses the wider slip. Each of these was run nominal on its own copy (``signoff sim signoff/tile.toml margins --corner tt --samples 0 --at vdd=1.08,1.0 --at temp=0,85``, schematic), and the table gives the figure at 1.08 V and 0 C:
+
+=================================================  =====================
+Slip, on both halves of the latch                  Write margin, nominal
+=================================================  =====================
+Pull-ups at 0.30/0.25 um (the pull-down's width)   361.6
+Pull-ups at 0.30/0.13 um (the pull-down's size)    320.6
+Pull-ups at 0.60/0.13 um                           221.6
+Pull-ups at 1.5/0.25 um                            140.6
+Access devices at 0.15/0.25 um                     427.6
+=================================================  =====================
+
+Pull-ups of 1.5/0.13 um leave the cell unwritable at 1.08 V, and the bench then prints no write margin.
