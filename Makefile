@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: frame test unit signoff generate leakage clean
+.PHONY: frame test unit signoff generate leakage layout clean
 
 # Frame pair at one corner, figures on the terminal
 frame:
@@ -24,6 +24,10 @@ signoff:
 
 generate:
 	$(PYTHON) benches/tile_program.py
+
+# Array GDS from the kit's PCells, into build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pixel_array.py
 
 leakage:
 	$(SIGNOFF) sim signoff/tile.toml leakage --corner ff
