@@ -1,0 +1,22 @@
+import os
+
+import pya
+
+LAYERS = ["1/0", "5/0", "6/0", "8/0", "19/0", "10/0", "29/0", "30/0", "31/0"]
+
+view = pya.LayoutView()
+view.load_layer_props(os.path.join(
+    os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+index = view.load_layout("build/gds/pixel_array.gds", True)
+layout = view.cellview(index).layout()
+view.select_cell(layout.cell("pixel_quad").cell_index(), index)
+view.max_hier()
+
+# Metal 4 and 5 hide the devices, so only the layers up to metal 3 are shown
+for node in view.each_layer():
+    source = "%d/%d" % (node.source_layer, node.source_datatype)
+    node.visible = source in LAYERS
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image("doc/pixel_quad.png", 1200, 260)
