@@ -135,3 +135,67 @@ In the read condition the low node of the cell rests at about 0.15 V at 1.08 V, 
 Hold check blind to wrong data
 ------------------------------
 The hold bench accepted every latch whose q and qb were more than 0.9 VDD apart. A latch in row 7 left without an initial condition resolved to zero before the check at 1.95 ns and passed it, and the bench printed 3.603 ns. The check now asks for q - qb above 0.9 VDD, so every latch must hold the ones that the bench set. The unset-latch test bug (tests/faults/unset_latch.patch) makes both the margins and the hold bench print no figure, for their latch checks alone.
+
+Array layout
+------------
+The array is drawn by layout/pixel_array.py from the kit's sg13_lv_nmos and sg13_lv_pmos PCells, and ``make layout`` writes build/gds/pixel_array.gds. A pixel9t cell has three device bands: the latch NMOS at the bottom, the PMOS in an n-well strip that runs along the row, and the two electrode pull-downs at the top. The latch halves are mirror images about the cell's vertical axis, so both inverters and both access devices have the same shape and contacts. The cross-coupling takes two Metal1 tracks between the NMOS and PMOS bands. The electrode driver's gates on qb share one poly strip through the well edge.
+
+A quad places four pixel9t cells with a hold strip between the second and the third. The strip contains the shared Hold PMOS, the n-well tap, two substrate taps and the vertical vdd and vss straps. The quads are stepped 4 x 16 and are not mirrored.
+
+=======  ==============================================================
+Layer    Use
+=======  ==============================================================
+Metal1   device wiring, vss rails on the row boundaries
+Metal2   wl and vdd along each row, vh within each quad
+Metal3   bl and blb along each column, vdd and vss straps in each strip
+Metal4   holdb along each row
+Metal5   electrode plates
+=======  ==============================================================
+
+The electrode plates are spread evenly over the quad, strip included, so the electrode pitch is uniform although the cells are not.
+
+=============================  ====================
+Dimension                      Value
+=============================  ====================
+Pixel pitch (electrode plate)  5.04 x 4.02 um
+Array pitch (quad step)        20.16 x 4.02 um
+pixel9t cell                   4.44 x 4.02 um
+Hold strip width               2.40 um
+Array                          80.64 x 64.32 um
+=============================  ====================
+
+doc/pixel_quad.png shows one quad up to Metal3 and is rendered from the GDS by layout/render_quad.py (``klayout -zz -r layout/render_quad.py`` after ``make layout``).
+
+The quad's estimated wire loads are removed from the schematic, since the extracted capacitance replaces them and LVS compares against the schematic. The extracted netlist of ``signoff run signoff/array.toml`` (Magic, capacitance only) gives the following wiring capacitance per net, ground and coupling capacitors summed:
+
+==============  ======================================  ==========
+Net             Extracted                               Estimate
+==============  ======================================  ==========
+bl, blb         16 to 20 fF (9 fF for bl0 at the edge)  11.2 fF
+wl              18 to 19 fF                             11.2 fF
+holdb           24 fF                                   11.2 fF
+Electrode       3.3 to 4.6 fF                           1 fF
+vh, per quad    6.7 fF                                  none
+==============  ======================================  ==========
+
+The electrode plate over the row and column lines triples the electrode's wiring load, and holdb carries twice its estimate. The tile's hold, peak and frame results so far come from the schematic with the estimates, and must be rerun on the extracted array. Note that signoff/tile.toml still simulates the array from its schematic, which no longer carries any wire load.
+
+Array bench
+-----------
+The array bench runs the extracted array between schematic col_io, sense_amp and hold_stage instances, on the 20 ns cycle of the architecture. Rows 0 and 15 start opposite to the words written, so every cell of both rows must flip. The bench writes zeros to row 0 and ones to row 15, reads both rows through the sense amplifiers, and then raises Hold for row 15 at 81 ns. Every latch of rows 0 and 15 must show q - qb beyond 0.9 VDD with the expected sign before the writes, after them and before the Hold edge. The figure is the time from holdb15 at 50 % to the slowest of row 15's 16 electrodes at 0.9 VDD. With all ones in row 15, the four electrodes of each quad share their Hold PMOS, as in the hold bench.
+
+Results on the extracted array from ``signoff run signoff/array.toml -j 2``:
+
+======  ============  ===========  ============  =============================
+Corner  row15_t90_ns  Read errors  Latch errors  ngspice time, one thread
+======  ============  ===========  ============  =============================
+tt      0.950         0            0             82 s
+ss      1.506         0            0             80 s
+ff      0.696         0            0             88 s
+======  ============  ===========  ============  =============================
+
+The limit of 2.5 ns is the electrode budget at ss in the PulsePixelTile architecture (section Budgets). The first cut of the bench began with an idle cycle and took 122 s at tt with reltol 1e-4 and a 0.2 ns maximum step. Without the idle cycle it still took 120 s and gave 0.945 ns (``signoff sim signoff/array.toml array --corner tt``). The array configuration therefore uses reltol 3e-4 and the bench a 0.5 ns maximum step, which gives 0.950 ns at tt.
+
+signoff holds a row of a kind analog configuration to extracted blocks only. Because col_io, sense_amp and hold_stage are listed cells with no layout, it reports the row as met on the schematic and fails it, and signoff/pending lists it.
+
+The layout test bug (tests/faults/blb_via_unmirrored.patch) places the bit-line riser's via at its unmirrored position in both latch halves. The kit's DRC deck finds nothing in the patched GDS, and LVS reports blb0 to blb15 each without the 16 access devices of its column.

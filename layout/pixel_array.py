@@ -45,7 +45,11 @@ def stack(cell, x, y, bottom, top, pad=0.40):
 
 
 def device(cell, kind, width, length, x, y, mirror=False):
-    """A kit MOS PCell whose active area starts at (x, y), optionally mirrored in x."""
+    """A kit MOS PCell whose active area starts at (x, y), optionally mirrored in x.
+
+    Keep every width on the 10 nm grid. The PCell silently leaves the contacts out of a finger
+    under 0.3 um that is off that grid.
+    """
     key = (kind, width, length)
     if key not in devices:
         devices[key] = layout.create_cell(
@@ -128,7 +132,7 @@ for flip in (False, True):
     # inverter gate
     span(pixel, "poly", x(1.27, 1.55), 1.12, 1.92)
 
-# Cross-coupling: q drives the right gate on the lower track, qb the left gate on the upper track
+# Cross-coupled gates on two tracks
 box(pixel, "poly", 2.22, 1.18, 2.52, 1.48)
 box(pixel, "cont", 2.29, 1.25, 2.45, 1.41)
 box(pixel, "m1", 0.97, 1.23, 2.50, 1.43)
