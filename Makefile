@@ -14,7 +14,7 @@ unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop
-signoff:
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \

@@ -36,6 +36,7 @@ In the same frame run, every electrode stayed within 0.6 mV of VSS during the VC
 ## Commands
 
     make frame    # the frame pair at tt, printing its figures
+    make layout   # the array GDS from layout/pixel_array.py, in build/gds
     make test     # the project's tests and signoff run on every configuration in signoff/
 
 The sign-off tool `signoff` is needed and is not part of this project. Only SIGNOFF PASS is signed off.
