@@ -17,7 +17,7 @@ PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon sp
 
 ## Results
 
-Every figure below is from the schematic (the array is not drawn yet) and from the run named beside it.
+Every figure below is from the schematic, with the estimated wire loads that the array then carried, and from the run named beside it. The drawn array is not yet simulated in these benches.
 
 | Row | Figure | Limit | Source | Run |
 |---|---|---|---|---|
