@@ -17,7 +17,7 @@ PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon sp
 
 ## Results
 
-Every figure below is from the schematic (the array is not drawn yet) and from the run named beside it.
+Every figure below is from the schematic, with the estimated wire loads that the array then carried, and from the run named beside it. The drawn array is not yet simulated in these benches.
 
 | Row | Figure | Limit | Source | Run |
 |---|---|---|---|---|
@@ -36,6 +36,7 @@ In the same frame run, every electrode stayed within 0.6 mV of VSS during the VC
 ## Commands
 
     make frame    # the frame pair at tt, printing its figures
+    make layout   # the array GDS from layout/pixel_array.py, in build/gds
     make test     # the project's tests and signoff run on every configuration in signoff/
 
 The sign-off tool `signoff` is needed and is not part of this project. Only SIGNOFF PASS is signed off.
