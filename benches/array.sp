@@ -2,6 +2,12 @@ array bench: rows 0 and 15 written and read through the column periphery, then r
 
 .include lib/tile_fixture.sp
 
+* COLUMN AND HOLD FIXTURES
+* Schematic periphery around the extracted array, as in the tile.
+.include ../ip/col_io.sp
+.include ../ip/sense_amp.sp
+.include ../ip/hold_stage.sp
+
 * SUPPLIES
 * The array supply is named vpwr, because a node named vdd at the end of the long array line is
 * read as the parameter {vdd}.

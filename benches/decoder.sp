@@ -54,7 +54,7 @@ save wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3
     foreach k 0 1 2 3
-      save xarray.xr{$r}q{$c}.xc{$k}.q xarray.xr{$r}q{$c}.xc{$k}.qb
+      save xarray.xr{$r}q{$c}_xc{$k}_q xarray.xr{$r}q{$c}_xc{$k}_qb
     end
   end
 end
@@ -82,8 +82,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach k 0 1 2 3
       let cell_q = -1
       let cell_qb = -1
-      meas tran cell_q find v(xarray.xr{$r}q{$c}.xc{$k}.q) at=9.5n
-      meas tran cell_qb find v(xarray.xr{$r}q{$c}.xc{$k}.qb) at=9.5n
+      meas tran cell_q find v(xarray.xr{$r}q{$c}_xc{$k}_q) at=9.5n
+      meas tran cell_qb find v(xarray.xr{$r}q{$c}_xc{$k}_qb) at=9.5n
       if cell_q < -0.5 | cell_qb < -0.5 | cell_q - cell_qb < 0.9 * supply
         let start_bad = start_bad + 1
       end

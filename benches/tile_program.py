@@ -166,16 +166,23 @@ def tile_fixture():
     return lines + [".ends pins_at_rest"]
 
 
+def pixel(array, row, column):
+    """A pixel's name prefix in the extracted array, which is flat: xr0q0.xc0.q becomes xr0q0_xc0_q.
+    signoff renames a probe only below a top-level instance of the drawn cell, and the tile's array
+    sits inside xtile, so the benches name the flat nodes themselves."""
+    return f"{array}.xr{row}q{column // 4}_xc{column % 4}"
+
+
 def latch_ic(array, level=lambda row, column: 1):
     """.ic on every latch of the array at hierarchical path array. level gives q as 0, 1 or a
     parameter name, which sets q to that share of VDD."""
     lines = []
     for row in range(ROWS):
         for column in range(COLUMNS):
-            cell = f"{array}.xr{row}q{column // 4}.xc{column % 4}"
+            cell = pixel(array, row, column)
             value = level(row, column)
             high, low = {1: ("{vdd}", "0"), 0: ("0", "{vdd}")}.get(value, (f"{{{value}*vdd}}", f"{{vdd-{value}*vdd}}"))
-            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+            lines.append(f".ic v({cell}_q)={high} v({cell}_qb)={low}")
     return lines
 
 
@@ -184,8 +191,8 @@ def output_loads():
 
 
 def latch(row, column):
-    cell = f"xtile.xcore.xarray.xr{row}q{column // 4}.xc{column % 4}"
-    return f"{cell}.q", f"{cell}.qb"
+    cell = pixel("xtile.xcore.xarray", row, column)
+    return f"{cell}_q", f"{cell}_qb"
 
 
 def saves(nodes):
@@ -217,8 +224,8 @@ def measured(name, measure):
 
 
 def latch_samples(label, time):
-    cell = "xtile.xcore.xarray.xr{$row}q{$quad}.xc{$cell}"
-    return grid(measured("vq", f"find v({cell}.q) at={ns(time)}") + measured("vqb", f"find v({cell}.qb) at={ns(time)}")
+    cell = "xtile.xcore.xarray.xr{$row}q{$quad}_xc{$cell}"
+    return grid(measured("vq", f"find v({cell}_q) at={ns(time)}") + measured("vqb", f"find v({cell}_qb) at={ns(time)}")
                 + [f"echo \"latch {label} $row $&column $&vq $&vqb\" >> samples.txt"])
 
 
@@ -259,7 +266,7 @@ def frame_samples():
 def standby_control():
     """The standby runs as an ngspice control block that writes samples.txt."""
     lines = [".control", "save i(vsource_vdd) v(vdd) v(vdrv)"]
-    lines += grid(["save v(xtile.xcore.xarray.xr{$row}q{$quad}.xc{$cell}.q) v(xtile.xcore.xarray.xr{$row}q{$quad}.xc{$cell}.qb)"])
+    lines += grid(["save v(xtile.xcore.xarray.xr{$row}q{$quad}_xc{$cell}_q) v(xtile.xcore.xarray.xr{$row}q{$quad}_xc{$cell}_qb)"])
     for run, data in (("ones", 1), ("zeros", 0)):
         lines += ["", f"* ALL {run.upper()}"]
         if data != 1:

@@ -35,13 +35,13 @@ def test_latches_start_from_the_inverse_of_the_first_load():
     assert len(lines) == plan.ROWS * plan.COLUMNS
     first = {row: data for start, kind, row, data in reversed(plan.cycles()) if kind == "write" and start < plan.timeline()["hold_rise_A"]}
     for line in lines:
-        row, quad, cell = map(int, re.match(r"\.ic v\(xarray\.xr(\d+)q(\d)\.xc(\d)\.q\)", line).groups())
-        q_high = ".q)={vdd}" in line and ".qb)=0" in line
-        q_low = ".q)=0" in line and ".qb)={vdd}" in line
+        row, quad, cell = map(int, re.match(r"\.ic v\(xarray\.xr(\d+)q(\d)_xc(\d)_q\)", line).groups())
+        q_high = "_q)={vdd}" in line and "_qb)=0" in line
+        q_low = "_q)=0" in line and "_qb)={vdd}" in line
         assert q_high != q_low
         assert q_high == (first[row][4 * quad + cell] == 0)
 
 
 def test_parameter_sets_the_share_of_the_supply():
     line = plan.latch_ic("xarray", lambda row, column: "data")[0]
-    assert line == ".ic v(xarray.xr0q0.xc0.q)={data*vdd} v(xarray.xr0q0.xc0.qb)={vdd-data*vdd}"
+    assert line == ".ic v(xarray.xr0q0_xc0_q)={data*vdd} v(xarray.xr0q0_xc0_qb)={vdd-data*vdd}"
