@@ -129,7 +129,7 @@ foreach t xtile xstar
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3
       foreach k 0 1 2 3
-        save v({$t}.xcore.xarray.xr{$r}q{$c}.xc{$k}.q) v({$t}.xcore.xarray.xr{$r}q{$c}.xc{$k}.qb)
+        save v({$t}.xcore.xarray.xr{$r}q{$c}_xc{$k}_q) v({$t}.xcore.xarray.xr{$r}q{$c}_xc{$k}_qb)
       end
     end
   end
@@ -148,8 +148,8 @@ foreach t xtile xstar
       foreach k 0 1 2 3
         let vq = 0
         let vqb = 0
-        meas tran vq find v({$t}.xcore.xarray.xr{$r}q{$c}.xc{$k}.q) at=1.95n
-        meas tran vqb find v({$t}.xcore.xarray.xr{$r}q{$c}.xc{$k}.qb) at=1.95n
+        meas tran vq find v({$t}.xcore.xarray.xr{$r}q{$c}_xc{$k}_q) at=1.95n
+        meas tran vqb find v({$t}.xcore.xarray.xr{$r}q{$c}_xc{$k}_qb) at=1.95n
         if vq - vqb <= 0.9 * supply
           let bad = bad + 1
         end

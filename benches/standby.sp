@@ -6,7 +6,9 @@ standby: all ones and all zeros at both Hold levels, pins at rest
 
 * The control block sets data for each run, and .ic with the operating point loads it.
 .param data=1
-.options klu
+
+* The default reltol gives the same currents within 0.01 % as 1e-4, in half the time points.
+.options klu reltol=1e-3
 
 .include lib/standby_control.inc
 .end

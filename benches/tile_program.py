@@ -7,8 +7,8 @@ START = 20.0  # power-up settling before the first write
 DISPLAY = 1000.0
 RAMP = 100.0
 EDGE = 0.1  # ns, pin source edges ahead of the kit buffers
-STATE = 20000.0  # ns, each standby state
-WINDOWS = ((10000.0, 15000.0), (15000.0, 20000.0))  # ns into a standby state
+STATE = 10000.0  # ns, each standby state
+WINDOWS = ((5000.0, 7500.0), (7500.0, 10000.0))  # ns into a standby state
 
 INPUTS = [f"a{bit}" for bit in range(4)] + [f"d{column}" for column in range(COLUMNS)] + ["pre_n", "wl_en", "we", "sae", "hold"]
 

@@ -10,7 +10,7 @@ def test_late_edges_keep_their_rise_time():
     line = plan.pwl("hold", [], [(120660.0, 1), (160660.0, 0)])
     assert "120660n {0*vdd} 120660.1n {1*vdd}" in line
     assert "160660n {1*vdd} 160660.1n {0*vdd}" in line
-    assert "20000n {0*vdd} 20000.1n {1*vdd}" in plan.pwl("hold", [], plan.standby_hold_edges())
+    assert "10000n {0*vdd} 10000.1n {1*vdd}" in plan.pwl("hold", [], plan.standby_hold_edges())
 
 
 def test_every_pwl_time_rises():

@@ -24,6 +24,10 @@ def copy_project(target):
         if name and (ROOT / name).is_file():
             (target / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(ROOT / name, target / name)
+    # the tile benches simulate the drawn array, whose GDS is built, never committed
+    tool("klayout")
+    built = subprocess.run(["make", "layout"], cwd=target, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
     return target
 
 
