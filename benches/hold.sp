@@ -53,8 +53,13 @@ xlc e0_0 e0_1 e0_2 e0_3 e0_4 e0_5 e0_6 e0_7 e0_8 e0_9 e0_10 e0_11 e0_12 e0_13 e0
 
 .options klu noinit
 
+* STARTING STATE
+* The common electrode starts at its level. Under uic it would otherwise step from 0 V to vito
+* through the 50 ohm source at t = 0 and kick every electrode by about 1.5 V.
+.ic v(vcom_dac)={vito} v(vcom)={vito}
+
 .control
-save v(hold) v(vdd) v(xtile.holdb0) v(xtile.holdb15)
+save v(hold) v(vdd) v(vcom) v(vcom_dac) v(xtile.holdb0) v(xtile.holdb15)
 save v(e15_0) v(e15_1) v(e15_2) v(e15_3) v(e15_4) v(e15_5) v(e15_6) v(e15_7) v(e15_8) v(e15_9) v(e15_10) v(e15_11) v(e15_12) v(e15_13) v(e15_14) v(e15_15)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3
@@ -86,6 +91,30 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "latches not holding ones: $&bad"
 
+* ELECTRODES AND VCOM BEFORE THE EDGE
+* Every row-15 electrode must sit below 0.1 VDD over the last 0.45 ns before the Hold source moves,
+* and VCOM within 10 mV of its source. Sentinels start at failing levels.
+let low = 0.1 * supply
+let electrodes_high = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let v_el = supply
+  meas tran v_el max v(e15_{$c}) from=1.5n to=1.95n
+  if v_el >= low
+    let electrodes_high = electrodes_high + 1
+  end
+end
+echo "row-15 electrodes not at VSS: $&electrodes_high"
+let vcom_level = 0
+let vcom_source = 1
+meas tran vcom_level find v(vcom) at=1.95n
+meas tran vcom_source find v(vcom_dac) at=1.95n
+let vcom_off = abs(vcom_level - vcom_source)
+let vcom_moved = 0
+if vcom_off > 0.01
+  let vcom_moved = 1
+end
+echo "vcom away from its source: $&vcom_moved"
+
 * EDGE TIMES
 let half = 0.5 * supply
 let high = 0.9 * supply
@@ -112,7 +141,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "measures failed: $&missing"
 
-if bad = 0 & missing = 0 & supply > 0.5
+if bad = 0 & electrodes_high = 0 & vcom_moved = 0 & missing = 0 & supply > 0.5
   let last_row = (t_last - t_pin) * 1e9
   let first_row = (t_row0 - t_pin) * 1e9
   let stage = (t_row15 - t_row0) * 1e9 / 15

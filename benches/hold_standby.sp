@@ -108,25 +108,48 @@ xbuf_wl15 wl15 0 drive 0 sg13g2_buf_2
 
 .options klu noinit
 
+* STARTING STATE
+* VCOM starts at its level, so that uic does not step it from 0 V at t = 0.
+.ic v(vcom_dac)={vito} v(vcom)={vito}
+
 .control
-save vchain#branch v(vdd_chain) v(hold) v(holdb0) v(holdb15)
+save vchain#branch v(vdd_chain) v(hold)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(holdb{$r})
+end
 tran 0.5n 40n uic
 
+* SUPPLY AND ROW LINES IN EACH STATE
+* Every Hold line must sit within 0.1 VDD of its rail at the end of each state. Each level starts
+* at the wrong rail, so a failed measure counts as a wrong line.
+let supply = 0
+meas tran supply find v(vdd_chain) at=19n
+let wrong_lines = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level_hold_low = 0
+  let level_hold_high = supply
+  meas tran level_hold_low find v(holdb{$r}) at=19n
+  meas tran level_hold_high find v(holdb{$r}) at=39n
+  if level_hold_low < 0.9 * supply | level_hold_high > 0.1 * supply
+    let wrong_lines = wrong_lines + 1
+  end
+end
+echo "hold lines not at their rail: $&wrong_lines"
+
 * AVERAGE OVER THE LAST 5 NS OF EACH STATE
+* Both sentinels are zero, and the chain draws current from its source in each state, so a
+* failed measure prints no figure.
 let low = 0
 let high = 0
-let holdb_low = 0
-let holdb_high = 0
 meas tran low avg vchain#branch from=15n to=20n
 meas tran high avg vchain#branch from=35n to=40n
-meas tran holdb_low find v(holdb15) at=19n
-meas tran holdb_high find v(holdb15) at=39n
-if low < 0 & high < 0 & holdb_low > 0.9 * v(vdd_chain)[0] & holdb_high < 0.1
+if low < 0 & high < 0 & wrong_lines = 0 & supply > 0.5
   let low_ua = -1e6 * low
   let high_ua = -1e6 * high
   echo "chain_standby_hold_low_ua = $&low_ua"
   echo "chain_standby_hold_high_ua = $&high_ua"
 end
+rusage all
 .endc
 
 .end
