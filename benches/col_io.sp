@@ -373,6 +373,47 @@ while k < 2
   let k = k + 1
 end
 let excess = precharge - recharge
+
+* PRECHARGE LEVEL AND ENABLE AT REST
+* Each precharge must bring both bit lines to within 1 % of VDD by the time the precharge gate
+* starts to rise, including those after a read or a write left a line near 0 V. The enable must
+* stay below 0.1 VDD through the idle cycle and through every read, since we is low there.
+compose pulse_start values 20n 40n 60n 80n 100n 120n 140n 160n
+let precharge_low = 2 * supply
+let k = 0
+while k < length(pulse_start)
+  let rise_from = pulse_start[k] + 4n
+  let t_end = -1
+  meas tran t_end when v(xcolio.pch_g)=$&low rise=1 td=$&rise_from
+  if t_end < 0 | t_end > pulse_start[k] + 6n
+    let failed = failed + 1
+  end
+  foreach line bl blb
+    let v_end = -1
+    meas tran v_end find v($line) at=$&t_end
+    if v_end < precharge_low
+      let precharge_low = v_end
+    end
+  end
+  let k = k + 1
+end
+compose idle_from values 20n 105.5n 145.5n 165.5n
+compose idle_to values 40n 120n 160n 180n
+let enable_idle = 0
+let k = 0
+while k < length(idle_from)
+  let from = idle_from[k]
+  let to = idle_to[k]
+  let enable_peak = supply
+  meas tran enable_peak max v(xcolio.wen) from=$&from to=$&to
+  if enable_peak > enable_idle
+    let enable_idle = enable_peak
+  end
+  let k = k + 1
+end
+if precharge_low < 0.99 * supply | enable_idle > low | gap <= 0
+  let failed = failed + 1
+end
 let over_control = excess - control_high
 
 * FIGURES
@@ -393,6 +434,8 @@ if start_bad = 0 & failed = 0
   let cap_ff = bitline_cap * 1e15
   let split_early_mv = split_early * 1000
   let split_sae_mv = split_sae * 1000
+  let precharge_low_mv = precharge_low * 1000
+  let enable_idle_mv = enable_idle * 1000
   echo "control_we_low_fc = $&control_low_fc"
   echo "control_we_high_fc = $&control_high_fc"
   echo "control_colio_fc = $&control_colio_fc"
@@ -406,13 +449,15 @@ if start_bad = 0 & failed = 0
   echo "write_excess_fc = $&excess_fc"
   echo "write_excess_over_control_fc = $&over_control_fc"
   echo "break_before_make_ps = $&gap_ps"
+  echo "precharge_end_low_mv = $&precharge_low_mv"
+  echo "enable_idle_peak_mv = $&enable_idle_mv"
   echo "bitline_cap_ff = $&cap_ff"
   echo "col_write_errors = $&write_errors"
   echo "col_read_errors = $&read_errors"
   echo "read_split_3p5ns_mv = $&split_early_mv"
   echo "read_split_at_sae_mv = $&split_sae_mv"
 else
-  echo "starting state not proven or a measure failed, so no figures"
+  echo "starting state not proven, a measure failed or a check failed, so no figures"
 end
 rusage all
 .endc

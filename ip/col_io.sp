@@ -2,7 +2,7 @@
 
 * INPUT PAIRS
 xpre_in_n pre_b pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xpre_in_p pre_b pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ off at rest, long for leakage
+xpre_in_p pre_b pre_n vdd vdd sg13_lv_pmos w=0.15u l=0.25u $ off at rest, long for leakage
 xpre_buf_n1 pre_t pre_b stack_pre vss sg13_lv_nmos w=0.15u l=0.13u $ off at rest, stacked
 xpre_buf_n2 stack_pre pre_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ off at rest, stacked
 xpre_buf_p pre_t pre_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ on at rest
@@ -11,12 +11,12 @@ xwe_in_n we_b we stack_we vss sg13_lv_nmos w=0.15u l=0.13u $ off at rest, stacke
 xwe_in_n2 stack_we we vss vss sg13_lv_nmos w=0.15u l=0.13u $ off at rest, stacked
 xwe_in_p we_b we vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ on at rest
 xwe_buf_n we_t we_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ on at rest
-xwe_buf_p we_t we_b vdd vdd sg13_lv_pmos w=0.3u l=0.35u $ off at rest, long for leakage
+xwe_buf_p we_t we_b vdd vdd sg13_lv_pmos w=0.15u l=0.35u $ off at rest, long for leakage
 
 xd_in_n d_b d vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xd_in_p d_b d vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ d is static at rest, long for leakage
+xd_in_p d_b d vdd vdd sg13_lv_pmos w=0.15u l=0.25u $ d is static at rest, long for leakage
 xd_buf_n d_t d_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xd_buf_p d_t d_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ long for leakage
+xd_buf_p d_t d_b vdd vdd sg13_lv_pmos w=0.15u l=0.25u $ long for leakage
 
 * BREAK BEFORE MAKE
 * The write enable needs the precharge gate high, and the precharge gate stays high until the
@@ -28,21 +28,21 @@ xen_pa wen_b we_t vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ on at rest
 xen_pb wen_b pre_t vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ parallel pull-up
 xen_pc wen_b pch_g vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ parallel pull-up
 xwen_n wen wen_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ on at rest
-xwen_p wen wen_b vdd vdd sg13_lv_pmos w=0.3u l=0.35u $ off at rest, long for leakage
+xwen_p wen wen_b vdd vdd sg13_lv_pmos w=0.15u l=0.35u $ off at rest, long for leakage
 
 xpg_na pch_gb pre_t vss vss sg13_lv_nmos w=0.15u l=0.13u $ on at rest
 xpg_nb pch_gb wen vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xpg_pa pch_m pre_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked pull-up, off at rest
-xpg_pb pch_gb wen pch_m vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked pull-up
+xpg_pa pch_m pre_t vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ stacked pull-up, off at rest
+xpg_pb pch_gb wen pch_m vdd sg13_lv_pmos w=0.2u l=0.13u $ stacked pull-up
 xpg_drv_n pch_g pch_gb stack_pg vss sg13_lv_nmos w=0.15u l=0.13u $ off at rest, stacked
 xpg_drv_n2 stack_pg pch_gb vss vss sg13_lv_nmos w=0.15u l=0.13u $ off at rest, stacked
-xpg_drv_p pch_g pch_gb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ on at rest, three gates
+xpg_drv_p pch_g pch_gb vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ on at rest, three gates
 
 * DATA LATCH
 * d changes on the same edge as pre_n, while the enable of the last write is still high. The latch
 * opens only once the precharge is on, so new data never reaches the bit lines through an old enable.
-xdl_in_pa dl_pm d_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clocked inverter
-xdl_in_pb dl_b pch_g dl_pm vdd sg13_lv_pmos w=0.3u l=0.13u $ open while precharge is on
+xdl_in_pa dl_pm d_t vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ clocked inverter
+xdl_in_pb dl_b pch_g dl_pm vdd sg13_lv_pmos w=0.15u l=0.13u $ open while precharge is on
 xdl_in_nb dl_b pch_gb dl_nm vss sg13_lv_nmos w=0.15u l=0.13u $ open while precharge is on
 xdl_in_na dl_nm d_t vss vss sg13_lv_nmos w=0.15u l=0.13u $ clocked inverter
 xdl_n dl dl_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ drives one write gate
@@ -53,15 +53,16 @@ xdl_kp_nb dl_b pch_g dl_knm vss sg13_lv_nmos w=0.15u l=0.13u $ weak keeper, clos
 xdl_kp_na dl_knm dl vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
 
 * PRECHARGE AND EQUALISER
-xpch_bl bl pch_g vdd vdd sg13_lv_pmos w=0.3u l=0.18u $ 16 fF to VDD in under 1 ns, little gate charge
-xpch_blb blb pch_g vdd vdd sg13_lv_pmos w=0.3u l=0.18u $ 16 fF to VDD in under 1 ns, little gate charge
-xeq bl pch_g blb vdd sg13_lv_pmos w=0.2u l=0.18u $ evens out the last millivolts
+xpch_bl bl pch_g vdd vdd sg13_lv_pmos w=0.2u l=0.18u $ 16 fF to VDD well inside 5 ns, little gate charge
+xpch_blb blb pch_g vdd vdd sg13_lv_pmos w=0.2u l=0.18u $ 16 fF to VDD well inside 5 ns, little gate charge
+xeq bl pch_g blb vdd sg13_lv_pmos w=0.15u l=0.18u $ evens out the last millivolts
 
 * WRITE DRIVER
-xwr_bl_en bl wen wr_bl vss sg13_lv_nmos w=0.4u l=0.13u $ holds bl down against the cell pull-up
-xwr_bl_d wr_bl dl_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ stacked with the enable for leakage
-xwr_blb_en blb wen wr_blb vss sg13_lv_nmos w=0.4u l=0.13u $ holds blb down against the cell pull-up
-xwr_blb_d wr_blb dl vss vss sg13_lv_nmos w=0.4u l=0.13u $ stacked with the enable for leakage
+* The data devices sit on the bit lines and share one enable device at the foot, because only one
+* side conducts in a write. The enable gate then carries one device in place of two.
+xwr_bl_d bl dl_b wr_foot vss sg13_lv_nmos w=0.4u l=0.13u $ holds bl down against the cell pull-up
+xwr_blb_d blb dl wr_foot vss sg13_lv_nmos w=0.4u l=0.13u $ holds blb down against the cell pull-up
+xwr_en wr_foot wen vss vss sg13_lv_nmos w=0.4u l=0.13u $ shared, stacked with the data device for leakage
 
 * LOCAL WIRES
 xwpch pch_g vss cparasitic c=0.8f
