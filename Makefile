@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: frame test unit signoff generate leakage clean
+.PHONY: frame test unit signoff generate leakage crossings clean
 
 # Frame pair at one corner, figures on the terminal
 frame:
@@ -27,6 +27,22 @@ generate:
 
 leakage:
 	$(SIGNOFF) sim signoff/tile.toml leakage --corner ff
+
+# Crossings outside CI, as process:supply:temperature
+CROSSING_CASES = ss:1.08:0 ff:1.08:85 ff:1.32:0
+CROSSING_BENCHES = hold col_io standby margins
+
+# Every bench once at every case, nominal; any failed run fails the target
+crossings:
+	@status=0; \
+	for case in $(CROSSING_CASES); do \
+	  process=$${case%%:*}; rest=$${case#*:}; supply=$${rest%%:*}; temp=$${rest#*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim signoff/tile.toml $$bench --corner $$process --at vdd=$$supply --at temp=$$temp \
+	      --samples 0 -j 1 --out build/crossings/$$bench-$$process-$${supply}v-$${temp}c || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -42,45 +42,62 @@ Column control charge
 ---------------------
 The col_io bench runs one col_io, one sense_amp and a column of 16 pixel9t cells on the 5 ns table, with col_io, the sense amplifier, the cells and the kit pin buffers each on its own supply. Every charge below is integrated from the pre_n fall to 3 ns after the pre_n rise, so the window also covers the write driver turning on. The bit line's own recharge is its charge, read from a known-current charging curve of blb at rest, between its level as the precharge gate starts to fall and its level as it starts to rise.
 
-Figures of the col_io bench on the schematic, from `signoff sim signoff/tile.toml col_io --corner CORNER` at each corner:
+The bench prints no figure unless every precharge brings both bit lines to within 1 % of VDD by the time the precharge gate starts to rise (the precharge window closes 5 ns after the pre_n fall), the enable stays below 0.1 VDD through the idle cycle and through every read, and the break-before-make gap is positive on both pre_n edges. Every precharge is checked, including those after a read or a write that left a line near 0 V.
 
-==================================  =======  =======  =======  =======  =======
-Figure                              tt       ss       ff       sf       fs
-==================================  =======  =======  =======  =======  =======
-control_we_low_fc                   12.6     11.0     15.2     11.2     11.1
-control_we_high_fc                  24.9     21.8     29.7     22.0     22.1
-write_blb_precharge_fc              46.8     42.9     52.4     41.9     41.9
-write_blb_recharge_fc               20.9     20.0     21.7     18.7     18.8
-write_excess_over_control_fc        1.1      1.1      1.0      1.2      1.0
-break_before_make_ps                58       106      37       80       64
-bitline_cap_ff                      15.3     16.5     14.1     15.3     15.3
-col_write_errors, col_read_errors   0, 0     0, 0     0, 0     0, 0     0, 0
-read_split_at_sae_mv                1233     1105     1359     1110     1107
-==================================  =======  =======  =======  =======  =======
+Figures of the col_io bench on the schematic, from `signoff sim signoff/tile.toml col_io --corner CORNER -j 1` at each corner on the current column. The first row repeats the same figure from the column before the cut below.
 
-The write driver does not fight the precharge. A write that follows a write draws 46.8 fC at tt, which is the 20.9 fC recharge of its bit lines plus 25.9 fC, and that excess is within 1.1 fC of the 24.9 fC drawn by the same pulse when both bit lines start at VDD. On both pre_n edges the enable stays below 0.1 VDD while the precharge gate is below 0.9 VDD, with at least 37 ps to spare (ff). A fight would add hundreds of femtocoulombs.
+=====================================  =======  =======  =======  =======  =======
+Figure                                 tt       ss       ff       sf       fs
+=====================================  =======  =======  =======  =======  =======
+control_we_high_fc, before the cut     24.9     21.8     29.7     22.0     22.1
+control_we_high_fc                     21.2     18.6     25.3     18.6     19.0
+control_we_low_fc                      10.6     9.2      12.7     9.4      9.3
+write_blb_precharge_fc                 42.8     39.3     47.6     37.9     38.3
+write_blb_recharge_fc                  20.3     19.5     21.2     18.1     18.3
+write_excess_over_control_fc           1.2      1.2      1.2      1.1      1.0
+break_before_make_ps                   52       100      36       74       53
+precharge_end_low_mv                   1202     1082     1323     1082     1082
+enable_idle_peak_mv                    11       9        18       10       8
+bitline_cap_ff                         15.2     16.4     14.0     15.2     15.2
+col_write_errors, col_read_errors      0, 0     0, 0     0, 0     0, 0     0, 0
+read_split_at_sae_mv                   1223     1098     1347     1102     1099
+=====================================  =======  =======  =======  =======  =======
+
+The write driver does not fight the precharge. A write that follows a write draws 42.8 fC at tt, which is the 20.3 fC recharge of its bit lines plus 22.4 fC, and that excess is within 1.2 fC of the 21.2 fC drawn by the same pulse when both bit lines start at VDD. A fight would add hundreds of femtocoulombs.
 
 The 35 fC that the first cut of this bench reported for a pulse with both bit lines at VDD was mostly a bit-line recharge. Its stimulus held we high from 0 ns, so the enabled write driver pulled blb down before the first precharge, and the data latch also came out of the operating point opposite to d and flipped in that pulse. The bench now keeps we low until the second measured pulse and loads the latch with a pulse at 0 ns.
 
-The control charge is still larger than the bit line's own charge. To split it by stage, a copy of col_io with every PMOS on its own supply was run through the same stimulus at tt (the copy is not kept in the project). Per pulse:
+Where the charge goes
+~~~~~~~~~~~~~~~~~~~~~
 
-===============================================  ==============  ==================
-Stage (nodes)                                    Idle, we low    Write after write
-===============================================  ==============  ==================
-pre_n input pair (pre_b, pre_t)                  4.5 fC          4.6 fC
-Write enable (wen_b, wen, enable gates)          0               6.8 fC
-Precharge gate (pch_gb, pch_g, latch clock)      8.0 fC          8.0 to 8.7 fC
-Data input pair and latch (d_b, d_t, dl_b, dl)   0               4.1 to 6.3 fC
-sense_amp supply                                 0               0.6 fC at most
-Cells                                            0               0
-===============================================  ==============  ==================
+To split the charge by stage, the col_io bench deck was run at sf with a copy of col_io in which every device has its own 0 V source on each terminal tied to VDD or VSS, and one on its gate (the copy is not kept in the project). The run goes to 100 ns with a 20 ps maximum step, and the col_io totals agree within 0.3 fC with control_colio_fc of the bench. Each stage below is the VDD charge of its devices over the bench's window in fC, before the cut and after it (before / after). The write after a write is the bench's window at 80 ns, where d rises.
 
-The data stage costs 4.1 fC when d rises and 6.3 fC when it falls, and only when d changes. The we input pair adds 2.0 fC in a cycle where we changes. The kit pin buffers of the bench draw a further 28.6 fC, which is not tile charge. At about 25 fC a write pulse, the 512 column writes of a frame pair (16 columns, 32 writes) take about 15 pJ of column control at tt, next to about 13 pJ for the bit lines, where the energy budget allows 6 pJ for pin buffers and column control together.
+=================================  ==============  ================  =================
+Stage (nodes)                      Idle, we low    First write,      Write after
+                                                   lines at VDD      write
+=================================  ==============  ================  =================
+pre_n input pair (pre_b, pre_t)    4.10 / 3.62     4.18 / 3.73       4.18 / 3.71
+we input pair (we_b, we_t)         0               1.87 / 1.24       0
+d input pair (d_b, d_t)            0               1.56 / 1.05       1.56 / 1.05
+Precharge gate (pch_gb, pch_g)     7.26 / 5.88     7.62 / 6.28       7.71 / 6.33
+Write enable (wen_b, wen)          0               4.36 / 3.31       6.20 / 4.72
+Data latch (dl_b, dl)              0               1.92 / 2.49       2.04 / 2.28
+Precharge and equaliser devices    0               0.22 / 0.16       19.31 / 19.46
+col_io in all                      11.38 / 9.51    21.71 / 18.27     41.00 / 37.55
+=================================  ==============  ================  =================
 
-Fix, not made yet:
+Nearly all of it is the swing of the control nodes themselves. The precharge gate pair and the enable pair each swing once in every write, and the pre_n pair in every pulse. Their largest loads were the two 0.4 um enable gates on wen, the three precharge gates on pch_g with their 0.8 fF of local wire, and the wide PMOS of the enable and input inverters. Short-circuit current is small, because every gate is a small inverter with sharp inputs. Taken as the smaller of each gate's pull-up and pull-down current, it comes to 1.4 to 1.5 fC of a write pulse before the cut and 1.1 to 1.3 fC after. The data latch pays 3.6 fC in the window where d falls and about 2 fC where it rises, and only when d changes. The sense amplifier adds 0.5 fC at most, and the cells nothing.
 
-- Within col_io, pch_g can come from one NAND2 of pre_b and wen_b in place of the NOR2 and its inverter, and the data latch clocked from wen and wen_b, since those also open it only once the enable is off. This removes the pch_gb node and the latch clock load on pch_g, roughly 2 to 3 fC a pulse once the wider NAND2 inputs are counted. The leakage stacks and long PMOS on switching nodes (pre_buf_n1 and n2, pg_drv_n and n2, wen_p at L = 0.35 um) cost another 1 to 2 fC, to be traded against the 0.20 uA periphery share.
-- About 20 fC of every pulse is the same pch_g and wen logic repeated in all 16 columns. One generator driving the 16 columns would leave each column its precharge, equaliser, latch clock and enable gates with their local wire (about 7 fC, estimated from the kit's gate capacitance) plus a sixteenth of the generator and of three 64 um lines, about 11 fC in all, which would save about 5 pJ a frame pair. This changes the ports of col_io and the rule that each input enters through its own inverter pair, so it needs the same review as the plan.
+The cut keeps the logic and changes devices only:
+
+- The two write paths share one enable device at the foot (0.4/0.13 um), with the data devices on the bit lines. Only one side conducts in a write, so wen drives one gate in place of two, and each side still pulls through two 0.4 um devices in series. The data latch draws a little more after the cut, since its outputs now drive gates whose drains sit on the bit lines.
+- The precharge devices go from 0.3 to 0.2 um and the equaliser from 0.2 to 0.15 um, at the same 0.18 um length. A bit line still reaches VDD well before the precharge gate rises at ss (precharge_end_low_mv above).
+- The pull-ups of the precharge-gate NOR and the pch_g driver go from 0.3 to 0.2 um. The break-before-make gap stays at 36 ps or more at the five corners.
+- The PMOS that sit off at rest keep their length and go to 0.15 um: the enable inverter (0.35 um), the we, d and pre_n input pairs (0.25 and 0.35 um), and the clocked inverter of the data latch.
+
+Every changed PMOS is narrower at the same length, and no device is added that sits off with VDD across it, so the column leaks no more at rest. The standby bench has not been run on the new column yet.
+
+A write pulse with both bit lines at VDD now draws 21.2 fC at tt, against 24.9 fC, and 18.6 fC at sf, against 22.0 fC. It is still larger than the bit line's own recharge of about 20 fC. About 20 fC of every pulse is the same pre_n, pch_g and wen logic repeated in all 16 columns. One generator driving the 16 columns would leave each column its precharge devices, latch clock and enable gate, and would save about 5 pJ a frame pair. This changes the ports of col_io and the rule that each input enters through its own inverter pair, so it needs the same review as the plan.
 
 A read also discharges its bit line almost fully (1.23 V of split at sae at tt), because 16 cells load it lightly, so each read costs a full recharge as well.
 
@@ -132,6 +149,37 @@ Read disturb and the latch check
 --------------------------------
 In the read condition the low node of the cell rests at about 0.15 V at 1.08 V, so q - qb is about 0.93 V, under the 0.97 V that the 0.9 VDD check asks for. The write sweeps therefore begin with the word line low and raise it within the sweep.
 
+Starting state of the hold benches
+----------------------------------
+The hold bench starts with uic from .ic on every latch. Under uic VCOM stepped from 0 V to vito through the 50 ohm source at t = 0 and kicked every electrode to about 1.5 V at ss, and the latches dipped to 0.93 V before the chain settled. VCOM and its source node now start at vito by .ic. The bench prints no figure unless every row-15 electrode stays below 0.1 VDD from 1.5 to 1.95 ns, just before the Hold source moves at 2 ns, and VCOM is within 10 mV of its source at 1.95 ns. The raised-electrode test bug (tests/faults/raised_electrode.patch) forces 200 uA into e15_3 until 1.9 ns, and the bench then flags the electrodes of that quad and prints no figure.
+
+The figure moves by less than 0.1 %. last_row_t90_ns is 3.728 ns at tt and 6.366 ns at ss, against 3.727 and 6.365 ns with the VCOM step (`signoff sim signoff/tile.toml hold --corner tt -j 1` and `--corner ss`, schematic). Each run takes about 45 s.
+
+The hold_standby bench compared the last Hold line against 0.9 times the supply at its first time point, which is 0 V under uic, and a failed measure of the Hold-high level passed its check. It now reads the supply at 19 ns, checks all 16 Hold lines within 0.1 VDD of their rail at the end of both states, starts every level at the wrong rail, and starts VCOM at vito. At tt it gives 0.028 uA with Hold low and 0.0087 uA with Hold high (`signoff sim signoff/tile.toml hold_standby --corner tt -j 1`, schematic).
+
 Hold check blind to wrong data
 ------------------------------
 The hold bench accepted every latch whose q and qb were more than 0.9 VDD apart. A latch in row 7 left without an initial condition resolved to zero before the check at 1.95 ns and passed it, and the bench printed 3.603 ns. The check now asks for q - qb above 0.9 VDD, so every latch must hold the ones that the bench set. The unset-latch test bug (tests/faults/unset_latch.patch) makes both the margins and the hold bench print no figure, for their latch checks alone.
+
+Crossings
+---------
+Slow and cold, fast and hot at low supply, and fast and cold are run outside CI. `make crossings` runs the hold, col_io, standby and margins benches once at each case, without mismatch samples, as `signoff sim signoff/tile.toml BENCH --corner PROCESS --at vdd=SUPPLY --at temp=TEMP --samples 0 -j 1`. The figures below come from that target with the hold, col_io and margins benches, on the schematic. The standby bench has not been run at these cases yet.
+
+=====================================  ======================  ==============  ===============  ==============
+Figure                                 Row limit               ss, 1.08 V,     ff, 1.08 V,      ff, 1.32 V,
+                                                               0 C             85 C             0 C
+=====================================  ======================  ==============  ===============  ==============
+hold: last_row_t90_ns                  at most 10              5.69            3.91             2.52
+hold: stage_delay_ns                                           0.291           0.201            0.127
+hold: electrode_t90_ns                                         1.02            0.68             0.47
+margins: write_margin_mv, nominal      at least 120 (samples)  350.6           490.6            598.6
+margins: read_snm_mv, nominal          at least 80 (samples)   234.0           142.2            192.1
+col_io: control_we_high_fc                                     18.3            20.3             24.4
+col_io: break_before_make_ps                                   93              54               32
+col_io: precharge_end_low_mv                                   1082            1082             1323
+col_io: write and read errors                                  0, 0            0, 0             0, 0
+col_io: read_split_at_sae_mv                                   1098            1101             1350
+=====================================  ======================  ==============  ===============  ==============
+
+Every block works at the three cases, and no figure misses a row limit. The margins rows are judged on the worst of 100 mismatch samples at tt, so the nominal figures here are not the row figures. The read SNM at ff, 1.08 V, 85 C is the smallest of all cases run so far, below the 152 mV that the worst of 100 samples reaches at tt. Its spread is about 17 mV on each lobe at tt.
+

@@ -1,0 +1,34 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from test_unset_latch import HOLD, copy_project, printed, simulate, tool
+
+PATCH = Path(__file__).resolve().parent / "faults" / "raised_electrode.patch"
+
+
+@pytest.fixture
+def raised(tmp_path):
+    tool("ngspice")
+    project = copy_project(tmp_path)
+    applied = subprocess.run([tool("patch"), "-p1", "--batch", "-i", str(PATCH)], cwd=project,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return project
+
+
+def test_intact_hold_bench_proves_its_electrodes(tmp_path):
+    tool("ngspice")
+    summary, log = simulate(copy_project(tmp_path), "hold")
+    assert printed(HOLD, log, summary) == list(HOLD), summary
+    assert "row-15 electrodes not at VSS: 0" in log
+    assert "vcom away from its source: 0" in log
+
+
+def test_raised_electrode_stops_the_hold_bench(raised):
+    summary, log = simulate(raised, "hold")
+    assert printed(HOLD, log, summary) == [], summary
+    assert "latches not holding ones: 0" in log
+    assert "row-15 electrodes not at VSS: 0" not in log
+    assert "row-15 electrodes not at VSS:" in log
