@@ -181,5 +181,5 @@ col_io: write and read errors                                  0, 0            0
 col_io: read_split_at_sae_mv                                   1098            1101             1350
 =====================================  ======================  ==============  ===============  ==============
 
-Every block works at the three cases, and no figure misses a row limit. The margins rows are judged on the worst of 100 mismatch samples at tt, so the nominal figures here are not the row figures. The read SNM at ff, 1.08 V, 85 C is the smallest of all cases run so far, below the 152 mV that the worst of 100 samples reaches at tt. Its spread is about 17 mV on each lobe at tt.
+Every block works at the three cases, and no figure misses a row limit. The margins rows are judged on the worst of 100 mismatch samples at tt, so the nominal figures here are not the row figures. The read SNM at ff, 1.08 V, 85 C is the smallest nominal figure of all cases run so far, so that case was also run with 100 mismatch samples (`signoff sim signoff/tile.toml margins --corner ff --at vdd=1.08 --at temp=85 --samples 100 -j 1`, schematic, 3 min of CPU). The worst read SNM is 102.1 mV (mean 130.2 mV, sigma 13.1 mV) against the 80 mV of the read_snm row, and the worst write margin is 412.6 mV.
 
