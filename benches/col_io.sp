@@ -376,23 +376,44 @@ let excess = precharge - recharge
 
 * PRECHARGE LEVEL AND ENABLE AT REST
 * Each precharge must bring both bit lines to within 1 % of VDD by the time the precharge gate
-* starts to rise, including those after a read or a write left a line near 0 V. The enable must
-* stay below 0.1 VDD through the idle cycle and through every read, since we is low there.
+* starts to rise, including those after a read or a write left a line near 0 V. A line that starts
+* below half VDD is also timed from the pre_n fall to 0.99 VDD. The enable must stay below 0.1 VDD
+* through the idle cycle and through every read, since we is low there.
 compose pulse_start values 20n 40n 60n 80n 100n 120n 140n 160n
+let near_full = 0.99 * supply
 let precharge_low = 2 * supply
+let precharge_time = 0
 let k = 0
 while k < length(pulse_start)
+  let fall_from = pulse_start[k]
   let rise_from = pulse_start[k] + 4n
+  let t_pre = -1
   let t_end = -1
+  meas tran t_pre when v(pre_n)=$&half fall=1 td=$&fall_from
   meas tran t_end when v(xcolio.pch_g)=$&low rise=1 td=$&rise_from
-  if t_end < 0 | t_end > pulse_start[k] + 6n
+  if t_pre < 0 | t_end < 0 | t_end > pulse_start[k] + 6n
     let failed = failed + 1
   end
   foreach line bl blb
+    let v_start = -1
     let v_end = -1
+    meas tran v_start find v($line) at=$&t_pre
     meas tran v_end find v($line) at=$&t_end
+    if v_start < -0.5
+      let failed = failed + 1
+    end
     if v_end < precharge_low
       let precharge_low = v_end
+    end
+    if v_start < half
+      let t_near_full = -1
+      meas tran t_near_full when v($line)=$&near_full rise=1 td=$&t_pre
+      if t_near_full < 0
+        let failed = failed + 1
+      end
+      if t_near_full - t_pre > precharge_time
+        let precharge_time = t_near_full - t_pre
+      end
     end
   end
   let k = k + 1
@@ -411,7 +432,7 @@ while k < length(idle_from)
   end
   let k = k + 1
 end
-if precharge_low < 0.99 * supply | enable_idle > low | gap <= 0
+if precharge_low < near_full | precharge_time = 0 | enable_idle > low | gap <= 0
   let failed = failed + 1
 end
 let over_control = excess - control_high
@@ -435,6 +456,7 @@ if start_bad = 0 & failed = 0
   let split_early_mv = split_early * 1000
   let split_sae_mv = split_sae * 1000
   let precharge_low_mv = precharge_low * 1000
+  let precharge_time_ns = precharge_time * 1e9
   let enable_idle_mv = enable_idle * 1000
   echo "control_we_low_fc = $&control_low_fc"
   echo "control_we_high_fc = $&control_high_fc"
@@ -450,6 +472,7 @@ if start_bad = 0 & failed = 0
   echo "write_excess_over_control_fc = $&over_control_fc"
   echo "break_before_make_ps = $&gap_ps"
   echo "precharge_end_low_mv = $&precharge_low_mv"
+  echo "precharge_time_ns = $&precharge_time_ns"
   echo "enable_idle_peak_mv = $&enable_idle_mv"
   echo "bitline_cap_ff = $&cap_ff"
   echo "col_write_errors = $&write_errors"

@@ -42,7 +42,7 @@ Column control charge
 ---------------------
 The col_io bench runs one col_io, one sense_amp and a column of 16 pixel9t cells on the 5 ns table, with col_io, the sense amplifier, the cells and the kit pin buffers each on its own supply. Every charge below is integrated from the pre_n fall to 3 ns after the pre_n rise, so the window also covers the write driver turning on. The bit line's own recharge is its charge, read from a known-current charging curve of blb at rest, between its level as the precharge gate starts to fall and its level as it starts to rise.
 
-The bench prints no figure unless every precharge brings both bit lines to within 1 % of VDD by the time the precharge gate starts to rise (the precharge window closes 5 ns after the pre_n fall), the enable stays below 0.1 VDD through the idle cycle and through every read, and the break-before-make gap is positive on both pre_n edges. Every precharge is checked, including those after a read or a write that left a line near 0 V.
+The bench prints no figure unless every precharge brings both bit lines to within 1 % of VDD by the time the precharge gate starts to rise (the precharge window closes 5 ns after the pre_n fall), the enable stays below 0.1 VDD through the idle cycle and through every read, and the break-before-make gap is positive on both pre_n edges. Every precharge is checked, including those after a read or a write that left a line near 0 V. precharge_time_ns is the longest time from the pre_n fall until such a line reaches 0.99 VDD.
 
 Figures of the col_io bench on the schematic, from `signoff sim signoff/tile.toml col_io --corner CORNER -j 1` at each corner on the current column. The first row repeats the same figure from the column before the cut below.
 
@@ -57,6 +57,7 @@ write_blb_recharge_fc                  20.3     19.5     21.2     18.1     18.3
 write_excess_over_control_fc           1.2      1.2      1.2      1.1      1.0
 break_before_make_ps                   52       100      36       74       53
 precharge_end_low_mv                   1202     1082     1323     1082     1082
+precharge_time_ns                      1.20     2.04     0.88     1.32     1.53
 enable_idle_peak_mv                    11       9        18       10       8
 bitline_cap_ff                         15.2     16.4     14.0     15.2     15.2
 col_write_errors, col_read_errors      0, 0     0, 0     0, 0     0, 0     0, 0
@@ -91,7 +92,7 @@ Nearly all of it is the swing of the control nodes themselves. The precharge gat
 The cut keeps the logic and changes devices only:
 
 - The two write paths share one enable device at the foot (0.4/0.13 um), with the data devices on the bit lines. Only one side conducts in a write, so wen drives one gate in place of two, and each side still pulls through two 0.4 um devices in series. The data latch draws a little more after the cut, since its outputs now drive gates whose drains sit on the bit lines.
-- The precharge devices go from 0.3 to 0.2 um and the equaliser from 0.2 to 0.15 um, at the same 0.18 um length. A bit line still reaches VDD well before the precharge gate rises at ss (precharge_end_low_mv above).
+- The precharge devices go from 0.3 to 0.2 um and the equaliser from 0.2 to 0.15 um, at the same 0.18 um length. A bit line left near 0 V by a read now reaches 0.99 VDD 2.04 ns after the pre_n fall at ss, against 1.65 ns before the cut, well inside the 5 ns window.
 - The pull-ups of the precharge-gate NOR and the pch_g driver go from 0.3 to 0.2 um. The break-before-make gap stays at 36 ps or more at the five corners.
 - The PMOS that sit off at rest keep their length and go to 0.15 um: the enable inverter (0.35 um), the we, d and pre_n input pairs (0.25 and 0.35 um), and the clocked inverter of the data latch.
 
@@ -177,6 +178,7 @@ margins: read_snm_mv, nominal          at least 80 (samples)   234.0           1
 col_io: control_we_high_fc                                     18.3            20.3             24.4
 col_io: break_before_make_ps                                   93              54               32
 col_io: precharge_end_low_mv                                   1082            1082             1323
+col_io: precharge_time_ns                                      1.85            1.20             0.77
 col_io: write and read errors                                  0, 0            0, 0             0, 0
 col_io: read_split_at_sae_mv                                   1098            1101             1350
 =====================================  ======================  ==============  ===============  ==============
