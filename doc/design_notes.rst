@@ -42,7 +42,7 @@ Column control charge
 ---------------------
 The col_io bench runs one col_io, one sense_amp and a column of 16 pixel9t cells on the 5 ns table, with col_io, the sense amplifier, the cells and the kit pin buffers each on its own supply. Every charge below is integrated from the pre_n fall to 3 ns after the pre_n rise, so the window also covers the write driver turning on. The bit line's own recharge is its charge, read from a known-current charging curve of blb at rest, between its level as the precharge gate starts to fall and its level as it starts to rise.
 
-The bench prints no figure unless every precharge brings both bit lines to within 1 % of VDD by the time the precharge gate starts to rise (the precharge window closes 5 ns after the pre_n fall), the enable stays below 0.1 VDD through the idle cycle and through every read, and the break-before-make gap is positive on both pre_n edges. Every precharge is checked, including those after a read or a write that left a line near 0 V. precharge_time_ns is the longest time from the pre_n fall until such a line reaches 0.99 VDD.
+The bench prints no figure unless every precharge brings both bit lines to within 1 % of VDD by the time the precharge gate starts to rise (the precharge window closes 5 ns after the pre_n fall), the enable stays below 0.1 VDD through the idle cycle and through every read, and the break-before-make gap is positive on both pre_n edges. Every precharge is checked, including those after a read or a write that left a line near 0 V. The figure precharge_time_ns is the longest time from the pre_n fall until such a line reaches 0.99 VDD.
 
 Figures of the col_io bench on the schematic, from `signoff sim signoff/tile.toml col_io --corner CORNER -j 1` at each corner on the current column. The first row repeats the same figure from the column before the cut below.
 
