@@ -98,7 +98,7 @@ The cut keeps the logic and changes devices only:
 
 Every changed PMOS is narrower at the same length, and no device is added that sits off with VDD across it, so the column leaks no more at rest. The standby bench has not been run on the new column yet.
 
-A write pulse with both bit lines at VDD now draws 21.2 fC at tt, against 24.9 fC, and 18.6 fC at sf, against 22.0 fC. It is still larger than the bit line's own recharge of about 20 fC. About 20 fC of every pulse is the same pre_n, pch_g and wen logic repeated in all 16 columns. One generator driving the 16 columns would leave each column its precharge devices, latch clock and enable gate, and would save about 5 pJ a frame pair. This changes the ports of col_io and the rule that each input enters through its own inverter pair, so it needs the same review as the plan.
+A write pulse with both bit lines at VDD now draws 21.2 fC at tt, against 24.9 fC, and 18.6 fC at sf, against 22.0 fC. The frame pair at tt (`signoff sim signoff/tile.toml frame --corner tt -j 1`, schematic) gives 0 frame errors, 0 read errors and 36.15 pJ, against 38.49 pJ from the same run on the column before the cut. The driver supply falls from 7.30 to 6.77 pJ, since the pin buffers see narrower input gates. The frame run took 19 min 8 s of CPU. It is still larger than the bit line's own recharge of about 20 fC. About 20 fC of every pulse is the same pre_n, pch_g and wen logic repeated in all 16 columns. One generator driving the 16 columns would leave each column its precharge devices, latch clock and enable gate, and would save about 5 pJ a frame pair. This changes the ports of col_io and the rule that each input enters through its own inverter pair, so it needs the same review as the plan.
 
 A read also discharges its bit line almost fully (1.23 V of split at sae at tt), because 16 cells load it lightly, so each read costs a full recharge as well.
 
