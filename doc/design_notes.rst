@@ -154,6 +154,8 @@ Starting state of the hold benches
 ----------------------------------
 The hold bench starts with uic from .ic on every latch. Under uic VCOM stepped from 0 V to vito through the 50 ohm source at t = 0 and kicked every electrode to about 1.5 V at ss, and the latches dipped to 0.93 V before the chain settled. VCOM and its source node now start at vito by .ic. The bench prints no figure unless every row-15 electrode stays below 0.1 VDD from 1.5 to 1.95 ns, just before the Hold source moves at 2 ns, and VCOM is within 10 mV of its source at 1.95 ns. The raised-electrode test bug (tests/faults/raised_electrode.patch) forces 200 uA into e15_3 until 1.9 ns, and the bench then flags the electrodes of that quad and prints no figure.
 
+With VCOM at its level, a latch left without an initial condition resolves to a one on its own. At tt it did so from the plain uic start, from an operating point without uic, and from q and qb both at VDD/2. The VCOM step was what had turned the row-7 latch of the unset-latch test bug to zero, so that test bug now sets the latch to zero in the fixtures, and the hold bench still prints no figure with it.
+
 The figure moves by less than 0.1 %. last_row_t90_ns is 3.728 ns at tt and 6.366 ns at ss, against 3.727 and 6.365 ns with the VCOM step (`signoff sim signoff/tile.toml hold --corner tt -j 1` and `--corner ss`, schematic). Each run takes about 45 s.
 
 The hold_standby bench compared the last Hold line against 0.9 times the supply at its first time point, which is 0 V under uic, and a failed measure of the Hold-high level passed its check. It now reads the supply at 19 ns, checks all 16 Hold lines within 0.1 VDD of their rail at the end of both states, starts every level at the wrong rail, and starts VCOM at vito. At tt it gives 0.028 uA with Hold low and 0.0087 uA with Hold high (`signoff sim signoff/tile.toml hold_standby --corner tt -j 1`, schematic).
