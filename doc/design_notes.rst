@@ -44,7 +44,7 @@ The col_io bench runs one col_io, one sense_amp and a column of 16 pixel9t cells
 
 The bench prints no figure unless every precharge brings both bit lines to within 1 % of VDD by the time the precharge gate starts to rise (the precharge window closes 5 ns after the pre_n fall), the enable stays below 0.1 VDD through the idle cycle and through every read, and the break-before-make gap is positive on both pre_n edges. Every precharge is checked, including those after a read or a write that left a line near 0 V. The figure precharge_time_ns is the longest time from the pre_n fall until such a line reaches 0.99 VDD.
 
-Figures of the col_io bench on the schematic, from `signoff sim signoff/tile.toml col_io --corner CORNER -j 1` at each corner on the current column. The first row repeats the same figure from the column before the cut below.
+Figures of the col_io bench on the schematic, from `signoff sim signoff/tile.toml col_io --corner CORNER -j 1` at each corner on the current column. The first row gives the same figure for the column before the cut described below, from the same command.
 
 =====================================  =======  =======  =======  =======  =======
 Figure                                 tt       ss       ff       sf       fs
