@@ -64,7 +64,7 @@ save v(e15_0) v(e15_1) v(e15_2) v(e15_3) v(e15_4) v(e15_5) v(e15_6) v(e15_7) v(e
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3
     foreach k 0 1 2 3
-      save v(xtile.xcore.xarray.xr{$r}q{$c}.xc{$k}.q) v(xtile.xcore.xarray.xr{$r}q{$c}.xc{$k}.qb)
+      save v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_q) v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_qb)
     end
   end
 end
@@ -81,8 +81,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach k 0 1 2 3
       let vq = 0
       let vqb = 0
-      meas tran vq find v(xtile.xcore.xarray.xr{$r}q{$c}.xc{$k}.q) at=1.95n
-      meas tran vqb find v(xtile.xcore.xarray.xr{$r}q{$c}.xc{$k}.qb) at=1.95n
+      meas tran vq find v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_q) at=1.95n
+      meas tran vqb find v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_qb) at=1.95n
       if vq - vqb <= 0.9 * supply
         let bad = bad + 1
       end
