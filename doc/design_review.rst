@@ -87,3 +87,18 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - Minor
      - Every latch starts from .ic at the inverse of sub-frame A, so every cell flips in the first counted load.
      - frame_energy, and a unit test of the bench generator that compares the starting state with the first load.
+   * - R16
+     - The hold bench did not prove that its electrodes started at VSS, and VCOM stepped from 0 V to vito at t = 0 under uic, which lifted every electrode to about 1.5 V at ss.
+     - Minor
+     - VCOM and its source node start at vito by .ic. The bench prints no figure unless every row-15 electrode stays below 0.1 VDD before the edge and VCOM sits within 10 mV of its source.
+     - hold_delay at every corner, and the raised-electrode test bug (tests/faults/raised_electrode.patch), which tests/test_raised_electrode.py applies to a copy and which must leave the hold bench without a figure.
+   * - R17
+     - hold_standby compared against the t = 0 point of a uic run, and col_io had measures that could pass by default.
+     - Minor
+     - hold_standby reads the supply at 19 ns and checks all 16 Hold lines from failing starting values. Every col_io measure starts from a sentinel, and the bench also checks the precharged level, the idle enable and the break-before-make gap.
+     - The hold_standby bench at tt and the col_io bench at all five corners and the three crossings (design notes).
+   * - R18
+     - The column control charge of a write pulse (24.9 fC at tt) exceeded the bit line's own recharge.
+     - Minor
+     - The charge was split by stage, both write paths now share one enable device, and the precharge, equaliser and off-at-rest PMOS are narrower. A control generator shared by the 16 columns would save about 5 pJ more, but it changes the ports of col_io and stays open in signoff/pending.
+     - The col_io bench's control_we_high_fc (21.2 fC at tt) and frame_energy.
