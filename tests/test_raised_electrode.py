@@ -1,21 +1,15 @@
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from test_unset_latch import HOLD, copy_project, printed, simulate, tool
+from test_unset_latch import HOLD, copy_project, patched_copy, printed, simulate, tool
 
 PATCH = Path(__file__).resolve().parent / "faults" / "raised_electrode.patch"
 
 
 @pytest.fixture
 def raised(tmp_path):
-    tool("ngspice")
-    project = copy_project(tmp_path)
-    applied = subprocess.run([tool("patch"), "-p1", "--batch", "-i", str(PATCH)], cwd=project,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    return project
+    return patched_copy(tmp_path, PATCH)
 
 
 def test_intact_hold_bench_proves_its_electrodes(tmp_path):

@@ -53,14 +53,18 @@ def intact(tmp_path):
     return copy_project(tmp_path)
 
 
-@pytest.fixture
-def unset(tmp_path):
+def patched_copy(target, patch):
     tool("ngspice")
-    project = copy_project(tmp_path)
-    applied = subprocess.run([tool("patch"), "-p1", "--batch", "-i", str(PATCH)], cwd=project,
+    project = copy_project(target)
+    applied = subprocess.run([tool("patch"), "-p1", "--batch", "-i", str(patch)], cwd=project,
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     return project
+
+
+@pytest.fixture
+def unset(tmp_path):
+    return patched_copy(tmp_path, PATCH)
 
 
 def test_intact_margins_print_their_figures(intact):
