@@ -294,15 +294,16 @@ The extracted array is one flat subcircuit, so the node xr0q0.xc0.q of the schem
 =======
 Crossings
 ---------
-Slow and cold, fast and hot at low supply, and fast and cold are run outside CI. `make crossings` runs the hold, col_io, standby and margins benches once at each case, without mismatch samples, as `signoff sim signoff/tile.toml BENCH --corner PROCESS --at vdd=SUPPLY --at temp=TEMP --samples 0 -j 1`. The figures below come from that target with the hold, col_io and margins benches, on the schematic. The standby bench has not been run at these cases yet.
+Slow and cold, fast and hot at low supply, and fast and cold are run outside CI. `make crossings` runs the hold, col_io, standby and margins benches once at each case, without mismatch samples, as `signoff sim signoff/tile.toml BENCH --corner PROCESS --at vdd=SUPPLY --at temp=TEMP --samples 0 -j 1`. The figures below come from one run of that target (11 min 45 s of CPU) after the array was drawn. The hold and standby benches run the extracted array with the schematic periphery. The col_io and margins benches run schematic blocks alone (col_io with a column of schematic cells, margins on one pixel9t).
 
 =====================================  ======================  ==============  ===============  ==============
 Figure                                 Row limit               ss, 1.08 V,     ff, 1.08 V,      ff, 1.32 V,
                                                                0 C             85 C             0 C
 =====================================  ======================  ==============  ===============  ==============
-hold: last_row_t90_ns                  at most 10              5.69            3.91             2.52
-hold: stage_delay_ns                                           0.291           0.201            0.127
-hold: electrode_t90_ns                                         1.02            0.68             0.47
+hold: last_row_t90_ns                  at most 10              5.97            4.12             2.66
+hold: stage_delay_ns                                           0.290           0.201            0.127
+hold: electrode_t90_ns                                         1.26            0.86             0.59
+standby: idd_ua (worst state)          at most 1 (ff only)     0.0011          0.649            0.050
 margins: write_margin_mv, nominal      at least 120 (samples)  350.6           490.6            598.6
 margins: read_snm_mv, nominal          at least 80 (samples)   234.0           142.2            192.1
 col_io: control_we_high_fc                                     18.3            20.3             24.4
@@ -312,6 +313,8 @@ col_io: precharge_time_ns                                      1.85            1
 col_io: write and read errors                                  0, 0            0, 0             0, 0
 col_io: read_split_at_sae_mv                                   1098            1101             1350
 =====================================  ======================  ==============  ===============  ==============
+
+The worst standby state is all ones with Hold high at every case. Before the array was drawn, the same target on the schematic array without wire loads gave hold figures of 5.69, 3.91 and 2.52 ns, and identical col_io and margins figures.
 
 Every block works at the three cases, and no figure misses a row limit. The margins rows are judged on the worst of 100 mismatch samples at tt, so the nominal figures here are not the row figures. The read SNM at ff, 1.08 V, 85 C is the smallest nominal figure of all cases run so far, so that case was also run with 100 mismatch samples (`signoff sim signoff/tile.toml margins --corner ff --at vdd=1.08 --at temp=85 --samples 100 -j 1`, schematic, 3 min of CPU). The worst read SNM is 102.1 mV (mean 130.2 mV, sigma 13.1 mV) against the 80 mV of the read_snm row, and the worst write margin is 412.6 mV.
 
