@@ -13,9 +13,9 @@ bcharge_vdrv 0 charge_vdrv i=i(vsource_vdrv)
 ccharge_vdrv charge_vdrv 0 1
 .save charge_vdd charge_vdrv
 
-* The default reltol and a 20 ns step cap halve the run time against reltol = 1e-4. The
-* integrators keep the energy within 0.3 % of the tighter run.
-.options klu reltol=1e-3
+* At the default reltol of 1e-3 the extracted tile stopped at ss with a timestep too small,
+* and 1e-4 took over 20 minutes a corner. 5e-4 reads the energy within 0.8 % of 3e-4.
+.options klu reltol=5e-4
 .tran 1n {frame_end} 0 20n uic
 
 .control
