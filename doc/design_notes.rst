@@ -13,9 +13,26 @@ Frame time
 ----------
 The frame pair took 17 min 25 s of CPU at tt on the schematic in its first timed run, and 19 min 8 s in `signoff sim signoff/tile.toml frame --corner tt` with six other simulations sharing the machine, against the plan's budget of 10 minutes a corner. A 20 ns maximum step alone changed little, because the time goes into the write cycles, not into the displays. Each cycle has about ten pin edges, and each edge is followed by the decoder, word line, bit line and latch transitions, so a write cycle costs about 80 accepted time points whatever the step cap.
 
-The lever is the tolerance. With ngspice's default reltol of 1e-3 in place of 1e-4, and a 20 ns step cap, a scratch copy of the first-cut bench on the first-cut pixel took 4,310 time points and 8 min 41 s at tt. It read 37.68 pJ by integrating the saved supply current, 4 % under the 39.27 pJ of the reltol = 1e-4 run, but 39.17 pJ from a charge integrator in the deck (a B source carrying i(vsource_vdd) into a 1 F capacitor), 0.25 % under. The integrator's charge is integrated by the solver with the same formula as every device charge, so charge is conserved step by step, while the sampled current misses the narrow pulses between coarse points. The frame bench now uses reltol = 1e-3, the 20 ns cap and the integrators, and its error counts agree with the tighter run.
+The lever is the tolerance. With ngspice's default reltol of 1e-3 in place of 1e-4, and a 20 ns step cap, a scratch copy of the first-cut bench on the first-cut pixel took 4,310 time points and 8 min 41 s at tt. It read 37.68 pJ by integrating the saved supply current, 4 % under the 39.27 pJ of the reltol = 1e-4 run, but 39.17 pJ from a charge integrator in the deck (a B source carrying i(vsource_vdd) into a 1 F capacitor), 0.25 % under, with 0 errors as before. The integrator's charge is integrated by the solver with the same formula as every device charge, so charge is conserved step by step, while the sampled current misses the narrow pulses between coarse points. This comparison with the first-cut design was run at tt only.
 
-With every latch starting from .ic at the inverse of sub-frame A and the reads of sub-frame B taken row 15 first, the frame at tt gives 0 frame errors, 0 read errors and 40.09 pJ, in 8 min 11 s of CPU (`signoff sim signoff/tile.toml frame --corner tt`, schematic, pixel with L = 0.25 um PMOS). The energy rises by about 1 pJ over the first cut because every cell now flips in the first counted load.
+With every latch starting from .ic at the inverse of sub-frame A and the reads of sub-frame B taken row 15 first, the schematic tile with the estimated wire loads and the L = 0.25 um PMOS gave 0 frame errors and 0 read errors at all five corners at reltol = 1e-3, in 8 min 8 s (ff) to 9 min 32 s (fs) of CPU, and 40.09 pJ at tt. The energy rises by about 1 pJ over the first cut because every cell now flips in the first counted load.
+
+The extracted array made the frame slower and less robust. Its coupling capacitors raise the matrix fill-in from 9,841 to 63,277 entries, and at reltol = 1e-3 the run at tt took 11 min 35 s. Three more settings were tried, each with `signoff sim signoff/tile.toml frame --corner CORNER` on the extracted array:
+
+============================================  ======  ==========================================  ============
+Setting                                       Corner  Outcome                                     CPU
+============================================  ======  ==========================================  ============
+reltol 1e-3                                   ss      timestep too small at 2.89 us               stopped
+reltol 1e-3, trtol 14                         tt      timestep too small at 0.28 us               stopped
+reltol 1e-3, abstol 1e-10, vntol 1e-5         tt      0 errors, 42.34 pJ                          11 min 27 s
+reltol 1e-4                                   tt, ss  not finished within the bench's 20 minutes  over 20 min
+reltol 3e-4                                   tt      0 errors, 41.44 pJ                          16 min 48 s
+reltol 3e-4                                   ss      0 errors, 33.20 pJ                          15 min 52 s
+reltol 5e-4                                   tt      0 errors, 41.77 pJ                          14 min 26 s
+reltol 5e-4                                   ss      0 errors, 33.21 pJ                          13 min 55 s
+============================================  ======  ==========================================  ============
+
+The frame bench now uses reltol = 5e-4, which agrees with 3e-4 within 0.8 % at tt and 0.02 % at ss. Up to five runs shared the machine during these timings. The frame therefore stays over the plan's 10 minutes a corner, and signoff/pending lists it.
 
 Leakage sweep and sizing
 ------------------------
