@@ -24,6 +24,7 @@ Setting                                       Corner  Outcome                   
 ============================================  ======  ==========================================  ============
 reltol 1e-3                                   ss      timestep too small at 2.89 us               stopped
 reltol 1e-3, trtol 14                         tt      timestep too small at 0.28 us               stopped
+reltol 1e-3, itl4 40                          ss      timestep too small at 2.89 us               stopped
 reltol 1e-3, abstol 1e-10, vntol 1e-5         tt      0 errors, 42.34 pJ                          11 min 27 s
 reltol 1e-4                                   tt, ss  not finished within the bench's 20 minutes  over 20 min
 reltol 3e-4                                   tt      0 errors, 41.44 pJ                          16 min 48 s
@@ -304,6 +305,23 @@ The limit of 2.5 ns is the electrode budget at ss in the PulsePixelTile architec
 signoff holds a row of a kind analog configuration to extracted blocks only, and fails a row whose bench uses a listed cell with no layout. signoff/array.toml therefore lists pixel_array alone, and the bench includes col_io, sense_amp and hold_stage as its own schematic fixtures, as it does the kit's pin buffers.
 
 The layout test bug (tests/faults/blb_via_unmirrored.patch) places the bit-line riser's via at its unmirrored position in both latch halves. The kit's DRC deck finds nothing in the patched GDS, and LVS reports blb0 to blb15 each without the 16 access devices of its column.
+
+Extracted array in the tile
+---------------------------
+signoff/tile.toml simulates the drawn array extracted with capacitance only, under the schematic periphery. Each pair below was run on the same design and bench settings, once with the schematic array carrying the estimated wire loads and once with the extracted array, through `signoff sim signoff/tile.toml BENCH --corner CORNER`.
+
+===================================  ========================  ================  ===========
+Figure                               Schematic, wire estimates  Extracted array   Change
+===================================  ========================  ================  ===========
+frame_energy at tt (reltol 1e-3)     40.09 pJ                  44.92 pJ          +12 %
+frame errors at tt                   0                         0
+hold_delay at tt                     3.73 ns                   3.93 ns           +5 %
+hold_delay at ss                     6.37 ns                   6.66 ns           +5 %
+hold_peak_ratio at tt                22.3 %                    25.7 %            +3.4 points
+standby_current at ff                0.778 uA                  0.774 uA          -0.5 %
+===================================  ========================  ================  ===========
+
+The frame and standby pairs were run before the column charge cut, and the hold pair after it. The electrode and holdb wiring, three and two times the estimates, account for the slower Hold edge and the larger peak ratio. The energy rises by the extra bit-line, word-line and electrode wiring. The whole `signoff run signoff/tile.toml` on the final design, extracted array and reltol = 5e-4 in the frame, gives the figures of the README.
 
 Probes into the drawn array
 ---------------------------

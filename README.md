@@ -17,26 +17,30 @@ PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon sp
 
 ## Results
 
-Every figure below is from the schematic, with the estimated wire loads that the array then carried, and from the run named beside it. The drawn array is not yet simulated in these benches.
+The figures below come from one `signoff run signoff/tile.toml` on this design (`make signoff`), in which every tile bench runs the drawn array extracted with capacitance only under the schematic periphery. The margins rows are judged on one pixel9t from its schematic, with 100 fixed-seed mismatch samples.
 
-| Row | Figure | Limit | Source | Run |
+| Row | Figure | Limit | Source | Corners |
 |---|---|---|---|---|
-| function_typical | 0 frame errors | 0 | schematic, tt | `signoff sim signoff/tile.toml frame --corner tt` |
-| write_read_50mhz | 0 read errors | 0 | schematic, tt | same run |
-| frame_energy | 39.27 pJ (driver supply 7.28 pJ beside it) | 60 pJ | schematic, tt | same run |
-| hold_delay | 3.60 ns at tt, 6.20 ns at ss (worst of the five corners) | 10 ns | schematic, tt ss ff sf fs | `signoff sim signoff/tile.toml hold --corner tt` and `--corner ss,ff,sf,fs` |
-| hold_peak_ratio | 18.3 % | 35 % | schematic, tt | `signoff sim signoff/tile.toml peak --corner tt` |
-| standby_current | 0.986 uA | 1 uA | schematic, ff | `signoff sim signoff/tile.toml standby --corner ff` |
-| write_margin | 265.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic, tt, 1.08 V, 0 and 85 C | `signoff sim signoff/tile.toml margins --corner tt --samples 100 --at vdd=1.08 --at temp=0,85` |
-| read_snm | 152.0 mV, worst of 100 samples (85 C) | at least 80 mV | schematic, tt, 1.08 V, 0 and 85 C | same run |
-| write_margin_1v0 (stretch) | 226.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic, tt, 1.0 V, 0 and 85 C | `signoff sim signoff/tile.toml margins --corner tt --samples 100 --at vdd=1.0 --at temp=0,85` |
+| function_typical | 0 frame errors | 0 | extracted array | tt |
+| function_corners | 0 frame errors at every corner | 0 | extracted array | tt, ss, ff, sf, fs |
+| write_read_50mhz | 0 read errors at every corner | 0 | extracted array | tt, ss, ff, sf, fs |
+| frame_energy | 41.77 pJ (driver supply 7.05 pJ beside it) | 60 pJ | extracted array | tt |
+| hold_delay | 6.66 ns at ss, worst of the five corners (3.93 ns at tt) | 10 ns | extracted array | tt, ss, ff, sf, fs |
+| hold_peak_ratio | 25.8 % | 35 % | extracted array | tt |
+| standby_current | 0.749 uA, all ones with Hold high | 1 uA | extracted array | ff |
+| write_margin | 326.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic pixel9t | tt, 1.08 V, 0 and 85 C |
+| read_snm | 133.6 mV, worst of 100 samples (85 C) | at least 80 mV | schematic pixel9t | tt, 1.08 V, 0 and 85 C |
+| write_margin_1v0 (stretch) | 279.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic pixel9t | tt, 1.0 V, 0 and 85 C |
 
-In the same frame run, every electrode stayed within 0.6 mV of VSS during the VCOM ramps. `make test` runs every row at each of its corners. The rows still open, with their reasons, and the parts not built yet are listed in signoff/pending, which CI prints.
+The array alone has its own configuration, signoff/array.toml, with DRC, LVS and one row of our own: rows 0 and 15 written with opposite words and read back without error, and row 15's slowest electrode at 0.9 VDD within 2.5 ns of its holdb edge. `signoff run signoff/array.toml` gives DRC 0 errors, an LVS match and 0.941 ns at tt, 1.506 ns at ss and 0.696 ns at ff on the extracted array. The pixel pitch is 5.04 x 4.02 um and the array measures 80.64 x 64.32 um (doc/pixel_quad.png shows one quad).
+
+During the VCOM ramps every electrode stayed within 1.6 mV of VSS at every corner. The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes give the crossings, the column charge, the leakage sweep and the run times.
 
 ## Commands
 
     make frame    # the frame pair at tt, printing its figures
     make layout   # the array GDS from layout/pixel_array.py, in build/gds
     make test     # the project's tests and signoff run on every configuration in signoff/
+    make crossings  # hold, col_io, standby and margins at the three crossing cases, outside CI
 
 The sign-off tool `signoff` is needed and is not part of this project. Only SIGNOFF PASS is signed off.
