@@ -208,12 +208,13 @@ def latch_nodes():
 # Each line of samples.txt is: kind label row column value(s). Every measure starts from
 # MISSING, so one that fails keeps a value that the checks refuse.
 MISSING = 1e30
+LOOP_PIXEL = "xtile.xcore.xarray.xr{$row}q{$quad}_xc{$cell}"  # pixel() inside grid()
 ROW_NUMBERS = " ".join(str(row) for row in range(ROWS))
 COLUMN_NUMBERS = " ".join(str(column) for column in range(COLUMNS))
 
 
 def grid(body):
-    """body inside a loop over every pixel, with $row, $column and the latch path $cell_path."""
+    """body inside a loop over every pixel, with $row, $quad, $cell and the vector column."""
     head = [f"foreach row {ROW_NUMBERS}", f"  foreach quad {' '.join(str(quad) for quad in range(COLUMNS // 4))}",
             "    foreach cell 0 1 2 3", "      let column = $quad * 4 + $cell"]
     return head + [f"      {line}" for line in body] + ["    end", "  end", "end"]
@@ -224,8 +225,7 @@ def measured(name, measure):
 
 
 def latch_samples(label, time):
-    cell = "xtile.xcore.xarray.xr{$row}q{$quad}_xc{$cell}"
-    return grid(measured("vq", f"find v({cell}_q) at={ns(time)}") + measured("vqb", f"find v({cell}_qb) at={ns(time)}")
+    return grid(measured("vq", f"find v({LOOP_PIXEL}_q) at={ns(time)}") + measured("vqb", f"find v({LOOP_PIXEL}_qb) at={ns(time)}")
                 + [f"echo \"latch {label} $row $&column $&vq $&vqb\" >> samples.txt"])
 
 
@@ -266,7 +266,7 @@ def frame_samples():
 def standby_control():
     """The standby runs as an ngspice control block that writes samples.txt."""
     lines = [".control", "save i(vsource_vdd) v(vdd) v(vdrv)"]
-    lines += grid(["save v(xtile.xcore.xarray.xr{$row}q{$quad}_xc{$cell}_q) v(xtile.xcore.xarray.xr{$row}q{$quad}_xc{$cell}_qb)"])
+    lines += grid([f"save v({LOOP_PIXEL}_q) v({LOOP_PIXEL}_qb)"])
     for run, data in (("ones", 1), ("zeros", 0)):
         lines += ["", f"* ALL {run.upper()}"]
         if data != 1:

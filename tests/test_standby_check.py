@@ -71,3 +71,18 @@ def test_nan_sample_fails(tmp_path):
     samples[("current", "ones_low", 1, 0)] = float("nan")
     write(tmp_path / "samples.txt", samples)
     assert standby_check.main(tmp_path) == 1
+
+
+def test_failed_measure_fails(tmp_path):
+    samples = good_samples()
+    samples[("current", "zeros_high", 0, 0)] = plan.MISSING
+    write(tmp_path / "samples.txt", samples)
+    assert standby_check.main(tmp_path) == 1
+
+
+def test_current_into_the_supply_fails():
+    samples = good_samples()
+    samples[("current", "ones_high", 0, 0)] = 0.5e-6
+    samples[("current", "ones_high", 1, 0)] = 0.5e-6
+    with pytest.raises(BadSamples, match="a measure failed"):
+        standby_check.figures(samples)
