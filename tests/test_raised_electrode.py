@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from test_unset_latch import HOLD, copy_project, patched_copy, printed, simulate, tool
+from test_unset_latch import HOLD, intact, patched_copy, printed, simulate  # noqa: F401 (intact is a fixture)
 
 PATCH = Path(__file__).resolve().parent / "faults" / "raised_electrode.patch"
 
@@ -12,9 +12,8 @@ def raised(tmp_path):
     return patched_copy(tmp_path, PATCH)
 
 
-def test_intact_hold_bench_proves_its_electrodes(tmp_path):
-    tool("ngspice")
-    summary, log = simulate(copy_project(tmp_path), "hold")
+def test_intact_hold_bench_proves_its_electrodes(intact):
+    summary, log = simulate(intact, "hold")
     assert printed(HOLD, log, summary) == list(HOLD), summary
     assert "row-15 electrodes not at VSS: 0" in log
     assert "vcom away from its source: 0" in log
