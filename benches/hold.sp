@@ -59,7 +59,10 @@ xlc e0_0 e0_1 e0_2 e0_3 e0_4 e0_5 e0_6 e0_7 e0_8 e0_9 e0_10 e0_11 e0_12 e0_13 e0
 .ic v(vcom_dac)={vito} v(vcom)={vito}
 
 .control
-save v(hold) v(vdd) v(vcom) v(vcom_dac) v(xtile.holdb0) v(xtile.holdb15)
+save v(hold) v(vdd) v(vcom) v(vcom_dac)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xtile.holdb{$r})
+end
 save v(e15_0) v(e15_1) v(e15_2) v(e15_3) v(e15_4) v(e15_5) v(e15_6) v(e15_7) v(e15_8) v(e15_9) v(e15_10) v(e15_11) v(e15_12) v(e15_13) v(e15_14) v(e15_15)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3
@@ -69,6 +72,9 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 tran 50p 12n uic
+
+* ROW EDGES FOR THE DATASHEET
+wrdata hold_rows.txt v(hold) v(xtile.holdb0) v(xtile.holdb1) v(xtile.holdb2) v(xtile.holdb3) v(xtile.holdb4) v(xtile.holdb5) v(xtile.holdb6) v(xtile.holdb7) v(xtile.holdb8) v(xtile.holdb9) v(xtile.holdb10) v(xtile.holdb11) v(xtile.holdb12) v(xtile.holdb13) v(xtile.holdb14) v(xtile.holdb15) v(e15_0)
 
 * LATCH STATE BEFORE THE EDGE
 * A latch counts as bad unless it holds the ones that the bench set, which also catches one that

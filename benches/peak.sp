@@ -136,6 +136,9 @@ foreach t xtile xstar
 end
 tran 20p 8n uic
 
+* SUPPLY CURRENTS FOR THE DATASHEET
+wrdata peak_currents.txt vchain#branch vstar#branch
+
 * LATCH STATE BEFORE THE EDGE
 * A latch counts as bad unless it holds the ones that the bench set. Each sentinel starts at zero,
 * so a failed measure counts as bad too.
