@@ -1,0 +1,174 @@
+// Real-number model of the 16 x 16 pixel-memory tile.
+`timescale 1ns/1ps
+
+module pixel_tile #(
+  // Defaults: estimates, replaced by the tt fit of the model bench
+  parameter real VDD_V = 1.2,            // core supply
+  parameter real T_FIRST_NS = 1.60,      // hold pin 50 % to row 0 holdb 50 %
+  parameter real T_STAGE_NS = 0.12,      // each further row's holdb delay
+  parameter real TAU_EL_NS = 0.25,       // electrode time constant
+  parameter real R_UP_KOHM = 20.0,       // driver resistance, electrode driven to VDD
+  parameter real R_DOWN_KOHM = 20.0,     // driver resistance, electrode held at VSS
+  parameter real I_LEAK_HIGH_PA = 100.0, // leakage out of an electrode driven to VDD
+  parameter real I_LEAK_LOW_PA = 100.0,  // leakage into an electrode held at VSS
+  parameter real T_STEP_NS = 0.01        // electrode sample step while it moves
+) (
+  input  logic [3:0]  a,
+  input  logic [15:0] d,
+  output logic [15:0] q,
+  input  logic        pre_n, wl_en, we, sae, hold,
+  output real         electrode [0:255]  // V, index 16 * row + column
+);
+
+  // CYCLE TABLE
+  localparam real T_SAE_NS = 5.0;       // wl_en rise to sae rise
+  localparam real T_SAE_TOL_NS = 0.25;
+  localparam real T_SENSE_NS = 1.0;     // sae rise to q
+
+  // ELECTRODE LEVELS
+  // The droop is the leakage current times the driver resistance (pA x kohm = nV).
+  localparam real V_HIGH_V = VDD_V - 1e-9 * I_LEAK_HIGH_PA * R_UP_KOHM;
+  localparam real V_LOW_V = 1e-9 * I_LEAK_LOW_PA * R_DOWN_KOHM;
+  localparam real V_UNKNOWN_V = VDD_V / 2.0;
+  localparam real SETTLE_TAUS = 12.0;   // exp(-12) of a swing is below a microvolt
+
+  logic [15:0] store [0:15];
+
+  initial begin
+    for (int row = 0; row < 16; row++)
+      store[row] = 'x;
+    q = 'x;
+  end
+
+  // PIN TIMING DURING A WORD-LINE PULSE
+  logic [3:0] row_open;     // row addressed at the wl_en rise
+  logic       write_open;   // we at the wl_en rise
+  logic       precharged;   // pre_n stayed high while wl_en was high
+  logic       pins_steady;  // a, d and we stayed put while wl_en was high
+  logic       pulse_done;   // a read pulse has ended since the last sae rise
+  real        t_wl_rise;
+
+  initial begin
+    write_open = 1'b0;
+    precharged = 1'b0;
+    pins_steady = 1'b0;
+    pulse_done = 1'b0;
+    t_wl_rise = -1.0e9;
+  end
+
+  always @(posedge wl_en) begin
+    row_open = a;
+    write_open = we;
+    precharged = (pre_n === 1'b1);
+    pins_steady = 1'b1;
+    pulse_done = 1'b0;
+    t_wl_rise = $realtime;
+  end
+
+  always @(pre_n)
+    if (wl_en !== 1'b0 && pre_n !== 1'b1)
+      precharged = 1'b0;
+
+  always @(a or d or we)
+    if (wl_en !== 1'b0)
+      pins_steady = 1'b0;
+
+  // WRITE
+  // A pulse whose pins moved writes 'x into the row opened and into the one addressed at its end.
+  always @(negedge wl_en) begin
+    if (write_open !== 1'b0 || we !== 1'b0 || !pins_steady) begin
+      if (precharged && pins_steady && write_open === 1'b1)
+        store[row_open] = d;
+      else begin
+        store[row_open] = 'x;
+        store[a] = 'x;
+      end
+    end
+    pulse_done = (write_open === 1'b0 && pins_steady);
+  end
+
+  // READ
+  logic [15:0] word_read;
+
+  always @(posedge sae) begin
+    if (pulse_done && precharged
+        && $realtime - t_wl_rise >= T_SAE_NS - T_SAE_TOL_NS
+        && $realtime - t_wl_rise <= T_SAE_NS + T_SAE_TOL_NS)
+      word_read = store[row_open];
+    else
+      word_read = 'x;
+    pulse_done = 1'b0;
+    q <= 'x;
+    q <= #(T_SENSE_NS) word_read;
+  end
+
+  // HOLD CHAIN AND ELECTRODES
+  logic [255:0] electrode_unknown;  // set while an electrode is driven from an unknown bit
+
+  function automatic real level(input logic row_on, input logic bit_value);
+    if (row_on === 1'b0)
+      return V_LOW_V;
+    if (row_on === 1'b1 && bit_value === 1'b1)
+      return V_HIGH_V;
+    if (row_on === 1'b1 && bit_value === 1'b0)
+      return V_LOW_V;
+    return V_UNKNOWN_V;
+  endfunction
+
+  for (genvar row = 0; row < 16; row++) begin : rows
+    localparam real T_ROW_NS = T_FIRST_NS + row * T_STAGE_NS;
+
+    logic        row_on;      // holdb low
+    logic [15:0] word;
+    real         v_from [0:15];
+    real         v_to [0:15];
+    real         t_edge;
+    int          moves;
+
+    assign word = store[row];
+
+    initial begin
+      row_on = 1'b0;
+      t_edge = 0.0;
+      moves = 0;
+      for (int column = 0; column < 16; column++) begin
+        v_from[column] = V_LOW_V;
+        v_to[column] = V_LOW_V;
+        electrode[16 * row + column] = V_LOW_V;
+        electrode_unknown[16 * row + column] = 1'b0;
+      end
+    end
+
+    // Hold reaches row r after T_FIRST_NS + r x T_STAGE_NS, on both of its edges.
+    always @(hold)
+      row_on <= #(T_ROW_NS) hold;
+
+    // Each electrode restarts its exponential from where it is now.
+    always @(row_on or word) begin
+      for (int column = 0; column < 16; column++) begin
+        v_from[column] = v_to[column]
+                       + (v_from[column] - v_to[column]) * $exp(-($realtime - t_edge) / TAU_EL_NS);
+        v_to[column] = level(row_on, word[column]);
+        electrode_unknown[16 * row + column] = (v_to[column] == V_UNKNOWN_V);
+      end
+      t_edge = $realtime;
+      moves = moves + 1;
+      if (|electrode_unknown[16 * row +: 16])
+        $display("pixel_tile: row %0d electrodes driven from unknown bits at %0.3f ns", row, $realtime);
+    end
+
+    // Electrodes are sampled every T_STEP_NS while they move and then rest at their level.
+    initial forever begin
+      @(moves);
+      while ($realtime - t_edge < SETTLE_TAUS * TAU_EL_NS) begin
+        for (int column = 0; column < 16; column++)
+          electrode[16 * row + column] = v_to[column]
+            + (v_from[column] - v_to[column]) * $exp(-($realtime - t_edge) / TAU_EL_NS);
+        #(T_STEP_NS);
+      end
+      for (int column = 0; column < 16; column++)
+        electrode[16 * row + column] = v_to[column];
+    end
+  end
+
+endmodule
