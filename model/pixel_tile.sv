@@ -2,15 +2,16 @@
 `timescale 1ns/1ps
 
 module pixel_tile #(
-  // Defaults: estimates, replaced by the tt fit of the model bench
+  // Defaults: tt fit (1.2 V, 25 C) of `signoff sim signoff/tile.toml model --corner tt`,
+  // extracted array with the schematic periphery
   parameter real VDD_V = 1.2,            // core supply
-  parameter real T_FIRST_NS = 1.60,      // hold pin 50 % to row 0 holdb 50 %
-  parameter real T_STAGE_NS = 0.12,      // each further row's holdb delay
-  parameter real TAU_EL_NS = 0.25,       // electrode time constant
-  parameter real R_UP_KOHM = 20.0,       // driver resistance, electrode driven to VDD
-  parameter real R_DOWN_KOHM = 20.0,     // driver resistance, electrode held at VSS
-  parameter real I_LEAK_HIGH_PA = 100.0, // leakage out of an electrode driven to VDD
-  parameter real I_LEAK_LOW_PA = 100.0,  // leakage into an electrode held at VSS
+  parameter real T_FIRST_NS = 0.237,     // hold pin 50 % to row 0 holdb 50 %
+  parameter real T_STAGE_NS = 0.187,     // each further row's holdb delay
+  parameter real TAU_EL_NS = 0.365,      // electrode time constant
+  parameter real R_UP_KOHM = 23.2,       // driver resistance, electrode driven to VDD
+  parameter real R_DOWN_KOHM = 2.89,     // driver resistance, electrode held at VSS
+  parameter real I_LEAK_HIGH_PA = 10.6,  // leakage out of an electrode driven to VDD
+  parameter real I_LEAK_LOW_PA = 6.2,    // leakage into an electrode held at VSS
   parameter real T_STEP_NS = 0.01        // electrode sample step while it moves
 ) (
   input  logic [3:0]  a,

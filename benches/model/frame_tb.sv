@@ -1,0 +1,198 @@
+// Hold edge and frame pair on the tile model, with the mean liquid-crystal voltage of every pixel.
+`timescale 1ns/1ps
+
+module frame_tb;
+
+  // FITTED PARAMETERS
+  parameter real VDD_V = 1.2;
+  parameter real VITO_V = 2.4;
+  parameter real T_FIRST_NS = 1.6;
+  parameter real T_STAGE_NS = 0.12;
+  parameter real TAU_EL_NS = 0.25;
+  parameter real R_UP_KOHM = 20.0;
+  parameter real R_DOWN_KOHM = 20.0;
+  parameter real I_LEAK_HIGH_PA = 100.0;
+  parameter real I_LEAK_LOW_PA = 100.0;
+
+  // FRAME TIMING
+  localparam real CYCLE_NS = 20.0;
+  localparam real DISPLAY_NS = 1.0e6;
+  localparam real RAMP_NS = 100.0;
+  localparam real RAMP_STEP_NS = 1.0;
+  localparam real PLOT_STEP_NS = 10000.0;   // plot samples through a display
+
+  logic [3:0]  a = 0;
+  logic [15:0] d = 0;
+  logic [15:0] q;
+  logic        pre_n = 1, wl_en = 0, we = 0, sae = 0, hold = 0;
+  real         electrode [0:255];
+  real         vcom_v = VITO_V;
+
+  pixel_tile #(
+    .VDD_V(VDD_V), .T_FIRST_NS(T_FIRST_NS), .T_STAGE_NS(T_STAGE_NS), .TAU_EL_NS(TAU_EL_NS),
+    .R_UP_KOHM(R_UP_KOHM), .R_DOWN_KOHM(R_DOWN_KOHM),
+    .I_LEAK_HIGH_PA(I_LEAK_HIGH_PA), .I_LEAK_LOW_PA(I_LEAK_LOW_PA)
+  ) dut (
+    .a, .d, .q, .pre_n, .wl_en, .we, .sae, .hold, .electrode
+  );
+
+  int read_errors = 0;
+
+  // CYCLES
+  task automatic write_cycle(input logic [3:0] row, input logic [15:0] word);
+    a = row; d = word; we = 1; pre_n = 0;
+    #5 pre_n = 1;
+    #5 wl_en = 1;
+    #5 wl_en = 0;
+    #5 we = 0;
+  endtask
+
+  task automatic read_cycle(input logic [3:0] row, input logic [15:0] expected);
+    a = row; we = 0; pre_n = 0;
+    #5 pre_n = 1;
+    #5 wl_en = 1;
+    #5 wl_en = 0; sae = 1;
+    #5 sae = 0;
+    if (q !== expected) begin
+      read_errors++;
+      $display("read of row %0d gave %h, expected %h", row, q, expected);
+    end
+  endtask
+
+  function automatic logic [15:0] pattern(input int row, input bit inverse);
+    for (int column = 0; column < 16; column++)
+      pattern[column] = ((row + column) % 2 == 1) ^ inverse;
+  endfunction
+
+  // ROW-15 CROSSINGS AT 0.9 VDD
+  bit  timing = 0;
+  real t_hold_ns;
+  real t_cross_ns [0:15];
+
+  // INTEGRALS OVER THE FRAME PAIR
+  // The model holds each electrode sample until the next one, so each sample counts for its own
+  // duration. VCOM moves in straight lines between its steps and is integrated by trapezoids.
+  bit  integrating = 0;
+  real area_v_ns [0:255];
+  real t_last_ns [0:255];
+  real v_last [0:255];
+  real vcom_area_v_ns = 0.0;
+  real vcom_t_last_ns;
+  real vcom_last;
+  integer plot;
+
+  for (genvar k = 0; k < 256; k++) begin : pixels
+    always @(electrode[k]) begin
+      if (integrating)
+        area_v_ns[k] += v_last[k] * ($realtime - t_last_ns[k]);
+      t_last_ns[k] = $realtime;
+      v_last[k] = electrode[k];
+    end
+
+    if (k >= 240) begin : last_row
+      always @(electrode[k])
+        if (timing && t_cross_ns[k - 240] < 0.0 && electrode[k] >= 0.9 * VDD_V)
+          t_cross_ns[k - 240] = $realtime - t_hold_ns;
+    end
+  end
+
+  always @(electrode[0] or vcom_v)
+    if (integrating)
+      $fdisplay(plot, "%.4f,%.6f,%.6f", $realtime, electrode[0], vcom_v);
+
+  task automatic set_vcom(input real level);
+    if (integrating) begin
+      vcom_area_v_ns += 0.5 * (vcom_last + level) * ($realtime - vcom_t_last_ns);
+      vcom_t_last_ns = $realtime;
+      vcom_last = level;
+    end
+    vcom_v = level;
+  endtask
+
+  task automatic ramp_vcom(input real level);
+    real start;
+    int steps;
+    start = vcom_v;
+    steps = $rtoi(RAMP_NS / RAMP_STEP_NS);
+    for (int step = 1; step <= steps; step++) begin
+      #(RAMP_STEP_NS);
+      set_vcom(start + (level - start) * step / steps);
+    end
+  endtask
+
+  task automatic display;
+    hold = 1;
+    for (int sample = 0; sample < $rtoi(DISPLAY_NS / PLOT_STEP_NS); sample++) begin
+      #(PLOT_STEP_NS);
+      $fdisplay(plot, "%.4f,%.6f,%.6f", $realtime, electrode[0], vcom_v);
+    end
+    hold = 0;
+  endtask
+
+  task automatic subframe(input bit inverse, input real vcom_next);
+    for (int row = 0; row < 16; row++)
+      write_cycle(row, pattern(row, inverse));
+    display();
+    #(CYCLE_NS);
+    read_cycle(0, pattern(0, inverse));
+    read_cycle(15, pattern(15, inverse));
+    ramp_vcom(vcom_next);
+    #(CYCLE_NS);
+  endtask
+
+  real t_start_ns, t_end_ns, mean_mv, slowest_ns;
+
+  initial begin
+    plot = $fopen("model_frame.csv", "w");
+    $fdisplay(plot, "time_ns,electrode_0_0_v,vcom_v");
+    #(CYCLE_NS);
+
+    // HOLD EDGE, ALL ONES
+    for (int row = 0; row < 16; row++)
+      write_cycle(row, 16'hFFFF);
+    for (int column = 0; column < 16; column++)
+      t_cross_ns[column] = -1.0;
+    timing = 1;
+    t_hold_ns = $realtime;
+    hold = 1;
+    #(100.0);
+    timing = 0;
+    slowest_ns = 0.0;
+    for (int column = 0; column < 16; column++) begin
+      if (t_cross_ns[column] < 0.0)
+        slowest_ns = 1.0e9;
+      else if (t_cross_ns[column] > slowest_ns)
+        slowest_ns = t_cross_ns[column];
+    end
+    $display("model hold_t90_ns %.6f", slowest_ns);
+    hold = 0;
+    #(100.0);
+
+    // FRAME PAIR
+    t_start_ns = $realtime;
+    for (int k = 0; k < 256; k++) begin
+      area_v_ns[k] = 0.0;
+      t_last_ns[k] = t_start_ns;
+    end
+    vcom_t_last_ns = t_start_ns;
+    vcom_last = vcom_v;
+    integrating = 1;
+
+    subframe(1'b0, VDD_V - VITO_V);
+    subframe(1'b1, VITO_V);
+
+    t_end_ns = $realtime;
+    set_vcom(vcom_v);
+    integrating = 0;
+    for (int k = 0; k < 256; k++) begin
+      area_v_ns[k] += v_last[k] * (t_end_ns - t_last_ns[k]);
+      mean_mv = 1e3 * (area_v_ns[k] - vcom_area_v_ns) / (t_end_ns - t_start_ns);
+      $display("model pixel %0d %0d mean_vlc_mv %.6f", k / 16, k % 16, mean_mv);
+    end
+    $display("model frame_ns %.3f", t_end_ns - t_start_ns);
+    $display("model read_errors %0d", read_errors);
+    $fclose(plot);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,540 @@
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ROWS = COLUMNS = 16
+STAGE_ROWS = 3  # a pair of hold stages and the third stage that loads the second
+QUAD_ROW = 1  # electrodes timed and probed on the second stage's row
+PROBE_AMPS = 1e-6  # test current of the driver resistance probe
+LEAK_STATE_ROWS = 8  # rows 0 to 7 driven high, rows 8 to 15 blanked
+LEAK_WINDOWS = (("150u", "175u"), ("175u", "200u"))
+LEAK_AGREEMENT = 0.05
+MODEL = ROOT / "model" / "pixel_tile.sv"
+FRAME_BENCH = ROOT / "benches" / "model" / "frame_tb.sv"
+FIXTURES = ROOT / "benches" / "lib"
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+MEASURE = re.compile(r"^meas (\w+) = (\S+)$")
+MODEL_LINE = re.compile(r"^model (\w+) (\S+)$")
+PIXEL_LINE = re.compile(r"^model pixel (\d+) (\d+) mean_vlc_mv (\S+)$")
+FAILURE = re.compile(r"error|timestep too small", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+# PARSING
+def number(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name}: {text} is not finite")
+    return value
+
+
+def check_log(text, what):
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"{what}: {line.strip()}")
+
+
+def measures(text, names, what):
+    """Every `meas NAME = VALUE` line of a log, which must hold each name in names exactly once."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("meas "):
+            continue
+        match = MEASURE.match(line)
+        if not match:
+            raise BenchError(f"{what}: unreadable line '{line}'")
+        name, value = match.groups()
+        if name in found:
+            raise BenchError(f"{what}: {name} printed twice")
+        found[name] = number(value, name)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{what}: no value for {', '.join(missing)}")
+    return found
+
+
+def model_results(text):
+    """Hold time, read errors and the mean LC voltage of every pixel from the Icarus run."""
+    pixels, figures = {}, {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("model "):
+            continue
+        match = PIXEL_LINE.match(line)
+        if match:
+            row, column, value = match.groups()
+            key = (int(row), int(column))
+            if key in pixels:
+                raise BenchError(f"model: pixel {key} printed twice")
+            pixels[key] = number(value, "mean_vlc_mv")
+            continue
+        match = MODEL_LINE.match(line)
+        if not match:
+            raise BenchError(f"model: unreadable line '{line}'")
+        figures[match.group(1)] = number(match.group(2), match.group(1))
+    for name in ("hold_t90_ns", "read_errors", "frame_ns"):
+        if name not in figures:
+            raise BenchError(f"model: no value for {name}")
+    if len(pixels) != ROWS * COLUMNS:
+        raise BenchError(f"model: {len(pixels)} of {ROWS * COLUMNS} pixels printed")
+    if figures["read_errors"] != 0:
+        raise BenchError(f"model: {figures['read_errors']:g} read errors")
+    return figures, pixels
+
+
+# FITS
+def slowest(times, what):
+    if not times:
+        raise BenchError(f"{what}: no crossings")
+    for time in times:
+        if time <= 0:
+            raise BenchError(f"{what}: a crossing was not found")
+    return max(times)
+
+
+def fit_blocks(found, vdd):
+    """Model parameters from the stage pair, its quad and the probe currents (times in s)."""
+    t_pin = found["t_pin"]
+    t_row = [found[f"t_holdb{row}"] for row in range(2)]
+    if not 0 < t_pin < t_row[0] < t_row[1]:
+        raise BenchError(f"stage pair: edges out of order ({t_pin:g}, {t_row[0]:g}, {t_row[1]:g} s)")
+    t90 = slowest([found[f"t_el{column}"] for column in range(COLUMNS)], "quad electrodes") - t_row[1]
+    if t90 <= 0:
+        raise BenchError("quad: an electrode crossed 0.9 VDD before its holdb")
+
+    driven = found["v_up_ref"] - found["v_up_probe"]
+    blanked = found["v_down_probe"] - found["v_down_ref"]
+    if found["v_up_ref"] < 0.99 * vdd or found["v_down_ref"] > 0.01 * vdd:
+        raise BenchError("quad: electrodes not settled at their rails before the probe")
+    if driven <= 0 or blanked <= 0:
+        raise BenchError("quad: the probe current did not move its electrodes away from their rails")
+
+    return {
+        "T_FIRST_NS": 1e9 * (t_row[0] - t_pin),
+        "T_STAGE_NS": 1e9 * (t_row[1] - t_row[0]),
+        "TAU_EL_NS": 1e9 * t90 / math.log(10.0),
+        "R_UP_KOHM": 1e-3 * driven / PROBE_AMPS,
+        "R_DOWN_KOHM": 1e-3 * blanked / PROBE_AMPS,
+    }
+
+
+def fit_leakage(found):
+    """Largest current out of an electrode held at VDD and into one held at VSS, in pA.
+
+    Each ammeter's current flows from the electrode into it, so an electrode held high shows
+    its leakage as a negative current. Both windows must agree, or the array has not settled."""
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            first, second = found[f"i_a_e{row}_{column}"], found[f"i_b_e{row}_{column}"]
+            if max(abs(first), abs(second)) >= 1e-6:
+                raise BenchError(f"leakage: no current measured for e{row}_{column}")
+            if abs(first - second) > LEAK_AGREEMENT * max(abs(first), abs(second)):
+                raise BenchError(f"leakage: e{row}_{column} moved from {first:g} to {second:g} A between windows")
+    driven = [-found[f"i_b_e{row}_{column}"] for row in range(LEAK_STATE_ROWS) for column in range(COLUMNS)]
+    blanked = [found[f"i_b_e{row}_{column}"] for row in range(LEAK_STATE_ROWS, ROWS) for column in range(COLUMNS)]
+    return {"I_LEAK_HIGH_PA": 1e12 * max(driven), "I_LEAK_LOW_PA": 1e12 * max(blanked)}
+
+
+def worst_pixel(pixels):
+    """(row, column, mean) of the pixel whose mean LC voltage is largest in magnitude."""
+    if not pixels:
+        raise BenchError("model: no pixels")
+    key = max(sorted(pixels), key=lambda k: abs(pixels[k]))
+    return key[0], key[1], pixels[key]
+
+
+def hold_error_pct(t_model, t_tile):
+    if t_tile <= 0 or t_model <= 0:
+        raise BenchError(f"hold times must be positive ({t_model:g}, {t_tile:g} ns)")
+    return 100.0 * abs(t_model - t_tile) / t_tile
+
+
+# DECKS
+def node_lines(prefix, nodes, width=100):
+    lines, line = [], prefix
+    for node in nodes:
+        if len(line) + len(node) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + node
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def electrodes():
+    return [f"e{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)]
+
+
+def array_instance(holdb):
+    nodes = ["bit"] * (2 * COLUMNS) + ["word"] * ROWS + holdb + electrodes() + ["vpwr", "0"]
+    return node_lines("xarray", nodes) + " pixel_array"
+
+
+def preamble(title, environment, extra=()):
+    includes = [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], stdcells(environment)]
+    includes += list(extra)
+    return title + "\n\n" + "\n".join(f".include {path}" for path in includes) + "\n"
+
+
+def stdcells(environment):
+    return Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def latch_check(prefix, rows, at):
+    """Counts latches of the given rows that do not hold a one at the given time."""
+    return f"""let bad = 0
+foreach r {' '.join(str(row) for row in rows)}
+  foreach c 0 1 2 3
+    foreach k 0 1 2 3
+      let vq = 0
+      let vqb = 0
+      meas tran vq find v({prefix}xr{{$r}}q{{$c}}_xc{{$k}}_q) at={at}
+      meas tran vqb find v({prefix}xr{{$r}}q{{$c}}_xc{{$k}}_qb) at={at}
+      if vq - vqb <= 0.9 * supply
+        let bad = bad + 1
+      end
+    end
+  end
+end
+echo "meas latches_bad = $&bad"
+"""
+
+
+def latch_saves(prefix, rows):
+    return f"""foreach r {' '.join(str(row) for row in rows)}
+  foreach c 0 1 2 3
+    foreach k 0 1 2 3
+      save v({prefix}xr{{$r}}q{{$c}}_xc{{$k}}_q) v({prefix}xr{{$r}}q{{$c}}_xc{{$k}}_qb)
+    end
+  end
+end
+"""
+
+
+def blocks_deck(environment):
+    """Stage pair into rows 0 and 1 of the extracted array, then probe currents into a quad."""
+    probe = [f"e{QUAD_ROW}_{column}" for column in range(4)]
+    reference = f"e{QUAD_ROW}_4"
+    holdb = [f"holdb{row}" for row in range(STAGE_ROWS)] + ["vpwr"] * (ROWS - STAGE_ROWS)
+    up = f"{PROBE_AMPS:g}"
+    down = f"{-PROBE_AMPS:g}"
+    lines = [
+        preamble("Hold stage pair and quad fits on the extracted array", environment,
+                 [FIXTURES / "tile_fixture.sp", FIXTURES / "ones_xarray.sp"]),
+        "* SUPPLIES",
+        "vtile vpwr 0 {vdd}",
+        "vdrive drive 0 {vdd}",
+        "vcom vcom 0 {vito}",
+        "vbit bit 0 {vdd}",
+        "vword word 0 0",
+        "",
+        "* HOLD EDGES",
+        "vhold_src hold_src 0 pwl(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0)",
+        "xbuf_hold hold hold_src drive 0 sg13g2_buf_2",
+        "",
+        "* HOLD STAGES",
+        "* The third stage loads the second as in the chain, with one row pitch of chain wire on each link.",
+        "xs0 hold link0 holdb0 vpwr 0 hold_stage",
+        "xs1 link0 link1 holdb1 vpwr 0 hold_stage",
+        "xs2 link1 link2 holdb2 vpwr 0 hold_stage",
+        "xwlink0 link0 0 cparasitic c=0.8f",
+        "xwlink1 link1 0 cparasitic c=0.8f",
+        "xwlink2 link2 0 cparasitic c=0.8f",
+        "",
+        "* ARRAY AND LC LOADS",
+        array_instance(holdb),
+        node_lines("xlc", electrodes() + ["vcom"]) + " lc_loads",
+        "",
+        "* DRIVER RESISTANCE PROBE",
+        "* One quad carries the test current on all four electrodes, so its shared Hold PMOS carries",
+        "* four times the current as under leakage. Its neighbour quad is the reference.",
+    ]
+    for index, node in enumerate(probe):
+        lines.append(f"iprobe{index} {node} 0 pwl(0 0 8n 0 8.1n {up} 12n {up} 12.1n 0 22n 0 22.1n {down})")
+    lines += [
+        "",
+        ".options klu noinit",
+        ".ic v(vcom)={vito}",
+        "",
+        ".control",
+        f"save v(hold) v(vpwr) v(holdb0) v(holdb1) v({reference})",
+        "save " + " ".join(f"v(e{QUAD_ROW}_{column})" for column in range(COLUMNS)),
+        latch_saves("xarray.", range(STAGE_ROWS)),
+        "tran 50p 26n uic",
+        "let supply = 0",
+        "meas tran supply find v(vpwr) at=1.95n",
+        latch_check("xarray.", range(STAGE_ROWS), "1.95n"),
+        "let half = 0.5 * supply",
+        "let high = 0.9 * supply",
+        "let t_pin = -1",
+        "meas tran t_pin when v(hold)=$&half rise=1 from=1.95n",
+        'echo "meas t_pin = $&t_pin"',
+    ]
+    for row in range(2):
+        lines += [
+            f"let t_holdb{row} = -1",
+            f"meas tran t_holdb{row} when v(holdb{row})=$&half fall=1 from=1.95n",
+            f'echo "meas t_holdb{row} = $&t_holdb{row}"',
+        ]
+    for column in range(COLUMNS):
+        lines += [
+            f"let t_el{column} = -1",
+            f"meas tran t_el{column} when v(e{QUAD_ROW}_{column})=$&high rise=1 from=1.95n",
+            f'echo "meas t_el{column} = $&t_el{column}"',
+        ]
+    for name, node, start, stop in (
+            ("v_up_probe", probe[0], "11n", "12n"), ("v_up_ref", reference, "11n", "12n"),
+            ("v_down_probe", probe[0], "25n", "26n"), ("v_down_ref", reference, "25n", "26n")):
+        lines += [
+            f"let {name} = -1",
+            f"meas tran {name} avg v({node}) from={start} to={stop}",
+            f'echo "meas {name} = $&{name}"',
+        ]
+    lines += ['echo "meas supply = $&supply"', "rusage all", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(environment):
+    """Every electrode held at its rail by an ammeter: rows 0 to 7 driven high, rows 8 to 15 blanked."""
+    holdb = ["0"] * LEAK_STATE_ROWS + ["vpwr"] * (ROWS - LEAK_STATE_ROWS)
+    lines = [
+        preamble("Standby leakage of the electrodes on the extracted array", environment,
+                 [FIXTURES / "ones_xarray.sp"]),
+        "* SUPPLIES",
+        "vtile vpwr 0 {vdd}",
+        "vbit bit 0 {vdd}",
+        "vword word 0 0",
+        "",
+        "* ARRAY",
+        array_instance(holdb),
+        "",
+        "* AMMETERS AT THE RAILS",
+        "* With the electrode exactly at its rail the driver's on device carries no current, so each",
+        "* ammeter carries the leakage of the off devices alone. A blanked quad holding ones leaves",
+        "* its vh between two off PMOS, and under uic vh takes over 20 us to settle, so the",
+        "* current is read late in a long run that only leakage moves.",
+    ]
+    for row in range(ROWS):
+        rail = "vpwr" if row < LEAK_STATE_ROWS else "0"
+        for column in range(COLUMNS):
+            lines.append(f"ve{row}_{column} e{row}_{column} {rail} 0")
+    lines += [
+        "",
+        ".options klu noinit",
+        "",
+        ".control",
+        "save v(vpwr) " + " ".join(f"ve{row}_{column}#branch" for row in range(ROWS) for column in range(COLUMNS)),
+        latch_saves("xarray.", range(ROWS)),
+        "tran 10n 200u 0 5u uic",
+        "let supply = 0",
+        "meas tran supply find v(vpwr) at=199u",
+        latch_check("xarray.", range(ROWS), "199u"),
+        "foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
+        "  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
+    ]
+    for window, (start, stop) in zip("ab", LEAK_WINDOWS):
+        lines += [
+            "    let current = 1",
+            f"    meas tran current avg i(ve{{$r}}_{{$c}}) from={start} to={stop}",
+            f'    echo "meas i_{window}_e{{$r}}_{{$c}} = $&current"',
+        ]
+    lines += [
+        "  end",
+        "end",
+        'echo "meas supply = $&supply"',
+        "rusage all",
+        ".endc",
+        "",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def tile_deck(environment):
+    """Hold edge of the whole tile, all ones, as the hold bench runs it."""
+    pins = ([f"a{bit}" for bit in range(4)] + [f"d{column}" for column in range(COLUMNS)]
+            + [f"q{column}" for column in range(COLUMNS)] + ["pre_n", "wl_en", "we", "sae", "hold"])
+    rest = ([f"a{bit}" for bit in range(4)] + [f"d{column}" for column in range(COLUMNS)]
+            + ["pre_n", "wl_en", "we", "sae"] + [f"q{column}" for column in range(COLUMNS)] + ["drive", "0"])
+    lines = [
+        preamble("Hold edge of the tile against the model", environment,
+                 [ROOT / "ip" / "pixel_tile.sp", FIXTURES / "tile_fixture.sp", FIXTURES / "ones_xtile.sp"]),
+        "* SUPPLIES",
+        "vtile vpwr 0 {vdd}",
+        "vdrive drive 0 {vdd}",
+        "vcom_dac vcom_dac 0 {vito}",
+        "rcom vcom_dac vcom 50",
+        "",
+        "* HOLD EDGE",
+        "vhold_src hold_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "xbuf_hold hold hold_src drive 0 sg13g2_buf_2",
+        "",
+        "* TILE",
+        node_lines("xtile", ["vpwr", "0"] + pins + electrodes()) + " pixel_tile",
+        node_lines("xrest", rest) + " pins_at_rest",
+        node_lines("xlc", electrodes() + ["vcom"]) + " lc_loads",
+        "",
+        ".options klu noinit",
+        "",
+        "* The common electrode starts at its level, or it steps through the 50 ohm source at t = 0.",
+        ".ic v(vcom_dac)={vito} v(vcom)={vito}",
+        "",
+        ".control",
+        "save v(hold) v(vpwr) v(xtile.holdb0) v(xtile.holdb15)",
+        "save " + " ".join(f"v(e15_{column})" for column in range(COLUMNS)),
+        latch_saves("xtile.xcore.xarray.", range(ROWS)),
+        "tran 50p 12n uic",
+        "let supply = 0",
+        "meas tran supply find v(vpwr) at=1.95n",
+        latch_check("xtile.xcore.xarray.", range(ROWS), "1.95n"),
+        "let low = 0.1 * supply",
+        "let electrodes_high = 0",
+        "foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
+        "  let v_el = supply",
+        "  meas tran v_el max v(e15_{$c}) from=1.5n to=1.95n",
+        "  if v_el >= low",
+        "    let electrodes_high = electrodes_high + 1",
+        "  end",
+        "end",
+        'echo "meas electrodes_high = $&electrodes_high"',
+        "let half = 0.5 * supply",
+        "let high = 0.9 * supply",
+        "let t_pin = -1",
+        "meas tran t_pin when v(hold)=$&half rise=1 from=1.95n",
+        'echo "meas t_pin = $&t_pin"',
+    ]
+    for row in (0, 15):
+        lines += [
+            f"let t_holdb{row} = -1",
+            f"meas tran t_holdb{row} when v(xtile.holdb{row})=$&half fall=1 from=1.95n",
+            f'echo "meas t_holdb{row} = $&t_holdb{row}"',
+        ]
+    for column in range(COLUMNS):
+        lines += [
+            f"let t_el{column} = -1",
+            f"meas tran t_el{column} when v(e15_{column})=$&high rise=1 from=1.95n",
+            f'echo "meas t_el{column} = $&t_el{column}"',
+        ]
+    lines += ['echo "meas supply = $&supply"', "rusage all", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def check_supply(found, vdd, what):
+    if abs(found["supply"] - vdd) > 0.01 * vdd:
+        raise BenchError(f"{what}: supply at {found['supply']:g} V, expected {vdd:g} V")
+    if found["latches_bad"] != 0:
+        raise BenchError(f"{what}: {found['latches_bad']:g} latches do not hold their ones")
+
+
+def tile_t90_ns(found):
+    if found["electrodes_high"] != 0:
+        raise BenchError(f"tile: {found['electrodes_high']:g} row-15 electrodes not at VSS before the edge")
+    t_pin = found["t_pin"]
+    if t_pin <= 0:
+        raise BenchError("tile: the hold pin crossing was not found")
+    t_last = slowest([found[f"t_el{column}"] for column in range(COLUMNS)], "tile row-15 electrodes")
+    return 1e9 * (t_last - t_pin)
+
+
+# RUNS
+def write_spiceinit(directory, environment):
+    osdi = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    (directory / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(command, directory, log_name):
+    log = directory / log_name
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command))} exited with {result.returncode}, see {log}")
+    return text
+
+
+def spice(directory, name, deck):
+    (directory / f"{name}.sp").write_text(deck)
+    text = run(["ngspice", "-b", f"{name}.sp"], directory, f"{name}.log")
+    check_log(text, name)
+    return text
+
+
+def run_model(directory, parameters):
+    binary = directory / "frame_tb.vvp"
+    overrides = [f"-Pframe_tb.{name}={value:.9g}" for name, value in sorted(parameters.items())]
+    text = run(["iverilog", "-g2012", *overrides, "-o", str(binary), str(FRAME_BENCH), str(MODEL)],
+               directory, "model_build.log")
+    check_log(text, "model build")
+    return run(["vvp", "-n", str(binary)], directory, "model.log")
+
+
+def main():
+    environment = dict(os.environ)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VITO"):
+        if not environment.get(name):
+            raise BenchError(f"{name} is not set")
+    directory = Path(environment["SIGNOFF_DIR"])
+    vdd = number(environment["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    vito = number(environment["SIGNOFF_VITO"], "SIGNOFF_VITO")
+    write_spiceinit(directory, environment)
+
+    # BLOCK FITS
+    names = ["supply", "latches_bad", "t_pin", "t_holdb0", "t_holdb1", "v_up_probe", "v_up_ref",
+             "v_down_probe", "v_down_ref"] + [f"t_el{column}" for column in range(COLUMNS)]
+    found = measures(spice(directory, "blocks", blocks_deck(environment)), names, "blocks")
+    check_supply(found, vdd, "blocks")
+    parameters = fit_blocks(found, vdd)
+
+    names = ["supply", "latches_bad"] + [f"i_{window}_e{row}_{column}" for window in "ab"
+                                         for row in range(ROWS) for column in range(COLUMNS)]
+    found = measures(spice(directory, "leakage", leakage_deck(environment)), names, "leakage")
+    check_supply(found, vdd, "leakage")
+    parameters.update(fit_leakage(found))
+
+    # TILE
+    names = ["supply", "latches_bad", "electrodes_high", "t_pin", "t_holdb0", "t_holdb15"]
+    names += [f"t_el{column}" for column in range(COLUMNS)]
+    found = measures(spice(directory, "tile", tile_deck(environment)), names, "tile")
+    check_supply(found, vdd, "tile")
+    t_tile = tile_t90_ns(found)
+
+    # MODEL
+    parameters.update({"VDD_V": vdd, "VITO_V": vito})
+    figures, pixels = model_results(run_model(directory, parameters))
+    row, column, mean = worst_pixel(pixels)
+
+    for name, value in sorted(parameters.items()):
+        if name not in ("VDD_V", "VITO_V"):
+            print(f"fit_{name.lower()} = {value:.6g}")
+    print(f"tile_t90_ns = {t_tile:.4f}")
+    print(f"model_t90_ns = {figures['hold_t90_ns']:.4f}")
+    print(f"hold_error_pct = {hold_error_pct(figures['hold_t90_ns'], t_tile):.3f}")
+    print(f"worst_pixel_row = {row}")
+    print(f"worst_pixel_column = {column}")
+    print(f"mean_vlc_mv = {abs(mean):.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
