@@ -42,63 +42,79 @@ module pixel_tile #(
   end
 
   // PIN TIMING DURING A WORD-LINE PULSE
-  logic [3:0] row_open;     // row addressed at the wl_en rise
-  logic       write_open;   // we at the wl_en rise
-  logic       precharged;   // pre_n stayed high while wl_en was high
-  logic       pins_steady;  // a, d and we stayed put while wl_en was high
-  logic       pulse_done;   // a read pulse has ended since the last sae rise
-  real        t_wl_rise;
+  // Each pin keeps the time of its first move within the pulse. A move in the same time step as
+  // a wl_en edge counts as outside the pulse, whatever order the two events run in.
+  localparam real NEVER_NS = 1.0e18;
 
-  initial begin
-    write_open = 1'b0;
-    precharged = 1'b0;
-    pins_steady = 1'b0;
-    pulse_done = 1'b0;
-    t_wl_rise = -1.0e9;
-  end
+  logic [3:0] row_open;              // row addressed at the wl_en rise
+  logic       write_open;            // we at the wl_en rise
+  logic [15:0] data_open;            // d at the wl_en rise
+  real        t_wl_rise_ns = -1.0e9;
+  real        t_address_moved_ns = NEVER_NS;
+  real        t_we_moved_ns = NEVER_NS;
+  real        t_data_moved_ns = NEVER_NS;
+  real        t_precharge_ns = NEVER_NS;  // pre_n low during the pulse
+
+  function automatic bit within_pulse(input real t_moved_ns);
+    return t_moved_ns < $realtime;
+  endfunction
 
   always @(posedge wl_en) begin
     row_open = a;
     write_open = we;
-    precharged = (pre_n === 1'b1);
-    pins_steady = 1'b1;
-    pulse_done = 1'b0;
-    t_wl_rise = $realtime;
+    data_open = d;
+    t_wl_rise_ns = $realtime;
+    t_address_moved_ns = NEVER_NS;
+    t_we_moved_ns = NEVER_NS;
+    t_data_moved_ns = NEVER_NS;
+    t_precharge_ns = (pre_n === 1'b1) ? NEVER_NS : $realtime;
   end
 
-  always @(pre_n)
-    if (wl_en !== 1'b0 && pre_n !== 1'b1)
-      precharged = 1'b0;
+  always @(a)
+    if (wl_en === 1'b1 && $realtime > t_wl_rise_ns && t_address_moved_ns == NEVER_NS)
+      t_address_moved_ns = $realtime;
 
-  always @(a or d or we)
-    if (wl_en !== 1'b0)
-      pins_steady = 1'b0;
+  always @(we)
+    if (wl_en === 1'b1 && $realtime > t_wl_rise_ns && t_we_moved_ns == NEVER_NS)
+      t_we_moved_ns = $realtime;
+
+  always @(d)
+    if (wl_en === 1'b1 && $realtime > t_wl_rise_ns && t_data_moved_ns == NEVER_NS)
+      t_data_moved_ns = $realtime;
+
+  always @(pre_n)
+    if (wl_en === 1'b1 && pre_n !== 1'b1 && t_precharge_ns == NEVER_NS)
+      t_precharge_ns = $realtime;
 
   // WRITE
-  // A pulse whose pins moved writes 'x into the row opened and into the one addressed at its end.
+  // The cell has flipped before wl_en falls, so the row takes d as it was during the pulse. A write
+  // whose pins moved leaves 'x in the row opened and in the one addressed at its end.
   always @(negedge wl_en) begin
-    if (write_open !== 1'b0 || we !== 1'b0 || !pins_steady) begin
-      if (precharged && pins_steady && write_open === 1'b1)
-        store[row_open] = d;
+    if (write_open === 1'b1 && !$isunknown(row_open) && !within_pulse(t_address_moved_ns)
+        && !within_pulse(t_we_moved_ns) && !within_pulse(t_data_moved_ns) && !within_pulse(t_precharge_ns))
+      store[row_open] = data_open;
+    else if (write_open !== 1'b0 || within_pulse(t_we_moved_ns)) begin
+      if ($isunknown(row_open) || $isunknown(a))
+        for (int row = 0; row < 16; row++)
+          store[row] = 'x;
       else begin
         store[row_open] = 'x;
         store[a] = 'x;
       end
     end
-    pulse_done = (write_open === 1'b0 && pins_steady);
   end
 
   // READ
   logic [15:0] word_read;
 
   always @(posedge sae) begin
-    if (pulse_done && precharged
-        && $realtime - t_wl_rise >= T_SAE_NS - T_SAE_TOL_NS
-        && $realtime - t_wl_rise <= T_SAE_NS + T_SAE_TOL_NS)
+    if (write_open === 1'b0 && !within_pulse(t_address_moved_ns) && !within_pulse(t_we_moved_ns)
+        && !within_pulse(t_precharge_ns)
+        && $realtime - t_wl_rise_ns >= T_SAE_NS - T_SAE_TOL_NS
+        && $realtime - t_wl_rise_ns <= T_SAE_NS + T_SAE_TOL_NS)
       word_read = store[row_open];
     else
       word_read = 'x;
-    pulse_done = 1'b0;
     q <= 'x;
     q <= #(T_SENSE_NS) word_read;
   end

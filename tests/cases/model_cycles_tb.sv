@@ -111,6 +111,50 @@ module model_cycles_tb;
     read_cycle(4'd6, 0.0);
     expect_word("write with d moved under wl_en", q, 16'hxxxx);
 
+    // SAE AND WL_EN IN ONE TIME STEP, BOTH ORDERS
+    write_cycle(4'd9, 16'hC0DE);
+    a = 4'd9; we = 0; pre_n = 0;
+    #5 pre_n = 1;
+    #5 wl_en = 1;
+    #5 begin sae <= 1; wl_en <= 0; end
+    #5 sae = 0;
+    expect_word("sae scheduled before the wl_en fall", q, 16'hC0DE);
+    a = 4'd9; pre_n = 0;
+    #5 pre_n = 1;
+    #5 wl_en = 1;
+    #5 begin wl_en <= 0; sae <= 1; end
+    #5 sae = 0;
+    expect_word("sae scheduled after the wl_en fall", q, 16'hC0DE);
+
+    // PINS MOVING AT THE WL_EN FALL AND DURING A READ
+    a = 4'd10; d = 16'h7E57; we = 1; pre_n = 0;
+    #5 pre_n = 1;
+    #5 wl_en = 1;
+    #5 begin a <= 4'd11; d <= 16'h0000; wl_en <= 0; end
+    #5 we = 0;
+    read_cycle(4'd10, 0.0);
+    expect_word("write with pins moving at the wl_en fall", q, 16'h7E57);
+    a = 4'd10; pre_n = 0;
+    #5 pre_n = 1;
+    #5 wl_en = 1;
+    #2 d = 16'h1111;
+    #3 wl_en = 0; sae = 1;
+    #5 sae = 0;
+    expect_word("read with d moving", q, 16'h7E57);
+    read_cycle(4'd10, 0.0);
+    expect_word("row kept after a read with d moving", q, 16'h7E57);
+
+    // WE RISING DURING A READ PULSE
+    a = 4'd10; pre_n = 0;
+    #5 pre_n = 1;
+    #5 wl_en = 1;
+    #2 we = 1;
+    #3 wl_en = 0; sae = 1;
+    #5 sae = 0; we = 0;
+    expect_word("read with we rising", q, 16'hxxxx);
+    read_cycle(4'd10, 0.0);
+    expect_word("row after we rose during a read", q, 16'hxxxx);
+
     // HOLD DELAYS AND ELECTRODES
     write_cycle(4'd0, 16'h0001);
     write_cycle(4'd15, 16'h8000);

@@ -1,0 +1,179 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+BLOCK_NAMES = ["supply", "latches_bad", "t_pin", "t_holdb0", "t_holdb1", "v_up_probe", "v_up_ref",
+               "v_down_probe", "v_down_ref"] + [f"t_el{column}" for column in range(16)]
+TILE_NAMES = ["supply", "latches_bad", "electrodes_high", "t_pin", "t_holdb0", "t_holdb15"] + [
+    f"t_el{column}" for column in range(16)]
+
+
+def block_measures(slow_column=5):
+    found = {"supply": 1.2, "latches_bad": 0, "t_pin": 2.1e-9, "t_holdb0": 2.35e-9, "t_holdb1": 2.55e-9,
+             "v_up_probe": 1.177, "v_up_ref": 1.2, "v_down_probe": 0.0029, "v_down_ref": 0.0}
+    for column in range(16):
+        found[f"t_el{column}"] = 2.55e-9 + (0.9e-9 if column == slow_column else 0.8e-9)
+    return found
+
+
+def leakage_measures(high_worst=(2, 3), low_worst=(9, 4)):
+    found = {}
+    for row in range(16):
+        for column in range(16):
+            if row < 8:
+                current = -30e-12 if (row, column) == high_worst else -10e-12
+            else:
+                current = 20e-12 if (row, column) == low_worst else 6e-12
+            found[f"i_a_e{row}_{column}"] = current * 1.01
+            found[f"i_b_e{row}_{column}"] = current
+    return found
+
+
+# LOG PARSING
+def test_block_log_known_answer():
+    found = bench.measures((CASES / "model_blocks.log").read_text(), BLOCK_NAMES, "blocks")
+    assert found["t_holdb1"] == pytest.approx(2.53859e-9)
+    assert found["v_down_probe"] == pytest.approx(0.00290846)
+    parameters = bench.fit_blocks(found, 1.2)
+    assert parameters["T_FIRST_NS"] == pytest.approx(0.23742, abs=1e-4)
+    assert parameters["T_STAGE_NS"] == pytest.approx(0.18661, abs=1e-4)
+    assert parameters["R_UP_KOHM"] == pytest.approx(23.16, abs=0.01)
+
+
+def test_missing_duplicate_and_garbled_measures_fail():
+    text = (CASES / "model_blocks.log").read_text()
+    with pytest.raises(bench.BenchError, match="no value for t_holdb1"):
+        bench.measures(text.replace("meas t_holdb1 =", "meas t_holdbx ="), BLOCK_NAMES, "blocks")
+    with pytest.raises(bench.BenchError, match="twice"):
+        bench.measures(text + "meas t_pin = 1e-9\n", BLOCK_NAMES, "blocks")
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.measures(text.replace("meas t_pin = 2.11456E-09", "meas t_pin = 2.11456E-0#"), BLOCK_NAMES, "b")
+    with pytest.raises(bench.BenchError, match="unreadable"):
+        bench.measures(text + "meas t_pin 1e-9\n", BLOCK_NAMES, "blocks")
+    with pytest.raises(bench.BenchError, match="no value"):
+        bench.measures("", BLOCK_NAMES, "blocks")
+
+
+def test_simulator_failures_are_caught():
+    bench.check_log((CASES / "model_blocks.log").read_text(), "blocks")
+    for line in ("Error: no such vector t_pin", "doAnalyses: TRAN:  Timestep too small; time = 2e-09",
+                 "error: circuit not parsed"):
+        with pytest.raises(bench.BenchError):
+            bench.check_log("Circuit: x\n" + line + "\n", "blocks")
+
+
+# FITS
+@pytest.mark.parametrize("slow_column", [0, 15])
+def test_block_fit_known_answer_takes_the_slowest_electrode(slow_column):
+    parameters = bench.fit_blocks(block_measures(slow_column), 1.2)
+    assert parameters["T_FIRST_NS"] == pytest.approx(0.25)
+    assert parameters["T_STAGE_NS"] == pytest.approx(0.20)
+    assert parameters["TAU_EL_NS"] == pytest.approx(0.9 / math.log(10.0))
+    assert parameters["R_UP_KOHM"] == pytest.approx(23.0)
+    assert parameters["R_DOWN_KOHM"] == pytest.approx(2.9)
+
+
+def test_block_fit_rejects_swapped_edges_missing_crossings_and_reversed_probes():
+    found = block_measures()
+    found["t_holdb0"], found["t_holdb1"] = found["t_holdb1"], found["t_holdb0"]
+    with pytest.raises(bench.BenchError, match="out of order"):
+        bench.fit_blocks(found, 1.2)
+    found = block_measures()
+    found["t_el7"] = -1
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.fit_blocks(found, 1.2)
+    found = block_measures()
+    found["v_up_probe"], found["v_up_ref"] = 1.2, 1.199
+    with pytest.raises(bench.BenchError, match="probe current"):
+        bench.fit_blocks(found, 1.2)
+    found = block_measures()
+    found["v_down_ref"] = 0.1
+    with pytest.raises(bench.BenchError, match="not settled"):
+        bench.fit_blocks(found, 1.2)
+
+
+@pytest.mark.parametrize("high_worst, low_worst", [((0, 0), (15, 15)), ((7, 15), (8, 0))])
+def test_leakage_takes_the_worst_electrode_of_each_state(high_worst, low_worst):
+    parameters = bench.fit_leakage(leakage_measures(high_worst, low_worst))
+    assert parameters["I_LEAK_HIGH_PA"] == pytest.approx(30.0)
+    assert parameters["I_LEAK_LOW_PA"] == pytest.approx(20.0)
+
+
+def test_leakage_rejects_unsettled_and_failed_measures():
+    found = leakage_measures()
+    found["i_a_e9_9"] = 12e-12
+    with pytest.raises(bench.BenchError, match="moved"):
+        bench.fit_leakage(found)
+    found = leakage_measures()
+    found["i_a_e3_3"] = found["i_b_e3_3"] = 1.0
+    with pytest.raises(bench.BenchError, match="no current"):
+        bench.fit_leakage(found)
+
+
+# TILE AND MODEL
+def test_tile_hold_time_known_answer():
+    found = bench.measures((CASES / "model_tile.log").read_text(), TILE_NAMES, "tile")
+    assert bench.tile_t90_ns(found) == pytest.approx(6.03996 - 2.11433, abs=1e-4)
+    found["t_el9"] = -1
+    with pytest.raises(bench.BenchError):
+        bench.tile_t90_ns(found)
+    found = bench.measures((CASES / "model_tile.log").read_text(), TILE_NAMES, "tile")
+    found["electrodes_high"] = 1
+    with pytest.raises(bench.BenchError, match="not at VSS"):
+        bench.tile_t90_ns(found)
+
+
+def test_hold_error_is_relative_to_the_tile():
+    assert bench.hold_error_pct(4.0, 5.0) == pytest.approx(20.0)
+    assert bench.hold_error_pct(5.0, 4.0) == pytest.approx(25.0)
+    with pytest.raises(bench.BenchError):
+        bench.hold_error_pct(4.0, 0.0)
+
+
+def test_model_log_known_answer():
+    figures, pixels = bench.model_results((CASES / "model_frame.log").read_text())
+    assert figures["hold_t90_ns"] == pytest.approx(3.887)
+    assert len(pixels) == 256
+    row, column, mean = bench.worst_pixel(pixels)
+    assert mean == pytest.approx(-0.300, abs=0.002)
+
+
+def test_model_log_failures():
+    text = (CASES / "model_frame.log").read_text()
+    with pytest.raises(bench.BenchError, match="255 of 256"):
+        bench.model_results(text.replace("model pixel 7 7 mean_vlc_mv", "dropped"))
+    with pytest.raises(bench.BenchError, match="read errors"):
+        bench.model_results(text.replace("model read_errors 0", "model read_errors 2"))
+    with pytest.raises(bench.BenchError, match="no value for hold_t90_ns"):
+        bench.model_results(text.replace("model hold_t90_ns", "model hold_t50_ns"))
+    with pytest.raises(bench.BenchError, match="unreadable"):
+        bench.model_results(text + "model pixel 1 x mean_vlc_mv 0.3\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_pixel_by_magnitude_in_both_orders(order):
+    values = [((0, 0), 0.25), ((3, 4), -0.41), ((15, 15), 0.40)]
+    pixels = dict(values[::order])
+    assert bench.worst_pixel(pixels) == (3, 4, -0.41)
+    with pytest.raises(bench.BenchError):
+        bench.worst_pixel({})
+
+
+# DECKS
+def test_block_decks_stay_off_the_tile_and_chain_netlists():
+    environment = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+    for deck in (bench.blocks_deck(environment), bench.leakage_deck(environment)):
+        assert "pixel_tile.sp" not in deck and "hold_chain" not in deck
+        assert deck.index("/run/header.spice") < deck.index("/run/cells.spice")
+    tile = bench.tile_deck(environment)
+    assert tile.index("/run/cells.spice") < tile.index("ip/pixel_tile.sp")
+    assert "\nvdd" not in tile and " vdd " not in tile
