@@ -440,14 +440,17 @@ def check_supply(found, vdd, what):
         raise BenchError(f"{what}: {found['latches_bad']:g} latches do not hold their ones")
 
 
-def tile_t90_ns(found):
+def tile_figures(found):
+    """Hold pin to row 0's holdb, the mean stage delay, and hold pin to the slowest row-15 electrode, in ns."""
     if found["electrodes_high"] != 0:
         raise BenchError(f"tile: {found['electrodes_high']:g} row-15 electrodes not at VSS before the edge")
-    t_pin = found["t_pin"]
-    if t_pin <= 0:
-        raise BenchError("tile: the hold pin crossing was not found")
+    t_pin, t_first, t_last_row = found["t_pin"], found["t_holdb0"], found["t_holdb15"]
+    if not 0 < t_pin < t_first < t_last_row:
+        raise BenchError(f"tile: edges out of order ({t_pin:g}, {t_first:g}, {t_last_row:g} s)")
     t_last = slowest([found[f"t_el{column}"] for column in range(COLUMNS)], "tile row-15 electrodes")
-    return 1e9 * (t_last - t_pin)
+    if t_last <= t_last_row:
+        raise BenchError("tile: a row-15 electrode crossed 0.9 VDD before its holdb")
+    return 1e9 * (t_first - t_pin), 1e9 * (t_last_row - t_first) / (ROWS - 1), 1e9 * (t_last - t_pin)
 
 
 # RUNS
@@ -512,7 +515,7 @@ def main():
     names += [f"t_el{column}" for column in range(COLUMNS)]
     found = measures(spice(directory, "tile", tile_deck(environment)), names, "tile")
     check_supply(found, vdd, "tile")
-    t_tile = tile_t90_ns(found)
+    tile_first, tile_stage, t_tile = tile_figures(found)
 
     # MODEL
     parameters.update({"VDD_V": vdd, "VITO_V": vito})
@@ -522,6 +525,8 @@ def main():
     for name, value in sorted(parameters.items()):
         if name not in ("VDD_V", "VITO_V"):
             print(f"fit_{name.lower()} = {value:.6g}")
+    print(f"tile_first_ns = {tile_first:.4f}")
+    print(f"tile_stage_ns = {tile_stage:.4f}")
     print(f"tile_t90_ns = {t_tile:.4f}")
     print(f"model_t90_ns = {figures['hold_t90_ns']:.4f}")
     print(f"hold_error_pct = {hold_error_pct(figures['hold_t90_ns'], t_tile):.3f}")

@@ -122,14 +122,26 @@ def test_leakage_rejects_unsettled_and_failed_measures():
 # TILE AND MODEL
 def test_tile_hold_time_known_answer():
     found = bench.measures((CASES / "model_tile.log").read_text(), TILE_NAMES, "tile")
-    assert bench.tile_t90_ns(found) == pytest.approx(6.03996 - 2.11433, abs=1e-4)
+    first, stage, t90 = bench.tile_figures(found)
+    assert first == pytest.approx(1e9 * (2.35177e-9 - 2.11433e-9))
+    assert stage == pytest.approx(1e9 * (5.18374e-9 - 2.35177e-9) / 15)
+    assert t90 == pytest.approx(6.03996 - 2.11433, abs=1e-4)
+
+
+def test_tile_failures():
+    text = (CASES / "model_tile.log").read_text()
+    found = bench.measures(text, TILE_NAMES, "tile")
     found["t_el9"] = -1
-    with pytest.raises(bench.BenchError):
-        bench.tile_t90_ns(found)
-    found = bench.measures((CASES / "model_tile.log").read_text(), TILE_NAMES, "tile")
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.tile_figures(found)
+    found = bench.measures(text, TILE_NAMES, "tile")
     found["electrodes_high"] = 1
     with pytest.raises(bench.BenchError, match="not at VSS"):
-        bench.tile_t90_ns(found)
+        bench.tile_figures(found)
+    found = bench.measures(text, TILE_NAMES, "tile")
+    found["t_holdb0"], found["t_holdb15"] = found["t_holdb15"], found["t_holdb0"]
+    with pytest.raises(bench.BenchError, match="out of order"):
+        bench.tile_figures(found)
 
 
 def test_hold_error_is_relative_to_the_tile():
