@@ -353,3 +353,81 @@ The worst standby state is all ones with Hold high at every case. Before the arr
 
 Every block works at the three cases, and no figure misses a row limit. The margins rows are judged on the worst of 100 mismatch samples at tt, so the nominal figures here are not the row figures. The read SNM at ff, 1.08 V, 85 C is the smallest nominal figure of all cases run so far, so that case was also run with 100 mismatch samples (`signoff sim signoff/tile.toml margins --corner ff --at vdd=1.08 --at temp=85 --samples 100 -j 1`, schematic, 3 min of CPU). The worst read SNM is 102.1 mV (mean 130.2 mV, sigma 13.1 mV) against the 80 mV of the read_snm row, and the worst write margin is 412.6 mV.
 
+
+Tile model
+----------
+The real-number model (model/pixel_tile.sv) has the tile's digital pins and one real voltage for each electrode, index 16 x row + column. It runs in Icarus Verilog 13 with ``iverilog -g2012``. Every latch powers up unknown.
+
+A write stores d in the row addressed at the wl_en rise when wl_en falls. A read puts that row's word on q 1 ns after sae rises, and q holds it until the next sae rise. q is unknown between a sae rise and the word, so a controller must sample q at least 5 ns after the sae rise. The model turns pin timing off the 5 ns table into unknown data:
+
+=====================================================  ===========================================
+Pins during a wl_en pulse                              Result
+=====================================================  ===========================================
+pre_n low, or a, d or we moving, in a write            row opened and row addressed at the end: 'x
+we rising in a read                                    row opened: 'x, q: 'x
+sae rise not 5 ns (within 0.25 ns) after wl_en rise    q: 'x
+pre_n low, a or we moving, in a read                   q: 'x
+=====================================================  ===========================================
+
+Each pin keeps the time of its first move within a pulse, and a move in the same time step as a wl_en edge counts as outside the pulse. The result is therefore the same whichever order the simulator runs events of one time step in, for example a controller that raises sae and lowers wl_en with two nonblocking assignments. A d that moves during a read leaves the row and q alone, since the write driver is off.
+
+Row r's holdb follows the hold pin after T_FIRST_NS + r x T_STAGE_NS, on both edges. We time the fall of Hold with the rise, because no row limit times it. Every electrode then moves exponentially, with TAU_EL_NS, from where it is towards its level:
+
+===========================  ============================================
+Row state and bit            Electrode level
+===========================  ============================================
+holdb low, bit 1             VDD_V - I_LEAK_HIGH_PA x R_UP_KOHM
+holdb low, bit 0             I_LEAK_LOW_PA x R_DOWN_KOHM
+holdb high (blanked)         I_LEAK_LOW_PA x R_DOWN_KOHM
+holdb low, bit unknown       VDD_V / 2, flagged in electrode_unknown
+===========================  ============================================
+
+A driven zero takes the blanked droop. Its own leakage, through M_PD0 alone, is not fitted, and every droop of the table below is under 21 uV even at ff. The model samples a moving electrode every 10 ps for 12 time constants and then leaves it at its level, so a 1 ms display costs no events. The parameter defaults are the tt fit of the model bench.
+
+Model bench
+-----------
+The model bench (benches/model_bench.py, bench ``model``) fits the model at one corner and compares it with the transistor tile at the same corner. It lists pixel_array, hold_stage, row_decoder, col_io and sense_amp, so its decks run the extracted array (C only) with the schematic periphery. Each deck includes the corner's header, then the cell netlist, then its fixtures, and the ngspice logs stay in the run folder. The bench runs four simulations:
+
+- Blocks (ngspice, about 30 s at tt). A kit buffer on its own driver supply raises the hold pin into two hold_stage instances, a third stage loads the second, and each link carries the chain's 0.8 fF of wire. Each stage's holdb drives a row of the extracted array holding ones, with its 5 fF loads. T_FIRST_NS is the hold pin to holdb0, T_STAGE_NS holdb0 to holdb1, both at VDD/2. TAU_EL_NS is the time from holdb1 at VDD/2 to the slowest of row 1's electrodes at 0.9 VDD, divided by ln 10. After the edge, 1 uA is drawn from each electrode of one quad, and R_UP_KOHM is the drop against the next quad. The shared Hold PMOS then carries four times the current of one electrode, as it does under leakage. After Hold falls, 1 uA is pushed into the same electrodes for R_DOWN_KOHM.
+- Leakage (ngspice, about 4 s). The array alone, all ones, rows 0 to 7 with holdb low and rows 8 to 15 blanked, every electrode held at its rail by an ammeter. With the electrode exactly at its rail the driver's on device carries nothing, so the ammeter carries the off devices' leakage. The largest current of each state, averaged over 150 to 175 us and 175 to 200 us, which must agree within 5 %, gives I_LEAK_HIGH_PA and I_LEAK_LOW_PA.
+- Tile (ngspice, about 45 s). The whole tile's Hold edge with all ones, as the hold bench runs it, from ip/pixel_tile.sp and the shared fixtures. Every latch must hold its one and every row-15 electrode must sit below 0.1 VDD before the edge. t_tile is the hold pin at VDD/2 to the slowest row-15 electrode at 0.9 VDD.
+- Model (Icarus, about 2 s). One Hold edge with all ones gives t_model in the same way. The frame pair follows the frame bench's timeline: 16 writes of the checkerboard with VCOM at vito, Hold high for 1 ms, one idle cycle, reads of rows 0 and 15, VCOM ramped to VDD - vito in 100 ns and one idle cycle, then the inverse pattern in the same way with VCOM ramped back. Each pixel's mean of electrode minus VCOM over the pair is printed, and mean_vlc_mv is the largest magnitude. model_frame.csv keeps electrode (0, 0) and VCOM for a plot.
+
+The block decks never include ip/pixel_tile.sp or ip/hold_chain.sp, so a fault planted in either moves t_tile and leaves the fits alone. hold_error_pct is 100 x abs(t_model - t_tile) / t_tile. The bench exits non-zero, and prints no figure, when a simulation fails, a log line carries an error, a measure is missing, an edge is out of order or a latch is wrong.
+
+Early leakage read
+------------------
+The first leakage deck averaged the ammeter currents over 6 to 10 ns and read 8.1 nA into every blanked electrode at tt, a hundred times the standby bench's figure for the whole pixel. A blanked quad holding ones has its vh node between two off PMOS (the shared Hold PMOS and M_PD0, whose gate and source are both near 0 V). Under uic vh starts at 0 V and charges through leakage alone, and the current that charges it flows through the ammeter. At 36 to 40 ns it was still 1.5 nA, and at 10 to 15 us 8.2 pA against 7.2 pA at 15 to 20 us. The deck now runs 200 us with a 5 us step cap and reads two late windows, which agree to six digits (6.22 pA at tt), in 4 s of CPU.
+
+Frame integral across a display
+-------------------------------
+The first frame run on the model gave -12.06 mV for every pixel, against about -0.30 mV expected from the blanked intervals. The bench integrated each electrode by trapezoids between the model's samples. At the end of a display the first new sample comes 10 ps after the edge, already on its way down, and the trapezoid from the last sample before the display spread that drop over the whole millisecond. The model holds every sample until the next one, so the bench now counts each sample over its own duration, and VCOM, which moves in straight steps, keeps its trapezoids.
+
+Model figures
+-------------
+The figures below come from ``signoff sim signoff/tile.toml model --corner CORNER -j 1``, one run at each corner, with other runs sharing the machine. The fits come from the extracted array (C only) with schematic hold_stage instances and the kit buffer, t_tile from the extracted array with the schematic periphery, and t_model and the mean LC voltage from the model in Icarus with that corner's fit.
+
+======  ==========  ==========  =========  =========  ===========  ==============  =============
+Corner  T_FIRST_NS  T_STAGE_NS  TAU_EL_NS  R_UP_KOHM  R_DOWN_KOHM  I_LEAK_HIGH_PA  I_LEAK_LOW_PA
+======  ==========  ==========  =========  =========  ===========  ==============  =============
+tt      0.237       0.187       0.365      23.2       2.89         10.6            6.2
+ss      0.367       0.329       0.569      33.4       4.30         7.5             10.2
+ff      0.184       0.147       0.273      19.0       3.01         1078            615
+sf      0.306       0.219       0.397      23.5       3.48         4.7             5.5
+fs      0.282       0.224       0.477      27.8       3.14         6.7             0.75
+======  ==========  ==========  =========  =========  ===========  ==============  =============
+
+======  =============  ================  ===========  ===========  ==============  ===========  =====
+Corner  Tile first     Tile stage        t_tile (ns)  t_model      hold_error_pct  mean_vlc_mv  CPU
+        row (ns)       (ns)                           (ns)                                      (s)
+======  =============  ================  ===========  ===========  ==============  ===========  =====
+tt      0.237          0.189             3.926        3.887        0.98            0.300        98
+ss      0.367          0.331             6.663        6.619        0.66            0.270        111
+ff      0.185          0.149             3.062        3.026        1.19            0.339        111
+sf      0.306          0.223             4.577        4.507        1.53            0.270        100
+fs      0.282          0.227             4.794        4.743        1.06            0.270        100
+======  =============  ================  ===========  ===========  ==============  ===========  =====
+
+The tile's stage delay is 1 % to 2 % longer than the pair's, and the model is early by that much at every corner. Its row-15 electrode follows its holdb like the pair's row-1 electrode. The CPU column is the bench's own simulations (ngspice and Icarus), of which the tile deck takes about half. The bench's ``minutes`` is 4, twice the slowest run.
+
+Every pixel has the same mean LC voltage in the model, because the checkerboard and its inverse give each pixel one display high and one display low, and each row's Hold delay cancels between its rise and its fall. The mean is set by the blanked intervals, 380 ns a sub-frame at -vito and then at vito - VDD, and by the two VCOM ramps. The droop shifts it by under 0.02 mV even at ff.
