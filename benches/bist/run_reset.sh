@@ -1,5 +1,4 @@
 #!/bin/bash
-# Compiles and runs the reset test of the self-test logic in Icarus.
 set -u -o pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)

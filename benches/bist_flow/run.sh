@@ -1,5 +1,4 @@
 #!/bin/bash
-# Takes rtl/pixel_tile_bist.sv through the stock OpenROAD flow and prints its routed figures.
 set -u -o pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)

@@ -1,0 +1,286 @@
+// Self-checking testbench of the March C- controller around the tile model.
+`timescale 1ns/1ps
+
+module bist_tb;
+
+  parameter int ROWS = 16;
+
+  localparam int OPERATIONS = 20 * ROWS;             // ten a word on each background
+  localparam int CLOCK_BOUND = 4 * OPERATIONS + 40;  // start, idle cycle and margin
+  localparam real GRID_NS = 5.0;
+
+  // FAULT KINDS, as in faulty_tile
+  localparam int NONE = 0, STUCK_AT = 1, TRANSITION = 2, COUPLING_SET = 3, COUPLING_INVERT = 4,
+                 ADDRESS_ALIAS = 5, ADDRESS_BIT_STUCK = 6, SENSE_STUCK = 7,
+                 SAE_LATE = 8, WL_LATE = 9, PRECHARGE_LATE = 10;
+
+  logic        clk;
+  logic        rst_n = 1'b0;
+  logic        bist_start = 1'b0;
+  wire         bist_done, bist_fail, bist_active;
+  wire  [3:0]  a;
+  wire  [15:0] d, q;
+  wire         pre_n, wl_en, we, sae, hold;
+
+  int kind = NONE, row = 0, column = 0, value = 0, forced = 0, other_row = 0, other_column = 0;
+
+  pixel_tile_bist #(.ROWS(ROWS)) dut (
+    .clk, .rst_n, .bist_start, .bist_done, .bist_fail, .bist_active,
+    .func_a(4'd0), .func_d(16'd0), .func_pre_n(1'b1), .func_wl_en(1'b0), .func_we(1'b0),
+    .func_sae(1'b0), .func_hold(1'b1),
+    .a, .d, .pre_n, .wl_en, .we, .sae, .hold, .q
+  );
+
+  faulty_tile tile (
+    .kind, .row, .column, .value, .forced, .other_row, .other_column,
+    .a, .d, .q, .pre_n, .wl_en, .we, .sae, .hold
+  );
+
+  // Rising edges at multiples of 5 ns
+  initial begin
+    clk = 1'b1;
+    forever #2.5 clk = !clk;
+  end
+
+  int failures = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    if (failures <= 40)
+      $display("FAIL %s at %0.3f ns", message, $realtime);
+  endtask
+
+  // REFERENCE MARCH C-
+  // Element order (u up, d down, a either, run up) and operations, read here and not taken from the controller.
+  string elements [6] = '{"a w0", "u r0 w1", "u r1 w0", "d r0 w1", "d r1 w0", "a r0"};
+
+  logic        ref_write [OPERATIONS];
+  logic [3:0]  ref_address [OPERATIONS];
+  logic [15:0] ref_data [OPERATIONS];
+
+  function automatic logic [15:0] background_word(input int background, input int address);
+    if (background == 0)
+      return 16'h0000;
+    return (address % 2 == 0) ? 16'h5555 : 16'hAAAA;
+  endfunction
+
+  initial begin
+    int count, address;
+    string text;
+    count = 0;
+    for (int background = 0; background < 2; background++)
+      foreach (elements[element]) begin
+        text = elements[element];
+        for (int word = 0; word < ROWS; word++) begin
+          address = (text[0] == "d") ? ROWS - 1 - word : word;
+          for (int position = 2; position + 1 < text.len(); position += 3) begin
+            ref_write[count] = (text[position] == "w");
+            ref_address[count] = address;
+            ref_data[count] = background_word(background, address)
+                            ^ {16{text[position + 1] == "1"}};
+            count++;
+          end
+        end
+      end
+    if (count != OPERATIONS)
+      fail($sformatf("reference holds %0d operations, not %0d", count, OPERATIONS));
+  end
+
+  // PIN MONITOR
+  int  operation = 0;
+  int  reads_seen = 0;
+  int  unknown_reads = 0;
+  real t_data = 0, t_pre_fall = -100, t_pre_rise = -100, t_wl_rise = -100, t_wl_fall = -100, t_sae_rise = -100;
+
+  function automatic bit on_grid(input real t);
+    real offset = t - GRID_NS * $floor(t / GRID_NS + 0.5);
+    return offset < 1e-6 && offset > -1e-6;
+  endfunction
+
+  task automatic edge_check(input string pin);
+    if (bist_active === 1'b1 && !on_grid($realtime))
+      fail($sformatf("%s edge off the 5 ns grid", pin));
+  endtask
+
+  always @(a or d or we) begin
+    t_data = $realtime;
+    edge_check("a, d or we");
+    if (bist_active === 1'b1 && wl_en !== 1'b0)
+      fail("a, d or we moved while wl_en was high");
+  end
+
+  always @(pre_n) begin
+    edge_check("pre_n");
+    if (pre_n === 1'b0) t_pre_fall = $realtime;
+    if (pre_n === 1'b1) t_pre_rise = $realtime;
+  end
+
+  always @(hold)
+    if (bist_active === 1'b1 && hold !== 1'b0)
+      fail("hold raised while the test runs");
+
+  always @(posedge bist_active) #0
+    if (hold !== 1'b0)
+      fail("hold not low when the test starts");
+
+  always @(posedge wl_en) begin
+    edge_check("wl_en");
+    t_wl_rise = $realtime;
+    if (t_wl_rise - t_pre_fall != 10.0 || t_wl_rise - t_pre_rise != 5.0)
+      fail("wl_en rise not 10 ns after the cycle start and 5 ns after the pre_n rise");
+    if (t_data > t_pre_fall)
+      fail("a, d or we changed after the cycle start");
+    if (operation >= OPERATIONS)
+      fail("operation beyond the end of March C-");
+    else begin
+      if (we !== ref_write[operation] || a !== ref_address[operation])
+        fail($sformatf("operation %0d is %s at row %0d, reference %s at row %0d", operation,
+                       we ? "write" : "read", a, ref_write[operation] ? "write" : "read", ref_address[operation]));
+      else if (we && d !== ref_data[operation])
+        fail($sformatf("operation %0d writes %h at row %0d, reference %h", operation, d, a, ref_data[operation]));
+    end
+    operation++;
+  end
+
+  always @(negedge wl_en)
+    if (t_wl_rise >= 0) begin
+      edge_check("wl_en");
+      t_wl_fall = $realtime;
+      if (t_wl_fall - t_wl_rise != 5.0)
+        fail("wl_en pulse not 5 ns");
+    end
+
+  always @(posedge sae) begin
+    edge_check("sae");
+    t_sae_rise = $realtime;
+    if (bist_active === 1'b1 && (t_sae_rise != t_wl_fall || we !== 1'b0))
+      fail("sae rise not at the wl_en fall of a read");
+  end
+
+  // The controller samples q at the sae fall, 5 ns after the rise.
+  always @(negedge sae)
+    if (t_sae_rise >= 0) begin
+      edge_check("sae");
+      if ($realtime - t_sae_rise != 5.0)
+        fail("sae pulse not 5 ns");
+      reads_seen++;
+      if ($isunknown(q))
+        unknown_reads++;
+    end
+
+  // ONE RUN
+  int injected = 0, caught = 0, timing_cases = 0;
+
+  task automatic run(input string name, input int fault_kind, input int fault_row, input int fault_column,
+                     input int fault_value, input int fault_forced, input int fault_other_row,
+                     input int fault_other_column);
+    int clocks;
+    int reads;
+    bit clean, timing;
+
+    // faults outside the rows tested are left out of a short run
+    if (fault_row >= ROWS || fault_other_row >= ROWS || (fault_kind == ADDRESS_BIT_STUCK && (1 << fault_column) >= ROWS))
+      return;
+    {kind, row, column, value, forced, other_row, other_column} =
+      {fault_kind, fault_row, fault_column, fault_value, fault_forced, fault_other_row, fault_other_column};
+    clean = (fault_kind == NONE);
+    timing = (fault_kind >= SAE_LATE);
+
+    // reset, then a start pin edge between clock edges
+    rst_n = 1'b0;
+    bist_start = 1'b0;
+    repeat (2) @(posedge clk);
+    #1.1 rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #(0.7 + 0.3 * (injected % 7)) bist_start = 1'b1;
+
+    operation = 0;
+    reads_seen = 0;
+    unknown_reads = 0;
+    for (clocks = 0; clocks < CLOCK_BOUND && bist_done !== 1'b1; clocks++)
+      @(posedge clk);
+    #1 bist_start = 1'b0;
+    reads = OPERATIONS / 2;
+
+    if (bist_done !== 1'b1)
+      fail($sformatf("%s: bist_done not raised within %0d clocks", name, CLOCK_BOUND));
+    if (operation != OPERATIONS || reads_seen != reads)
+      fail($sformatf("%s: %0d operations and %0d reads, March C- has %0d and %0d", name,
+                     operation, reads_seen, OPERATIONS, reads));
+
+    if (clean) begin
+      if (bist_fail !== 1'b0)
+        fail($sformatf("%s: bist_fail on a fault-free tile", name));
+      if (unknown_reads != 0)
+        fail($sformatf("%s: %0d unknown reads on a fault-free tile", name, unknown_reads));
+      $display("%-34s done after %0d clocks, bist_fail %b", name, clocks, bist_fail);
+      return;
+    end
+
+    if (timing) begin
+      timing_cases++;
+      if (unknown_reads == 0)
+        fail($sformatf("%s: the model read no unknown word", name));
+    end
+    injected++;
+    if (bist_fail === 1'b1)
+      caught++;
+    else
+      fail($sformatf("%s: not flagged by bist_fail", name));
+    $display("%-34s done after %0d clocks, bist_fail %b, %0d unknown reads", name, clocks, bist_fail, unknown_reads);
+  endtask
+
+  // CASES
+  initial begin
+    #1;
+
+    run("fault-free", NONE, 0, 0, 0, 0, 0, 0);
+
+    // stuck-at cells
+    run("row 0 bit 0 stuck at 0", STUCK_AT, 0, 0, 0, 0, 0, 0);
+    run("row 5 bit 7 stuck at 1", STUCK_AT, 5, 7, 1, 0, 0, 0);
+    run("row 10 bit 3 stuck at 1", STUCK_AT, 10, 3, 1, 0, 0, 0);
+    run("row 15 bit 15 stuck at 0", STUCK_AT, 15, 15, 0, 0, 0, 0);
+    run("row 2 bit 9 stuck at 1", STUCK_AT, 2, 9, 1, 0, 0, 0);
+
+    // transition faults
+    run("row 3 bit 2 cannot rise", TRANSITION, 3, 2, 1, 0, 0, 0);
+    run("row 12 bit 9 cannot fall", TRANSITION, 12, 9, 0, 0, 0, 0);
+    run("row 1 bit 14 cannot fall", TRANSITION, 1, 14, 0, 0, 0, 0);
+
+    // coupling faults, aggressor below and above the victim
+    run("row 2.4 rise sets row 9.4 to 0", COUPLING_SET, 2, 4, 1, 0, 9, 4);
+    run("row 2.4 rise sets row 9.5 to 1", COUPLING_SET, 2, 4, 1, 1, 9, 5);
+    run("row 11.6 fall sets row 3.6 to 0", COUPLING_SET, 11, 6, 0, 0, 3, 6);
+    run("row 11.6 fall sets row 3.1 to 1", COUPLING_SET, 11, 6, 0, 1, 3, 1);
+    run("row 14.0 rise sets row 6.0 to 1", COUPLING_SET, 14, 0, 1, 1, 6, 0);
+    run("row 1.8 fall sets row 13.8 to 0", COUPLING_SET, 1, 8, 0, 0, 13, 8);
+    run("row 7.12 rise inverts row 8.12", COUPLING_INVERT, 7, 12, 1, 0, 8, 12);
+    run("row 8.12 fall inverts row 7.12", COUPLING_INVERT, 8, 12, 0, 0, 7, 12);
+
+    // address decoder faults
+    run("address 6 selects row 9", ADDRESS_ALIAS, 6, 0, 0, 0, 9, 0);
+    run("address 1 selects row 0", ADDRESS_ALIAS, 1, 0, 0, 0, 0, 0);
+    run("address bit 3 stuck at 0", ADDRESS_BIT_STUCK, 0, 3, 0, 0, 0, 0);
+    run("address bit 0 stuck at 1", ADDRESS_BIT_STUCK, 0, 0, 1, 0, 0, 0);
+    run("address bit 2 stuck at 1", ADDRESS_BIT_STUCK, 0, 2, 1, 0, 0, 0);
+
+    // sense amplifier output
+    run("q bit 11 stuck at 1", SENSE_STUCK, 0, 11, 1, 0, 0, 0);
+
+    // pin timing off the cycle table
+    run("sae 2 ns late", SAE_LATE, 0, 0, 0, 0, 0, 0);
+    run("wl_en 1 ns late", WL_LATE, 0, 0, 0, 0, 0, 0);
+    run("pre_n 6 ns late", PRECHARGE_LATE, 0, 0, 0, 0, 0, 0);
+
+    run("fault-free after the faults", NONE, 0, 0, 0, 0, 0, 0);
+
+    $display("rows = %0d", ROWS);
+    $display("faults_injected = %0d", injected);
+    $display("faults_caught = %0d", caught);
+    $display("timing_cases = %0d", timing_cases);
+    $display("failed_checks = %0d", failures);
+    $finish;
+  end
+
+endmodule
