@@ -39,6 +39,12 @@ module march_c_bist #(
 
   wire start = start_sync && !start_seen;
 
+  // ADDRESS ORDER
+  // Elements 3 and 4 run down, every other element runs up.
+  function automatic logic runs_down(input logic [2:0] index);
+    return (index == 3'd3) || (index == 3'd4);
+  endfunction
+
   // MARCH POINTER
   logic       background;   // 0 solid, 1 checkerboard
   logic [2:0] element;
@@ -46,11 +52,10 @@ module march_c_bist #(
   logic [3:0] address;
   logic       pointer_valid;
 
-  wire descending = (element == 3'd3) || (element == 3'd4);
+  wire descending = runs_down(element);
   wire two_steps  = (element != 3'd0) && (element != LAST_ELEMENT);
   wire last_step  = two_steps ? step : 1'b1;
   wire last_word  = descending ? (address == 4'd0) : (address == LAST_ROW);
-  wire next_descending = (element == 3'd2) || (element == 3'd3);
 
   // Operation at the pointer: r0 r1 w0 w1 in the inverted sense of the background
   wire is_write = (element == 3'd0) || step;
@@ -134,7 +139,7 @@ module march_c_bist #(
             end else if (element != LAST_ELEMENT) begin
               step    <= 1'b0;
               element <= element + 3'd1;
-              address <= next_descending ? LAST_ROW : 4'd0;
+              address <= runs_down(element + 3'd1) ? LAST_ROW : 4'd0;
             end else if (!background) begin
               step       <= 1'b0;
               element    <= 3'd0;
