@@ -109,6 +109,7 @@ module march_c_bist #(
         2'd0: pre_n <= 1'b1;
         2'd1: wl_en <= in_cycle;
         2'd2: begin
+          // Keep wl_en ahead of sae. The tile model reads 'x if it sees the sae rise first within the time step.
           wl_en <= 1'b0;
           sae   <= in_cycle && !we;
         end

@@ -153,8 +153,9 @@ module bist_tb;
   always @(posedge sae) begin
     edge_check("sae");
     t_sae_rise = $realtime;
-    if (bist_active === 1'b1 && (t_sae_rise != t_wl_fall || we !== 1'b0))
-      fail("sae rise not at the wl_en fall of a read");
+    // Compared with the wl_en rise, since wl_en may fall after sae rises in the same time step
+    if (bist_active === 1'b1 && (t_sae_rise - t_wl_rise != 5.0 || we !== 1'b0))
+      fail("sae rise not 5 ns after the wl_en rise of a read");
   end
 
   // The controller samples q at the sae fall, 5 ns after the rise.
