@@ -353,3 +353,54 @@ The worst standby state is all ones with Hold high at every case. Before the arr
 
 Every block works at the three cases, and no figure misses a row limit. The margins rows are judged on the worst of 100 mismatch samples at tt, so the nominal figures here are not the row figures. The read SNM at ff, 1.08 V, 85 C is the smallest nominal figure of all cases run so far, so that case was also run with 100 mismatch samples (`signoff sim signoff/tile.toml margins --corner ff --at vdd=1.08 --at temp=85 --samples 100 -j 1`, schematic, 3 min of CPU). The worst read SNM is 102.1 mV (mean 130.2 mV, sigma 13.1 mV) against the 80 mV of the read_snm row, and the worst write margin is 412.6 mV.
 
+
+March C- self-test logic
+------------------------
+The controller (rtl/march_c_bist.sv) runs at 200 MHz and counts four clocks a memory cycle, so every tile pin is a flip-flop output that changes on the 5 ns grid of the cycle table. A two-flop synchroniser and an edge detector on bist_start start the test. One idle cycle with the pins at rest follows the start, and then the controller runs the six March C- elements on the solid background and again on the checkerboard. The test multiplexer (rtl/test_mux.sv) passes the controller's pins and holds hold low while bist_active is high, and passes the functional pins otherwise. The select changes only at cycle boundaries, when the controller's pins are at rest.
+
+==============  ==========================================================================
+Clock in cycle  Register update at the rising edge
+==============  ==========================================================================
+0               a, d, we loaded, pre_n falls, q of the previous read compared
+1               pre_n rises
+2               wl_en rises
+3               wl_en falls, sae rises on a read
+==============  ==========================================================================
+
+q is compared at the edge that ends the cycle, 5 ns after the sae rise, against d, which carries the expected word during a read. An unknown q sets bist_fail, because the comparison takes its else branch. A full run at ROWS = 16 is 320 operations and 1,288 clocks from the start pin edge to bist_done. The checkerboard is 0x5555 on even rows and 0xAAAA on odd rows. The tile model puts bit c on column c, so this background is the inverse of D = (row + column) mod 2. March C- writes and reads both polarities, so the detection is the same.
+
+The bench (benches/bist/bist_tb.sv) builds its own list of March C- operations from the element strings and checks every word-line pulse against it (kind, address, written word, order), the cycle table of every pin edge, and hold. Faults are injected by benches/bist/faulty_tile.sv between the pins and the model. Stuck-at and transition faults change d on the way in, so the model stores the faulty bit. Coupling faults replace the victim bit on its reads, and decoder faults remap a. Pin skew cases delay sae, wl_en or pre_n, and the model must read unknown words there. The short run at ROWS = 4 leaves out the faults outside rows 0 to 3, including the address bit 2 and 3 faults, which no test of those rows can see.
+
+Reset test blind behind the multiplexer
+---------------------------------------
+The first reset test watched only the top's ports. In a patched copy whose address register lost its reset, it still counted 0 unknown outputs, because the multiplexer selects the functional pins until a test starts. The test now also watches the controller's own pins and runs the first 100 clocks of a test started after each reset. The same patched copy then gave 204 unknown outputs.
+
+Start pin held through reset
+----------------------------
+With the synchroniser reset to 0, a tester that holds bist_start high through reset would start a test at the release, since the edge detector sees a rising edge. The three synchroniser flip-flops now reset to 1, so only a rise after reset starts a test. The reset test holds bist_start high through its second reset and checks that no test starts.
+
+Same-step order of wl_en and sae
+--------------------------------
+The wl_en fall and the sae rise of a read share one clock edge. In a copy with the two assignments swapped, the model read 'x on all 40 reads of the 4-row run and bist_fail rose on a fault-free tile. The model decides a read at the sae rise from a flag that it sets at the wl_en fall, so the result depends on which event Icarus runs first within the time step. The controller keeps wl_en ahead of sae, with a comment there. The bench itself had compared the sae rise with the last wl_en fall, and it now compares it with the wl_en rise (5 ns), so its check does not depend on the same order.
+
+Address order of the down elements
+----------------------------------
+A first planted slip forced the descending flag low and also broke the end-of-element test, so it changed more than the order. The order of every element now comes from one function (runs_down in rtl/march_c_bist.sv). A copy whose runs_down returns true for element 4 alone runs element 3 upwards. Note that bist_fail still caught all 25 injected faults in that copy. The bench failed it only through its own reference, with 1,920 failed checks.
+
+Self-test run figures
+---------------------
+Each figure below comes from `signoff sim signoff/tile.toml BENCH --out build/BENCH_sim` on the final RTL. The bist figures come from the real-number model in Icarus, the reset figure from the RTL in Icarus, and the flow figures from the routed layout of the logic, extracted by the flow (OpenRCX) and timed at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates.
+
+=================================  ====================  ==========  ==============
+Figure                             Result                Row limit   CPU
+=================================  ====================  ==========  ==============
+bist.failures                      0                     at most 0   12 s
+faults caught, 16 rows             25 of 25                          (same run)
+faults caught, 4 rows              10 of 10                          (same run)
+bist_reset.unknown_outputs         0                     at most 0   1 s
+bist_flow.route_violations         0                     at most 0   108 s
+bist_flow.setup_slack_ns           1.518                 at least 0  (same run)
+bist_flow.hold_slack_ns            0.086                 at least 0  (same run)
+=================================  ====================  ==========  ==============
+
+The flow took 86 s of wall time and 108 s of CPU on two cores. Its worst setup path runs from the multiplexer select (the active register) to the tile pin d[15] at the slow corner, and its worst hold check is the bist_fail register's own loop at the fast corner. The bist bench took 60 s of CPU before the wrapper set the model's electrode sample step to 0.1 ns, which serves because hold stays low during the test.

@@ -35,7 +35,8 @@ module faulty_tile (
 
   real electrode [0:255];
 
-  pixel_tile tile (
+  // Hold is low while the test runs, so a coarse electrode step costs nothing here
+  pixel_tile #(.T_STEP_NS(0.1)) tile (
     .a(a_tile), .d(d_tile), .q(q_tile), .pre_n(pre_n_tile), .wl_en(wl_en_tile),
     .we(we), .sae(sae_tile), .hold(hold), .electrode(electrode)
   );
