@@ -381,7 +381,7 @@ With the synchroniser reset to 0, a tester that holds bist_start high through re
 
 Same-step order of wl_en and sae
 --------------------------------
-The wl_en fall and the sae rise of a read share one clock edge. In a copy with the two assignments swapped, the model read 'x on all 40 reads of the 4-row run and bist_fail rose on a fault-free tile. The model decides a read at the sae rise from a flag that it sets at the wl_en fall, so the result depends on which event Icarus runs first within the time step. The controller keeps wl_en ahead of sae, with a comment there. The bench itself had compared the sae rise with the last wl_en fall, and it now compares it with the wl_en rise (5 ns), so its check does not depend on the same order.
+The wl_en fall and the sae rise of a read share one clock edge. In a copy with the two assignments swapped, the first version of the model read 'x on all 40 reads of the 4-row run, and bist_fail rose on a fault-free tile. That model decided a read at the sae rise from a flag that it set at the wl_en fall, so the result depended on which event Icarus ran first within the time step. The present model keeps the time of each pin move and reads the same word in either order, and the swapped copy then passed. The bench itself had compared the sae rise with the last wl_en fall, and it now compares it with the wl_en rise (5 ns), so its own check does not depend on that order either.
 
 Address order of the down elements
 ----------------------------------

@@ -57,7 +57,7 @@ module march_c_bist #(
   wire last_step  = two_steps ? step : 1'b1;
   wire last_word  = descending ? (address == 4'd0) : (address == LAST_ROW);
 
-  // Operation at the pointer: r0 r1 w0 w1 in the inverted sense of the background
+  // Operation at the pointer, where value 1 is the inverted background
   wire is_write = (element == 3'd0) || step;
   wire value = step ? (element == 3'd1) || (element == 3'd3)
                     : (element == 3'd2) || (element == 3'd4);
@@ -67,8 +67,6 @@ module march_c_bist #(
   // CYCLE TIMING
   logic [1:0] phase;
   logic       in_cycle;
-
-  wire cycle_end = active && (phase == 2'd3);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -109,7 +107,6 @@ module march_c_bist #(
         2'd0: pre_n <= 1'b1;
         2'd1: wl_en <= in_cycle;
         2'd2: begin
-          // Keep wl_en ahead of sae. The tile model reads 'x if it sees the sae rise first within the time step.
           wl_en <= 1'b0;
           sae   <= in_cycle && !we;
         end
