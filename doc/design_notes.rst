@@ -394,13 +394,13 @@ Each figure below comes from `signoff sim signoff/tile.toml BENCH --out build/BE
 =================================  ====================  ==========  ==============
 Figure                             Result                Row limit   CPU
 =================================  ====================  ==========  ==============
-bist.failures                      0                     at most 0   12 s
+bist.failures                      0                     at most 0   11 s
 faults caught, 16 rows             25 of 25                          (same run)
 faults caught, 4 rows              10 of 10                          (same run)
 bist_reset.unknown_outputs         0                     at most 0   1 s
-bist_flow.route_violations         0                     at most 0   108 s
-bist_flow.setup_slack_ns           1.518                 at least 0  (same run)
-bist_flow.hold_slack_ns            0.086                 at least 0  (same run)
+bist_flow.route_violations         0                     at most 0   99 s
+bist_flow.setup_slack_ns           1.677                 at least 0  (same run)
+bist_flow.hold_slack_ns            0.085                 at least 0  (same run)
 =================================  ====================  ==========  ==============
 
-The flow took 86 s of wall time and 108 s of CPU on two cores. Its worst setup path runs from the multiplexer select (the active register) to the tile pin d[15] at the slow corner, and its worst hold check is the bist_fail register's own loop at the fast corner. The bist bench took 60 s of CPU before the wrapper set the model's electrode sample step to 0.1 ns, which serves because hold stays low during the test.
+The flow took 83 s of wall time and 99 s of CPU on two cores. Its worst setup figure is the 2 ns bound on the bist_start wire into the synchroniser at the slow corner, and its worst hold check is a register's own feedback loop (we) at the fast corner. An earlier run of the same logic, before an unused wire was removed from the controller, placed it differently and gave 1.518 ns and 0.086 ns. The bist bench took 60 s of CPU before the wrapper set the model's electrode sample step to 0.1 ns, which serves because hold stays low during the test.
