@@ -56,19 +56,19 @@ Pixel sizes for standby
 -----------------------
 M_PD0 and both latch pull-ups now have L = 0.25 um (0.30/0.25 and 0.15/0.25 um). M_PD1 stays at 0.60/0.13 um, because it sits off only with Hold low, where the tile draws least, and it carries the current of four electrodes on every Hold edge. The NMOS stay at minimum size. Figures on the schematic, each from one ``signoff sim signoff/tile.toml BENCH --corner CORNER`` run:
 
-=====================================  ==================  ==================
-Figure                                 Minimum-length PMOS  PMOS at L = 0.25 um
-=====================================  ==================  ==================
-Standby, all ones, Hold low (ff)       0.626 uA            0.641 uA
-Standby, all ones, Hold high (ff)      0.856 uA            0.778 uA
-Standby, all zeros, Hold low (ff)      0.727 uA            0.528 uA
-Standby, all zeros, Hold high (ff)     0.986 uA            0.589 uA
-hold_delay (ss)                        6.20 ns             6.36 ns
-Row 15 electrode from its holdb (ss)   0.90 ns             1.07 ns
-hold_peak_ratio (tt)                   18.3 %              22.3 %
-Write margin, nominal (tt, 1.2 V)      402.6 mV            487.6 mV
-Read SNM, nominal (tt, 1.2 V)          228.2 mV            207.9 mV
-=====================================  ==================  ==================
+====================================  ===================  ===================
+Figure                                Minimum-length PMOS  PMOS at L = 0.25 um
+====================================  ===================  ===================
+Standby, all ones, Hold low (ff)      0.626 uA             0.641 uA
+Standby, all ones, Hold high (ff)     0.856 uA             0.778 uA
+Standby, all zeros, Hold low (ff)     0.727 uA             0.528 uA
+Standby, all zeros, Hold high (ff)    0.986 uA             0.589 uA
+hold_delay (ss)                       6.20 ns              6.36 ns
+Row 15 electrode from its holdb (ss)  0.90 ns              1.07 ns
+hold_peak_ratio (tt)                  18.3 %               22.3 %
+Write margin, nominal (tt, 1.2 V)     402.6 mV             487.6 mV
+Read SNM, nominal (tt, 1.2 V)         228.2 mV             207.9 mV
+====================================  ===================  ===================
 
 The worst state is now all ones with Hold high, 0.778 uA, which meets the plan's 0.8 uA target for the tile at ff. In that state each pixel has both electrode NMOS off with VDD across them (about 1.05 nA together) and the 0.30 um pull-down of q off (about 0.5 nA), and none of them gains from a longer channel. The first-column figures with minimum-length PMOS came from the standby bench before it set its states by .ic, so they include the writes' own settling, which the agreement of the two windows bounds at 5 %.
 
@@ -219,7 +219,7 @@ Wide pull-up test bug
 ---------------------
 The wide_pull_up test bug (tests/faults/wide_pull_up.patch) is a [[fault]] of signoff/tile.toml that must fail the write_margin row. It draws the pull-up on q 1.5 um wide in place of 0.15 um, a misplaced decimal point, and leaves the rest of the cell as it is. The faults check applies it to a copy and reruns the row's 200 sample runs at tt. The figures below come from copies of the project with the same edit, through the margins commands of the Cell margins section, on the schematic, in mV.
 
-=====================================  =====================  ===================  ========
+=====================================  =====================  ===================  ===============
 Pull-up on q                           Write margin, nominal  Write margin, worst  Read SNM, worst
 =====================================  =====================  ===================  ===============
 0.15/0.25 um (the cell)                402.6                  326.6                133.6
@@ -310,23 +310,23 @@ Extracted array in the tile
 ---------------------------
 signoff/tile.toml simulates the drawn array extracted with capacitance only, under the schematic periphery. Each pair below was run on the same design and bench settings, once with the schematic array carrying the estimated wire loads and once with the extracted array, through `signoff sim signoff/tile.toml BENCH --corner CORNER`.
 
-===================================  ========================  ================  ===========
+===================================  =========================  ================  ===========
 Figure                               Schematic, wire estimates  Extracted array   Change
-===================================  ========================  ================  ===========
-frame_energy at tt (reltol 1e-3)     40.09 pJ                  44.92 pJ          +12 %
-frame errors at tt                   0                         0
-hold_delay at tt                     3.73 ns                   3.93 ns           +5 %
-hold_delay at ss                     6.37 ns                   6.66 ns           +5 %
-hold_peak_ratio at tt                22.3 %                    25.7 %            +3.4 points
-standby_current at ff                0.778 uA                  0.774 uA          -0.5 %
-===================================  ========================  ================  ===========
+===================================  =========================  ================  ===========
+frame_energy at tt (reltol 1e-3)      40.09 pJ                  44.92 pJ          +12 %
+frame errors at tt                    0                         0
+hold_delay at tt                      3.73 ns                   3.93 ns           +5 %
+hold_delay at ss                      6.37 ns                   6.66 ns           +5 %
+hold_peak_ratio at tt                 22.3 %                    25.7 %            +3.4 points
+standby_current at ff                 0.778 uA                  0.774 uA          -0.5 %
+===================================  =========================  ================  ===========
 
 The frame and standby pairs were run before the column charge cut, and the hold pair after it. The electrode and holdb wiring, three and two times the estimates, account for the slower Hold edge and the larger peak ratio. The energy rises by the extra bit-line, word-line and electrode wiring. The whole `signoff run signoff/tile.toml` on the final design, extracted array and reltol = 5e-4 in the frame, gives the figures of the README.
 
 Probes into the drawn array
 ---------------------------
 The extracted array is one flat subcircuit, so the node xr0q0.xc0.q of the schematic becomes xr0q0_xc0_q. signoff renames written-out probes only below a top-level instance of the drawn cell, and in the tile benches the array sits at xtile.xcore.xarray. A first hold run on the extracted array stopped at its first .ic line for that reason. The bench generator (benches/tile_program.py) and the control loops of the hold, peak and decoder benches therefore name the flat nodes themselves (for example xtile.xcore.xarray.xr0q0_xc0_q). These benches now need the extracted array, and a run on the schematic array stops at the first probe.
-=======
+
 Crossings
 ---------
 Slow and cold, fast and hot at low supply, and fast and cold are run outside CI. `make crossings` runs the hold, col_io, standby and margins benches once at each case, without mismatch samples, as `signoff sim signoff/tile.toml BENCH --corner PROCESS --at vdd=SUPPLY --at temp=TEMP --samples 0 -j 1`. The figures below come from one run of that target (11 min 45 s of CPU) after the array was drawn. The hold and standby benches run the extracted array with the schematic periphery. The col_io and margins benches run schematic blocks alone (col_io with a column of schematic cells, margins on one pixel9t).
@@ -431,3 +431,54 @@ fs      0.282          0.227             4.794        4.743        1.06         
 The tile's stage delay is 1 % to 2 % longer than the pair's, and the model is early by that much at every corner. Its row-15 electrode follows its holdb like the pair's row-1 electrode. The CPU column is the bench's own simulations (ngspice and Icarus), of which the tile deck takes about half. The bench's ``minutes`` is 4, twice the slowest run.
 
 Every pixel has the same mean LC voltage in the model, because the checkerboard and its inverse give each pixel one display high and one display low, and each row's Hold delay cancels between its rise and its fall. The mean is set by the blanked intervals, 380 ns a sub-frame at -vito and then at vito - VDD, and by the two VCOM ramps. The droop shifts it by under 0.02 mV even at ff.
+
+March C- self-test logic
+------------------------
+The controller (rtl/march_c_bist.sv) runs at 200 MHz and counts four clocks a memory cycle, so every tile pin is a flip-flop output that changes on the 5 ns grid of the cycle table. A two-flop synchroniser and an edge detector on bist_start start the test. One idle cycle with the pins at rest follows the start, and then the controller runs the six March C- elements on the solid background and again on the checkerboard. The test multiplexer (rtl/test_mux.sv) passes the controller's pins and holds hold low while bist_active is high, and passes the functional pins otherwise. The select changes only at cycle boundaries, when the controller's pins are at rest.
+
+==============  ==========================================================================
+Clock in cycle  Register update at the rising edge
+==============  ==========================================================================
+0               a, d, we loaded, pre_n falls, q of the previous read compared
+1               pre_n rises
+2               wl_en rises
+3               wl_en falls, sae rises on a read
+==============  ==========================================================================
+
+q is compared at the edge that ends the cycle, 5 ns after the sae rise, against d, which carries the expected word during a read. An unknown q sets bist_fail, because the comparison takes its else branch. A full run at ROWS = 16 is 320 operations and 1,288 clocks from the start pin edge to bist_done. The checkerboard is 0x5555 on even rows and 0xAAAA on odd rows. The tile model puts bit c on column c, so this background is the inverse of D = (row + column) mod 2. March C- writes and reads both polarities, so the detection is the same.
+
+The bench (benches/bist/bist_tb.sv) builds its own list of March C- operations from the element strings and checks every word-line pulse against it (kind, address, written word, order), the cycle table of every pin edge, and hold. Faults are injected by benches/bist/faulty_tile.sv between the pins and the model. Stuck-at and transition faults change d on the way in, so the model stores the faulty bit. Coupling faults replace the victim bit on its reads, and decoder faults remap a. Pin skew cases delay sae, wl_en or pre_n, and the model must read unknown words there. The short run at ROWS = 4 leaves out the faults outside rows 0 to 3, including the address bit 2 and 3 faults, which no test of those rows can see.
+
+Reset test blind behind the multiplexer
+---------------------------------------
+The first reset test watched only the top's ports. In a patched copy whose address register lost its reset, it still counted 0 unknown outputs, because the multiplexer selects the functional pins until a test starts. The test now also watches the controller's own pins and runs the first 100 clocks of a test started after each reset. The same patched copy then gave 204 unknown outputs.
+
+Start pin held through reset
+----------------------------
+With the synchroniser reset to 0, a tester that holds bist_start high through reset would start a test at the release, since the edge detector sees a rising edge. The three synchroniser flip-flops now reset to 1, so only a rise after reset starts a test. The reset test holds bist_start high through its second reset and checks that no test starts.
+
+Same-step order of wl_en and sae
+--------------------------------
+The wl_en fall and the sae rise of a read share one clock edge. In a copy with the two assignments swapped, the first version of the model read 'x on all 40 reads of the 4-row run, and bist_fail rose on a fault-free tile. That model decided a read at the sae rise from a flag that it set at the wl_en fall, so the result depended on which event Icarus ran first within the time step. The present model keeps the time of each pin move and reads the same word in either order, and the swapped copy then passed. The bench itself had compared the sae rise with the last wl_en fall, and it now compares it with the wl_en rise (5 ns), so its own check does not depend on that order either.
+
+Address order of the down elements
+----------------------------------
+A first planted slip forced the descending flag low and also broke the end-of-element test, so it changed more than the order. The order of every element now comes from one function (runs_down in rtl/march_c_bist.sv). A copy whose runs_down returns true for element 4 alone runs element 3 upwards. Note that bist_fail still caught all 25 injected faults in that copy. The bench failed it only through its own reference, with 1,920 failed checks.
+
+Self-test run figures
+---------------------
+Each figure below comes from `signoff sim signoff/tile.toml BENCH --out build/BENCH_sim` on the final RTL. The bist figures come from the real-number model in Icarus, the reset figure from the RTL in Icarus, and the flow figures from the routed layout of the logic, extracted by the flow (OpenRCX) and timed at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates.
+
+=================================  ====================  ==========  ==============
+Figure                             Result                Row limit   CPU
+=================================  ====================  ==========  ==============
+bist.failures                      0                     at most 0   11 s
+faults caught, 16 rows             25 of 25                          (same run)
+faults caught, 4 rows              10 of 10                          (same run)
+bist_reset.unknown_outputs         0                     at most 0   1 s
+bist_flow.route_violations         0                     at most 0   99 s
+bist_flow.setup_slack_ns           1.677                 at least 0  (same run)
+bist_flow.hold_slack_ns            0.085                 at least 0  (same run)
+=================================  ====================  ==========  ==============
+
+The flow took 83 s of wall time and 99 s of CPU on two cores. Its worst setup figure is the 2 ns bound on the bist_start wire into the synchroniser at the slow corner, and its worst hold check is a register's own feedback loop (we) at the fast corner. An earlier run of the same logic, before an unused wire was removed from the controller, placed it differently and gave 1.518 ns and 0.086 ns. The bist bench took 60 s of CPU before the wrapper set the model's electrode sample step to 0.1 ns, which serves because hold stays low during the test.
