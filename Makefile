@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: frame test unit signoff generate leakage layout crossings clean
+.PHONY: frame test unit signoff generate leakage layout cosim crossings plots clean
 
 # Frame pair at one corner, figures on the terminal
 frame:
@@ -14,7 +14,7 @@ unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop
-signoff: layout
+signoff: layout cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \
@@ -28,6 +28,15 @@ generate:
 # Array GDS from the kit's PCells, into build/gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pixel_array.py
+
+# Self-test logic and its tester, compiled for d_cosim in the march_cosim bench
+COSIM_SOURCES = benches/cosim/march_tester.sv rtl/pixel_tile_bist.sv rtl/march_c_bist.sv rtl/test_mux.sv
+
+cosim: build/cosim/march_tester.vvp
+
+build/cosim/march_tester.vvp: $(COSIM_SOURCES)
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $(COSIM_SOURCES)
 
 leakage:
 	$(SIGNOFF) sim signoff/tile.toml leakage --corner ff

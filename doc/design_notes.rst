@@ -270,7 +270,7 @@ Hold strip width               2.40 um
 Array                          80.64 x 64.32 um
 =============================  ====================
 
-doc/pixel_quad.png shows one quad up to Metal3 and is rendered from the GDS by layout/render_quad.py (``klayout -zz -r layout/render_quad.py`` after ``make layout``).
+doc/pixel_quad.png shows one quad up to Metal3 and doc/pixel_array.png the whole array, both rendered from the GDS by layout/render_layout.py (``klayout -zz -r layout/render_layout.py`` after ``make layout``).
 
 The quad's estimated wire loads are removed from the schematic, since the extracted capacitance replaces them and LVS compares against the schematic. The extracted netlist of ``signoff run signoff/array.toml`` (Magic, capacitance only) gives the following wiring capacitance per net, ground and coupling capacitors summed:
 

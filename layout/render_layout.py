@@ -9,14 +9,18 @@ view.load_layer_props(os.path.join(
     os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 index = view.load_layout("build/gds/pixel_array.gds", True)
 layout = view.cellview(index).layout()
-view.select_cell(layout.cell("pixel_quad").cell_index(), index)
-view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
 
 # Metal 4 and 5 hide the devices, so only the layers up to metal 3 are shown
 for node in view.each_layer():
     source = "%d/%d" % (node.source_layer, node.source_datatype)
     node.visible = source in LAYERS
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-view.save_image("doc/pixel_quad.png", 1200, 260)
+
+# ONE QUAD, THEN THE WHOLE ARRAY
+for cell, image, width, height in (("pixel_quad", "doc/pixel_quad.png", 1200, 260),
+                                   ("pixel_array", "doc/pixel_array.png", 800, 640)):
+    view.select_cell(layout.cell(cell).cell_index(), index)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(image, width, height)

@@ -1,0 +1,58 @@
+// Tester for one March C- run of the self-test logic over rows 0 to 3 of the transistor tile.
+`timescale 1ns/1ps
+
+module march_tester (
+  input  logic [15:0] q,
+  output logic [3:0]  a,
+  output logic [15:0] d,
+  output logic        pre_n,
+  output logic        wl_en,
+  output logic        we,
+  output logic        sae,
+  output logic        hold,
+  output logic        bist_done,
+  output logic        bist_fail
+);
+
+  // TESTER CLOCK, RESET AND START
+  // Rising clock edges fall at 2.5 ns + k x 5 ns, so every pin edge lies on that grid.
+  logic clk = 1'b0;
+  logic rst_n;
+  logic bist_start;
+  logic bist_active;
+
+  always #2.5 clk = ~clk;
+
+  initial begin
+    rst_n = 1'b0;
+    bist_start = 1'b0;
+    #1  rst_n = 1'b1;
+    #2  bist_start = 1'b1;
+  end
+
+  // SELF-TEST LOGIC
+  pixel_tile_bist #(.ROWS(4)) logic_under_test (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .bist_start  (bist_start),
+    .bist_done   (bist_done),
+    .bist_fail   (bist_fail),
+    .bist_active (bist_active),
+    .func_a      (4'd0),
+    .func_d      (16'd0),
+    .func_pre_n  (1'b1),
+    .func_wl_en  (1'b0),
+    .func_we     (1'b0),
+    .func_sae    (1'b0),
+    .func_hold   (1'b0),
+    .a           (a),
+    .d           (d),
+    .pre_n       (pre_n),
+    .wl_en       (wl_en),
+    .we          (we),
+    .sae         (sae),
+    .hold        (hold),
+    .q           (q)
+  );
+
+endmodule

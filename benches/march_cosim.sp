@@ -1,0 +1,147 @@
+March C- run of the self-test logic on the transistor tile, rows 0 to 3
+
+.include ../ip/pixel_tile.sp
+.include lib/tile_harness.inc
+.include lib/ones_xtile.sp
+
+* COMMON ELECTRODE
+vsource_vcom source_vcom 0 {vito}
+
+* SELF-TEST LOGIC
+* The tester in benches/cosim/march_tester.sv runs the controller with ROWS = 4 from its own
+* 200 MHz clock, reset and start. Its pins drive the tile through the harness's kit buffers,
+* and it reads q after the tile's output buffers.
+abridge_q [open_q15 open_q14 open_q13 open_q12 open_q11 open_q10 open_q9 open_q8 open_q7 open_q6
++ open_q5 open_q4 open_q3 open_q2 open_q1 open_q0]
++ [q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] logic_input
+atester [q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
++ [a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d
++ d1_d d0_d pre_n_d wl_en_d we_d sae_d hold_d done_d fail_d] tester
+abridge_pins [a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d
++ d3_d d2_d d1_d d0_d pre_n_d wl_en_d we_d sae_d hold_d done_d fail_d]
++ [source_a3 source_a2 source_a1 source_a0 source_d15 source_d14 source_d13 source_d12 source_d11
++ source_d10 source_d9 source_d8 source_d7 source_d6 source_d5 source_d4 source_d3 source_d2 source_d1
++ source_d0 source_pre_n source_wl_en source_we source_sae source_hold done fail] logic_output
+
+* Bridges default to 1 ns of delay, which would move every pin off the grid.
+.model logic_input adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+.model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.1n t_fall=0.1n
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/march_tester.vvp"]
+
+.options klu noinit reltol=5e-4
+
+* STARTING STATE
+* Every latch starts at one, so the controller's first element must flip rows 0 to 3.
+.ic v(source_vcom)={vito} v(vcom)={vito}
+
+.control
+* XSPICE would otherwise cut trtol to 1 for the whole tile.
+set xtrtol=7
+save v(vdd) v(a0) v(a1) v(pre_n) v(wl_en) v(we) v(sae) v(done) v(fail)
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(q{$b})
+end
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3
+    foreach k 0 1 2 3
+      save v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_q) v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_qb)
+    end
+  end
+end
+tran 0.5n 277n 0 2n uic
+
+* CYCLES
+* Cycles 1 to 4 write 0 to rows 0 to 3, and cycles 5 to 12 read 0 and write 1 in each row in turn.
+* Sentinels start at failing values, so a failed measure counts as an error.
+let supply = 0
+meas tran supply find v(vdd) at=5n
+let half = 0.5 * supply
+let missing = 0
+let t_w0_end = -1
+let t_end = -1
+meas tran t_w0_end when v(wl_en)=$&half fall=4
+meas tran t_end when v(wl_en)=$&half fall=12
+if t_w0_end < 0 | t_end < 0
+  let missing = missing + 1
+end
+
+* READS
+* Each read must see its sae rise 5 ns after its wl_en rise at the tile pins, and 0 on every q
+* 4 ns after that.
+let timing_errors = 0
+let read_errors = 0
+foreach n 1 2 3 4
+  let cycle = 3 + 2 * $n
+  let t_wl = -1
+  let t_sae = -1
+  meas tran t_wl when v(wl_en)=$&half rise=$&cycle
+  meas tran t_sae when v(sae)=$&half rise=$n
+  let gap = (t_sae - t_wl) * 1e9
+  if t_wl < 0 | t_sae < 0 | gap < 4.7 | gap > 5.3
+    let timing_errors = timing_errors + 1
+  end
+  let t_read = t_sae + 4n
+  foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let level = supply
+    meas tran level find v(q{$b}) at=$&t_read
+    if level > half
+      let read_errors = read_errors + 1
+    end
+  end
+end
+
+* LATCHES
+* Rows 0 to 3 must hold 0 after the first element and 1 after the second, and rows 4 to 15 must
+* keep their ones throughout.
+let latch_errors = 0
+let t_zeros = t_w0_end + 2n
+let t_ones = t_end + 2n
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3
+    foreach k 0 1 2 3
+      let vq = 0
+      let vqb = 0
+      meas tran vq find v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_q) at=$&t_zeros
+      meas tran vqb find v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_qb) at=$&t_zeros
+      if $r < 4
+        if vqb - vq <= 0.9 * supply
+          let latch_errors = latch_errors + 1
+        end
+      else
+        if vq - vqb <= 0.9 * supply
+          let latch_errors = latch_errors + 1
+        end
+      end
+      let vq = 0
+      let vqb = 0
+      meas tran vq find v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_q) at=$&t_ones
+      meas tran vqb find v(xtile.xcore.xarray.xr{$r}q{$c}_xc{$k}_qb) at=$&t_ones
+      if vq - vqb <= 0.9 * supply
+        let latch_errors = latch_errors + 1
+      end
+    end
+  end
+end
+
+* CONTROLLER FLAG
+* bist_fail must stay low through the element's four reads. An unknown flag sits at VDD/2.
+let flag = supply
+meas tran flag find v(fail) at=$&t_ones
+let flag_errors = 0
+if flag > 0.25 * supply
+  let flag_errors = 1
+end
+
+echo "measures failed: $&missing"
+echo "read_errors = $&read_errors"
+echo "timing_errors = $&timing_errors"
+echo "latch_errors = $&latch_errors"
+echo "flag_errors = $&flag_errors"
+if supply > 0.5
+  let errors = missing + read_errors + timing_errors + latch_errors + flag_errors
+  echo "errors = $&errors"
+end
+rusage all
+.endc
+
+.end
