@@ -7,14 +7,21 @@ March C- run of the self-test logic on the transistor tile, rows 0 to 3
 * COMMON ELECTRODE
 vsource_vcom source_vcom 0 {vito}
 
+* TESTER CLOCK, RESET AND START
+* The clock rises at 2.5 ns + k x 5 ns, so every pin edge of the logic lies on that grid.
+vclock clock 0 pulse(0 {vdd} 2.4n 0.2n 0.2n 2.3n 5n)
+vreset reset_n 0 pwl(0 0 1n 0 1.2n {vdd})
+vstart start 0 pwl(0 0 3n 0 3.2n {vdd})
+
 * SELF-TEST LOGIC
-* The tester in benches/cosim/march_tester.sv runs the controller with ROWS = 4 from its own
-* 200 MHz clock, reset and start. Its pins drive the tile through the harness's kit buffers,
-* and it reads q after the tile's output buffers.
-abridge_q [open_q15 open_q14 open_q13 open_q12 open_q11 open_q10 open_q9 open_q8 open_q7 open_q6
-+ open_q5 open_q4 open_q3 open_q2 open_q1 open_q0]
-+ [q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] logic_input
-atester [q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
+* The controller runs with ROWS = 4 inside benches/cosim/march_tester.sv. Its pins drive the tile
+* through the harness's kit buffers, and it reads q after the tile's output buffers.
+abridge_in [clock reset_n start open_q15 open_q14 open_q13 open_q12 open_q11 open_q10 open_q9 open_q8
++ open_q7 open_q6 open_q5 open_q4 open_q3 open_q2 open_q1 open_q0]
++ [clock_d reset_n_d start_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d
++ q2_d q1_d q0_d] logic_input
+atester [clock_d reset_n_d start_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d
++ q3_d q2_d q1_d q0_d]
 + [a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d
 + d1_d d0_d pre_n_d wl_en_d we_d sae_d hold_d done_d fail_d] tester
 abridge_pins [a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d
@@ -57,11 +64,14 @@ let supply = 0
 meas tran supply find v(vdd) at=5n
 let half = 0.5 * supply
 let missing = 0
+* The pins sit at VDD/2 until the logic leaves reset, so falls are counted from the first rise.
+let t_start = -1
 let t_w0_end = -1
 let t_end = -1
-meas tran t_w0_end when v(wl_en)=$&half fall=4
-meas tran t_end when v(wl_en)=$&half fall=12
-if t_w0_end < 0 | t_end < 0
+meas tran t_start when v(wl_en)=$&half rise=1
+meas tran t_w0_end when v(wl_en)=$&half fall=4 td=$&t_start
+meas tran t_end when v(wl_en)=$&half fall=12 td=$&t_start
+if t_start < 0 | t_w0_end < 0 | t_end < 0
   let missing = missing + 1
 end
 
@@ -97,6 +107,7 @@ let latch_errors = 0
 let t_zeros = t_w0_end + 2n
 let t_ones = t_end + 2n
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let row_start = latch_errors
   foreach c 0 1 2 3
     foreach k 0 1 2 3
       let vq = 0
@@ -121,6 +132,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
   end
+  let row_errors = latch_errors - row_start
+  echo "row $r latch errors: $&row_errors"
 end
 
 * CONTROLLER FLAG

@@ -445,8 +445,10 @@ def tile_figures(found):
     if found["electrodes_high"] != 0:
         raise BenchError(f"tile: {found['electrodes_high']:g} row-15 electrodes not at VSS before the edge")
     t_pin, t_first, t_last_row = found["t_pin"], found["t_holdb0"], found["t_holdb15"]
-    if not 0 < t_pin < t_first < t_last_row:
-        raise BenchError(f"tile: edges out of order ({t_pin:g}, {t_first:g}, {t_last_row:g} s)")
+    # Rows that switch in the wrong order are the tile's own behaviour and still give the figure,
+    # with a negative stage delay. Only an edge ahead of the hold pin voids the run.
+    if not (0 < t_pin < t_first and t_pin < t_last_row):
+        raise BenchError(f"tile: a holdb edge ahead of the hold pin ({t_pin:g}, {t_first:g}, {t_last_row:g} s)")
     t_last = slowest([found[f"t_el{column}"] for column in range(COLUMNS)], "tile row-15 electrodes")
     if t_last <= t_last_row:
         raise BenchError("tile: a row-15 electrode crossed 0.9 VDD before its holdb")

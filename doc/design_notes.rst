@@ -393,7 +393,7 @@ The model bench (benches/model_bench.py, bench ``model``) fits the model at one 
 - Tile (ngspice, about 45 s). The whole tile's Hold edge with all ones, as the hold bench runs it, from ip/pixel_tile.sp and the shared fixtures. Every latch must hold its one and every row-15 electrode must sit below 0.1 VDD before the edge. t_tile is the hold pin at VDD/2 to the slowest row-15 electrode at 0.9 VDD.
 - Model (Icarus, about 2 s). One Hold edge with all ones gives t_model in the same way. The frame pair follows the frame bench's timeline: 16 writes of the checkerboard with VCOM at vito, Hold high for 1 ms, one idle cycle, reads of rows 0 and 15, VCOM ramped to VDD - vito in 100 ns and one idle cycle, then the inverse pattern in the same way with VCOM ramped back. Each pixel's mean of electrode minus VCOM over the pair is printed, and mean_vlc_mv is the largest magnitude. model_frame.csv keeps electrode (0, 0) and VCOM for a plot.
 
-The block decks never include ip/pixel_tile.sp or ip/hold_chain.sp, so a fault planted in either moves t_tile and leaves the fits alone. hold_error_pct is 100 x abs(t_model - t_tile) / t_tile. The bench exits non-zero, and prints no figure, when a simulation fails, a log line carries an error, a measure is missing, an edge is out of order or a latch is wrong.
+The block decks never include ip/pixel_tile.sp or ip/hold_chain.sp, so a fault planted in either moves t_tile and leaves the fits alone. hold_error_pct is 100 x abs(t_model - t_tile) / t_tile. The bench exits non-zero, and prints no figure, when a simulation fails, a log line carries an error, a measure is missing, a holdb edge comes ahead of the hold pin or a latch is wrong. Rows that switch in the wrong order still give a figure, with a negative tile stage delay, because that is the tile's own behaviour and the row must judge it.
 
 Early leakage read
 ------------------

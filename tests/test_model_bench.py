@@ -139,9 +139,19 @@ def test_tile_failures():
     with pytest.raises(bench.BenchError, match="not at VSS"):
         bench.tile_figures(found)
     found = bench.measures(text, TILE_NAMES, "tile")
-    found["t_holdb0"], found["t_holdb15"] = found["t_holdb15"], found["t_holdb0"]
-    with pytest.raises(bench.BenchError, match="out of order"):
+    found["t_holdb0"] = 0.5 * found["t_pin"]
+    with pytest.raises(bench.BenchError, match="ahead of the hold pin"):
         bench.tile_figures(found)
+
+
+def test_tile_rows_in_reverse_order_still_give_the_figure():
+    text = (CASES / "model_tile.log").read_text()
+    found = bench.measures(text, TILE_NAMES, "tile")
+    found["t_holdb0"], found["t_holdb15"] = found["t_holdb15"], found["t_holdb0"]
+    first, stage, t90 = bench.tile_figures(found)
+    assert first == pytest.approx(1e9 * (5.18374e-9 - 2.11433e-9))
+    assert stage == pytest.approx(-1e9 * (5.18374e-9 - 2.35177e-9) / 15)
+    assert t90 == pytest.approx(6.03996 - 2.11433, abs=1e-4)
 
 
 def test_hold_error_is_relative_to_the_tile():

@@ -2,6 +2,9 @@
 `timescale 1ns/1ps
 
 module march_tester (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        bist_start,
   input  logic [15:0] q,
   output logic [3:0]  a,
   output logic [15:0] d,
@@ -14,21 +17,7 @@ module march_tester (
   output logic        bist_fail
 );
 
-  // TESTER CLOCK, RESET AND START
-  // Rising clock edges fall at 2.5 ns + k x 5 ns, so every pin edge lies on that grid.
-  logic clk = 1'b0;
-  logic rst_n;
-  logic bist_start;
   logic bist_active;
-
-  always #2.5 clk = ~clk;
-
-  initial begin
-    rst_n = 1'b0;
-    bist_start = 1'b0;
-    #1  rst_n = 1'b1;
-    #2  bist_start = 1'b1;
-  end
 
   // SELF-TEST LOGIC
   pixel_tile_bist #(.ROWS(4)) logic_under_test (
