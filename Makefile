@@ -38,6 +38,18 @@ build/cosim/march_tester.vvp: $(COSIM_SOURCES)
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ $(COSIM_SOURCES)
 
+# The project's own Python environment, with matplotlib from PyPI for the datasheet plots
+VENV = build/venv
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib pytest
+
+# Datasheet pictures from the last signoff run of signoff/tile.toml, and the drawn array
+plots: layout $(VENV)/bin/python
+	$(VENV)/bin/python doc/datasheet_plots.py --run build/signoff/tile/spec --out doc
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render_layout.py
+
 leakage:
 	$(SIGNOFF) sim signoff/tile.toml leakage --corner ff
 

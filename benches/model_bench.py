@@ -224,6 +224,22 @@ end
 """
 
 
+def crossing(name, node, level, edge):
+    """A time measure that starts at -1, so a crossing that is not found reads as missing."""
+    return [f"let {name} = -1", f"meas tran {name} when v({node})=$&{level} {edge}=1 from=1.95n",
+            f'echo "meas {name} = $&{name}"']
+
+
+def edge_times(pin, holdb, rows, electrode):
+    """Hold pin rise, holdb falls of the given rows and electrode rises to 0.9 VDD."""
+    lines = crossing("t_pin", pin, "half", "rise")
+    for row in rows:
+        lines += crossing(f"t_holdb{row}", holdb.format(row=row), "half", "fall")
+    for column in range(COLUMNS):
+        lines += crossing(f"t_el{column}", electrode.format(column=column), "high", "rise")
+    return lines
+
+
 def blocks_deck(environment):
     """Stage pair into rows 0 and 1 of the extracted array, then probe currents into a quad."""
     probe = [f"e{QUAD_ROW}_{column}" for column in range(4)]
@@ -279,22 +295,8 @@ def blocks_deck(environment):
         latch_check("xarray.", range(STAGE_ROWS), "1.95n"),
         "let half = 0.5 * supply",
         "let high = 0.9 * supply",
-        "let t_pin = -1",
-        "meas tran t_pin when v(hold)=$&half rise=1 from=1.95n",
-        'echo "meas t_pin = $&t_pin"',
     ]
-    for row in range(2):
-        lines += [
-            f"let t_holdb{row} = -1",
-            f"meas tran t_holdb{row} when v(holdb{row})=$&half fall=1 from=1.95n",
-            f'echo "meas t_holdb{row} = $&t_holdb{row}"',
-        ]
-    for column in range(COLUMNS):
-        lines += [
-            f"let t_el{column} = -1",
-            f"meas tran t_el{column} when v(e{QUAD_ROW}_{column})=$&high rise=1 from=1.95n",
-            f'echo "meas t_el{column} = $&t_el{column}"',
-        ]
+    lines += edge_times("hold", "holdb{row}", range(2), f"e{QUAD_ROW}_{{column}}")
     for name, node, start, stop in (
             ("v_up_probe", probe[0], "11n", "12n"), ("v_up_ref", reference, "11n", "12n"),
             ("v_down_probe", probe[0], "25n", "26n"), ("v_down_ref", reference, "25n", "26n")):
@@ -413,22 +415,8 @@ def tile_deck(environment):
         'echo "meas electrodes_high = $&electrodes_high"',
         "let half = 0.5 * supply",
         "let high = 0.9 * supply",
-        "let t_pin = -1",
-        "meas tran t_pin when v(hold)=$&half rise=1 from=1.95n",
-        'echo "meas t_pin = $&t_pin"',
     ]
-    for row in (0, 15):
-        lines += [
-            f"let t_holdb{row} = -1",
-            f"meas tran t_holdb{row} when v(xtile.holdb{row})=$&half fall=1 from=1.95n",
-            f'echo "meas t_holdb{row} = $&t_holdb{row}"',
-        ]
-    for column in range(COLUMNS):
-        lines += [
-            f"let t_el{column} = -1",
-            f"meas tran t_el{column} when v(e15_{column})=$&high rise=1 from=1.95n",
-            f'echo "meas t_el{column} = $&t_el{column}"',
-        ]
+    lines += edge_times("hold", "xtile.holdb{row}", (0, 15), "e15_{column}")
     lines += ['echo "meas supply = $&supply"', "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 

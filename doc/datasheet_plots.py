@@ -98,12 +98,16 @@ def hold_plot(run, target):
 
 def peak_plot(run, target):
     time, waves = read_wrdata(run / "peak" / "tt" / "peak_currents.txt", ["chain", "star"])
-    time_ns = [t * 1e9 for t in time]
+    # The window after the hold pin moves, so the start-up current does not set the scale
+    window = [k for k, t in enumerate(time) if 1.5e-9 <= t <= 8e-9]
+    if not window:
+        raise RunDataError("the supply currents hold no point between 1.5 and 8 ns")
+    time_ns = [time[k] * 1e9 for k in window]
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     # A source's branch current is negative while it delivers current
-    axis.plot(time_ns, [-1e3 * i for i in waves["star"]], color="tab:orange", label="every stage fed from the pin")
-    axis.plot(time_ns, [-1e3 * i for i in waves["chain"]], color="tab:blue", label="chained stages")
-    axis.set_xlim(1.5, 8)
+    axis.plot(time_ns, [-1e3 * waves["star"][k] for k in window], color="tab:orange",
+              label="every stage fed from the pin")
+    axis.plot(time_ns, [-1e3 * waves["chain"][k] for k in window], color="tab:blue", label="chained stages")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("VDD current (mA)")
     axis.set_title("Supply current over the Hold edge, tt, extracted array")

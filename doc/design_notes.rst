@@ -482,3 +482,46 @@ bist_flow.hold_slack_ns            0.085                 at least 0  (same run)
 =================================  ====================  ==========  ==============
 
 The flow took 83 s of wall time and 99 s of CPU on two cores. Its worst setup figure is the 2 ns bound on the bist_start wire into the synchroniser at the slow corner, and its worst hold check is a register's own feedback loop (we) at the fast corner. An earlier run of the same logic, before an unused wire was removed from the controller, placed it differently and gave 1.518 ns and 0.086 ns. The bist bench took 60 s of CPU before the wrapper set the model's electrode sample step to 0.1 ns, which serves because hold stays low during the test.
+
+March element on the transistor tile
+------------------------------------
+The march_cosim bench (benches/march_cosim.sp) runs the self-test logic in Icarus inside ngspice through d_cosim, with ROWS = 4 set by the tester in benches/cosim/march_tester.sv, against the whole tile with the extracted array and the schematic periphery. A 200 MHz clock, the reset and bist_start come from sources through adc_bridge elements. The logic's pins go through dac_bridge elements with 0.1 ns edges into the same kit buffers on the driver supply that the frame bench uses, and q comes back after the tile's output buffers. Every latch starts at one. The run covers the start, the synchroniser, one idle cycle, ⇕(w0) and ⇑(r0,w1) over rows 0 to 3, twelve memory cycles in all, and stops before the next element. ``make cosim`` compiles the logic and the tester into build/cosim.
+
+The bench counts, as errors, every read whose sae rise at the tile pin is not 5 ns (within 0.3 ns) after its wl_en rise, every q bit that is not 0 at 4 ns after a read's sae rise, every latch of rows 0 to 3 that is not 0 after the first element or not 1 after the second, every latch of rows 4 to 15 that loses its one, and bist_fail if it is not low at the end. A failed measure keeps a failing sentinel and counts as an error. The row march_on_transistors is our own and holds the errors at 0 at tt and ss.
+
+=======  ======  ==============================================  ============
+Corner   Errors  sae rise after wl_en rise, at the tile's pins   CPU
+=======  ======  ==============================================  ============
+tt       0       5.03 ns                                         6 min 24 s
+ss       0       5.04 ns                                         6 min 1 s
+=======  ======  ==============================================  ============
+
+The figures come from ``signoff sim signoff/tile.toml march_cosim --corner CORNER -j 1``, one run at each corner, with one other simulation sharing the machine.
+
+Tester clock inside the logic
+-----------------------------
+A first tester made its clock, reset and start with Verilog delays. At tt the run stopped with a time step too small (2.5e-21 s) 1 ns after a pin edge, at 103.5, 203.5 or 218.5 ns depending on the tolerances, and every check after it failed. The stops came only with the internal clock. With the clock, reset and start from ngspice sources through adc_bridge elements, d_cosim only answers input events, and the same deck runs to the end at tt and ss. In a plain Icarus run that tester had also left the logic out of reset when the reset was given as a declaration initializer, so every pin read unknown, and it now comes from a source.
+
+Falls counted before the first cycle
+------------------------------------
+The first passing run counted 32 latch errors in row 3 at tt and ss. The logic's pins sit at VDD/2 (the bridges' unknown level) for the first nanosecond, so wl_en has one fall before its first rise, and the fourth and twelfth falls were one cycle early. The checks then looked at row 3 before its writes. The bench now counts the falls from the first rise.
+
+March element run time
+----------------------
+The element takes about 25 s of CPU for each memory cycle, as the frame does, so its twelve cycles take about 6 minutes against the plan's 2 minutes for a bench. ngspice cuts trtol to 1 for the whole circuit when an XSPICE element is present, and ``set xtrtol=7`` in the control block keeps the default. The first runs used a stand-in tester, not kept, that wrote rows 0 to 3 in the same order but held d at ones through the reads. Each line below is one run at tt, through ``signoff sim`` or ``ngspice -b`` on a copy of its run deck:
+
+==========================  ===========================================  ================================  =================
+Tester                      Setting                                      Outcome                           CPU
+==========================  ===========================================  ================================  =================
+stand-in, external clock    reltol 1e-4, 0.5 ns step cap, trtol 1        not finished                      over 5 min
+stand-in, external clock    reltol 1e-4, 0.5 ns step cap, xtrtol 7       not finished                      over 5 min
+stand-in, external clock    reltol 5e-4, 2 ns step cap, xtrtol 7         rows written as expected          5 min 27 s
+stand-in, external clock    reltol 1e-3, 2 ns step cap, xtrtol 7         rows written as expected          4 min 30 s
+logic, internal clock       reltol 5e-4, 2 ns step cap, xtrtol 7         time step too small at 218.5 ns   3 min 54 s
+logic, internal clock       as above, 0.2 ns bridge edges                time step too small at 203.5 ns   4 min 5 s
+logic, internal clock       as above, trtol 1                            time step too small at 103.5 ns   2 min 37 s
+logic, internal clock       reltol 1e-4, 2 ns step cap, xtrtol 7         ran to the end                    7 min 31 s
+logic, external clock       reltol 5e-4, 2 ns step cap, xtrtol 7         0 errors (tt and ss)              6 min 24 s (tt)
+==========================  ===========================================  ================================  =================
+
+Three of the runs above shared the machine with two others. reltol 1e-3 stopped the frame at ss, so the bench keeps 5e-4. Fewer rows would shorten it, but rows 0 to 3 are the smallest set that moves both low address bits. signoff/pending lists the run time.

@@ -17,24 +17,26 @@ PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon sp
 
 ## Results
 
-The figures below come from one `signoff run signoff/tile.toml` on this design (`make signoff`), in which every tile bench runs the drawn array extracted with capacitance only under the schematic periphery. The margins rows are judged on one pixel9t from its schematic, with 100 fixed-seed mismatch samples.
+The datasheet (doc/datasheet.md) gives the pins, the cycle table, the operating conditions, the figures at every corner and the usage rules. The worst figure of each row below comes from one `signoff run signoff/tile.toml` (`make signoff`), in which every tile bench runs the drawn array extracted with capacitance only under the schematic periphery.
 
-| Row | Figure | Limit | Source | Corners |
-|---|---|---|---|---|
-| function_typical | 0 frame errors | 0 | extracted array | tt |
-| function_corners | 0 frame errors at every corner | 0 | extracted array | tt, ss, ff, sf, fs |
-| write_read_50mhz | 0 read errors at every corner | 0 | extracted array | tt, ss, ff, sf, fs |
-| frame_energy | 41.77 pJ (driver supply 7.05 pJ beside it) | 60 pJ | extracted array | tt |
-| hold_delay | 6.66 ns at ss, worst of the five corners (3.93 ns at tt) | 10 ns | extracted array | tt, ss, ff, sf, fs |
-| hold_peak_ratio | 25.8 % | 35 % | extracted array | tt |
-| standby_current | 0.749 uA, all ones with Hold high | 1 uA | extracted array | ff |
-| write_margin | 326.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic pixel9t | tt, 1.08 V, 0 and 85 C |
-| read_snm | 133.6 mV, worst of 100 samples (85 C) | at least 80 mV | schematic pixel9t | tt, 1.08 V, 0 and 85 C |
-| write_margin_1v0 (stretch) | 279.6 mV, worst of 100 samples (0 C) | at least 120 mV | schematic pixel9t | tt, 1.0 V, 0 and 85 C |
+| Row | Worst figure | Limit | Source |
+|---|---|---|---|
+| function_typical, function_corners, write_read_50mhz | 0 errors at all five corners | 0 | extracted array |
+| frame_energy | 41.77 pJ (tt) | 60 pJ | extracted array |
+| hold_delay | 6.66 ns (ss) | 10 ns | extracted array |
+| hold_peak_ratio | 25.8 % (tt) | 35 % | extracted array |
+| standby_current | 0.749 uA (ff, 85 C) | 1 uA | extracted array |
+| write_margin, read_snm | 326.6 mV, 133.6 mV (100 samples) | 120 mV, 80 mV | schematic pixel9t |
+| write_margin_1v0 (stretch) | 279.6 mV | 120 mV | schematic pixel9t |
+| model_hold_agreement | 1.53 % (sf) | 15 % | model against extracted array |
+| model_mean_vlc (stretch) | 0.339 mV (ff) | 5 mV | model |
+| bist_bench, bist_reset, bist_route | 0, 0, 0 | 0 | logic in Icarus, routed logic |
+| bist_setup_slack, bist_hold_slack | 1.677 ns, 0.085 ns | 0 ns | routed logic |
+| march_on_transistors (our own) | 0 errors (tt, ss) | 0 | logic in d_cosim, extracted array |
 
-The array alone has its own configuration, signoff/array.toml, with DRC, LVS and one row of our own: rows 0 and 15 written with opposite words and read back without error, and row 15's slowest electrode at 0.9 VDD within 2.5 ns of its holdb edge. `signoff run signoff/array.toml` gives DRC 0 errors, an LVS match and 0.941 ns at tt, 1.506 ns at ss and 0.696 ns at ff on the extracted array. The pixel pitch is 5.04 x 4.02 um and the array measures 80.64 x 64.32 um (doc/pixel_quad.png shows one quad).
+signoff/array.toml judges the array alone: DRC and LVS clean, and our own row on row 15's electrode (1.51 ns at ss against 2.5 ns). Four planted faults are listed in the configurations and each must fail its row: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the layout (LVS) and a down element of the March controller running up (bist_bench). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the failures met on the way, the crossings and the run times.
 
-During the VCOM ramps every electrode stayed within 1.6 mV of VSS at every corner. The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes give the crossings, the column charge, the leakage sweep and the run times.
+The model and the self-test logic run in Icarus Verilog, which has every real-number feature the model uses, so Verilator is not needed.
 
 ## Commands
 
@@ -42,5 +44,7 @@ During the VCOM ramps every electrode stayed within 1.6 mV of VSS at every corne
     make layout   # the array GDS from layout/pixel_array.py, in build/gds
     make test     # the project's tests and signoff run on every configuration in signoff/
     make crossings  # hold, col_io, standby and margins at the three crossing cases, outside CI
+    make cosim    # the self-test logic compiled for the d_cosim bench
+    make plots    # the datasheet plots from the last signoff run, in a venv with matplotlib
 
-The sign-off tool `signoff` is needed and is not part of this project. Only SIGNOFF PASS is signed off.
+The sign-off tool `signoff` is needed and is not part of this project. Only SIGNOFF PASS is signed off. The project also needs ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts (FLOW_HOME) and the IHP SG13G2 PDK (PDK_ROOT).

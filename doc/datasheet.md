@@ -1,0 +1,195 @@
+# PulsePixelTile datasheet
+
+PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, built from sg13_lv devices on IHP SG13G2 and run from one core supply. Each pixel stores one bit in a 6T latch and drives its electrode rail to rail through a NOR driver gated by its row's Hold line. The common electrode (VCOM) swaps between vito and VDD - vito on the inverted sub-frame, as in the hybrid control scheme of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" (section II-A), so the pixel only swings 0 to VDD while the liquid crystal sees the same magnitude with both signs. A March C- self-test controller, started by one tester pin, reads the array back through the sense amplifiers.
+
+The figures below come from one `signoff run signoff/tile.toml` (`make signoff`) on this design, in which every tile bench runs the drawn array extracted with capacitance only under the schematic periphery, unless a line says otherwise. Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again.
+
+## Block diagram
+
+```
+                 pre_n  we  d[15:0]             sae  q[15:0]
+              +---------------------------------------------+
+              |  col_io x16 (precharge, equaliser, write)    |
+   a[3:0] --> +------------+--------------------+-----------+
+   wl_en  --> | row_decoder| pixel_array        | hold_chain| <-- hold
+              | predecode, | 16 rows x 4 quads  | 16 stages,|
+              | 16 WL      | quad = 4 x pixel9t | row 0     |
+              | drivers    | + shared Hold PMOS | first     |
+              +------------+--------------------+-----------+
+              |  sense_amp x16 (latch type, output latch)    |
+              +---------------------------------------------+
+                   e<r>_<c>: 256 electrodes, each 5 fF to VCOM
+
+   tester: clk rst_n bist_start --> pixel_tile_bist (March C- controller and test
+   multiplexer) --> a d pre_n wl_en we sae hold;  q --> bist_done bist_fail
+```
+
+| Block | File | Contents |
+|---|---|---|
+| pixel9t | ip/pixel9t.sp | 6T latch and the electrode driver, el = NOR(holdb, qb) |
+| pixel_quad | ip/pixel_quad.sp | four pixels sharing one Hold PMOS |
+| pixel_array | ip/pixel_array.sp, layout/pixel_array.py | 16 rows of 4 quads, drawn from the PDK's parameterised cells |
+| row_decoder | ip/row_decoder.sp | two 2-to-4 predecoders and 16 word-line drivers |
+| col_io | ip/col_io.sp | precharge, equaliser and write driver of one column |
+| sense_amp | ip/sense_amp.sp | latch-type sense amplifier with a static output latch |
+| hold_stage, hold_chain | ip/hold_stage.sp, ip/hold_chain.sp | one delay stage and row driver a row, chained from row 0 |
+| pixel_tile | ip/pixel_tile.sp | the tile |
+| pixel_tile_bist | rtl/ | March C- controller, test multiplexer |
+| pixel_tile model | model/pixel_tile.sv | real-number model for system simulation |
+
+The drawn array is 80.64 x 64.32 um with a pixel pitch of 5.04 x 4.02 um.
+
+![Drawn array](pixel_array.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | core supply, 1.08 to 1.32 V |
+| a[3:0] | in | row address |
+| d[15:0] | in | write data, bit c to column c |
+| we | in | write enable for the cycle |
+| pre_n | in | low: bit lines precharged, write driver off |
+| wl_en | in | high: addressed word line on |
+| sae | in | rising edge: sense amplifiers latch, q held until the next rising edge |
+| q[15:0] | out | read data |
+| hold | in | high: every electrode shows its bit; low: every electrode at VSS (blanked) |
+| e<r>_<c> | out | electrode of row r, column c, to the 5 fF liquid-crystal load |
+
+The self-test logic (pixel_tile_bist) sits between the accelerator's controller and these pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | 200 MHz, four clocks a memory cycle |
+| rst_n | in | asynchronous reset, active low |
+| bist_start | in | tester start pin, synchronised; a rising edge after reset starts the test |
+| bist_active | out | high while the test drives the tile pins |
+| bist_done | out | high when the test has ended |
+| bist_fail | out | high if any read differed or was unknown (sticky) |
+| func_a, func_d, func_pre_n, func_wl_en, func_we, func_sae, func_hold | in | functional pins, passed to the tile while bist_active is low |
+| a, d, pre_n, wl_en, we, sae, hold | out | tile pins |
+| q | in | tile read data |
+
+## Cycle and timing
+
+A memory cycle is 20 ns (50 MHz), and every pin edge lies on a 5 ns grid. At rest pre_n is high and wl_en, we and sae are low, so the bit lines float. Hold changes only between cycles.
+
+| Time in cycle | Event |
+|---|---|
+| 0 ns | a, d, we change, pre_n falls |
+| 5 ns | pre_n rises, the column pulls bl or blb low when we is high |
+| 10 ns | wl_en rises |
+| 15 ns | wl_en falls, and on a read sae rises |
+| 20 ns | sae falls, next cycle |
+
+A read must sample q at least 1 ns after the sae rise and q holds until the next sae rise. The self-test controller samples q at the edge that ends the cycle, 5 ns after the sae rise. The real-number model turns a read whose sae rise is not 5 ns after its wl_en rise, or a write with pre_n low under wl_en, into unknown data.
+
+The hold chain delays each row's Hold after the one above it, which spreads the supply current of the electrodes over the chain.
+
+| Path (extracted array, schematic periphery) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| hold pin to row 0 holdb, ns | 0.24 | 0.37 | 0.18 | 0.31 | 0.28 |
+| each further row, ns | 0.189 | 0.331 | 0.149 | 0.223 | 0.227 |
+| row 15 holdb to its slowest electrode at 0.9 VDD, ns | 0.86 | 1.33 | 0.65 | 0.93 | 1.11 |
+| hold pin to row 15 electrode at 0.9 VDD, ns (hold_delay) | 3.93 | 6.66 | 3.06 | 4.58 | 4.79 |
+
+These come from the hold bench of the run above, with every pixel holding a one. The word line follows wl_en by 0.58 ns at tt, 0.94 ns at ss and 0.43 ns at ff, from an earlier decoder bench run on the schematic array (design notes, "Decoder bench run time"). The plots below are the hold and peak benches at tt. With every stage fed from the hold pin the supply current peaks at 3.59 mA, and the chain spreads it to 0.92 mA (25.8 %).
+
+![Hold edge across the rows](hold_edge.png)
+
+![Chained and star-fed supply current](peak_current.png)
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Core supply VDD | 1.08 to 1.32 V |
+| Temperature | 0 to 85 C |
+| Common electrode VCOM | vito = 2.4 V in the first sub-frame, VDD - vito in the inverted one |
+| Liquid-crystal load | 5 fF from each electrode to VCOM |
+| Input levels | static CMOS at VDD, edges on the 5 ns grid of the cycle |
+| VCOM source | 50 ohm, ramped over at least 100 ns for its full swing of 2 vito - VDD |
+
+## Results
+
+Worst value of each row over its corners. The margins rows are judged on one pixel9t from its schematic, with 100 fixed-seed mismatch samples at tt, 1.08 V, 0 and 85 C. The self-test rows come from the logic in Icarus and from the stock OpenROAD flow, whose slow and fast Liberty corners time the routed logic.
+
+| Row | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| function_typical, function_corners (frame errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted array |
+| write_read_50mhz (read errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted array |
+| frame_energy | at most 60 pJ | 41.77 pJ | | | | | extracted array |
+| hold_delay | at most 10 ns | 3.93 ns | 6.66 ns | 3.06 ns | 4.58 ns | 4.79 ns | extracted array |
+| hold_peak_ratio | at most 35 % | 25.8 % | | | | | extracted array |
+| standby_current (85 C) | at most 1 uA | | | 0.749 uA | | | extracted array |
+| write_margin, worst of 100 samples | at least 120 mV | 326.6 mV | | | | | schematic pixel9t |
+| read_snm, worst of 100 samples | at least 80 mV | 133.6 mV | | | | | schematic pixel9t |
+| write_margin_1v0 (stretch) | at least 120 mV | 279.6 mV | | | | | schematic pixel9t |
+| model_hold_agreement | at most 15 % | 0.98 % | 0.66 % | 1.19 % | 1.53 % | 1.06 % | model against extracted array |
+| model_mean_vlc (stretch) | at most 5 mV | 0.300 mV | 0.270 mV | 0.339 mV | 0.270 mV | 0.270 mV | model |
+| march_on_transistors (our own row) | 0 errors | 0 | 0 | | | | logic in d_cosim, extracted array |
+| bist_bench (failed checks) | 0 | 0 | | | | | logic and model in Icarus |
+| bist_reset (unknown outputs) | 0 | 0 | | | | | logic in Icarus |
+| bist_route (violations) | 0 | 0 | | | | | routed logic |
+| bist_setup_slack | at least 0 ns | 1.677 ns | | | | | routed logic, slow and fast Liberty |
+| bist_hold_slack | at least 0 ns | 0.085 ns | | | | | routed logic, slow and fast Liberty |
+
+The frame energy is 33.2 pJ at ss, 55.2 pJ at ff, 33.6 pJ at sf and 33.5 pJ at fs in the same run, and the driver supply of the benches adds 7.05 pJ at tt. During the VCOM ramps every electrode stayed between -0.85 and +1.58 mV at every corner. The array alone (signoff/array.toml) is clean in DRC and LVS, and its row 15 electrode reaches 0.9 VDD 0.94 ns (tt), 1.51 ns (ss) and 0.70 ns (ff) after its holdb edge.
+
+![Cell margins over the mismatch samples](margins.png)
+
+## Standby and energy
+
+Standby current is the average VDD current with clocks stopped and pins at rest, after the bit lines settle, in each of the four states. The ff figures come from the standby bench of the run above and the tt figures from `signoff sim signoff/tile.toml standby --corner tt` on the same design, both on the extracted array.
+
+| State | ff, 1.32 V, 85 C | tt, 1.2 V, 25 C |
+|---|---|---|
+| all ones, Hold low | 0.613 uA | 9.2 nA |
+| all ones, Hold high | 0.749 uA | 11.8 nA |
+| all zeros, Hold low | 0.497 uA | 8.3 nA |
+| all zeros, Hold high | 0.558 uA | 9.8 nA |
+
+A frame pair with 1 us displays takes 41.77 pJ from VDD at tt, read cycles excluded. A longer display adds VDD x I_standby for its time, 14.2 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 70 pJ at tt. At ff and 85 C the same term is about 1 nJ per ms of display.
+
+## Real-number model
+
+The model (model/pixel_tile.sv) has the tile's digital pins and one real voltage for each electrode, index 16 x row + column, and runs in Icarus Verilog 13 (`iverilog -g2012`). Every latch powers up unknown. It writes and reads rows on the cycle table above, delays row r's Hold by T_FIRST_NS + r x T_STAGE_NS, moves each electrode exponentially with TAU_EL_NS towards its level, and holds it one driver resistance away from its rail by the leakage current. Pin timing off the table gives unknown data.
+
+The model bench fits the parameters at each corner from block simulations of the extracted array (a hold_stage pair loaded by pixel rows, the quads with their liquid-crystal loads, and the leakage of the standby states) and compares the model's last-row Hold delay with the whole extracted tile at the same corner. From the run above:
+
+| Parameter | Unit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| T_FIRST_NS | ns | 0.237 | 0.367 | 0.184 | 0.306 | 0.282 |
+| T_STAGE_NS | ns | 0.187 | 0.329 | 0.147 | 0.219 | 0.224 |
+| TAU_EL_NS | ns | 0.365 | 0.569 | 0.273 | 0.397 | 0.477 |
+| model, hold pin to row 15 at 0.9 VDD | ns | 3.887 | 6.619 | 3.026 | 4.507 | 4.743 |
+| extracted tile, the same | ns | 3.926 | 6.663 | 3.062 | 4.577 | 4.794 |
+| agreement | % | 0.98 | 0.66 | 1.19 | 1.53 | 1.06 |
+
+The module's parameter defaults are the tt fit. The droop of an electrode is under 21 uV at every corner. The plot below is the model's frame pair with 1 ms displays at tt. Over such a pair every pixel's mean liquid-crystal voltage is 0.27 to 0.34 mV across the corners, all of it from the blanked intervals and the VCOM ramps.
+
+![Electrode and VCOM over a frame pair with 1 ms displays](model_frame.png)
+
+## Self-test
+
+The March C- controller (rtl/march_c_bist.sv) runs ⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0) on the 16 words, first with a solid background and then with a checkerboard (0x5555 on even rows, 0xAAAA on odd rows). It is clocked at 200 MHz and makes the cycle table above with four clocks a cycle, every tile pin from a flip-flop. A rising edge on bist_start after reset starts it, through a two-flop synchroniser. It compares q 5 ns after each sae rise against the expected word, and an unknown q counts as a miss. A whole test takes 1,288 clocks (6.44 us) from the start pin edge to bist_done, with Hold held low.
+
+Its bench around the model flags every injected stuck-at, transition, coupling and address-decoder fault, 25 of 25, and checks the controller's sequence against its own March C- reference. One run of the first two elements over rows 0 to 3, driven by the controller itself through ngspice d_cosim, writes, reads and rewrites the extracted tile without error at tt and ss, with sae rising 5.03 ns after wl_en at the tile pins. The logic routes in the stock OpenROAD flow with no violation, with 1.677 ns of setup slack and 0.085 ns of hold slack at the slow and fast corners with a 5 % derate.
+
+## Usage rules
+
+- Hold must stay low after power-up until the first sub-frame is loaded, because the latches come up in random states and every electrode would show them.
+- VCOM may move only while the tile is blanked (Hold low, every electrode held at VSS by its Hold NMOS), and never faster than the 100 ns ramp of the benches for its full swing (36 V/us at vito = 2.4 V and VDD = 1.2 V). A step through 50 ohm into the 1.28 pF of the tile's loads kicks every electrode by about 2.8 V, past the rails, and puts 2 V across the driver's gate oxide, above its 1.65 V rating. With the 100 ns ramp the electrodes stayed within 1.6 mV of VSS at every corner.
+- Blanking is not charge-balanced. The liquid crystal sees -vito while sub-frame A is blanked and vito - VDD while sub-frame B is blanked, so a frame pair leaves a mean voltage of about VDD x t_blank over the pair's length. The display time must therefore be long enough for the balance the application needs:
+
+| Balance needed, mean liquid-crystal voltage | Shortest display |
+|---|---|
+| 5 mV | 68 us |
+| 1 mV | 340 us |
+| 0.5 mV | 680 us |
+| 0.34 mV | 1 ms |
+
+  The table scales the model's worst figure, 0.339 mV at ff with 1 ms displays, inversely with the display time, which holds while the display is much longer than the half microsecond blanked in each sub-frame.
+
+- Writing a row while Hold is high updates its electrodes at once. This is allowed, but the benches do not use it.
+- The self-test drives the tile pins and holds Hold low while bist_active is high, so the display is blanked for the whole test.
