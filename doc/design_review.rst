@@ -21,7 +21,7 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - A 100 MHz controller puts pin edges on a 10 ns grid, so sae came either before any split or raced the next precharge, and the self-test bench on the model alone could not show it.
      - Serious
      - Every pin edge lies on a 5 ns grid (pre_n low 0 to 5 ns, wl_en 10 to 15 ns, sae at 15 ns), the controller runs at 200 MHz, the model marks off-table timing as unknown, and one March element runs on the transistor tile.
-     - The frame bench, which runs the 5 ns cycle table. The March element on transistors is open.
+     - The frame bench, which runs the 5 ns cycle table, the model's timing flags in the bist bench, and the march_cosim bench, in which the controller's own pins write and read rows 0 to 3 of the extracted tile at tt and ss (row march_on_transistors).
    * - R3
      - At ff, 1.32 V, 85 C four NMOS and one PMOS per pixel sit off with VDD across them, about 0.83 uA for the array against its share of the 1 uA limit.
      - Serious
@@ -36,12 +36,12 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - The kit's slow timing corner is hot, while ss had been locked cold, so the Hold delay could pass in CI and reach 8.5 to 9.3 ns in the field.
      - Serious
      - ss is locked at 1.08 V, 85 C, sf and fs at 1.08 V, 0 C, and slow and cold, fast and hot at low supply, and fast and cold run outside CI as crossings.
-     - hold_delay and function_corners at ss in every signoff run. The crossings are open.
+     - hold_delay and function_corners at ss in every signoff run, and one run of ``make crossings`` (figures in the design notes).
    * - R6
      - Blanking is not charge-balanced: a pair leaves about VDD x t_blank, 190 mV with 1 us displays.
      - Minor
      - The model counts the blanked intervals, and the datasheet gives the shortest display for a given balance.
-     - model_mean_vlc (stretch), open.
+     - model_mean_vlc (stretch), 0.34 mV at worst with 1 ms displays, and the balance table of the datasheet.
    * - R7
      - A checkerboard under-reports the display-state driver leakage.
      - Minor
