@@ -76,6 +76,12 @@ def read_model_frame(path):
 
 # PLOTS
 
+def save(figure, target):
+    figure.tight_layout()
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+
+
 def hold_plot(run, target):
     rows = [f"holdb{r}" for r in range(16)]
     time, waves = read_wrdata(run / "hold" / "tt" / "hold_rows.txt", ["hold", *rows, "e15_0"])
@@ -91,9 +97,7 @@ def hold_plot(run, target):
     axis.set_ylabel("voltage (V)")
     axis.set_title("Hold edge down the rows, tt, extracted array")
     axis.legend(fontsize=7, loc="center right")
-    figure.tight_layout()
-    figure.savefig(target, dpi=110)
-    plt.close(figure)
+    save(figure, target)
 
 
 def peak_plot(run, target):
@@ -112,9 +116,7 @@ def peak_plot(run, target):
     axis.set_ylabel("VDD current (mA)")
     axis.set_title("Supply current over the Hold edge, tt, extracted array")
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target, dpi=110)
-    plt.close(figure)
+    save(figure, target)
 
 
 def margins_plot(run, target):
@@ -129,9 +131,7 @@ def margins_plot(run, target):
         axis.legend(fontsize=7)
     axes[0].set_ylabel("samples")
     figure.suptitle("100 mismatch samples, tt, 1.08 V, schematic pixel9t", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(target, dpi=110)
-    plt.close(figure)
+    save(figure, target)
 
 
 def model_plot(run, target):
@@ -146,9 +146,7 @@ def model_plot(run, target):
     axis.set_ylabel("voltage (V)")
     axis.set_title("Frame pair with 1 ms displays, model fitted at tt")
     axis.legend(fontsize=7, loc="center right")
-    figure.tight_layout()
-    figure.savefig(target, dpi=110)
-    plt.close(figure)
+    save(figure, target)
 
 
 PLOTS = {"hold_edge.png": hold_plot, "peak_current.png": peak_plot, "margins.png": margins_plot,
