@@ -525,3 +525,21 @@ logic, external clock       reltol 5e-4, 2 ns step cap, xtrtol 7         0 error
 ==========================  ===========================================  ================================  =================
 
 Three of the runs above shared the machine with two others. reltol 1e-3 stopped the frame at ss, so the bench keeps 5e-4. Fewer rows would shorten it, but rows 0 to 3 are the smallest set that moves both low address bits. signoff/pending lists the run time.
+
+Whole CI run time
+-----------------
+``bash .ci/run`` on a clean clone of the project, with an empty HOME and CI=true, took 27 min 52 s and 135 min of user CPU on 8 cores, against the plan's aim of 1.5 CPU-hours. The project's tests took 4 min of it. Each line below is one run's own CPU time in that CI run, read from ngspice's elapsed time or the command's own figure, with eight runs sharing the machine:
+
+=========================================  =====================================
+Bench                                      CPU in CI
+=========================================  =====================================
+frame (extracted array)                    13 min 27 s to 13 min 47 s a corner
+march_cosim (extracted array)              5 min 22 s (tt), 4 min 52 s (ss)
+peak (tt)                                  1 min 57 s
+standby (ff)                               2 min 10 s
+model (bench's own simulations)            1 min 41 s to 1 min 54 s a corner
+hold                                       57 s to 68 s a corner
+bist_flow (flow's wall time, two cores)    84 s
+=========================================  =====================================
+
+The frame takes 68 min of the total, and signoff/pending lists both the frame and the CI run time.
