@@ -533,13 +533,13 @@ Whole CI run time
 =========================================  =====================================
 Bench                                      CPU in CI
 =========================================  =====================================
-frame (extracted array)                    13 min 27 s to 13 min 47 s a corner
+frame (extracted array)                    13 min 26 s to 13 min 47 s a corner
 march_cosim (extracted array)              5 min 22 s (tt), 4 min 52 s (ss)
 peak (tt)                                  1 min 57 s
 standby (ff)                               2 min 10 s
 model (bench's own simulations)            1 min 41 s to 1 min 54 s a corner
 hold                                       57 s to 68 s a corner
-bist_flow (flow's wall time, two cores)    84 s
+bist_flow (two cores)                      90 s (84 s of wall time)
 =========================================  =====================================
 
 The frame takes 68 min of the total, and signoff/pending lists both the frame and the CI run time.
