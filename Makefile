@@ -43,7 +43,7 @@ VENV = build/venv
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q matplotlib pytest
+	$(VENV)/bin/pip install -q --no-cache-dir matplotlib pytest
 
 # Datasheet pictures from the last signoff run of signoff/tile.toml, and the drawn array
 plots: layout $(VENV)/bin/python

@@ -1,4 +1,4 @@
-March C- run of the self-test logic on the transistor tile, rows 0 to 3
+First two March C- elements of the self-test logic on the transistor tile, rows 0 to 3
 
 .include ../ip/pixel_tile.sp
 .include lib/tile_harness.inc
@@ -8,7 +8,8 @@ March C- run of the self-test logic on the transistor tile, rows 0 to 3
 vsource_vcom source_vcom 0 {vito}
 
 * TESTER CLOCK, RESET AND START
-* The clock rises at 2.5 ns + k x 5 ns, so every pin edge of the logic lies on that grid.
+* The clock rises at 2.5 ns + k x 5 ns. d_cosim moves the logic's pins 1 ns after a rising edge,
+* so they keep the 5 ns grid of the cycle table.
 vclock clock 0 pulse(0 {vdd} 2.4n 0.2n 0.2n 2.3n 5n)
 vreset reset_n 0 pwl(0 0 1n 0 1.2n {vdd})
 vstart start 0 pwl(0 0 3n 0 3.2n {vdd})
@@ -30,7 +31,7 @@ abridge_pins [a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d 
 + source_d10 source_d9 source_d8 source_d7 source_d6 source_d5 source_d4 source_d3 source_d2 source_d1
 + source_d0 source_pre_n source_wl_en source_we source_sae source_hold done fail] logic_output
 
-* Bridges default to 1 ns of delay, which would move every pin off the grid.
+* The adc bridges default to 1 ns of delay, and 1 ps passes the clock and q on at once.
 .model logic_input adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.1n t_fall=0.1n
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/march_tester.vvp"]
@@ -38,7 +39,7 @@ abridge_pins [a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d 
 .options klu noinit reltol=5e-4
 
 * STARTING STATE
-* Every latch starts at one, so the controller's first element must flip rows 0 to 3.
+* Every latch starts at one (lib/ones_xtile.sp), so the controller's first element must flip rows 0 to 3.
 .ic v(source_vcom)={vito} v(vcom)={vito}
 
 .control

@@ -1,4 +1,4 @@
-// Tester for one March C- run of the self-test logic over rows 0 to 3 of the transistor tile.
+// Tester that runs the self-test logic over rows 0 to 3 of the transistor tile.
 `timescale 1ns/1ps
 
 module march_tester (
