@@ -7,7 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-ROWS = COLUMNS = 16
+sys.path.insert(0, str(ROOT / "benches"))
+from tile_program import COLUMNS, ROWS, electrodes, wrap  # noqa: E402
+
 STAGE_ROWS = 3  # a pair of hold stages and the third stage that loads the second
 QUAD_ROW = 1  # electrodes timed and probed on the second stage's row
 PROBE_AMPS = 1e-6  # test current of the driver resistance probe
@@ -163,19 +165,8 @@ def hold_error_pct(t_model, t_tile):
 
 
 # DECKS
-def node_lines(prefix, nodes, width=100):
-    lines, line = [], prefix
-    for node in nodes:
-        if len(line) + len(node) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line += " " + node
-    lines.append(line)
-    return "\n".join(lines)
-
-
-def electrodes():
-    return [f"e{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)]
+def node_lines(prefix, nodes):
+    return "\n".join(wrap(nodes, prefix))
 
 
 def array_instance(holdb):
