@@ -5,7 +5,7 @@ CORNER ?= tt
 .PHONY: frame test unit signoff generate leakage layout cosim crossings plots clean
 
 # Frame pair at one corner, figures on the terminal
-frame:
+frame: layout
 	$(SIGNOFF) sim signoff/tile.toml frame --corner $(CORNER)
 
 test: unit signoff
@@ -50,7 +50,7 @@ plots: layout $(VENV)/bin/python
 	$(VENV)/bin/python doc/datasheet_plots.py --run build/signoff/tile/spec --out doc
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render_layout.py
 
-leakage:
+leakage: layout
 	$(SIGNOFF) sim signoff/tile.toml leakage --corner ff
 
 # Crossings outside CI, as process:supply:temperature
@@ -58,7 +58,7 @@ CROSSING_CASES = ss:1.08:0 ff:1.08:85 ff:1.32:0
 CROSSING_BENCHES = hold col_io standby margins
 
 # Every bench once at every case, nominal; any failed run fails the target
-crossings:
+crossings: layout
 	@status=0; \
 	for case in $(CROSSING_CASES); do \
 	  process=$${case%%:*}; rest=$${case#*:}; supply=$${rest%%:*}; temp=$${rest#*:}; \
