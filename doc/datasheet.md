@@ -2,7 +2,7 @@
 
 PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, built from sg13_lv devices on IHP SG13G2 and run from one core supply. Each pixel stores one bit in a 6T latch and drives its electrode rail to rail through a NOR driver gated by its row's Hold line. The common electrode (VCOM) swaps between vito and VDD - vito on the inverted sub-frame, as in the hybrid control scheme of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" (section II-A), so the pixel only swings 0 to VDD while the liquid crystal sees the same magnitude with both signs. A March C- self-test controller, started by one tester pin, reads the array back through the sense amplifiers.
 
-The figures below come from one `signoff run signoff/tile.toml` (`make signoff`) on this design, in which every tile bench runs the drawn array extracted with capacitance only under the schematic periphery, unless a line says otherwise. Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again.
+The figures below come from one `signoff run signoff/tile.toml` (`make signoff`) on this design, in which every tile bench runs the drawn array extracted with capacitance only under the schematic periphery, unless a line says otherwise. Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every row whose deck holds any block that is not drawn, even where the array in that deck is extracted, so it says "schematic" for every tile row while the periphery is schematic. The tables here name the source of each figure in full.
 
 ## Block diagram
 
