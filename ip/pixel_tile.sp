@@ -1,3 +1,7 @@
+.include pixel_array.sp
+.include row_decoder.sp
+.include col_io.sp
+.include sense_amp.sp
 .include hold_chain.sp
 
 * The supply is named vpwr inside tile_core. ngspice rewrote a node named vdd near the end of

@@ -45,3 +45,37 @@ def test_latches_start_from_the_inverse_of_the_first_load():
 def test_parameter_sets_the_share_of_the_supply():
     line = plan.latch_ic("xarray", lambda row, column: "data")[0]
     assert line == ".ic v(xarray.xr0q0_xc0_q)={data*vdd} v(xarray.xr0q0_xc0_qb)={vdd-data*vdd}"
+
+
+def test_macro_reads_alternate_and_cover_both_rows():
+    reads = [(row, data) for start, kind, row, data in plan.macro_cycles() if kind == "read"]
+    writes = {row: data for start, kind, row, data in plan.macro_cycles() if kind == "write"}
+    assert [row for row, data in reads] == [0, 15, 0]
+    assert all(data == writes[row] for row, data in reads)
+    for (_, earlier), (_, later) in zip(reads, reads[1:]):
+        assert all(a != b for a, b in zip(earlier, later))
+    assert 0 < sum(plan.MACRO_WORD) < plan.COLUMNS
+
+
+def test_macro_check_counts_the_wrong_level_of_each_bit():
+    lines = plan.macro_samples()
+    text = "\n".join(lines)
+    start, kind, row, data = next(cycle for cycle in plan.macro_cycles() if cycle[1] == "read")
+    one, zero = data.index(1), data.index(0)
+    at = plan.ns(start + 19)
+    for column, condition in ((one, "value > 1e+29 | value < 0.9 * level"), (zero, "value > 0.1 * level")):
+        measure = f"meas tran value find v(q{column}) at={at}"
+        assert measure in lines
+        assert lines[lines.index(measure) + 1] == f"if {condition}"
+    assert text.count("let errors = errors + 1") == 1 + 2 * plan.COLUMNS + 3 * plan.COLUMNS
+    assert lines[-3] == "print errors"
+
+
+def test_macro_latch_check_takes_the_sign_of_the_written_bit():
+    lines = plan.macro_samples()
+    for row, word in ((0, plan.MACRO_WORD), (15, [1 - value for value in plan.MACRO_WORD])):
+        for column in (word.index(1), word.index(0)):
+            cell = plan.macro_cell(row, column)
+            position = next(n for n, line in enumerate(lines) if f"v({cell}.qb)" in line)
+            sign = 1 if word[column] else -1
+            assert lines[position + 1] == f"if vq > 1e+29 | vqb > 1e+29 | {sign} * (vq - vqb) < 0.9 * level"
