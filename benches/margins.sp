@@ -63,7 +63,7 @@ let lobe_q_low = 0
 let lobe_q_high = 0
 
 * WRITE 0 TO Q
-dc vphase_q 0 $&double 1m
+dc vphase_q 0 $&double 4m
 let start = v(xcell.q)[0] - v(xcell.qb)[0]
 if start <= hold_limit
   echo "write to q: latch does not hold a one at the first point, q - qb = $&start"
@@ -87,7 +87,7 @@ end
 
 * BUTTERFLY, Q FORCED
 alter rforce_q resistance = 1
-dc vdiag $&low $&supply 1m
+dc vdiag $&low $&supply 4m
 let sum_q = v(xcell.q) + v(xcell.qb)
 let forcing_q = vecmax(abs(v(xcell.q) - v(xcell.qb) + v(diag)))
 let start_q = v(xcell.q)[0] - v(xcell.qb)[0]
@@ -95,7 +95,7 @@ alter rforce_q resistance = 1e15
 
 * BUTTERFLY, QB FORCED
 alter rforce_qb resistance = 1
-dc vdiag $&low $&supply 1m
+dc vdiag $&low $&supply 4m
 let sum_qb = v(xcell.q) + v(xcell.qb)
 let forcing_qb = vecmax(abs(v(xcell.q) - v(xcell.qb) + v(diag)))
 let start_qb = v(xcell.q)[0] - v(xcell.qb)[0]
@@ -130,7 +130,7 @@ end
 * reset reloads the circuit with the other starting state, and the sample keeps its mismatch.
 alterparam state = 0
 reset
-dc vphase_qb 0 $&double 1m
+dc vphase_qb 0 $&double 4m
 let start = v(xcell.q)[0] - v(xcell.qb)[0]
 if start >= -hold_limit
   echo "write to qb: latch does not hold a zero at the first point, q - qb = $&start"
