@@ -18,8 +18,8 @@ for node in view.each_layer():
     node.visible = source in LAYERS
 
 # ONE QUAD, THEN THE WHOLE ARRAY
-for cell, image, width, height in (("pixel_quad", "doc/pixel_quad.png", 1200, 260),
-                                   ("pixel_array", "doc/pixel_array.png", 800, 640)):
+for cell, image, width, height in (("pixel_quad", "doc/pixel_quad.png", 1200, 320),
+                                   ("pixel_array", "doc/pixel_array.png", 640, 640)):
     view.select_cell(layout.cell(cell).cell_index(), index)
     view.max_hier()
     view.zoom_fit()
