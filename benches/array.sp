@@ -1,4 +1,4 @@
-array bench: rows 0 and 15 written and read through the column periphery, then row 15's Hold edge
+array bench: rows 0 and 15 written with ones and zeros and read back through the column periphery, then row 15's Hold edge
 
 .include lib/tile_fixture.sp
 
@@ -17,23 +17,28 @@ vcom_dac vcom_dac 0 {vito}
 rcom vcom_dac vcom 50
 
 * PIN DRIVERS
-* Cycles of 20 ns: write row 0 to zeros, write row 15 to ones, read row 0, read row 15. Hold of
-* row 15 rises at 81 ns, after the last cycle.
+* Cycles of 20 ns: write ones to row 0 and zeros to row 15, read both, then write the opposite
+* words and read both again. Hold of row 15 rises at 161 ns, after the last cycle.
 vpre pre_src 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 5n 0 5.1n {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd}
-+ 40n {vdd} 40.1n 0 45n 0 45.1n {vdd} 60n {vdd} 60.1n 0 65n 0 65.1n {vdd})
++ 40n {vdd} 40.1n 0 45n 0 45.1n {vdd} 60n {vdd} 60.1n 0 65n 0 65.1n {vdd}
++ 80n {vdd} 80.1n 0 85n 0 85.1n {vdd} 100n {vdd} 100.1n 0 105n 0 105.1n {vdd}
++ 120n {vdd} 120.1n 0 125n 0 125.1n {vdd} 140n {vdd} 140.1n 0 145n 0 145.1n {vdd})
 xbuf_pre pre_n pre_src drive 0 sg13g2_buf_2
-vwe we_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vwe we_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0)
 xbuf_we we we_src drive 0 sg13g2_buf_2
-vd d_src 0 pwl(0 0 20n 0 20.1n {vdd})
+vd d_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 100n 0 100.1n {vdd})
 xbuf_d d d_src drive 0 sg13g2_buf_2
-vwl0 wl0_src 0 pwl(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0)
+vwl0 wl0_src 0 pwl(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0
++ 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0 130n 0 130.1n {vdd} 135n {vdd} 135.1n 0)
 xbuf_wl0 wl0 wl0_src drive 0 sg13g2_buf_2
-vwl15 wl15_src 0 pwl(0 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0)
+vwl15 wl15_src 0 pwl(0 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0
++ 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0 150n 0 150.1n {vdd} 155n {vdd} 155.1n 0)
 xbuf_wl15 wl15 wl15_src drive 0 sg13g2_buf_2
 xbuf_wl_idle wl_idle 0 drive 0 sg13g2_buf_2
-vsae sae_src 0 pwl(0 0 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd} 80n {vdd} 80.1n 0)
+vsae sae_src 0 pwl(0 0 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd} 80n {vdd} 80.1n 0
++ 135n 0 135.1n {vdd} 140n {vdd} 140.1n 0 155n 0 155.1n {vdd} 160n {vdd} 160.1n 0)
 xbuf_sae sae sae_src drive 0 sg13g2_buf_2
-vhold hold_src 0 pwl(0 0 81n 0 81.1n {vdd})
+vhold hold_src 0 pwl(0 0 161n 0 161.1n {vdd})
 xbuf_hold hold15 hold_src drive 0 sg13g2_buf_2
 xbuf_hold_idle hold_idle 0 drive 0 sg13g2_buf_2
 
@@ -144,39 +149,39 @@ xlc e0_0 e0_1 e0_2 e0_3 e0_4 e0_5 e0_6 e0_7 e0_8 e0_9 e0_10 e0_11 e0_12 e0_13 e0
 + e15_12 e15_13 e15_14 e15_15 vcom lc_loads
 
 * STARTING STATE
-* Rows 0 and 15 start opposite to the words written, so every cell of both rows must flip.
-.ic v(xarray.xr0q0.xc0.q)={vdd} v(xarray.xr0q0.xc0.qb)=0
-.ic v(xarray.xr0q0.xc1.q)={vdd} v(xarray.xr0q0.xc1.qb)=0
-.ic v(xarray.xr0q0.xc2.q)={vdd} v(xarray.xr0q0.xc2.qb)=0
-.ic v(xarray.xr0q0.xc3.q)={vdd} v(xarray.xr0q0.xc3.qb)=0
-.ic v(xarray.xr0q1.xc0.q)={vdd} v(xarray.xr0q1.xc0.qb)=0
-.ic v(xarray.xr0q1.xc1.q)={vdd} v(xarray.xr0q1.xc1.qb)=0
-.ic v(xarray.xr0q1.xc2.q)={vdd} v(xarray.xr0q1.xc2.qb)=0
-.ic v(xarray.xr0q1.xc3.q)={vdd} v(xarray.xr0q1.xc3.qb)=0
-.ic v(xarray.xr0q2.xc0.q)={vdd} v(xarray.xr0q2.xc0.qb)=0
-.ic v(xarray.xr0q2.xc1.q)={vdd} v(xarray.xr0q2.xc1.qb)=0
-.ic v(xarray.xr0q2.xc2.q)={vdd} v(xarray.xr0q2.xc2.qb)=0
-.ic v(xarray.xr0q2.xc3.q)={vdd} v(xarray.xr0q2.xc3.qb)=0
-.ic v(xarray.xr0q3.xc0.q)={vdd} v(xarray.xr0q3.xc0.qb)=0
-.ic v(xarray.xr0q3.xc1.q)={vdd} v(xarray.xr0q3.xc1.qb)=0
-.ic v(xarray.xr0q3.xc2.q)={vdd} v(xarray.xr0q3.xc2.qb)=0
-.ic v(xarray.xr0q3.xc3.q)={vdd} v(xarray.xr0q3.xc3.qb)=0
-.ic v(xarray.xr15q0.xc0.q)=0 v(xarray.xr15q0.xc0.qb)={vdd}
-.ic v(xarray.xr15q0.xc1.q)=0 v(xarray.xr15q0.xc1.qb)={vdd}
-.ic v(xarray.xr15q0.xc2.q)=0 v(xarray.xr15q0.xc2.qb)={vdd}
-.ic v(xarray.xr15q0.xc3.q)=0 v(xarray.xr15q0.xc3.qb)={vdd}
-.ic v(xarray.xr15q1.xc0.q)=0 v(xarray.xr15q1.xc0.qb)={vdd}
-.ic v(xarray.xr15q1.xc1.q)=0 v(xarray.xr15q1.xc1.qb)={vdd}
-.ic v(xarray.xr15q1.xc2.q)=0 v(xarray.xr15q1.xc2.qb)={vdd}
-.ic v(xarray.xr15q1.xc3.q)=0 v(xarray.xr15q1.xc3.qb)={vdd}
-.ic v(xarray.xr15q2.xc0.q)=0 v(xarray.xr15q2.xc0.qb)={vdd}
-.ic v(xarray.xr15q2.xc1.q)=0 v(xarray.xr15q2.xc1.qb)={vdd}
-.ic v(xarray.xr15q2.xc2.q)=0 v(xarray.xr15q2.xc2.qb)={vdd}
-.ic v(xarray.xr15q2.xc3.q)=0 v(xarray.xr15q2.xc3.qb)={vdd}
-.ic v(xarray.xr15q3.xc0.q)=0 v(xarray.xr15q3.xc0.qb)={vdd}
-.ic v(xarray.xr15q3.xc1.q)=0 v(xarray.xr15q3.xc1.qb)={vdd}
-.ic v(xarray.xr15q3.xc2.q)=0 v(xarray.xr15q3.xc2.qb)={vdd}
-.ic v(xarray.xr15q3.xc3.q)=0 v(xarray.xr15q3.xc3.qb)={vdd}
+* Rows 0 and 15 start opposite to the first words written, so every cell of both rows flips twice.
+.ic v(xarray.xr0q0.xc0.q)=0 v(xarray.xr0q0.xc0.qb)={vdd}
+.ic v(xarray.xr0q0.xc1.q)=0 v(xarray.xr0q0.xc1.qb)={vdd}
+.ic v(xarray.xr0q0.xc2.q)=0 v(xarray.xr0q0.xc2.qb)={vdd}
+.ic v(xarray.xr0q0.xc3.q)=0 v(xarray.xr0q0.xc3.qb)={vdd}
+.ic v(xarray.xr0q1.xc0.q)=0 v(xarray.xr0q1.xc0.qb)={vdd}
+.ic v(xarray.xr0q1.xc1.q)=0 v(xarray.xr0q1.xc1.qb)={vdd}
+.ic v(xarray.xr0q1.xc2.q)=0 v(xarray.xr0q1.xc2.qb)={vdd}
+.ic v(xarray.xr0q1.xc3.q)=0 v(xarray.xr0q1.xc3.qb)={vdd}
+.ic v(xarray.xr0q2.xc0.q)=0 v(xarray.xr0q2.xc0.qb)={vdd}
+.ic v(xarray.xr0q2.xc1.q)=0 v(xarray.xr0q2.xc1.qb)={vdd}
+.ic v(xarray.xr0q2.xc2.q)=0 v(xarray.xr0q2.xc2.qb)={vdd}
+.ic v(xarray.xr0q2.xc3.q)=0 v(xarray.xr0q2.xc3.qb)={vdd}
+.ic v(xarray.xr0q3.xc0.q)=0 v(xarray.xr0q3.xc0.qb)={vdd}
+.ic v(xarray.xr0q3.xc1.q)=0 v(xarray.xr0q3.xc1.qb)={vdd}
+.ic v(xarray.xr0q3.xc2.q)=0 v(xarray.xr0q3.xc2.qb)={vdd}
+.ic v(xarray.xr0q3.xc3.q)=0 v(xarray.xr0q3.xc3.qb)={vdd}
+.ic v(xarray.xr15q0.xc0.q)={vdd} v(xarray.xr15q0.xc0.qb)=0
+.ic v(xarray.xr15q0.xc1.q)={vdd} v(xarray.xr15q0.xc1.qb)=0
+.ic v(xarray.xr15q0.xc2.q)={vdd} v(xarray.xr15q0.xc2.qb)=0
+.ic v(xarray.xr15q0.xc3.q)={vdd} v(xarray.xr15q0.xc3.qb)=0
+.ic v(xarray.xr15q1.xc0.q)={vdd} v(xarray.xr15q1.xc0.qb)=0
+.ic v(xarray.xr15q1.xc1.q)={vdd} v(xarray.xr15q1.xc1.qb)=0
+.ic v(xarray.xr15q1.xc2.q)={vdd} v(xarray.xr15q1.xc2.qb)=0
+.ic v(xarray.xr15q1.xc3.q)={vdd} v(xarray.xr15q1.xc3.qb)=0
+.ic v(xarray.xr15q2.xc0.q)={vdd} v(xarray.xr15q2.xc0.qb)=0
+.ic v(xarray.xr15q2.xc1.q)={vdd} v(xarray.xr15q2.xc1.qb)=0
+.ic v(xarray.xr15q2.xc2.q)={vdd} v(xarray.xr15q2.xc2.qb)=0
+.ic v(xarray.xr15q2.xc3.q)={vdd} v(xarray.xr15q2.xc3.qb)=0
+.ic v(xarray.xr15q3.xc0.q)={vdd} v(xarray.xr15q3.xc0.qb)=0
+.ic v(xarray.xr15q3.xc1.q)={vdd} v(xarray.xr15q3.xc1.qb)=0
+.ic v(xarray.xr15q3.xc2.q)={vdd} v(xarray.xr15q3.xc2.qb)=0
+.ic v(xarray.xr15q3.xc3.q)={vdd} v(xarray.xr15q3.xc3.qb)=0
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd}
 + v(bl3)={vdd} v(blb3)={vdd} v(bl4)={vdd} v(blb4)={vdd} v(bl5)={vdd} v(blb5)={vdd}
 + v(bl6)={vdd} v(blb6)={vdd} v(bl7)={vdd} v(blb7)={vdd} v(bl8)={vdd} v(blb8)={vdd}
@@ -208,7 +213,7 @@ save v(xarray.xr0q0.xc0.q) v(xarray.xr0q0.xc0.qb) v(xarray.xr0q0.xc1.q) v(xarray
 + v(xarray.xr15q2.xc2.q) v(xarray.xr15q2.xc2.qb) v(xarray.xr15q2.xc3.q) v(xarray.xr15q2.xc3.qb)
 + v(xarray.xr15q3.xc0.q) v(xarray.xr15q3.xc0.qb) v(xarray.xr15q3.xc1.q) v(xarray.xr15q3.xc1.qb)
 + v(xarray.xr15q3.xc2.q) v(xarray.xr15q3.xc2.qb) v(xarray.xr15q3.xc3.q) v(xarray.xr15q3.xc3.qb)
-tran 20p 84.5n 0 0.5n uic
+tran 20p 164.5n 0 0.5n uic
 
 * LATCH SPLITS
 let split0_0 = v(xarray.xr0q0.xc0.q) - v(xarray.xr0q0.xc0.qb)
@@ -257,11 +262,13 @@ let half = 0.5 * supply
 let high = 0.9 * supply
 
 * LATCHES OF ROWS 0 AND 15
-* Checked before the writes, after them and just before the Hold edge. Each latch must hold the
-* expected data with q and qb more than 0.9 VDD apart.
-compose checks values 9.5n 39.5n 80.5n
-compose row0 values 1 0 0
-compose row15 values 0 1 1
+* Checked before the writes, after each pair of writes and just before the Hold edge. Each latch
+* must hold the expected data with q and qb more than 0.9 VDD apart. The first check is the
+* starting state, without which no figure is printed.
+compose checks values 9.5n 39.5n 119.5n 160.5n
+compose row0 values 0 1 0 0
+compose row15 values 1 0 1 1
+let start_errors = 0
 let latch_errors = 0
 let k = 0
 while k < length(checks)
@@ -280,6 +287,9 @@ while k < length(checks)
       end
       if split * (2 * expect - 1) < 0.9 * supply
         let latch_errors = latch_errors + 1
+        if k = 0
+          let start_errors = start_errors + 1
+        end
       end
     end
   end
@@ -288,9 +298,9 @@ end
 echo "latch errors: $&latch_errors"
 
 * READ RESULTS
-* Row 0 is read at 55 ns and row 15 at 75 ns. q is checked at the end of each read cycle.
-compose read_at values 59.5n 79.5n
-compose read_bit values 0 1
+* Ones and zeros in both rows, each checked on q at the end of its read cycle
+compose read_at values 59.5n 79.5n 139.5n 159.5n
+compose read_bit values 1 0 0 1
 let read_errors = 0
 let k = 0
 while k < length(read_at)
@@ -312,14 +322,14 @@ echo "read errors: $&read_errors"
 * ELECTRODES OF ROW 15
 * Timed from holdb15 at 50 % to the slowest electrode at 0.9 VDD.
 let t_holdb = -1
-meas tran t_holdb when v(holdb15)=$&half fall=1 td=80.9n
+meas tran t_holdb when v(holdb15)=$&half fall=1 td=160.9n
 if t_holdb < 0
   let failed = failed + 1
 end
 let t_last = -1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t_el = -1
-  meas tran t_el when v(e15_{$c})=$&high rise=1 td=80.9n
+  meas tran t_el when v(e15_{$c})=$&high rise=1 td=160.9n
   if t_el < 0
     let failed = failed + 1
   end
@@ -329,6 +339,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "failed measures: $&failed"
 
+if failed = 0 & start_errors = 0
+  echo "read_errors = $&read_errors"
+end
 if failed = 0 & latch_errors = 0 & read_errors = 0
   let row15_t90 = (t_last - t_holdb) * 1e9
   echo "row15_t90_ns = $&row15_t90"
