@@ -543,3 +543,102 @@ bist_flow (two cores)                      90 s (84 s of wall time)
 =========================================  =====================================
 
 The frame takes 68 min of the total, and signoff/pending lists both the frame and the CI run time.
+
+Square-pitch array
+------------------
+The array is redrawn on the square 4.5 um pitch of the floorplan, so that the macro's periphery can be drawn to one set of numbers (layout/primitives.py). A pixel9t cell is 4.05 x 4.5 um and the hold strip 1.8 x 4.5 um. Four cells and one strip make a 18 x 4.5 um quad, and the quads are stepped 4 x 16 without mirroring into a 72 x 72 um array. The electrode plates sit on the 4.5 um pitch with a 0.3 um gap, independent of the cell boundaries, and every plate contact lies under its own plate in all four cell positions. Device sizes are those of the schematics, unchanged.
+
+The cell keeps the three bands of the first array and adds a fourth:
+
+- latch NMOS at the bottom, the two pull-downs sharing one vss contact on the mirror axis,
+- latch PMOS, the two pull-ups sharing one vdd contact on the same axis,
+- the electrode pull-up in a band of its own above the vdd and holdb lines, in the same n-well,
+- the two electrode pull-downs at the top, sharing the electrode contact.
+
+The mirror axis lies halfway between the bl and blb tracks (2.125 um from the cell's left edge), so each bit-line contact sits under its Metal3 track and reaches it through a straight via stack. The shared contacts take 0.51 um off each band, which is what lets the latch fit the 0.39 um narrower cell. The electrode pull-up no longer fits beside the latch PMOS, because it would cross the array's right edge, so it uses the height that the square pitch adds. The cross-coupling still takes two Metal1 tracks, which pass between the shared vss and vdd contacts.
+
+=============  ==========================================================================
+Layer          Use
+=============  ==========================================================================
+Metal1         device wiring, vss rails on the row boundaries, vss strap in each strip
+Metal2         wl, vdd and the quad's vh along each row
+Metal3         bl, blb and the vss shields along each column, vdd and vss in each strip
+Metal4         holdb along each row
+Metal5         electrode plates
+=============  ==========================================================================
+
+==============================================  ======================  =====================
+Figure                                          First array             Square-pitch array
+==============================================  ======================  =====================
+Electrode pitch                                 5.04 x 4.02 um          4.5 x 4.5 um
+Pixel area                                      20.26 um2               20.25 um2
+Pixel area in F2 (F = 0.13 um)                  1199 F2                 1198 F2
+Fill factor (plate area over pitch squared)     87.0 %                  87.1 %
+Pitch normalised to 40 nm (pitch x 40/130)      1.55 x 1.24 um          1.38 x 1.38 um
+==============================================  ======================  =====================
+
+For comparison, Table I (section III) of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" gives pitches normalised with the technology node of 2.5 x 2.5 um (180 nm, JDT'12), 1.6 x 1.6 um (130 nm, TCAS I'20) and 1.13 x 1.13 um for its own 40 nm cell. Section II-B of the same paper gives that cell 900 F2 and an 80 % electrode fill factor. Our 130 nm cell normalises to 1.38 um, between the other 130 nm design and the paper's, at 1198 F2 because it keeps a strip of 1.8 um per quad for the shared Hold PMOS and its taps.
+
+Bit-line shields
+~~~~~~~~~~~~~~~~
+In the first array the bl of column k + 1 ran beside the blb of column k at minimum spacing. The vss shield of the floorplan now runs between them on Metal3, and is joined to the vss rail once in each cell. The third cell of a quad has no shield, because its left neighbour is the strip, whose vss and vdd straps already separate blb1 from bl2, and a shield there would sit 0.2 um from the strip's vdd strap, under the 0.21 um of M3.b.
+
+benches/bitline_coupling.py reads the capacitors of the extracted netlist and gives the worst capacitance from a bit line to any bit line of another column, as a share of that bit line's total. Figures from `signoff extract signoff/array.toml pixel_array` (Magic, capacitance only):
+
+=====================  ================================  ================================
+Figure                 First array                       Square-pitch array
+=====================  ================================  ================================
+Worst pair             bl12 to blb11                     bl12 to blb11
+Coupling of the pair   10.36 fF                          0.92 fF
+bl12 in all            17.99 fF                          22.18 fF
+bitline_coupling_pct   57.6 %                            4.15 %
+Bit lines in all       9.2 to 20.1 fF                    10.9 to 22.5 fF
+wl, holdb, electrode   19.4, 24.1, 4.5 fF (row 3)        19.4, 23.6, 4.2 fF (row 3)
+=====================  ================================  ================================
+
+The coupling now goes to the shields, and the bit lines are 12 % longer, so each bit line carries about 4 fF more than before. The row bitline_coupling of signoff/array.toml holds the share at 10 %.
+
+Read of ones at 1.0 V
+~~~~~~~~~~~~~~~~~~~~~
+The array bench now writes ones to row 0 and zeros to row 15, reads both, writes the opposite words and reads both again, before row 15's Hold edge. Both rows start from .ic opposite to their first words, so every latch flips twice. The bench prints read_errors once its starting state is proven, and row15_t90_ns only when every latch and every read is right. The row array_read_1v0 runs it at ss, 1.0 V, 0 C.
+
+The first array fails this row: `signoff sim signoff/array.toml array --corner ss --at vdd=1.0 --at temp=0` on the first array's GDS with the new bench gave 22 read errors and no latch error (extracted array, 2 min 13 s of CPU). A blb that discharges in a read of ones drags the neighbouring column's floating bl towards half VDD, and the sense amplifier's input pair then sits near its threshold. This is the case the row holds.
+
+Results on the square-pitch array, each from `signoff sim signoff/array.toml array --corner CORNER` (extracted array, schematic periphery), which also runs the 1.0 V, 0 C case at that corner:
+
+======  ====================  ============  ===================================  ============
+Corner  Case                  row15_t90_ns  Read errors                          ngspice CPU
+======  ====================  ============  ===================================  ============
+tt      1.2 V, 25 C           0.890         0                                    126 s
+tt      1.0 V, 0 C            1.289         0                                    115 s
+ss      1.08 V, 85 C          1.416         0                                    112 s
+ss      1.0 V, 0 C            1.671         0 (array_read_1v0)                   111 s
+ff      1.32 V, 85 C          0.666         0                                    130 s
+ff      1.0 V, 0 C            1.008         0                                    110 s
+======  ====================  ============  ===================================  ============
+
+The bench runs twice as many cycles as before, and at reltol 3e-4 and a 0.5 ns maximum step it stays near two minutes a corner. row15_t90_ns is 6 % shorter at tt than on the first array (0.950 ns), with slightly less wiring on the electrode and on holdb.
+
+Square-pitch array in the tile
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each figure below comes from `signoff sim signoff/tile.toml BENCH --corner CORNER` on the extracted square-pitch array under the schematic periphery, against the first array's figures in the README (hold_delay at tt from the section Extracted array in the tile). CPU is ngspice's own time, or the command's user time where marked.
+
+=====================  ======  ============  ==================  ====================
+Figure                 Corner  First array   Square-pitch array  CPU
+=====================  ======  ============  ==================  ====================
+frame_energy           tt      41.77 pJ      48.28 pJ            11 min 28 s
+frame errors, all      tt      0             0                   (same run)
+hold_delay             tt      3.93 ns       3.885 ns            50 s (command)
+hold_delay             ss      6.66 ns       6.598 ns            41 s
+hold_peak_ratio        tt      25.8 %        25.0 %              90 s
+standby_current        ff      0.749 uA      0.749 uA            114 s
+=====================  ======  ============  ==================  ====================
+
+Hold, peak and standby are within 3 % of the first array. The frame energy rises by 6.5 pJ (16 %), still under its 60 pJ limit. The shields add about 4 fF to every bit line, and the frame precharges one line of each of the 16 columns again in every cycle, so about 6 fJ a line and cycle at 1.2 V accounts for most of the rise over the frame's cycles.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+- LVS matched, but signoff reported a pull-down of row 0 that reached vss only through the substrate. The strip joined its vss strap to the rail of the row's top edge only, because a via pad on the bottom rail would either leave the array or come within 0.21 um of wl on Metal2. Row 0's bottom rail was therefore joined to vss through the substrate alone. A Metal1 strap under the strip's vss track now joins the rails of both row edges.
+- The first DRC run found Metal1 pads under the minimum area (M1.d) on the bit-line and word-line contacts and the Hold gate, a 20 nm notch between the storage-node strap and the pull-down's contact, a 0.115 um neck where vh leaves the electrode pull-up, a Metal2 line end without its endcap over the vh via, and an n-well tap under the minimum active area (Act.d). Each pad was enlarged or moved.
+- The floorplan puts the third cell's shield 0.2 um from the strip's vdd track on Metal3, under M3.b. That shield is left out, since the strip's straps already separate the two columns there, and any leaf that draws both tracks meets the same rule.
+- The layout test bug (tests/faults/blb_via_unmirrored.patch) was redrawn for the new script. It places the via of the bit-line contact at its unmirrored position in both latch halves. The kit's DRC deck passes the patched GDS, and LVS reports blb0 to blb15 each without the 16 access devices of its column.
