@@ -20,22 +20,4 @@ xs13 link12 link13 holdb13 vdd vss hold_stage
 xs14 link13 link14 holdb14 vdd vss hold_stage
 xs15 link14 tail holdb15 vdd vss hold_stage
 
-* WIRE LOADS
-* One row pitch (4 um) of chain wire between stages. These go when the chain is drawn.
-xwlink0 link0 vss cparasitic c=0.8f
-xwlink1 link1 vss cparasitic c=0.8f
-xwlink2 link2 vss cparasitic c=0.8f
-xwlink3 link3 vss cparasitic c=0.8f
-xwlink4 link4 vss cparasitic c=0.8f
-xwlink5 link5 vss cparasitic c=0.8f
-xwlink6 link6 vss cparasitic c=0.8f
-xwlink7 link7 vss cparasitic c=0.8f
-xwlink8 link8 vss cparasitic c=0.8f
-xwlink9 link9 vss cparasitic c=0.8f
-xwlink10 link10 vss cparasitic c=0.8f
-xwlink11 link11 vss cparasitic c=0.8f
-xwlink12 link12 vss cparasitic c=0.8f
-xwlink13 link13 vss cparasitic c=0.8f
-xwlink14 link14 vss cparasitic c=0.8f
-xwtail tail vss cparasitic c=0.8f
 .ends hold_chain
