@@ -29,17 +29,6 @@ xpre_drv2 phb2 ph2 vdd vss rd_inv_predecode
 xpre_high3 a2_t a3_t en_t phb3 vdd vss rd_nand3
 xpre_drv3 phb3 ph3 vdd vss rd_inv_predecode
 
-* PREDECODE WIRES
-* Each predecode line runs the height of the 16 rows (about 64 um), lumped here.
-xwpl0 pl0 vss cparasitic c=12.8f
-xwpl1 pl1 vss cparasitic c=12.8f
-xwpl2 pl2 vss cparasitic c=12.8f
-xwpl3 pl3 vss cparasitic c=12.8f
-xwph0 ph0 vss cparasitic c=12.8f
-xwph1 ph1 vss cparasitic c=12.8f
-xwph2 ph2 vss cparasitic c=12.8f
-xwph3 ph3 vss cparasitic c=12.8f
-
 * ROW GATES AND WORD-LINE DRIVERS
 xrow0 pl0 ph0 wlb0 vdd vss rd_nand2
 xdrv0 wlb0 wl0 vdd vss rd_wl_driver

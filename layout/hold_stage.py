@@ -25,9 +25,9 @@ def geometry(variant, x, y):
     layout = variant.layout()
     columns = sorted({round((s.dbbox().left + s.dbbox().right) / 2 + x, 3)
                       for s in variant.shapes(layout.layer(*LAYERS["cont"])).each()})
-    gates = sorted((round(s.dbbox().left + x, 3), round(s.dbbox().right + x, 3),
+    gates = sorted({(round(s.dbbox().left + x, 3), round(s.dbbox().right + x, 3),
                     round(s.dbbox().bottom + y, 3), round(s.dbbox().top + y, 3))
-                   for s in variant.shapes(layout.layer(*LAYERS["poly"])).each())
+                    for s in variant.shapes(layout.layer(*LAYERS["poly"])).each()})
     return columns, gates
 
 
