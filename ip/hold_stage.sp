@@ -2,10 +2,10 @@
 
 * INPUT INVERTER
 xp_in mid hin vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ small gate on the previous stage
-xn_in mid hin vss vss sg13_lv_nmos w=0.15u l=0.13u $ small gate on the previous stage
+xn_in mid hin vss vss sg13_lv_nmos w=0.3u l=0.13u $ timed fall of mid into the drawn wiring
 
 * DELAY INVERTER
-xp_dl hout mid vdd vdd sg13_lv_pmos w=0.15u l=0.4u $ slow rise sets the stage delay
+xp_dl hout mid vdd vdd sg13_lv_pmos w=0.15u l=0.25u $ slow rise sets the stage delay, 0.35 ns at ss drawn
 xn_dla hout mid ndl vss sg13_lv_nmos w=0.15u l=0.13u $ stacked for leakage
 xn_dlb ndl mid vss vss sg13_lv_nmos w=0.15u l=0.13u $ stacked for leakage
 

@@ -14,7 +14,6 @@ N_BOTTOM = 0.45  # NMOS band
 P_BOTTOM = 2.08  # PMOS band, 0.6 um devices
 P_SMALL = 2.38  # PMOS band, 0.15 um devices, tops aligned with the wide ones
 PAD_Y = 3.15  # PMOS gate contacts
-TRACK_X = LEFT + 3.34  # hin below, hout above, Metal3, over the input source column
 HIN_Y = 1.10
 HOUT_Y = 1.80
 HOLDB_VIA_Y = 1.90
@@ -67,14 +66,14 @@ def draw(layout):
     # Each gate has its own active, drain on the left column and source on the right.
     row_n, row_n_gates = chain(cell, "nmos", 1.0, [0.13, 0.13], LEFT, N_BOTTOM)
     pre_n, pre_n_gates = chain(cell, "nmos", 0.15, [0.13], LEFT + 1.53, N_BOTTOM)
-    in_n, in_n_gates = chain(cell, "nmos", 0.15, [0.13], LEFT + 2.62, N_BOTTOM)
+    in_n, in_n_gates = chain(cell, "nmos", 0.3, [0.13], LEFT + 2.62, N_BOTTOM)
     delay_n, delay_n_gates = chain(cell, "nmos", 0.15, [0.13, 0.13], LEFT + 3.70, N_BOTTOM)
 
     # PMOS BAND
     row_p, row_p_gates = chain(cell, "pmos", 0.6, [0.2], LEFT, P_BOTTOM)
     pre_p, pre_p_gates = chain(cell, "pmos", 0.6, [0.2], LEFT + 1.53, P_BOTTOM)
     in_p, in_p_gates = chain(cell, "pmos", 0.15, [0.13], LEFT + 2.62, P_SMALL)
-    delay_p, delay_p_gates = chain(cell, "pmos", 0.15, [0.4], LEFT + 3.70, P_SMALL)
+    delay_p, delay_p_gates = chain(cell, "pmos", 0.15, [0.25], LEFT + 3.70, P_SMALL)
 
     # Wells and taps
     box(cell, "nwell", LEFT - 0.31, 1.76, LEFT + 5.15, 2.99)
@@ -113,7 +112,8 @@ def draw(layout):
     # Gate columns, each NMOS gate joined to the PMOS gate above it
     for n_gate, p_gate in ((row_n_gates[0], row_p_gates[0]), (pre_n_gates[0], pre_p_gates[0]),
                            (in_n_gates[0], in_p_gates[0]), (delay_n_gates[0], delay_p_gates[0])):
-        box(cell, "poly", n_gate[0], n_gate[3] - 0.01, n_gate[1], p_gate[2] + 0.01)
+        box(cell, "poly", min(n_gate[0], p_gate[0]), n_gate[3] - 0.01,
+            max(n_gate[1], p_gate[1]), p_gate[2] + 0.01)
     for gates in (row_n_gates, delay_n_gates):
         top = max(g[3] for g in gates)
         active_top = top - (0.18 if gates is row_n_gates else 0.105)
@@ -143,12 +143,13 @@ def draw(layout):
     # HOLD CHAIN TRACK
     # hin comes up from the bottom edge and hout leaves at the top edge on the same x, so the
     # stages chain by abutment.
-    box(cell, "m3", TRACK_X - 0.1, 0, TRACK_X + 0.1, HIN_Y + 0.145)
-    stack(cell, TRACK_X, HIN_Y, 1, 3)
-    box(cell, "m3", TRACK_X - 0.1, HOUT_Y - 0.145, TRACK_X + 0.1, PITCH)
-    box(cell, "m1", TRACK_X - 0.145, HOUT_Y - 0.08, delay_n[0] + 0.08, HOUT_Y + 0.08)
-    square(cell, "m1", TRACK_X, HOUT_Y, 0.31)
-    stack(cell, TRACK_X, HOUT_Y, 1, 3)
+    track_x = in_n[1]
+    box(cell, "m3", track_x - 0.1, 0, track_x + 0.1, HIN_Y + 0.145)
+    stack(cell, track_x, HIN_Y, 1, 3)
+    box(cell, "m3", track_x - 0.1, HOUT_Y - 0.145, track_x + 0.1, PITCH)
+    box(cell, "m1", track_x - 0.145, HOUT_Y - 0.08, delay_n[0] + 0.08, HOUT_Y + 0.08)
+    square(cell, "m1", track_x, HOUT_Y, 0.31)
+    stack(cell, track_x, HOUT_Y, 1, 3)
 
     # holdb up to Metal4, below the vdd line, then out along the row
     square(cell, "m1", row_n[0], HOLDB_VIA_Y, 0.31)
@@ -157,8 +158,8 @@ def draw(layout):
     box(cell, "m4", 0, HOLDB_Y - 0.175, row_n[0] + 0.175, HOLDB_Y + 0.175)
 
     # PORT LABELS
-    label(cell, "m3", "hin", TRACK_X, 0.3)
-    label(cell, "m3", "hout", TRACK_X, PITCH - 0.3)
+    label(cell, "m3", "hin", track_x, 0.3)
+    label(cell, "m3", "hout", track_x, PITCH - 0.3)
     label(cell, "m4", "holdb", 0.1, HOLDB_Y)
     label(cell, "m2", "vdd", 0.1, VDD_Y)
     label(cell, "m1", "vss", 0.1, 0)
