@@ -1,6 +1,5 @@
-row decoder bench: word-line timing and selection into the pixel array
+Row decoder bench: word-line timing and selection into the drawn pixel array
 
-.include ../ip/pixel_array.sp
 .include lib/ones_xarray.sp
 
 * SUPPLIES
@@ -9,15 +8,20 @@ vdec vdec 0 {vdd}
 vcell vcell 0 {vdd}
 
 * PIN DRIVERS
-va0 a0_src 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd})
+* Cycles of 10 ns from 5 ns, addressing rows 0, 5, 10, 15, 6 and 9, which move every address
+* bit and reach every low and high predecode line. The address moves at the start of each
+* cycle and wl_en is high from 4 ns to 7 ns into it.
+va0 a0_src 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0 55n 0 55.1n {vdd})
 xbuf_a0 a0 a0_src vdrv 0 sg13g2_buf_2
-va1 a1_src 0 pwl(0 0 20n 0 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n {vdd} 80n {vdd} 80.1n {vdd} 100n {vdd} 100.1n 0)
+va1 a1_src 0 pwl(0 0 25n 0 25.1n {vdd} 55n {vdd} 55.1n 0)
 xbuf_a1 a1 a1_src vdrv 0 sg13g2_buf_2
-va2 a2_src 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n {vdd} 100n {vdd} 100.1n 0)
+va2 a2_src 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0)
 xbuf_a2 a2 a2_src vdrv 0 sg13g2_buf_2
-va3 a3_src 0 pwl(0 0 20n 0 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd})
+va3 a3_src 0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0 55n 0 55.1n {vdd})
 xbuf_a3 a3 a3_src vdrv 0 sg13g2_buf_2
-ven wl_en_src 0 pwl(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 50n 0 50.1n {vdd} 55n {vdd} 55.1n 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0)
+ven wl_en_src 0 pwl(0 0 9n 0 9.1n {vdd} 12n {vdd} 12.1n 0 19n 0 19.1n {vdd} 22n {vdd} 22.1n 0 29n 0
++ 29.1n {vdd} 32n {vdd} 32.1n 0 39n 0 39.1n {vdd} 42n {vdd} 42.1n 0 49n 0 49.1n {vdd} 52n {vdd}
++ 52.1n 0 59n 0 59.1n {vdd} 62n {vdd} 62.1n 0)
 xbuf_en wl_en wl_en_src vdrv 0 sg13g2_buf_2
 
 * DECODER
@@ -60,8 +64,9 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * The run starts with uic, because the operating point of 256 latches costs a fifth of the run
-* and every latch is set by .ic and checked before the first word line rises.
-tran 10p 120n 0 0.5n uic
+* and every latch is set by .ic and checked before the first word line rises. The first 5 ns
+* let the decoder settle from its zero start.
+tran 10p 65n 0 0.5n uic
 
 * SUPPLY AND SENTINELS
 * Every measure starts from -1, which no level or delay here can reach, and is checked after.
@@ -82,8 +87,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach k 0 1 2 3
       let cell_q = -1
       let cell_qb = -1
-      meas tran cell_q find v(xarray.xr{$r}q{$c}_xc{$k}_q) at=9.5n
-      meas tran cell_qb find v(xarray.xr{$r}q{$c}_xc{$k}_qb) at=9.5n
+      meas tran cell_q find v(xarray.xr{$r}q{$c}_xc{$k}_q) at=8.5n
+      meas tran cell_qb find v(xarray.xr{$r}q{$c}_xc{$k}_qb) at=8.5n
       if cell_q < -0.5 | cell_qb < -0.5 | cell_q - cell_qb < 0.9 * supply
         let start_bad = start_bad + 1
       end
@@ -92,17 +97,18 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * ADDRESSES 0 5 10 15 6 9
-* In each 20 ns cycle the selected word line must be high at 14.5 ns and every other word line low
-* at 9.5, 14.5 and 19.5 ns.
+* The addressed word line must rise and fall with wl_en, and every other word line stays
+* under 0.1 VDD for the whole cycle, address changes included.
 let rise_worst = 0
 let fall_worst = 0
 let off_worst = 0
-let wrong = 0
+let others_high = 0
 let k = 0
 foreach row 0 5 10 15 6 9
-  let cycle = 20n * k
-  let rise_from = cycle + 9n
-  let fall_from = cycle + 14n
+  let cycle = 5n + 10n * k
+  let rise_from = cycle + 3.5n
+  let fall_from = cycle + 6.5n
+  let cycle_end = cycle + 10n
   let rise = -1
   let fall = -1
   let off = -1
@@ -121,29 +127,15 @@ foreach row 0 5 10 15 6 9
   if off > off_worst
     let off_worst = off
   end
-  let t_before = cycle + 9.5n
-  let t_during = cycle + 14.5n
-  let t_after = cycle + 19.5n
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let before = -1
-    let during = -1
-    let after = -1
-    meas tran before find v(wl$r) at=$&t_before
-    meas tran during find v(wl$r) at=$&t_during
-    meas tran after find v(wl$r) at=$&t_after
-    if before < -0.5 | during < -0.5 | after < -0.5
-      let failed = failed + 1
-    end
-    if before > half | after > half
-      let wrong = wrong + 1
-    end
-    if $r = $row
-      if during < half
-        let wrong = wrong + 1
+    if $r <> $row
+      let peak = -1
+      meas tran peak max v(wl$r) from=$&cycle to=$&cycle_end
+      if peak < -0.5
+        let failed = failed + 1
       end
-    else
-      if during > half
-        let wrong = wrong + 1
+      if peak > tenth
+        let others_high = others_high + 1
       end
     end
   end
@@ -155,10 +147,10 @@ if start_bad = 0 & failed = 0
   let rise_ns = rise_worst * 1e9
   let fall_ns = fall_worst * 1e9
   let off_ns = off_worst * 1e9
-  echo "wl_en_to_wl_rise_ns = $&rise_ns"
-  echo "wl_en_to_wl_fall_ns = $&fall_ns"
-  echo "wl_en_to_wl_off_ns = $&off_ns"
-  echo "wrong_wl = $&wrong"
+  echo "wl_delay_ns = $&rise_ns"
+  echo "wl_fall_ns = $&fall_ns"
+  echo "wl_off_ns = $&off_ns"
+  echo "other_wl_high = $&others_high"
 else
   echo "starting state not proven or a measure failed, so no figures"
 end
