@@ -543,3 +543,87 @@ bist_flow (two cores)                      90 s (84 s of wall time)
 =========================================  =====================================
 
 The frame takes 68 min of the total, and signoff/pending lists both the frame and the CI run time.
+
+Row periphery leaves
+--------------------
+layout/hold_stage.py and layout/row_decoder.py draw the two leaves that meet the array's rows, from the kit's sg13_lv PCells and the floorplan numbers of layout/primitives.py (4.5 um pitch). Both use the same row: NMOS on a band above the vss rail (from 0.45 um), PMOS on a band whose tops align at 2.68 um in an n-well from about 1.4 to 3.0 um, and vdd on Metal2 at VDD_Y. Each gate's NMOS and PMOS share poly columns, the drains are joined by Metal1 between the bands, and the gate contacts sit above the PMOS band, where no drain wire runs.
+
+=============  ================  ===========================================================
+Leaf           Size              Placement
+=============  ================  ===========================================================
+hold_stage     6.20 x 4.50 um    left edge on x = 72, one a row, not mirrored
+row_decoder    13.82 x 72.00 um  right edge on x = 0, rows 0 to 15 from the bottom
+=============  ================  ===========================================================
+
+The vss rails (Metal1, 0.3 um, centred on every row boundary) stick out 0.15 um above and below both leaves, as the array's do. Coordinates below are in each leaf's own um, with the origin at its lower left corner.
+
+=========  =============  =====================================================================
+Leaf       Port           Shape at the edge
+=========  =============  =====================================================================
+hold       hin            Metal3, 0.2 um wide, centre x = 4.30, from the bottom edge to y = 1.245
+hold       hout           Metal3, 0.2 um wide, centre x = 4.30, from y = 1.655 to the top edge
+hold       holdb          Metal4, 0.35 um wide, centre y = 2.60, from the left edge to x = 1.345
+hold       vdd            Metal2, 0.25 um wide, centre y = 2.60, from the left edge to x = 5.705
+hold       vss            Metal1 rails at y = 0 and 4.5, the full width, and a Metal3 strap
+                          0.2 um wide at x = 3.02 across the top and bottom edges
+decoder    a0 .. a3       Metal2, 0.2 um wide, from the left edge, centre y = 3.15, 7.65,
+                          30.15 and 34.65
+decoder    wl_en          Metal2, 0.2 um wide, from the left edge, centre y = 39.15
+decoder    wl0 .. wl15    Metal2, 0.2 um wide, centre y = 4.5 r + 0.45, from x = 12.455 to
+                          the right edge
+decoder    vdd            Metal2, 0.25 um wide, centre y = 4.5 r + 2.60, the full width
+decoder    vss            Metal1 rails at y = 4.5 k, k = 0 to 16, the full width, and a Metal3
+                          strap 0.2 um wide at x = 6.31 across the top and bottom edges
+=========  =============  =====================================================================
+
+Labels sit on these shapes, hin at (4.30, 0.30) and hout at (4.30, 4.20) in the stage, the pins of the decoder at x = 0.1 and its wl, vdd and vss at x = 13.72. Within 0.7 um of the edge shared with the array each leaf has only the row tracks, and the n-well edge is exactly 0.7 um away.
+
+The hold stage puts its four gates side by side (row driver, predriver, input and delay inverter from the left). Its only substrate tap sits under the top rail, which a single stage does not tie to its bottom rail, so a Metal3 strap joins the two rails inside the stage and the stacked strap runs the height of the chain. The decoder has its predecoders in a column on the left, one row slot each (input pairs for a0 and a1, the four NOR2 on a1 a0, input pairs for a2, a3 and wl_en, then the four NAND3 with their inverters, and three empty slots). Their inputs and outputs run on Metal3 lanes over the slots that use them, and the eight predecode lines, the vss and the vdd strap on Metal3 tracks between the predecoders and the row gates. The NAND2 and word-line driver of each row take their inputs from the tracks on Metal2 stubs. Every row has its own n-well tap and substrate tap under the tracks.
+
+We checked the stacking with the kit's KLayout deck in scratch layouts: 16 stacked stages, two decoders bank over bank, and the decoder and 16 stages around stand-in contract tracks at both array edges, all with 0 errors.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The drawn blocks lost their estimated wire loads (the 12.8 fF on each predecode line and the 0.8 fF on each chain link). The extracted wiring, ground and coupling capacitors summed, is 25 to 31 fF on each low predecode line, which runs the whole height, 6 to 18 fF on the high ones, 11 to 15 fF on the input lanes, and 0.9 fF on hout and 1.7 fF on mid of a stage.
+
+Figures below come from ``signoff sim signoff/periphery.toml BENCH --corner CORNER -j 2`` (extracted leaf and extracted array) and from the same benches through a scratch configuration that keeps the leaf schematic, without wire loads, under the extracted array.
+
+===========================================  =========  =========  =========  ===============
+Figure                                       tt         ss         ff         Schematic, tt
+===========================================  =========  =========  =========  ===============
+hold_stage: stage_delay_ns (row max 0.35)    0.195      0.335      0.148      0.102
+hold_stage: stage_fall_ns                    0.181      0.325      0.133
+hold_stage: holdb_fall_ns                    0.290      0.471      0.214      0.248
+hold_stage: electrode_t90_ns                 0.847      1.315      0.630      0.840
+decoder: wl_delay_ns (row max 1.5)           0.883      1.407      0.652      0.477
+decoder: wl_fall_ns                          0.902      1.505      0.642
+decoder: other_wl_high (row max 0)           0          0          0          0
+===========================================  =========  =========  =========  ===============
+
+The schematic decoder gives 0.740 ns at ss. The drawn predecode lines roughly double the word-line delay, and the ss figure keeps 6 % of margin. The tile's model fit had a stage delay of 0.187 ns at tt on the schematic with its 0.8 fF link estimate, and the drawn stage gives 0.195 ns, 0.23 times the electrode's 0.9 VDD time of 0.847 ns, above the 0.11 that the Hold peak ratio needs (PulsePixelTile architecture, section Budgets). With the drawn stage extracted in a scratch copy of the tile configuration, the peak bench gives a hold_peak_ratio of 25.3 % at tt and the hold bench a hold_delay of 6.71 ns at ss (stage delay 0.334 ns), against 25.7 % and 6.66 ns with the schematic stage and its estimates. The same bench with the schematic stage, now without its link estimate, gives 45.9 %, so the tile must simulate the drawn stage.
+
+Hold stage too slow at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~
+With the first sizes (input NMOS 0.15/0.13 um, delay PMOS 0.15/0.4 um) the drawn stage gave 0.264 ns at tt and 0.462 ns at ss, against 0.130 ns for the schematic at tt. The junctions of the 0.15 um devices' contact pads and 1.7 fF of wiring on mid slow both halves of the path (0.09 ns from hin to mid and 0.17 ns from mid to hout at tt). The input NMOS is now 0.3/0.13 um, which speeds the fall of mid, and the delay PMOS 0.15/0.25 um. Both sit off at rest, and the PMOS leaks about 0.2 nA more at ff for each stage, 3 nA for the chain. The stage then gives 0.335 ns at ss.
+
+Layout failures
+~~~~~~~~~~~~~~~
+- The decoder's first extraction shorted every predecode line and every lane into three nets. The kit's PMOS PCell holds its gate poly twice, so the list of PMOS gates had each gate twice and the NOR2, NAND2 and NAND3 poly columns joined the NMOS gates to the wrong PMOS gates. The scripts now take each PCell's poly shapes once.
+- The first stage failed LVS with the NMOS bodies untied, because its substrate tap was on the top rail, which only the next stage ties to the bottom rail. The Metal3 strap above fixes it.
+- The kit's deck asked for minimum areas that the PCells do not meet on their own: 0.122 um2 of active for a tap, 0.09 um2 of Metal1 for the node inside a stack (the middle contact column of a 0.3 um device), and 0.144 um2 of Metal2 on a lone via pad. The taps are 0.4 x 0.34 um, stack nodes get a longer or wider Metal1 column, and lone vias land on 0.4 um pads or on stubs of at least 0.72 um.
+- The pSD of two PMOS 0.65 um apart left a gap of 0.29 um (pSD.b, 0.31 um), so each PMOS band has one pSD box. A 0.13 um NMOS gate meeting a 0.15 um PMOS dogbone gate offset by 0.03 um left a poly jog under the minimum width (Gat.a), so each poly column between the bands spans both gates.
+
+Bench run times
+~~~~~~~~~~~~~~~
+The hold_stage bench (benches/hold_stage.sp) raises Hold at 3 ns and lowers it at 8 ns through a kit buffer into a stage ahead of the one measured, so the measured stage's input has its chain slope, and a third stage loads it. The three stages drive rows 0 to 2 of the extracted array, every latch holding one, with the liquid-crystal loads. It prints no figure unless every latch holds its one and the chain, the three holdb lines and their electrodes rest at their levels from 2.4 to 2.9 ns. The decoder bench now runs six 10 ns cycles (rows 0, 5, 10, 15, 6 and 9), and other_wl_high counts the word lines other than the addressed one whose peak over a whole cycle, address change included, passes 0.1 VDD.
+
+==========  ========================  ==========================================
+Bench       ngspice time, one thread  Run
+==========  ========================  ==========================================
+hold_stage  12 to 13 s of analysis,   ``signoff sim signoff/periphery.toml
+            18 s in all at tt         hold_stage --corner tt,ss,ff -j 2``
+decoder     71 to 74 s a corner       ``signoff sim signoff/periphery.toml
+                                      decoder --corner ss,ff -j 2`` and tt alone
+==========  ========================  ==========================================
+
+The bench entries keep ``minutes`` of 1 (hold_stage) and 2 (decoder).
