@@ -20,22 +20,21 @@ INPUT_Y = (3.15, 3.56, 3.97)  # Metal2 input stubs, one height for each gate inp
 
 # COLUMNS, in um from the left edge
 GATES_X = 0.60  # predecoder gates
+VSS_STRAP = 2.00  # Metal3 supply straps over the predecoder gates
+VDD_STRAP = 2.50
 LANES_X = 3.85  # Metal3 lanes between predecoder gates
-TRACKS_X = 6.31  # Metal3 vss and vdd straps, then pl0..pl3 and ph0..ph3
+TRACKS_X = 6.45  # Metal3 predecode lines pl0..pl3 and ph0..ph3, partly over the row gates
 STEP = 0.41
-ROW_GATE_X = 10.35  # NAND2 of each row
+TAP_X = 6.60  # well and substrate taps of each row, under the tracks
+ROW_GATE_X = 7.25  # NAND2 of each row
 DRIVER_X = ROW_GATE_X + 1.53
 WIDTH = DRIVER_X + 1.94  # n-well and pSD keep 0.7 um off the array
-TAP_X = 7.0  # well and substrate taps of each row, under the tracks
-
-VSS_STRAP = TRACKS_X
-VDD_STRAP = TRACKS_X + STEP
 
 
 def track(name):
     """x of a predecode line."""
     group, index = name[:2], int(name[2:])
-    return TRACKS_X + STEP * (2 + index + (4 if group == "ph" else 0))
+    return TRACKS_X + STEP * (index + (4 if group == "ph" else 0))
 
 
 def geometry(variant, x, y):
@@ -73,7 +72,9 @@ def via1(cell, x, y):
 
 
 def stub(cell, x1, x2, y):
-    box(cell, "m2", min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
+    """Metal2 from a gate to a lane or track, at least 0.72 um long for the minimum area."""
+    left, right = min(x1, x2) - 0.145, max(x1, x2) + 0.145
+    box(cell, "m2", left, y - 0.1, max(right, left + 0.72), y + 0.1)
 
 
 def column_wire(cell, x, y1, y2):
