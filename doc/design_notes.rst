@@ -552,7 +552,7 @@ layout/hold_stage.py and layout/row_decoder.py draw the two leaves that meet the
 Leaf           Size              Placement
 =============  ================  ===========================================================
 hold_stage     6.20 x 4.50 um    left edge on x = 72, one a row, not mirrored
-row_decoder    13.82 x 72.00 um  right edge on x = 0, rows 0 to 15 from the bottom
+row_decoder    10.72 x 72.00 um  right edge on x = 0, rows 0 to 15 from the bottom
 =============  ================  ===========================================================
 
 The vss rails (Metal1, 0.3 um, centred on every row boundary) stick out 0.15 um above and below both leaves, as the array's do. Coordinates below are in each leaf's own um, with the origin at its lower left corner.
@@ -569,22 +569,22 @@ hold       vss            Metal1 rails at y = 0 and 4.5, the full width, and a M
 decoder    a0 .. a3       Metal2, 0.2 um wide, from the left edge, centre y = 3.15, 7.65,
                           30.15 and 34.65
 decoder    wl_en          Metal2, 0.2 um wide, from the left edge, centre y = 39.15
-decoder    wl0 .. wl15    Metal2, 0.2 um wide, centre y = 4.5 r + 0.45, from x = 12.455 to
+decoder    wl0 .. wl15    Metal2, 0.2 um wide, centre y = 4.5 r + 0.45, from x = 9.355 to
                           the right edge
 decoder    vdd            Metal2, 0.25 um wide, centre y = 4.5 r + 2.60, the full width
 decoder    vss            Metal1 rails at y = 4.5 k, k = 0 to 16, the full width, and a Metal3
-                          strap 0.2 um wide at x = 6.31 across the top and bottom edges
+                          strap 0.2 um wide at x = 2.00 across the top and bottom edges
 =========  =============  =====================================================================
 
-Labels sit on these shapes, hin at (4.30, 0.30) and hout at (4.30, 4.20) in the stage, the pins of the decoder at x = 0.1 and its wl, vdd and vss at x = 13.72. Within 0.7 um of the edge shared with the array each leaf has only the row tracks, and the n-well edge is exactly 0.7 um away.
+Labels sit on these shapes, hin at (4.30, 0.30) and hout at (4.30, 4.20) in the stage, the pins of the decoder at x = 0.1 and its wl, vdd and vss at x = 10.62. Within 0.7 um of the edge shared with the array each leaf has only the row tracks, and the n-well edge is exactly 0.7 um away.
 
-The hold stage puts its four gates side by side (row driver, predriver, input and delay inverter from the left). Its only substrate tap sits under the top rail, which a single stage does not tie to its bottom rail, so a Metal3 strap joins the two rails inside the stage and the stacked strap runs the height of the chain. The decoder has its predecoders in a column on the left, one row slot each (input pairs for a0 and a1, the four NOR2 on a1 a0, input pairs for a2, a3 and wl_en, then the four NAND3 with their inverters, and three empty slots). Their inputs and outputs run on Metal3 lanes over the slots that use them, and the eight predecode lines, the vss and the vdd strap on Metal3 tracks between the predecoders and the row gates. The NAND2 and word-line driver of each row take their inputs from the tracks on Metal2 stubs. Every row has its own n-well tap and substrate tap under the tracks.
+The hold stage puts its four gates side by side (row driver, predriver, input and delay inverter from the left). Its only substrate tap sits under the top rail, which a single stage does not tie to its bottom rail, so a Metal3 strap joins the two rails inside the stage and the stacked strap runs the height of the chain. The decoder has its predecoders in a column on the left, one row slot each (input pairs for a0 and a1, the four NOR2 on a1 a0, input pairs for a2, a3 and wl_en, then the four NAND3 with their inverters, and three empty slots). Their inputs and outputs run on Metal3 lanes over the slots that use them. The vss and vdd straps (Metal3 at x = 2.00 and 2.50) run over the predecoder gates, and the eight predecode lines on Metal3 tracks from x = 6.45 to 9.32, partly over the row gates. The NAND2 and word-line driver of each row take their inputs from the tracks on Metal2 stubs. Every row has its own n-well tap and substrate tap under the tracks.
 
 We checked the stacking with the kit's KLayout deck in scratch layouts: 16 stacked stages, two decoders bank over bank, and the decoder and 16 stages around stand-in contract tracks at both array edges, all with 0 errors.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The drawn blocks lost their estimated wire loads (the 12.8 fF on each predecode line and the 0.8 fF on each chain link). The extracted wiring, ground and coupling capacitors summed, is 25 to 31 fF on each low predecode line, which runs the whole height, 6 to 18 fF on the high ones, 11 to 15 fF on the input lanes, and 0.9 fF on hout and 1.7 fF on mid of a stage.
+The drawn blocks lost their estimated wire loads (the 12.8 fF on each predecode line and the 0.8 fF on each chain link). The extracted wiring, ground and coupling capacitors summed, is 19 to 27 fF on each low predecode line, which runs the whole height, 6 to 16 fF on the high ones, 8 to 15 fF on the input lanes, 0.55 fF of the decoder's own wiring on each word line, and 0.9 fF on hout and 1.7 fF on mid of a stage.
 
 Figures below come from ``signoff sim signoff/periphery.toml BENCH --corner CORNER -j 2`` (extracted leaf and extracted array) and from the same benches through a scratch configuration that keeps the leaf schematic, without wire loads, under the extracted array.
 
@@ -595,12 +595,12 @@ hold_stage: stage_delay_ns (row max 0.35)    0.195      0.335      0.148      0.
 hold_stage: stage_fall_ns                    0.181      0.325      0.133
 hold_stage: holdb_fall_ns                    0.290      0.471      0.214      0.248
 hold_stage: electrode_t90_ns                 0.847      1.315      0.630      0.840
-decoder: wl_delay_ns (row max 1.5)           0.883      1.407      0.652      0.477
-decoder: wl_fall_ns                          0.902      1.505      0.642
+decoder: wl_delay_ns (row max 1.5)           0.860      1.367      0.635      0.477
+decoder: wl_fall_ns                          0.881      1.466      0.625
 decoder: other_wl_high (row max 0)           0          0          0          0
 ===========================================  =========  =========  =========  ===============
 
-The schematic decoder gives 0.740 ns at ss. The drawn predecode lines roughly double the word-line delay, and the ss figure keeps 6 % of margin. The tile's model fit had a stage delay of 0.187 ns at tt on the schematic with its 0.8 fF link estimate, and the drawn stage gives 0.195 ns, 0.23 times the electrode's 0.9 VDD time of 0.847 ns, above the 0.11 that the Hold peak ratio needs (PulsePixelTile architecture, section Budgets). With the drawn stage extracted in a scratch copy of the tile configuration, the peak bench gives a hold_peak_ratio of 25.3 % at tt and the hold bench a hold_delay of 6.71 ns at ss (stage delay 0.334 ns), against 25.7 % and 6.66 ns with the schematic stage and its estimates. The same bench with the schematic stage, now without its link estimate, gives 45.9 %, so the tile must simulate the drawn stage.
+The schematic decoder gives 0.740 ns at ss. The drawn predecode lines nearly double the word-line delay, and the ss figure keeps 9 % of margin. The first decoder, 13.82 um wide with the straps and tracks in a column of their own, gave 0.883 ns at tt and 1.407 ns at ss. The tile's model fit had a stage delay of 0.187 ns at tt on the schematic with its 0.8 fF link estimate, and the drawn stage gives 0.195 ns, 0.23 times the electrode's 0.9 VDD time of 0.847 ns, above the 0.11 that the Hold peak ratio needs (PulsePixelTile architecture, section Budgets). With the drawn stage extracted in a scratch copy of the tile configuration, the peak bench gives a hold_peak_ratio of 25.3 % at tt and the hold bench a hold_delay of 6.71 ns at ss (stage delay 0.334 ns), against 25.7 % and 6.66 ns with the schematic stage and its estimates. The same bench with the schematic stage, now without its link estimate, gives 45.9 %, so the tile must simulate the drawn stage.
 
 Hold stage too slow at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -611,6 +611,7 @@ Layout failures
 - The decoder's first extraction shorted every predecode line and every lane into three nets. The kit's PMOS PCell holds its gate poly twice, so the list of PMOS gates had each gate twice and the NOR2, NAND2 and NAND3 poly columns joined the NMOS gates to the wrong PMOS gates. The scripts now take each PCell's poly shapes once.
 - The first stage failed LVS with the NMOS bodies untied, because its substrate tap was on the top rail, which only the next stage ties to the bottom rail. The Metal3 strap above fixes it.
 - The kit's deck asked for minimum areas that the PCells do not meet on their own: 0.122 um2 of active for a tap, 0.09 um2 of Metal1 for the node inside a stack (the middle contact column of a 0.3 um device), and 0.144 um2 of Metal2 on a lone via pad. The taps are 0.4 x 0.34 um, stack nodes get a longer or wider Metal1 column, and lone vias land on 0.4 um pads or on stubs of at least 0.72 um.
+- With the predecode tracks 0.41 um from the last lane, a lane stub and a track stub of the same row ended 0.12 um apart (M2.b), and the extraction joined en_b and pl0. The tracks now start 0.55 um from the last lane.
 - The pSD of two PMOS 0.65 um apart left a gap of 0.29 um (pSD.b, 0.31 um), so each PMOS band has one pSD box. A 0.13 um NMOS gate meeting a 0.15 um PMOS dogbone gate offset by 0.03 um left a poly jog under the minimum width (Gat.a), so each poly column between the bands spans both gates.
 
 Bench run times
@@ -622,8 +623,8 @@ Bench       ngspice time, one thread  Run
 ==========  ========================  ==========================================
 hold_stage  12 to 13 s of analysis,   ``signoff sim signoff/periphery.toml
             18 s in all at tt         hold_stage --corner tt,ss,ff -j 2``
-decoder     71 to 74 s a corner       ``signoff sim signoff/periphery.toml
-                                      decoder --corner ss,ff -j 2`` and tt alone
+decoder     70 to 81 s a corner       ``signoff sim signoff/periphery.toml
+                                      decoder --corner tt,ss -j 2`` and ff alone
 ==========  ========================  ==========================================
 
 The bench entries keep ``minutes`` of 1 (hold_stage) and 2 (decoder).
