@@ -576,7 +576,7 @@ decoder    vss            Metal1 rails at y = 4.5 k, k = 0 to 16, the full width
                           strap 0.2 um wide at x = 2.00 across the top and bottom edges
 =========  =============  =====================================================================
 
-Labels sit on these shapes, hin at (4.30, 0.30) and hout at (4.30, 4.20) in the stage, the pins of the decoder at x = 0.1 and its wl, vdd and vss at x = 10.62. Within 0.7 um of the edge shared with the array each leaf has only the row tracks, and the n-well edge is exactly 0.7 um away.
+Labels sit on these shapes, hin at (4.30, 0.30) and hout at (4.30, 4.20) in the stage, the pins of the decoder at x = 0.1 and its wl, vdd and vss at x = 10.62. Within 0.7 um of the edge shared with the array each leaf has only the row tracks. The n-well is the closest other layer, 0.70 um from that edge in the decoder and 0.71 um in the stage.
 
 The hold stage puts its four gates side by side (row driver, predriver, input and delay inverter from the left). Its only substrate tap sits under the top rail, which a single stage does not tie to its bottom rail, so a Metal3 strap joins the two rails inside the stage and the stacked strap runs the height of the chain. The decoder has its predecoders in a column on the left, one row slot each (input pairs for a0 and a1, the four NOR2 on a1 a0, input pairs for a2, a3 and wl_en, then the four NAND3 with their inverters, and three empty slots). Their inputs and outputs run on Metal3 lanes over the slots that use them. The vss and vdd straps (Metal3 at x = 2.00 and 2.50) run over the predecoder gates, and the eight predecode lines on Metal3 tracks from x = 6.45 to 9.32, partly over the row gates. The NAND2 and word-line driver of each row take their inputs from the tracks on Metal2 stubs. Every row has its own n-well tap and substrate tap under the tracks.
 
