@@ -25,9 +25,16 @@ signoff: layout cosim
 generate:
 	$(PYTHON) benches/tile_program.py
 
-# Array GDS from the kit's PCells, into build/gds
+# Every leaf's GDS, the macro's GDS and its LEF, from the kit's PCells, into build/gds and build/lef
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pixel_array.py
+	$(KLAYOUT) layout/pixel_array.py
+	$(KLAYOUT) layout/row_decoder.py
+	$(KLAYOUT) layout/hold_stage.py
+	$(KLAYOUT) layout/col_io.py
+	$(KLAYOUT) layout/sense_amp.py
+	$(KLAYOUT) layout/pixel_tile.py
 
 # Self-test logic and its tester, compiled for d_cosim in the march_cosim bench
 COSIM_SOURCES = benches/cosim/march_tester.sv rtl/pixel_tile_bist.sv rtl/march_c_bist.sv rtl/test_mux.sv
@@ -48,7 +55,7 @@ $(VENV)/bin/python:
 # Datasheet pictures from the last signoff run of signoff/tile.toml, and the drawn array
 plots: layout $(VENV)/bin/python
 	$(VENV)/bin/python doc/datasheet_plots.py --run build/signoff/tile/spec --out doc
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render_layout.py
+	$(KLAYOUT) layout/render_layout.py
 
 leakage: layout
 	$(SIGNOFF) sim signoff/tile.toml leakage --corner ff

@@ -16,7 +16,6 @@ from primitives import (  # noqa: E402
 
 METALS = ("m1", "m2", "m3", "m4", "m5")
 LEF_NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5"}
-STRAP = 0.3  # um, straps from a leaf's pin to the macro's edge
 PIN_DEPTH = 0.5  # um, how far a pin reaches in from the edge
 OBS_CLEARANCE = 0.3  # um, notch around a pin in the obstruction
 
@@ -96,8 +95,9 @@ class Macro:
         label(self.top, metal, name, bounds.center().x, bounds.center().y)
 
     def edge_pin(self, name, metal, x, y, edge):
-        """A pin PIN_DEPTH deep at the macro's edge, over a strap from (x, y) to that edge."""
-        half = STRAP / 2
+        """A pin PIN_DEPTH deep at the macro's edge, over a strap from (x, y) to that edge, as wide
+        as the leaves' own tracks."""
+        half = TRACK / 2
         if edge == "left":
             box(self.top, metal, 0, y - half, x + half, y + half)
             self.pin(name, metal, 0, y - half, PIN_DEPTH, y + half)
@@ -202,7 +202,7 @@ class Macro:
             else:
                 covered = (outline - pins.sized(int(round(OBS_CLEARANCE / dbu)))) + metal_rest
             lines.append("    LAYER %s ;" % LEF_NAMES[metal])
-            for piece in covered.merged().decompose_trapezoids_to_region(pya.Region.TD_simple).each():
+            for piece in covered.merged().decompose_trapezoids_to_region().each():
                 bounds = piece.bbox()
                 lines.append("      RECT %.3f %.3f %.3f %.3f ;" % (
                     bounds.left * dbu, bounds.bottom * dbu, bounds.right * dbu, bounds.top * dbu))

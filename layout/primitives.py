@@ -28,7 +28,7 @@ BL_X = 0.55
 BLB_X = CELL_WIDTH - 0.35
 SHIELD_X = 0.10  # vss, between the blb of one column and the bl of the next
 STRIP_VSS_X = 0.20
-STRIP_VDD_X = 1.50
+STRIP_VDD_X = 1.45  # 0.25 um from the next cell's shield
 
 # Row tracks crossing the array's left and right edges. y is the centre from the row's
 # bottom edge. vss is a 0.3 um Metal1 rail on each row boundary, shared by the two rows.
