@@ -64,7 +64,4 @@ xwr_bl_d bl dl_b wr_foot vss sg13_lv_nmos w=0.4u l=0.13u $ holds bl down against
 xwr_blb_d blb dl wr_foot vss sg13_lv_nmos w=0.4u l=0.13u $ holds blb down against the cell pull-up
 xwr_en wr_foot wen vss vss sg13_lv_nmos w=0.4u l=0.13u $ shared, stacked with the data device for leakage
 
-* LOCAL WIRES
-xwpch pch_g vss cparasitic c=0.8f
-xwwen wen vss cparasitic c=0.8f
 .ends col_io

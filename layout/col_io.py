@@ -1,0 +1,369 @@
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import (  # noqa: E402
+    BL_X, BLB_X, CELL_WIDTH, SHIELD_X, STRIP_VDD_X, STRIP_VSS_X, STRIP_WIDTH, TRACK,
+    box, device, label, new_layout, square)
+
+# PLACEMENT AND TRACKS
+# Rows from the array edge up: (kind, y, chains, taps). A chain is (x, [(w, l)], head nets,
+# gate nets); None marks a head shared inside a stack. Every head drops on Metal1 to its net's
+# track in the channel below its row, and every gate rises from a contact above its device to
+# its net's track in the channel above. Channel k lies below row k. The nets that span
+# channels climb on Metal3 at RISERS. Drivers sit above the stages they drive, so data and
+# control flow down towards the bit lines.
+ROWS = [
+    ('nmos', 2.000, [
+        (0.40, [(0.4, 0.13), (0.4, 0.13)],
+         ['bl', 'foot', 'blb'],
+         ['dl_b', 'dl']),
+        (1.93, [(0.4, 0.13)],
+         ['foot', 'vss'],
+         ['wen']),
+    ], [(3.25, 'vss', 'p')]),
+    ('pmos', 4.350, [
+        (0.90, [(0.2, 0.18), (0.15, 0.18), (0.2, 0.18)],
+         ['vdd', 'bl', 'blb', 'vdd'],
+         ['pch_g', 'pch_g', 'pch_g']),
+    ], [(3.6, 'vdd', 'n')]),
+    ('pmos', 6.540, [
+        (0.75, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
+         ['vdd', None, 'dl_b', None, 'vdd', 'dl'],
+         ['dl', 'pch_gb', 'pch_g', 'd_t', 'dl_b']),
+    ], []),
+    ('nmos', 9.320, [
+        (0.75, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['vss', None, 'dl_b', None, 'vss', 'dl'],
+         ['dl', 'pch_g', 'pch_gb', 'd_t', 'dl_b']),
+    ], []),
+    ('nmos', 11.980, [
+        (0.70, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['pch_g', None, 'vss', 'pch_gb', 'vss'],
+         ['pch_gb', 'pch_gb', 'pre_t', 'wen']),
+    ], []),
+    ('pmos', 14.700, [
+        (0.70, [(0.2, 0.13), (0.2, 0.13), (0.2, 0.13)],
+         ['pch_g', 'vdd', None, 'pch_gb'],
+         ['pch_gb', 'pre_t', 'wen']),
+    ], [(3.22, 'vdd', 'n')]),
+    ('pmos', 16.890, [
+        (0.50, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.35)],
+         ['wen_b', 'vdd', 'wen_b', 'vdd', 'wen'],
+         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
+    ], []),
+    ('nmos', 19.490, [
+        (0.50, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['wen_b', None, None, 'vss', 'wen'],
+         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
+    ], []),
+    ('nmos', 22.560, [
+        (0.60, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['we_b', None, 'vss', 'we_t'],
+         ['we', 'we', 'we_b']),
+    ], [(3.15, 'vss', 'p')]),
+    ('pmos', 24.810, [
+        (0.60, [(0.3, 0.13), (0.15, 0.35)],
+         ['we_b', 'vdd', 'we_t'],
+         ['we', 'we_b']),
+    ], [(2.75, 'vdd', 'n')]),
+    ('pmos', 27.410, [
+        (0.30, [(0.15, 0.25), (0.3, 0.13)],
+         ['pre_b', 'vdd', 'pre_t'],
+         ['pre_n', 'pre_b']),
+        (2.01, [(0.15, 0.25), (0.15, 0.25)],
+         ['d_b', 'vdd', 'd_t'],
+         ['d', 'd_b']),
+    ], []),
+    ('nmos', 30.130, [
+        (0.20, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['pre_b', 'vss', None, 'pre_t'],
+         ['pre_n', 'pre_b', 'pre_b']),
+        (2.42, [(0.15, 0.13), (0.15, 0.13)],
+         ['d_b', 'vss', 'd_t'],
+         ['d', 'd_b']),
+    ], []),
+]
+TRACKS = {
+    0: {'bl': 1.26, 'blb': 1.26, 'foot': 1.67, 'vss': 0.85},
+    1: {'bl': 4.02, 'blb': 3.2, 'dl': 2.73, 'dl_b': 3.14, 'vdd': 3.61, 'wen': 2.73},
+    2: {'dl': 5.8, 'dl_b': 6.21, 'pch_g': 4.98, 'vdd': 5.39},
+    3: {'d_t': 7.17, 'dl': 8.52, 'dl_b': 8.05, 'pch_g': 7.58, 'pch_gb': 7.17, 'vss': 8.99},
+    4: {'d_t': 9.95, 'dl': 9.95, 'dl_b': 10.36, 'pch_g': 11.18, 'pch_gb': 10.77, 'vss': 11.65},
+    5: {'pch_g': 14.37, 'pch_gb': 13.49, 'pre_t': 12.61, 'vdd': 13.96, 'wen': 13.02},
+    6: {'pch_gb': 15.33, 'pre_t': 15.74, 'vdd': 16.15, 'wen': 15.33, 'wen_b': 16.56},
+    7: {'pch_g': 17.52, 'pre_t': 17.93, 'vss': 18.75, 'we_t': 17.52, 'wen': 19.16, 'wen_b': 18.34},
+    8: {'pch_g': 20.94, 'pre_t': 20.53, 'vss': 21.82, 'we_b': 22.23, 'we_t': 21.41, 'wen_b': 20.12},
+    9: {'vdd': 24.07, 'we': 23.19, 'we_b': 23.66, 'we_t': 24.48},
+    10: {'d_b': 26.67, 'd_t': 27.08, 'pre_b': 25.85, 'pre_t': 26.67, 'vdd': 26.26, 'we': 25.44, 'we_b': 25.85},
+    11: {'d': 28.45, 'd_b': 28.92, 'd_t': 29.8, 'pre_b': 28.45, 'pre_n': 28.04, 'pre_t': 28.86, 'vss': 29.39},
+    12: {'d': 31.17, 'd_b': 31.58, 'pre_b': 31.17, 'pre_n': 30.76},
+}
+RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.805, 'd_b': 3.625, 'd_t': 3.215, 'dl': 0.14, 'dl_b': 1.165, 'pch_g': 1.575, 'pch_gb': 0.755, 'pre_b': 0.755, 'pre_n': 0.345, 'pre_t': 1.165, 'vdd': 1.985, 'vss': 2.395, 'we': 1.575, 'we_b': 2.805, 'we_t': 0.755, 'wen': 2.805, 'wen_b': 0.345}
+HEIGHT = 32.03
+
+FULL_WIDTH = {"vss": None, "vdd": None, "pre_n": 11, "we": 10}  # None: in every channel
+
+
+# DEVICE CHAINS
+# Kit PCells abut so that neighbours share a contacted head. A finger under 0.3 um is drawn
+# as a dog bone with 0.3 um heads, a wider one as a plain rectangle with shorter heads.
+
+def pitch(width, length):
+    return (0.44 if width < 0.3 else 0.38) + length
+
+
+def chain(cell, kind, x, y, parts):
+    """Devices (width, length) in a row from x, sharing heads. Returns head and gate x."""
+    heads, gates = [], []
+    for width, length in parts:
+        device(cell, kind, width, length, x, y)
+        heads.append(x + 0.15)
+        left = x + (0.37 if width < 0.3 else 0.34)
+        gates.append((left, length, width))
+        x += pitch(width, length)
+    heads.append(x + 0.15)
+    return heads, gates
+
+
+def active_top(y, width):
+    return y + max(width, 0.3)
+
+
+def gate_pad(cell, gate, y, up):
+    """Contact on a gate above (up) or below its device, with a Metal1 pad for one via."""
+    left, length, width = gate
+    centre = left + length / 2
+    if width < 0.3:
+        low, high = y + 0.15 - width / 2 - 0.18, y + 0.15 + width / 2 + 0.18
+    else:
+        low, high = y - 0.18, y + width + 0.18
+    if up:
+        pad_y = active_top(y, width) + 0.33
+        box(cell, "poly", left, high - 0.01, left + length, pad_y)
+    else:
+        pad_y = y - 0.33
+        box(cell, "poly", left, pad_y, left + length, low + 0.01)
+    size = max(0.30, length)
+    box(cell, "poly", centre - size / 2, pad_y - 0.15, centre + size / 2, pad_y + 0.15)
+    square(cell, "cont", centre, pad_y, 0.16)
+    box(cell, "m1", centre - 0.16, pad_y - 0.145, centre + 0.16, pad_y + 0.145)
+    return centre, pad_y
+
+
+# WIRES
+# Metal1 runs from the devices to the tracks, Metal2 along them and Metal3 between them.
+
+def m1(cell, x, y1, y2, width=0.16):
+    box(cell, "m1", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def via1(cell, x, y):
+    square(cell, "via1", x, y, 0.19)
+    box(cell, "m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box(cell, "m2", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
+
+
+def via2(cell, x, y):
+    square(cell, "via2", x, y, 0.19)
+    box(cell, "m2", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
+    box(cell, "m3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
+
+
+def head_down(cell, x, y_head, y_track):
+    """A head's Metal1 down (or up) to a via on the track at y_track."""
+    m1(cell, x, y_head, y_track)
+    via1(cell, x, y_track)
+
+
+def m2(cell, y, x1, x2):
+    """Track piece between two via centres, at least long enough for the area rule."""
+    x1, x2 = min(x1, x2) - 0.145, max(x1, x2) + 0.145
+    if x2 - x1 < 0.73:
+        x1 = snap(max(0.40, min((x1 + x2) / 2 - 0.365, CELL_WIDTH - 0.835)))
+        x2 = x1 + 0.73
+    box(cell, "m2", x1, y - 0.10, x2, y + 0.10)
+
+
+def m2_bar(cell, x, y, down=True):
+    """Metal2 landing under a stacked via, long in y for the area rule."""
+    if down:
+        box(cell, "m2", x - 0.10, y - 0.575, x + 0.10, y + 0.145)
+    else:
+        box(cell, "m2", x - 0.10, y - 0.145, x + 0.10, y + 0.575)
+
+
+def m3(cell, x, y1, y2):
+    y1, y2 = min(y1, y2) - 0.145, max(y1, y2) + 0.145
+    if y2 - y1 < 0.73:
+        y1 = snap((y1 + y2) / 2 - 0.365)
+        y2 = y1 + 0.73
+    box(cell, "m3", x - 0.10, y1, x + 0.10, y2)
+
+
+def rail(cell, y, width):
+    box(cell, "m2", 0, y - 0.10, width, y + 0.10)
+
+
+def terminals():
+    """Head and gate positions of every net, per channel."""
+    found = {}
+    for k, (kind, y, chains, taps) in enumerate(ROWS):
+        for x, parts, heads, gates in chains:
+            position = x
+            for (width, length), net in zip(parts, gates):
+                left = position + (0.37 if width < 0.3 else 0.34)
+                found.setdefault((k + 1, net), set()).add(round(left + length / 2, 3))
+                position += pitch(width, length)
+            position = x
+            for index, net in enumerate(heads):
+                if net:
+                    found.setdefault((k, net), set()).add(round(position + 0.15, 3))
+                if index < len(parts):
+                    position += pitch(*parts[index])
+        for x, net, kind in taps:
+            found.setdefault((k, net), set()).add(x)
+    return found
+
+
+def draw_col_io(layout):
+    cell = layout.create_cell("col_io")
+    vias = {}
+
+    # DEVICES, HEADS AND GATES
+    for k, (kind, y, chains, taps) in enumerate(ROWS):
+        tallest = 0.3
+        for x, parts, heads, gates in chains:
+            head_x, gate_list = chain(cell, kind, x, y, parts)
+            for hx, net in zip(head_x, heads):
+                if net is None:
+                    box(cell, "m1", hx - 0.15, y, hx + 0.15, y + 0.30)  # area of a bare shared head
+                else:
+                    m1(cell, hx, y + 0.15, TRACKS[k][net])
+                    vias.setdefault((TRACKS[k][net], net), set()).add(hx)
+            for gate, net in zip(gate_list, gates):
+                centre, pad_y = gate_pad(cell, gate, y, True)
+                m1(cell, centre, pad_y, TRACKS[k + 1][net], 0.21)
+                vias.setdefault((TRACKS[k + 1][net], net), set()).add(centre)
+            tallest = max([tallest] + [width for width, length in parts])
+
+        # taps
+        for x, net, tap in taps:
+            box(cell, "activ", x - 0.18, y - 0.03, x + 0.18, y + 0.33)
+            square(cell, "cont", x, y + 0.15, 0.16)
+            box(cell, "m1", x - 0.08, y + 0.02, x + 0.08, y + 0.28)
+            if tap == "p":
+                box(cell, "psd", x - 0.28, y - 0.13, x + 0.28, y + 0.43)
+            m1(cell, x, y + 0.15, TRACKS[k][net])
+            vias.setdefault((TRACKS[k][net], net), set()).add(x)
+
+        # wells, full width so that copies and fillers merge
+        if kind == "pmos":
+            high = y + tallest + 0.31
+            if k + 1 < len(ROWS) and ROWS[k + 1][0] == "pmos":
+                high = ROWS[k + 1][1] - 0.31
+            box(cell, "nwell", 0, y - 0.31, CELL_WIDTH, high)
+            edges = [0]
+            for x, net, tap in taps:
+                edges += [x - 0.36, x + 0.36]
+            edges.append(CELL_WIDTH)
+            for left, right in zip(edges[::2], edges[1::2]):
+                if right - left >= 0.31:
+                    box(cell, "psd", left, y - 0.18, right, y + tallest + 0.18)
+
+    # VIAS TO THE TRACKS
+    # Two heads of one net closer than the via pitch share one via.
+    for (y, net), xs in vias.items():
+        xs = sorted(xs)
+        kept = [xs[0]]
+        for x in xs[1:]:
+            if x - kept[-1] < 0.41:
+                box(cell, "m1", kept[-1], y - 0.145, x, y + 0.145)
+            else:
+                kept.append(x)
+        for x in kept:
+            via1(cell, x, y)
+
+    # TRACKS
+    found = terminals()
+    for channel, nets in TRACKS.items():
+        for net, y in nets.items():
+            if net in FULL_WIDTH and FULL_WIDTH[net] in (None, channel):
+                rail(cell, y, CELL_WIDTH)
+                continue
+            xs = set(found[(channel, net)])
+            if net in RISERS:
+                xs.add(RISERS[net])
+            m2(cell, y, min(xs), max(xs))
+
+    # RISERS
+    for net, x in RISERS.items():
+        ys = sorted(nets[net] for nets in TRACKS.values() if net in nets)
+        for y in ys:
+            via2(cell, x, y)
+        low, high = ys[0], ys[-1]
+        if net in ("bl", "blb"):
+            low = 0.145
+        if net == "d":
+            high = HEIGHT - 0.145
+        m3(cell, x, low, high)
+
+    # vss shield across the array edge, onto the lowest vss rail
+    rail_y = TRACKS[0]["vss"]
+    box(cell, "m3", SHIELD_X - TRACK / 2, 0, SHIELD_X + TRACK / 2, rail_y + 0.145)
+    square(cell, "via2", SHIELD_X, rail_y, 0.19)
+    box(cell, "m2", SHIELD_X - TRACK / 2, rail_y - 0.145, SHIELD_X + TRACK / 2, rail_y + 0.145)
+
+    # PORT LABELS
+    label(cell, "m3", "bl", BL_X, 0.3)
+    label(cell, "m3", "blb", BLB_X, 0.3)
+    label(cell, "m3", "d", RISERS["d"], HEIGHT - 0.2)
+    label(cell, "m2", "pre_n", 2.0, TRACKS[FULL_WIDTH["pre_n"]]["pre_n"])
+    label(cell, "m2", "we", 2.0, TRACKS[FULL_WIDTH["we"]]["we"])
+    label(cell, "m2", "vdd", 2.0, TRACKS[1]["vdd"])
+    label(cell, "m2", "vss", 3.5, TRACKS[0]["vss"])
+    return cell
+
+
+def draw_gap(layout):
+    """Filler over a quad's strip: its supply tracks, the rails and the control lines."""
+    cell = layout.create_cell("col_io_gap")
+    for channel, nets in TRACKS.items():
+        for net, y in nets.items():
+            if net in FULL_WIDTH and FULL_WIDTH[net] in (None, channel):
+                rail(cell, y, STRIP_WIDTH)
+                if net == "vss":
+                    via2(cell, STRIP_VSS_X, y)
+                if net == "vdd":
+                    via2(cell, STRIP_VDD_X, y)
+    for x in (STRIP_VSS_X, STRIP_VDD_X):
+        box(cell, "m3", x - TRACK / 2, 0, x + TRACK / 2, HEIGHT)
+
+    # wells continue from the columns on both sides
+    for k, (kind, y, chains, taps) in enumerate(ROWS):
+        if kind == "pmos":
+            tallest = max(width for x, parts, heads, gates in chains for width, length in parts)
+            high = y + max(0.3, tallest) + 0.31
+            if k + 1 < len(ROWS) and ROWS[k + 1][0] == "pmos":
+                high = ROWS[k + 1][1] - 0.31
+            box(cell, "nwell", 0, y - 0.31, STRIP_WIDTH, high)
+    return cell
+
+
+def draw(layout):
+    draw_gap(layout)
+    return draw_col_io(layout)
+
+
+if __name__ == "__main__":
+    layout = new_layout()
+    top = draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/col_io.gds")
+    print("col_io %.2f x %.2f um" % (CELL_WIDTH, HEIGHT))
