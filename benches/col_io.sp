@@ -437,6 +437,60 @@ if precharge_low < near_full | precharge_time = 0 | enable_idle > low | gap <= 0
 end
 let over_control = excess - control_high
 
+* WRITE AND PRECHARGE TIMES
+* Each write pulls one line below 0.1 VDD after its pre_n rise, and the next pulse's pre_n fall
+* must bring that line back above 0.9 VDD. The other line stays at VDD, as checked above.
+compose bl_writes values 60n 120n
+compose blb_writes values 40n 80n
+let write_low = 0
+let precharge_high = 0
+let k = 0
+while k < 2
+  let rise_from = bl_writes[k] + 4n
+  let next_from = bl_writes[k] + 20n
+  let t_rise = -1
+  let t_low = -1
+  let t_fall = -1
+  let t_high = -1
+  meas tran t_rise when v(pre_n)=$&half rise=1 td=$&rise_from
+  meas tran t_low when v(bl)=$&low fall=1 td=$&rise_from
+  meas tran t_fall when v(pre_n)=$&half fall=1 td=$&next_from
+  meas tran t_high when v(bl)=$&high rise=1 td=$&next_from
+  if t_rise < 0 | t_low < 0 | t_fall < 0 | t_high < 0
+    let failed = failed + 1
+  end
+  if t_low - t_rise > write_low
+    let write_low = t_low - t_rise
+  end
+  if t_high - t_fall > precharge_high
+    let precharge_high = t_high - t_fall
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 2
+  let rise_from = blb_writes[k] + 4n
+  let next_from = blb_writes[k] + 20n
+  let t_rise = -1
+  let t_low = -1
+  let t_fall = -1
+  let t_high = -1
+  meas tran t_rise when v(pre_n)=$&half rise=1 td=$&rise_from
+  meas tran t_low when v(blb)=$&low fall=1 td=$&rise_from
+  meas tran t_fall when v(pre_n)=$&half fall=1 td=$&next_from
+  meas tran t_high when v(blb)=$&high rise=1 td=$&next_from
+  if t_rise < 0 | t_low < 0 | t_fall < 0 | t_high < 0
+    let failed = failed + 1
+  end
+  if t_low - t_rise > write_low
+    let write_low = t_low - t_rise
+  end
+  if t_high - t_fall > precharge_high
+    let precharge_high = t_high - t_fall
+  end
+  let k = k + 1
+end
+
 * FIGURES
 if start_bad = 0 & failed = 0
   let control_low_fc = control_low * 1e15
@@ -479,6 +533,10 @@ if start_bad = 0 & failed = 0
   echo "col_read_errors = $&read_errors"
   echo "read_split_3p5ns_mv = $&split_early_mv"
   echo "read_split_at_sae_mv = $&split_sae_mv"
+  let write_low_ns = write_low * 1e9
+  let precharge_ns = precharge_high * 1e9
+  echo "write_low_ns = $&write_low_ns"
+  echo "precharge_ns = $&precharge_ns"
 else
   echo "starting state not proven, a measure failed or a check failed, so no figures"
 end

@@ -543,3 +543,18 @@ bist_flow (two cores)                      90 s (84 s of wall time)
 =========================================  =====================================
 
 The frame takes 68 min of the total, and signoff/pending lists both the frame and the CI run time.
+
+Column periphery layout
+-----------------------
+col_io is drawn in layout/col_io.py as one column, 4.05 x 32.03 um, with col_io_gap (1.8 x 32.03 um) over each quad's strip. The devices sit in twelve rows of shared-head chains of kit PCells, NMOS and PMOS rows paired so that the three nwell bands each hold an ntap. Every head drops on Metal1 to a Metal2 track in the channel below its row and every gate rises from a contact above its device to a track in the channel above. Nets that span channels climb on Metal3. The drivers sit above the stages they drive, so the write and precharge devices are next to the array and d enters at the top. The track heights and riser columns were worked out with a scratch planning script and are entered as tables in the layout script. The estimated wire loads of the schematic (xwpch, xwwen) are removed.
+
+The leaf is DRC clean in the kit deck and matches ip/col_io.sp (`signoff extract signoff/periphery.toml col_io`). A row of 16 copies with the four fillers is not yet clean:
+
+- The dl track in the channel at y = 5.80 um runs from its riser at x = 0.14 um to its head at 3.74 um, which leaves 0.16 um of Metal2 to the next copy (M2.b wants 0.21 um). Fix: move that riser off the cell edge, which needs one more Metal3 column in channels 1 to 4.
+- The strip's vdd track at STRIP_VDD_X = 1.50 um ends 0.20 um from the shield at SHIELD_X of the column to its right (M3.b wants 0.21 um). This comes from the floorplan numbers and shows wherever those tracks cross the array edge.
+
+Failures met while drawing, each fixed in the script: a 0.16 um gate stub between a 0.21 um contact pad and a 0.21 um via pad left a 25 nm Metal1 notch (stubs are now 0.21 um wide); shared heads with no wire and single-via gate pads were under the Metal1 area rule (0.30 um pads); the PCells' own pSD stuck out of a 0.36 um pSD band and left notches between copies (the band is now 0.30 um beyond the actives).
+
+The col_io bench now also prints write_low_ns (pre_n rise to the written line below 0.1 VDD, worst of four writes) and precharge_ns (the next pre_n fall to that line above 0.9 VDD). From `signoff sim signoff/tile.toml col_io --corner tt -j 1` on the schematic: 0.64 ns and 0.85 ns, 12 s of CPU. The extracted figures are not yet run, since signoff/periphery.toml refuses a deck that places sense_amp until that cell is drawn.
+
+The sense amplifier bench (benches/sense_amp.sp) precharges through col_io, sets a 100 mV split with a switch that opens 1 ns before sae rises, and reads once with each sign. From `signoff sim signoff/periphery.toml sense_amp --corner tt --schematic --samples 2 --at vdd=1.08 --at temp=0,85 -j 1`: 0 errors in every run, split at the sae edge 99.98 to 100.0 mV, about 3 s of CPU a run. sense_amp is not drawn yet.

@@ -275,7 +275,7 @@ def draw_col_io(layout):
             edges.append(CELL_WIDTH)
             for left, right in zip(edges[::2], edges[1::2]):
                 if right - left >= 0.31:
-                    box(cell, "psd", left, y - 0.18, right, y + tallest + 0.18)
+                    box(cell, "psd", left, y - 0.30, right, y + tallest + 0.30)  # covers the PCells' own pSD
 
     # VIAS TO THE TRACKS
     # Two heads of one net closer than the via pitch share one via.
