@@ -8,105 +8,6 @@ from primitives import (  # noqa: E402
     BL_X, BLB_X, CELL_WIDTH, SHIELD_X, STRIP_VDD_X, STRIP_VSS_X, STRIP_WIDTH, TRACK,
     box, device, label, new_layout, square)
 
-# PLACEMENT AND TRACKS
-# Rows from the array edge up: (kind, y, chains, taps). A chain is (x, [(w, l)], head nets,
-# gate nets); None marks a head shared inside a stack. Every head drops on Metal1 to its net's
-# track in the channel below its row, and every gate rises from a contact above its device to
-# its net's track in the channel above. Channel k lies below row k. The nets that span
-# channels climb on Metal3 at RISERS. Drivers sit above the stages they drive, so data and
-# control flow down towards the bit lines.
-ROWS = [
-    ('nmos', 2.000, [
-        (0.40, [(0.4, 0.13), (0.4, 0.13)],
-         ['bl', 'foot', 'blb'],
-         ['dl_b', 'dl']),
-        (1.93, [(0.4, 0.13)],
-         ['foot', 'vss'],
-         ['wen']),
-    ], [(3.25, 'vss', 'p')]),
-    ('pmos', 4.350, [
-        (0.90, [(0.2, 0.18), (0.15, 0.18), (0.2, 0.18)],
-         ['vdd', 'bl', 'blb', 'vdd'],
-         ['pch_g', 'pch_g', 'pch_g']),
-    ], [(3.6, 'vdd', 'n')]),
-    ('pmos', 6.540, [
-        (0.75, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
-         ['vdd', None, 'dl_b', None, 'vdd', 'dl'],
-         ['dl', 'pch_gb', 'pch_g', 'd_t', 'dl_b']),
-    ], []),
-    ('nmos', 9.320, [
-        (0.75, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
-         ['vss', None, 'dl_b', None, 'vss', 'dl'],
-         ['dl', 'pch_g', 'pch_gb', 'd_t', 'dl_b']),
-    ], []),
-    ('nmos', 11.630, [
-        (0.70, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
-         ['pch_g', None, 'vss', 'pch_gb', 'vss'],
-         ['pch_gb', 'pch_gb', 'pre_t', 'wen']),
-    ], []),
-    ('pmos', 14.350, [
-        (0.70, [(0.2, 0.13), (0.2, 0.13), (0.2, 0.13)],
-         ['pch_g', 'vdd', None, 'pch_gb'],
-         ['pch_gb', 'pre_t', 'wen']),
-    ], [(3.22, 'vdd', 'n')]),
-    ('pmos', 16.540, [
-        (0.50, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.35)],
-         ['wen_b', 'vdd', 'wen_b', 'vdd', 'wen'],
-         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
-    ], []),
-    ('nmos', 19.550, [
-        (0.50, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
-         ['wen_b', None, None, 'vss', 'wen'],
-         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
-    ], []),
-    ('nmos', 22.150, [
-        (0.60, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
-         ['we_b', None, 'vss', 'we_t'],
-         ['we', 'we', 'we_b']),
-    ], [(3.15, 'vss', 'p')]),
-    ('pmos', 24.400, [
-        (0.60, [(0.3, 0.13), (0.15, 0.35)],
-         ['we_b', 'vdd', 'we_t'],
-         ['we', 'we_b']),
-    ], [(2.75, 'vdd', 'n')]),
-    ('pmos', 27.000, [
-        (0.30, [(0.15, 0.25), (0.3, 0.13)],
-         ['pre_b', 'vdd', 'pre_t'],
-         ['pre_n', 'pre_b']),
-        (2.01, [(0.15, 0.25), (0.15, 0.25)],
-         ['d_b', 'vdd', 'd_t'],
-         ['d', 'd_b']),
-    ], []),
-    ('nmos', 29.720, [
-        (0.20, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
-         ['pre_b', 'vss', None, 'pre_t'],
-         ['pre_n', 'pre_b', 'pre_b']),
-        (2.42, [(0.15, 0.13), (0.15, 0.13)],
-         ['d_b', 'vss', 'd_t'],
-         ['d', 'd_b']),
-    ], []),
-]
-TRACKS = {
-    0: {'bl': 1.26, 'blb': 1.26, 'foot': 1.67, 'vss': 0.85},
-    1: {'bl': 4.02, 'blb': 4.02, 'dl': 3.14, 'dl_b': 2.73, 'vdd': 3.61, 'wen': 3.14},
-    2: {'dl': 5.8, 'dl_b': 6.21, 'pch_g': 4.98, 'vdd': 5.39},
-    3: {'d_t': 7.17, 'dl': 8.52, 'dl_b': 8.05, 'pch_g': 7.58, 'pch_gb': 7.17, 'vss': 8.99},
-    4: {'d_t': 9.95, 'dl': 9.95, 'dl_b': 10.36, 'pch_g': 10.83, 'pch_gb': 10.42, 'vss': 11.3},
-    5: {'pch_g': 14.02, 'pch_gb': 13.14, 'pre_t': 12.26, 'vdd': 13.61, 'wen': 12.67},
-    6: {'pch_gb': 14.98, 'pre_t': 15.39, 'vdd': 15.8, 'wen': 14.98, 'wen_b': 16.21},
-    7: {'pch_g': 17.58, 'pre_t': 17.99, 'vss': 18.81, 'we_t': 17.17, 'wen': 19.22, 'wen_b': 18.4},
-    8: {'pch_g': 20.18, 'pre_t': 20.59, 'vss': 21.41, 'we_b': 21.82, 'we_t': 21.0, 'wen_b': 20.18},
-    9: {'vdd': 23.66, 'we': 22.78, 'we_b': 23.25, 'we_t': 24.07},
-    10: {'d_b': 25.44, 'd_t': 25.44, 'pre_b': 26.26, 'pre_t': 26.67, 'vdd': 25.85, 'we': 25.03, 'we_b': 25.44},
-    11: {'d': 28.04, 'd_b': 28.51, 'd_t': 29.39, 'pre_b': 28.04, 'pre_n': 27.63, 'pre_t': 28.45, 'vss': 28.98},
-    12: {'d': 31.17, 'd_b': 30.76, 'pre_b': 30.76, 'pre_n': 30.35},
-}
-RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 3.12, 'd_b': 2.71, 'd_t': 3.53, 'dl': 1.48, 'dl_b': 3.12, 'pch_g': 1.07, 'pch_gb': 0.66, 'pre_b': 0.66, 'pre_n': 1.07, 'pre_t': 1.48, 'vdd': 1.89, 'vss': 2.3, 'we': 1.07, 'we_b': 0.25, 'we_t': 0.66, 'wen': 2.71, 'wen_b': 3.12}
-HEIGHT = 31.62
-
-FULL_WIDTH = {"vss": None, "vdd": None, "pre_n": 11, "we": 10}  # None: in every channel
-
-
 # DEVICE CHAINS
 # Kit PCells abut so that neighbours share a contacted head. A finger under 0.3 um is drawn
 # as a dog bone with 0.3 um heads, a wider one as a plain rectangle with shorter heads.
@@ -176,27 +77,15 @@ def via2(cell, x, y):
     box(cell, "m3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
 
 
-def head_down(cell, x, y_head, y_track):
-    """A head's Metal1 down (or up) to a via on the track at y_track."""
-    m1(cell, x, y_head, y_track)
-    via1(cell, x, y_track)
-
-
 def m2(cell, y, x1, x2):
     """Track piece between two via centres, at least long enough for the area rule."""
     x1, x2 = min(x1, x2) - 0.145, max(x1, x2) + 0.145
     if x2 - x1 < 0.73:
-        x1 = snap(max(0.40, min((x1 + x2) / 2 - 0.365, CELL_WIDTH - 0.835)))
-        x2 = x1 + 0.73
+        if x1 + x2 < CELL_WIDTH:
+            x2 = x1 + 0.73
+        else:
+            x1 = x2 - 0.73
     box(cell, "m2", x1, y - 0.10, x2, y + 0.10)
-
-
-def m2_bar(cell, x, y, down=True):
-    """Metal2 landing under a stacked via, long in y for the area rule."""
-    if down:
-        box(cell, "m2", x - 0.10, y - 0.575, x + 0.10, y + 0.145)
-    else:
-        box(cell, "m2", x - 0.10, y - 0.145, x + 0.10, y + 0.575)
 
 
 def m3(cell, x, y1, y2):
@@ -211,10 +100,16 @@ def rail(cell, y, width):
     box(cell, "m2", 0, y - 0.10, width, y + 0.10)
 
 
-def terminals():
+
+# ROWS AND CHANNELS
+# A block is drawn from its tables: ROWS, TRACKS (channel: {net: y}), RISERS (net: x), the
+# nets whose track crosses the whole width in a channel (None: in every channel), and its
+# height. Both column circuits are drawn this way.
+
+def terminals(rows):
     """Head and gate positions of every net, per channel."""
     found = {}
-    for k, (kind, y, chains, taps) in enumerate(ROWS):
+    for k, (kind, y, chains, taps) in enumerate(rows):
         for x, parts, heads, gates in chains:
             position = x
             for (width, length), net in zip(parts, gates):
@@ -232,12 +127,23 @@ def terminals():
     return found
 
 
-def draw_col_io(layout):
-    cell = layout.create_cell("col_io")
+def wells(cell, rows, width):
+    """Full-width nwell over every PMOS row, merged across neighbouring PMOS rows."""
+    for k, (kind, y, chains, taps) in enumerate(rows):
+        if kind != "pmos":
+            continue
+        tallest = max([0.3] + [w for x, parts, heads, gates in chains for w, length in parts])
+        high = y + tallest + 0.31
+        if k + 1 < len(rows) and rows[k + 1][0] == "pmos":
+            high = rows[k + 1][1] - 0.31
+        box(cell, "nwell", 0, y - 0.31, width, high)
+
+
+def draw_rows(cell, rows, tracks, risers, full_width):
     vias = {}
 
     # DEVICES, HEADS AND GATES
-    for k, (kind, y, chains, taps) in enumerate(ROWS):
+    for k, (kind, y, chains, taps) in enumerate(rows):
         tallest = 0.3
         for x, parts, heads, gates in chains:
             head_x, gate_list = chain(cell, kind, x, y, parts)
@@ -245,12 +151,12 @@ def draw_col_io(layout):
                 if net is None:
                     box(cell, "m1", hx - 0.15, y, hx + 0.15, y + 0.30)  # area of a bare shared head
                 else:
-                    m1(cell, hx, y + 0.15, TRACKS[k][net])
-                    vias.setdefault((TRACKS[k][net], net), set()).add(hx)
+                    m1(cell, hx, y + 0.15, tracks[k][net])
+                    vias.setdefault((tracks[k][net], net), set()).add(hx)
             for gate, net in zip(gate_list, gates):
                 centre, pad_y = gate_pad(cell, gate, y, True)
-                m1(cell, centre, pad_y, TRACKS[k + 1][net], 0.21)
-                vias.setdefault((TRACKS[k + 1][net], net), set()).add(centre)
+                m1(cell, centre, pad_y, tracks[k + 1][net], 0.21)
+                vias.setdefault((tracks[k + 1][net], net), set()).add(centre)
             tallest = max([tallest] + [width for width, length in parts])
 
         # taps
@@ -260,15 +166,11 @@ def draw_col_io(layout):
             box(cell, "m1", x - 0.08, y + 0.02, x + 0.08, y + 0.28)
             if tap == "p":
                 box(cell, "psd", x - 0.28, y - 0.13, x + 0.28, y + 0.43)
-            m1(cell, x, y + 0.15, TRACKS[k][net])
-            vias.setdefault((TRACKS[k][net], net), set()).add(x)
+            m1(cell, x, y + 0.15, tracks[k][net])
+            vias.setdefault((tracks[k][net], net), set()).add(x)
 
-        # wells, full width so that copies and fillers merge
+        # implant, full width so that copies merge, with a hole at each well tap
         if kind == "pmos":
-            high = y + tallest + 0.31
-            if k + 1 < len(ROWS) and ROWS[k + 1][0] == "pmos":
-                high = ROWS[k + 1][1] - 0.31
-            box(cell, "nwell", 0, y - 0.31, CELL_WIDTH, high)
             edges = [0]
             for x, net, tap in taps:
                 edges += [x - 0.36, x + 0.36]
@@ -276,6 +178,7 @@ def draw_col_io(layout):
             for left, right in zip(edges[::2], edges[1::2]):
                 if right - left >= 0.31:
                     box(cell, "psd", left, y - 0.30, right, y + tallest + 0.30)  # covers the PCells' own pSD
+    wells(cell, rows, CELL_WIDTH)
 
     # VIAS TO THE TRACKS
     # Two heads of one net closer than the via pitch share one via.
@@ -291,34 +194,159 @@ def draw_col_io(layout):
             via1(cell, x, y)
 
     # TRACKS
-    found = terminals()
-    for channel, nets in TRACKS.items():
+    found = terminals(rows)
+    for channel, nets in tracks.items():
         for net, y in nets.items():
-            if net in FULL_WIDTH and FULL_WIDTH[net] in (None, channel):
+            if net in full_width and full_width[net] in (None, channel):
                 rail(cell, y, CELL_WIDTH)
                 continue
             xs = set(found[(channel, net)])
-            if net in RISERS:
-                xs.add(RISERS[net])
+            if net in risers:
+                xs.add(risers[net])
             m2(cell, y, min(xs), max(xs))
 
     # RISERS
-    for net, x in RISERS.items():
-        ys = sorted(nets[net] for nets in TRACKS.values() if net in nets)
+    # bl and blb start at the array edge, and the output pin climbs to the far edge.
+    for net, x in risers.items():
+        ys = sorted(nets[net] for nets in tracks.values() if net in nets)
         for y in ys:
             via2(cell, x, y)
         low, high = ys[0], ys[-1]
         if net in ("bl", "blb"):
             low = 0.145
-        if net == "d":
-            high = HEIGHT - 0.145
         m3(cell, x, low, high)
 
-    # vss shield across the array edge, onto the lowest vss rail
-    rail_y = TRACKS[0]["vss"]
+
+def shield(cell, rail_y):
+    """The vss shield from the array edge down to a vss rail."""
     box(cell, "m3", SHIELD_X - TRACK / 2, 0, SHIELD_X + TRACK / 2, rail_y + 0.145)
     square(cell, "via2", SHIELD_X, rail_y, 0.19)
     box(cell, "m2", SHIELD_X - TRACK / 2, rail_y - 0.145, SHIELD_X + TRACK / 2, rail_y + 0.145)
+
+
+def draw_gap(cell, rows, tracks, full_width, height):
+    """Filler over a quad's strip: its supply tracks, the rails and the control lines."""
+    for channel, nets in tracks.items():
+        for net, y in nets.items():
+            if net in full_width and full_width[net] in (None, channel):
+                rail(cell, y, STRIP_WIDTH)
+                if net == "vss":
+                    via2(cell, STRIP_VSS_X, y)
+                if net == "vdd":
+                    via2(cell, STRIP_VDD_X, y)
+    for x in (STRIP_VSS_X, STRIP_VDD_X):
+        box(cell, "m3", x - TRACK / 2, 0, x + TRACK / 2, height)
+    wells(cell, rows, STRIP_WIDTH)  # the columns' wells continue through
+
+
+# COL_IO
+
+# PLACEMENT AND TRACKS
+# Rows from the array edge up: (kind, y, chains, taps). A chain is (x, [(w, l)], head nets,
+# gate nets); None marks a head shared inside a stack. Every head drops on Metal1 to its net's
+# track in the channel below its row, and every gate rises from a contact above its device to
+# its net's track in the channel above. Channel k lies below row k. The nets that span
+# channels climb on Metal3 at RISERS. Drivers sit above the stages they drive, so data and
+# control flow down towards the bit lines.
+ROWS = [
+    ('nmos', 2.000, [
+        (0.40, [(0.4, 0.13), (0.4, 0.13)],
+         ['bl', 'foot', 'blb'],
+         ['dl_b', 'dl']),
+        (1.93, [(0.4, 0.13)],
+         ['foot', 'vss'],
+         ['wen']),
+    ], [(3.25, 'vss', 'p')]),
+    ('pmos', 4.350, [
+        (0.90, [(0.2, 0.18), (0.15, 0.18), (0.2, 0.18)],
+         ['vdd', 'bl', 'blb', 'vdd'],
+         ['pch_g', 'pch_g', 'pch_g']),
+    ], [(3.6, 'vdd', 'n')]),
+    ('pmos', 6.540, [
+        (0.75, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
+         ['vdd', None, 'dl_b', None, 'vdd', 'dl'],
+         ['dl', 'pch_gb', 'pch_g', 'd_t', 'dl_b']),
+    ], []),
+    ('nmos', 9.320, [
+        (0.75, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['vss', None, 'dl_b', None, 'vss', 'dl'],
+         ['dl', 'pch_g', 'pch_gb', 'd_t', 'dl_b']),
+    ], []),
+    ('nmos', 11.980, [
+        (0.70, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['pch_g', None, 'vss', 'pch_gb', 'vss'],
+         ['pch_gb', 'pch_gb', 'pre_t', 'wen']),
+    ], []),
+    ('pmos', 14.700, [
+        (0.70, [(0.2, 0.13), (0.2, 0.13), (0.2, 0.13)],
+         ['pch_g', 'vdd', None, 'pch_gb'],
+         ['pch_gb', 'pre_t', 'wen']),
+    ], [(3.22, 'vdd', 'n')]),
+    ('pmos', 16.890, [
+        (0.50, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.35)],
+         ['wen_b', 'vdd', 'wen_b', 'vdd', 'wen'],
+         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
+    ], []),
+    ('nmos', 19.900, [
+        (0.50, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['wen_b', None, None, 'vss', 'wen'],
+         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
+    ], []),
+    ('nmos', 22.500, [
+        (0.60, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['we_b', None, 'vss', 'we_t'],
+         ['we', 'we', 'we_b']),
+    ], [(3.15, 'vss', 'p')]),
+    ('pmos', 24.750, [
+        (0.60, [(0.3, 0.13), (0.15, 0.35)],
+         ['we_b', 'vdd', 'we_t'],
+         ['we', 'we_b']),
+    ], [(2.75, 'vdd', 'n')]),
+    ('pmos', 26.940, [
+        (0.30, [(0.15, 0.25), (0.3, 0.13)],
+         ['pre_b', 'vdd', 'pre_t'],
+         ['pre_n', 'pre_b']),
+        (2.01, [(0.15, 0.25), (0.15, 0.25)],
+         ['d_b', 'vdd', 'd_t'],
+         ['d', 'd_b']),
+    ], []),
+    ('nmos', 29.660, [
+        (0.20, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['pre_b', 'vss', None, 'pre_t'],
+         ['pre_n', 'pre_b', 'pre_b']),
+        (2.42, [(0.15, 0.13), (0.15, 0.13)],
+         ['d_b', 'vss', 'd_t'],
+         ['d', 'd_b']),
+    ], []),
+]
+TRACKS = {
+    0: {'bl': 1.26, 'blb': 1.26, 'foot': 1.67, 'vss': 0.85},
+    1: {'bl': 4.02, 'blb': 4.02, 'dl': 3.14, 'dl_b': 2.73, 'vdd': 3.61, 'wen': 3.14},
+    2: {'dl': 5.8, 'dl_b': 6.21, 'pch_g': 4.98, 'vdd': 5.39},
+    3: {'d_t': 7.17, 'dl': 8.52, 'dl_b': 8.05, 'pch_g': 7.58, 'pch_gb': 7.17, 'vss': 8.99},
+    4: {'d_t': 9.95, 'dl': 9.95, 'dl_b': 10.36, 'pch_g': 11.18, 'pch_gb': 10.77, 'vss': 11.65},
+    5: {'pch_g': 14.37, 'pch_gb': 13.49, 'pre_t': 12.61, 'vdd': 13.96, 'wen': 13.02},
+    6: {'pch_gb': 15.33, 'pre_t': 15.74, 'vdd': 16.15, 'wen': 15.33, 'wen_b': 16.56},
+    7: {'pch_g': 17.93, 'pre_t': 18.34, 'vss': 19.16, 'we_t': 17.52, 'wen': 19.57, 'wen_b': 18.75},
+    8: {'pch_g': 20.53, 'pre_t': 20.94, 'vss': 21.76, 'we_b': 22.17, 'we_t': 21.35, 'wen_b': 20.53},
+    9: {'vdd': 24.01, 'we': 23.13, 'we_b': 23.6, 'we_t': 24.42},
+    10: {'d_b': 25.79, 'd_t': 26.61, 'pre_b': 26.61, 'pre_t': 26.61, 'vdd': 26.2, 'we': 25.38, 'we_b': 25.79},
+    11: {'d': 27.98, 'd_b': 28.45, 'd_t': 29.33, 'pre_b': 27.98, 'pre_n': 27.57, 'pre_t': 28.39, 'vss': 28.92},
+    12: {'d': 30.7, 'd_b': 31.11, 'pre_b': 30.7, 'pre_n': 30.29},
+}
+RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 3.12, 'd_b': 2.71, 'd_t': 3.53, 'dl': 1.48, 'dl_b': 3.12, 'pch_g': 1.07, 'pch_gb': 0.66, 'pre_b': 0.66, 'pre_n': 1.07, 'pre_t': 1.48, 'vdd': 1.89, 'vss': 2.3, 'we': 1.07, 'we_b': 0.25, 'we_t': 0.66, 'wen': 2.71, 'wen_b': 3.12}
+HEIGHT = 31.56
+
+FULL_WIDTH = {"vss": None, "vdd": None, "pre_n": 11, "we": 10}
+
+
+def draw(layout):
+    """col_io and col_io_gap, with the array edge at y = 0."""
+    draw_gap(layout.create_cell("col_io_gap"), ROWS, TRACKS, FULL_WIDTH, HEIGHT)
+    cell = layout.create_cell("col_io")
+    draw_rows(cell, ROWS, TRACKS, RISERS, FULL_WIDTH)
+    shield(cell, TRACKS[0]["vss"])
+    m3(cell, RISERS["d"], TRACKS[len(ROWS)]["d"], HEIGHT - 0.145)
 
     # PORT LABELS
     label(cell, "m3", "bl", BL_X, 0.3)
@@ -331,39 +359,9 @@ def draw_col_io(layout):
     return cell
 
 
-def draw_gap(layout):
-    """Filler over a quad's strip: its supply tracks, the rails and the control lines."""
-    cell = layout.create_cell("col_io_gap")
-    for channel, nets in TRACKS.items():
-        for net, y in nets.items():
-            if net in FULL_WIDTH and FULL_WIDTH[net] in (None, channel):
-                rail(cell, y, STRIP_WIDTH)
-                if net == "vss":
-                    via2(cell, STRIP_VSS_X, y)
-                if net == "vdd":
-                    via2(cell, STRIP_VDD_X, y)
-    for x in (STRIP_VSS_X, STRIP_VDD_X):
-        box(cell, "m3", x - TRACK / 2, 0, x + TRACK / 2, HEIGHT)
-
-    # wells continue from the columns on both sides
-    for k, (kind, y, chains, taps) in enumerate(ROWS):
-        if kind == "pmos":
-            tallest = max(width for x, parts, heads, gates in chains for width, length in parts)
-            high = y + max(0.3, tallest) + 0.31
-            if k + 1 < len(ROWS) and ROWS[k + 1][0] == "pmos":
-                high = ROWS[k + 1][1] - 0.31
-            box(cell, "nwell", 0, y - 0.31, STRIP_WIDTH, high)
-    return cell
-
-
-def draw(layout):
-    draw_gap(layout)
-    return draw_col_io(layout)
-
-
 if __name__ == "__main__":
     layout = new_layout()
-    top = draw(layout)
+    draw(layout)
     os.makedirs("build/gds", exist_ok=True)
     layout.write("build/gds/col_io.gds")
     print("col_io %.2f x %.2f um" % (CELL_WIDTH, HEIGHT))
