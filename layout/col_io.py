@@ -155,7 +155,8 @@ def draw_rows(cell, rows, tracks, risers, full_width):
                     vias.setdefault((tracks[k][net], net), set()).add(hx)
             for gate, net in zip(gate_list, gates):
                 centre, pad_y = gate_pad(cell, gate, y, True)
-                m1(cell, centre, pad_y, tracks[k + 1][net], 0.21)
+                rise = tracks[k + 1][net] - pad_y
+                m1(cell, centre, pad_y, tracks[k + 1][net], 0.32 if 0 < rise < 0.6 else 0.21)
                 vias.setdefault((tracks[k + 1][net], net), set()).add(centre)
             tallest = max([tallest] + [width for width, length in parts])
 
