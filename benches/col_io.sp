@@ -140,7 +140,7 @@ clc15 el15 vcom 5f
 * BIT-LINE CHARGE CURVE
 * After the last read leaves blb near 0 V, a known current charges it at rest. The time between two
 * levels gives the bit line's own charge over that swing, junctions included.
-icurve 0 blb pwl(0 0 181n 0 181.01n 10u 183.2n 10u 183.21n 0)
+icurve 0 blb pwl(0 0 181n 0 181.01n 10u 184n 10u 184.01n 0)
 
 * STARTING STATE
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0
@@ -167,7 +167,7 @@ save vcolio#branch vsense#branch vcell#branch vdrv#branch
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xcell{$r}.q xcell{$r}.qb
 end
-tran 20p 186n 0 0.1n
+tran 20p 188n 0 0.1n
 
 * SUPPLY AND SENTINELS
 * Every measure starts from -1, which no level, time or charge here can reach, and is checked after.
