@@ -19,8 +19,8 @@ xcross_pn outn outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ regenerative pair
 xcross_pp outp outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ regenerative pair
 xrst_outn outn sae_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ reset to VDD while sae is low
 xrst_outp outp sae_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ reset to VDD while sae is low
-xrst_x1 x1 sae_t vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ clears the inner nodes
-xrst_x2 x2 sae_t vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ clears the inner nodes
+xrst_x1 x1 sae_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clears the inner nodes, as wide as its chain
+xrst_x2 x2 sae_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clears the inner nodes, as wide as its chain
 
 * OUTPUT LATCH
 * NAND set-reset latch. outn falls when bl is above blb, which sets q. Both inputs return high
