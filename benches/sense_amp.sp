@@ -4,6 +4,7 @@ Sense amplifier bench: one read of each sign with a 100 mV bit-line split
 
 * SUPPLIES
 vdrv vdrv 0 {vdd}
+vsense vsense 0 {vdd}
 vcol vcol 0 {vdd}
 vcell vcell 0 {vdd}
 vcom vcom 0 {vito}
@@ -19,7 +20,7 @@ vsae sae_src 0 pwl(0 0 7n 0 7.1n {vdd} 10n {vdd} 10.1n 0 19n 0 19.1n {vdd} 22n {
 xbuf_sae sae sae_src vdrv 0 sg13g2_buf_2
 
 * COLUMN
-xsense bl blb sae q vdrv 0 sense_amp
+xsense bl blb sae q vsense 0 sense_amp
 xcolio bl blb pre_n we d vcol 0 col_io
 xreader q_out q vdrv 0 sg13g2_buf_2
 
@@ -68,6 +69,7 @@ xhold12 vh12 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xhold13 vh13 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xhold14 vh14 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
 xhold15 vh15 vcell vcell vcell sg13_lv_pmos w=0.6u l=0.13u
+* bit-line wire of the 16 cells, 0.7 fF each as in the column bench
 xwbl bl 0 cparasitic c=11.2f
 xwblb blb 0 cparasitic c=11.2f
 clc0 el0 vcom 5f

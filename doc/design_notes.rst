@@ -546,15 +546,79 @@ The frame takes 68 min of the total, and signoff/pending lists both the frame an
 
 Column periphery layout
 -----------------------
-col_io is drawn in layout/col_io.py as one column, 4.05 x 32.03 um, with col_io_gap (1.8 x 32.03 um) over each quad's strip. The devices sit in twelve rows of shared-head chains of kit PCells, NMOS and PMOS rows paired so that the three nwell bands each hold an ntap. Every head drops on Metal1 to a Metal2 track in the channel below its row and every gate rises from a contact above its device to a track in the channel above. Nets that span channels climb on Metal3. The drivers sit above the stages they drive, so the write and precharge devices are next to the array and d enters at the top. The track heights and riser columns were worked out with a scratch planning script and are entered as tables in the layout script. The estimated wire loads of the schematic (xwpch, xwwen) are removed.
+col_io and sense_amp are drawn one column wide (4.05 um) in layout/col_io.py and layout/sense_amp.py, each with a filler 1.8 um wide for the quad's strip (col_io_gap, sense_amp_gap), so that 16 columns and four fillers make the array's 72 um. col_io is 31.84 um tall with its bottom edge on the array's top edge, and sense_amp is 23.19 um tall with its top edge on the array's bottom edge. The leaves are DRC clean in the kit's deck and match ip/col_io.sp and ip/sense_amp.sp (`signoff run signoff/periphery.toml --only drc,lvs`, items col_io and sense_amp).
 
-The leaf is DRC clean in the kit deck and matches ip/col_io.sp (`signoff extract signoff/periphery.toml col_io`). A row of 16 copies with the four fillers is not yet clean:
+Both leaves are built the same way. The devices are kit PCells in rows of chains that share their contacted heads, NMOS and PMOS rows grouped so that each nwell band holds a well tap. Every head drops on Metal1 to a Metal2 track in the channel below its row, and every gate rises from a contact above its device to a track in the channel above. Nets that span channels climb on Metal3. The drivers sit above the stages that they drive, so the write driver, the precharge devices and the sense amplifier's input pair are next to the array, and d and q leave at the far edge. sense_amp is drawn with the array edge at the bottom and then mirrored in y. The track heights and riser columns were worked out with a scratch planning script and are entered as tables in the layout scripts, and col_io.py holds the row drawer that both use.
 
-- The dl track in the channel at y = 5.80 um runs from its riser at x = 0.14 um to its head at 3.74 um, which leaves 0.16 um of Metal2 to the next copy (M2.b wants 0.21 um). Fix: move that riser off the cell edge, which needs one more Metal3 column in channels 1 to 4.
-- The strip's vdd track at STRIP_VDD_X = 1.50 um ends 0.20 um from the shield at SHIELD_X of the column to its right (M3.b wants 0.21 um). This comes from the floorplan numbers and shows wherever those tracks cross the array edge.
+The sense amplifier's input pair, its tail, the cross-coupled NMOS and PMOS and the four reset devices are mirror images about the centre line x = 2.025 um. The tail devices are each drawn as two halves of 0.4 um in the order xtail, xtail2, xtail2, xtail, so both share the input pair's centroid. The risers of x1 and x2 (x = 1.205 and 2.845 um) and of outn and outp (1.615 and 2.435 um) are mirrored too. The output latch is not, and outn carries 8.29 fF of wiring against 6.55 fF on outp. A scratch copy of the sense amplifier bench with smaller splits, on the nominal extracted netlist at tt, 1.08 V and 0 C, resolves both signs from 15 mV and fails one at 12.5 mV. The same sweep on the schematic fails one sign at 20 mV and passes at 30 mV.
 
-Failures met while drawing, each fixed in the script: a 0.16 um gate stub between a 0.21 um contact pad and a 0.21 um via pad left a 25 nm Metal1 notch (stubs are now 0.21 um wide); shared heads with no wire and single-via gate pads were under the Metal1 area rule (0.30 um pads); the PCells' own pSD stuck out of a 0.36 um pSD band and left notches between copies (the band is now 0.30 um beyond the actives).
+Ports and crossing tracks
+~~~~~~~~~~~~~~~~~~~~~~~~~
+Heights are from each leaf's bottom edge. Every Metal2 line named here is 0.2 um wide and crosses the whole cell and its filler, and every Metal3 track is 0.2 um wide.
 
-The col_io bench now also prints write_low_ns (pre_n rise to the written line below 0.1 VDD, worst of four writes) and precharge_ns (the next pre_n fall to that line above 0.9 VDD). From `signoff sim signoff/tile.toml col_io --corner tt -j 1` on the schematic: 0.64 ns and 0.85 ns, 12 s of CPU. The extracted figures are not yet run, since signoff/periphery.toml refuses a deck that places sense_amp until that cell is drawn.
+===========  ======  =====================================================================
+Leaf         Metal   Lines and pins
+===========  ======  =====================================================================
+col_io       M3      bl at x = 0.55, blb at 3.70, from the bottom edge to y = 4.42
+col_io       M3      vss shield at x = 0.10, from the bottom edge to the vss line at 0.85
+col_io       M3      d at x = 2.71, pin at the top edge (label at y = 31.64)
+col_io       M2      pre_n at y = 28.26, we at 25.66
+col_io       M2      vss at y = 0.85, 9.27, 11.52, 19.03, 22.04, 29.61
+col_io       M2      vdd at y = 4.01, 5.79, 13.83, 16.02, 24.29, 26.48
+sense_amp    M3      bl at x = 0.55, blb at 3.70, from the top edge down to y = 20.47
+sense_amp    M3      vss shield at x = 0.10, from the top edge down to the vss line at 20.00
+sense_amp    M3      q at x = 1.205, pin at the bottom edge (label at y = 0.2)
+sense_amp    M2      sae at y = 0.86
+sense_amp    M2      vss at y = 2.79, 15.36, 20.00, vdd at 6.91, 9.98, 12.64
+===========  ======  =====================================================================
 
-The sense amplifier bench (benches/sense_amp.sp) precharges through col_io, sets a 100 mV split with a switch that opens 1 ns before sae rises, and reads once with each sign. From `signoff sim signoff/periphery.toml sense_amp --corner tt --schematic --samples 2 --at vdd=1.08 --at temp=0,85 -j 1`: 0 errors in every run, split at the sae edge 99.98 to 100.0 mV, about 3 s of CPU a run. sense_amp is not drawn yet.
+Each filler carries the strip's vss and vdd Metal3 tracks (STRIP_VSS_X, STRIP_VDD_X) from edge to edge, with a via onto every vss and vdd line, so the supply lines of all 16 columns meet them. The lines of one cell are also joined inside it by a Metal3 riser each, so each leaf matches on its own.
+
+Sizes changed for the drawn wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first extraction of col_io gave pch_g 11 fF, pre_t 10 fF and wen 9 fF of wiring against the schematic's 0.8 fF estimates, and the write at ss took 3.45 ns against the 2.5 ns limit. Probing the ss run showed wen rising 0.97 ns after wen_b and the bit line taking 1.05 ns more. The drivers of those nets were widened and the write devices made 0.8 um:
+
+- pre_in_p 0.3/0.25 um, pre_buf_n1 and pre_buf_n2 0.3 um (pre_b and pre_t)
+- en_na, en_nb, en_nc 0.3 um, wen_p 0.3/0.25 um (wen_b and wen)
+- pg_pa, pg_pb, pg_drv_p, pg_drv_n, pg_drv_n2 0.3 um (pch_gb and pch_g)
+- xpch_bl and xpch_blb 0.3/0.18 um, xwr_bl_d, xwr_blb_d and xwr_en 0.8/0.13 um
+
+The off-at-rest PMOS that grew (pre_in_p, wen_p) add leakage in all 16 columns, and the standby bench has not been run with them. In sense_amp, xrst_x1 and xrst_x2 go from 0.2 to 0.3 um so that the mirrored reset and cross-coupled chain is 3.36 um long and its well stays inside the cell.
+
+Figures
+~~~~~~~
+From `signoff sim signoff/periphery.toml col_io --corner CORNER -j 1` on the extracted col_io and sense_amp, with 16 schematic pixel9t cells and the kit's pin buffers. The schematic figures are from the same command with --schematic, on the new sizes. Each run took 12 to 14 s of CPU.
+
+=====================================  =======  =======  =======
+Figure                                 tt       ss       ff
+=====================================  =======  =======  =======
+write_low_ns, extracted                1.35     2.28     0.95
+write_low_ns, schematic                0.52     0.85     0.39
+precharge_ns, extracted                1.88     3.16     1.34
+precharge_ns, schematic                0.82     1.34     0.60
+control_we_high_fc, extracted          92.4     83.4     104.0
+bitline_cap_ff, extracted              18.6     19.9     17.4
+break_before_make_ps, extracted        71       166      29
+col_write_errors, col_read_errors      0, 0     0, 0     0, 0
+=====================================  =======  =======  =======
+
+The limits are 2.5 ns for the write and 4 ns for the precharge. `signoff sim signoff/periphery.toml sense_amp --corner tt --samples 100 --at vdd=1.08 --at temp=0,85 -j 2` on the extracted sense_amp and col_io gives 0 errors in all 200 runs, with the split at the sae edge between 99.71 and 99.73 mV. The 200 runs took 9 min 49 s of CPU, 2.9 s a run.
+
+Column control charge of the drawn col_io
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The drawn col_io draws 92.4 fC in a write pulse at tt and 52.1 fC in a pulse with we low, against 27.1 and 13.9 fC on the schematic with the new sizes. Its wiring totals 67.2 fF, 42.5 fF of it on the six nets that swing in every write (pre_b, pre_t, pch_gb, pch_g, wen_b, wen), because each of them runs on Metal2 and Metal3 through a 32 um tall cell. The frame pair has 32 write pulses and 4 other pulses, so the drawn column would add about 40 pJ to frame_energy (today 41.77 pJ against 60 pJ). Reordering the rows with the planning script gains under 5 %. Meeting frame_energy needs col_io redrawn compactly (local Metal1 wiring, about a third of the height) or one control generator for the 16 columns, as noted under Column control charge.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+- A 0.16 um gate riser between a 0.21 um contact pad and a 0.21 um via pad left a 25 nm Metal1 notch. Gate risers are now 0.21 um wide, and 0.32 um where the track is one pitch above the pad.
+- Shared heads with no wire and pads with one via were under the Metal1 area rule. Such heads get a 0.30 um square and gate pads are 0.32 x 0.29 um.
+- The PCells' own pSD reaches 0.3 um beyond a 0.3 um wide device and left notches between abutted copies in a 0.18 um band. The band is now 0.30 um beyond the actives.
+- A riser column at x = 0.14 um put its via pad 5 nm outside the cell and left 0.16 um of Metal2 to the next copy. Riser columns now run from 0.25 to 3.735 um, and the planner assigns them by the left-edge rule, since the first greedy order ran out of columns.
+- Two heads of one net 0.2 um apart on one track gave two vias 0.045 um apart. Such heads now share one via.
+- With the extracted col_io the bench's charging curve no longer reached the precharged level, so t_to failed. The curve now runs for 3 ns and the run stops at 188 ns.
+- PMOS PCells near the cell edge put their own nwell up to 0.15 um outside the cell. The chains now start at x = 0.31 um or more and end by 3.74 um.
+
+Open
+~~~~
+- A row of 16 copies and 4 fillers is DRC clean except Metal3 spacing at the right side of each strip: STRIP_VDD_X = 1.50 ends the strip's vdd track at 1.60 um, 0.20 um from the shield at SHIELD_X = 0.10 of the column beyond (M3.b wants 0.21 um). This comes from the floorplan numbers and shows over the shield's length in both rows (1 um in col_io, 3.3 um in sense_amp).
+- make layout builds only the array, so signoff/periphery.toml needs build/gds/col_io.gds and build/gds/sense_amp.gds from the two scripts.
