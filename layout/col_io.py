@@ -1,8 +1,6 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from primitives import (  # noqa: E402
     BL_X, BLB_X, CELL_WIDTH, SHIELD_X, STRIP_VDD_X, STRIP_VSS_X, STRIP_WIDTH, TRACK,
@@ -10,7 +8,9 @@ from primitives import (  # noqa: E402
 
 # DEVICE CHAINS
 # Kit PCells abut so that neighbours share a contacted head. A finger under 0.3 um is drawn
-# as a dog bone with 0.3 um heads, a wider one as a plain rectangle with shorter heads.
+# as a dog bone with 0.3 um heads, a wider one as a plain rectangle with shorter heads. Only
+# fingers under 0.3 um and of exactly 0.3 um put their contacts at the same height, so wider
+# devices share heads only with devices of their own width.
 
 def pitch(width, length):
     return (0.44 if width < 0.3 else 0.38) + length
@@ -33,20 +33,16 @@ def active_top(y, width):
     return y + max(width, 0.3)
 
 
-def gate_pad(cell, gate, y, up):
-    """Contact on a gate above (up) or below its device, with a Metal1 pad for one via."""
+def gate_pad(cell, gate, y):
+    """Contact above a gate's device, with a Metal1 pad for one via."""
     left, length, width = gate
     centre = left + length / 2
     if width < 0.3:
-        low, high = y + 0.15 - width / 2 - 0.18, y + 0.15 + width / 2 + 0.18
+        poly_top = y + 0.15 + width / 2 + 0.18
     else:
-        low, high = y - 0.18, y + width + 0.18
-    if up:
-        pad_y = active_top(y, width) + 0.33
-        box(cell, "poly", left, high - 0.01, left + length, pad_y)
-    else:
-        pad_y = y - 0.33
-        box(cell, "poly", left, pad_y, left + length, low + 0.01)
+        poly_top = y + width + 0.18
+    pad_y = active_top(y, width) + 0.33
+    box(cell, "poly", left, poly_top - 0.01, left + length, pad_y)
     size = max(0.30, length)
     box(cell, "poly", centre - size / 2, pad_y - 0.15, centre + size / 2, pad_y + 0.15)
     square(cell, "cont", centre, pad_y, 0.16)
@@ -98,7 +94,6 @@ def m3(cell, x, y1, y2):
 
 def rail(cell, y, width):
     box(cell, "m2", 0, y - 0.10, width, y + 0.10)
-
 
 
 # ROWS AND CHANNELS
@@ -154,7 +149,9 @@ def draw_rows(cell, rows, tracks, risers, full_width):
                     m1(cell, hx, y + 0.15, tracks[k][net])
                     vias.setdefault((tracks[k][net], net), set()).add(hx)
             for gate, net in zip(gate_list, gates):
-                centre, pad_y = gate_pad(cell, gate, y, True)
+                centre, pad_y = gate_pad(cell, gate, y)
+                # A riser one pitch long is as wide as its pad, so no notch is left between
+                # the pad and the via pad of a neighbouring head of the same net.
                 rise = tracks[k + 1][net] - pad_y
                 m1(cell, centre, pad_y, tracks[k + 1][net], 0.32 if 0 < rise < 0.6 else 0.21)
                 vias.setdefault((tracks[k + 1][net], net), set()).add(centre)
@@ -207,7 +204,7 @@ def draw_rows(cell, rows, tracks, risers, full_width):
             m2(cell, y, min(xs), max(xs))
 
     # RISERS
-    # bl and blb start at the array edge, and the output pin climbs to the far edge.
+    # bl and blb start at the array edge.
     for net, x in risers.items():
         ys = sorted(nets[net] for nets in tracks.values() if net in nets)
         for y in ys:
