@@ -550,7 +550,7 @@ col_io and sense_amp are drawn one column wide (4.05 um) in layout/col_io.py and
 
 Both leaves are built the same way. The devices are kit PCells in rows of chains that share their contacted heads, NMOS and PMOS rows grouped so that each nwell band holds a well tap. Every head drops on Metal1 to a Metal2 track in the channel below its row, and every gate rises from a contact above its device to a track in the channel above. Nets that span channels climb on Metal3. The drivers sit above the stages that they drive, so the write driver, the precharge devices and the sense amplifier's input pair are next to the array, and d and q leave at the far edge. sense_amp is drawn with the array edge at the bottom and then mirrored in y. The track heights and riser columns were worked out with a scratch planning script and are entered as tables in the layout scripts, and col_io.py holds the row drawer that both use.
 
-The sense amplifier's input pair, its tail, the cross-coupled NMOS and PMOS and the four reset devices are mirror images about the centre line x = 2.025 um. The tail devices are each drawn as two halves of 0.4 um in the order xtail, xtail2, xtail2, xtail, so both share the input pair's centroid. The risers of x1 and x2 (x = 1.205 and 2.845 um) and of outn and outp (1.615 and 2.435 um) are mirrored too. The output latch is not, and outn carries 8.29 fF of wiring against 6.55 fF on outp. A scratch copy of the sense amplifier bench with smaller splits, on the nominal extracted netlist at tt, 1.08 V and 0 C, resolves both signs from 15 mV and fails one at 12.5 mV. The same sweep on the schematic fails one sign at 20 mV and passes at 30 mV.
+The sense amplifier's input pair, its tail, the cross-coupled NMOS and PMOS and the four reset devices are mirror images about the centre line x = 2.025 um. The tail devices are each drawn as two halves of 0.4 um in the order xtail, xtail2, xtail2, xtail, so both share the input pair's centroid. The risers of x1 and x2 (x = 1.205 and 2.845 um) and of outn and outp (1.615 and 2.435 um) are mirrored too. x1 and x2 carry 4.15 and 4.16 fF of wiring. The output latch is not mirrored, and outn carries 8.29 fF against 6.55 fF on outp. A scratch copy of the sense amplifier bench with smaller splits, on the nominal extracted netlist at tt, 1.08 V and 0 C, resolves both signs from 15 mV and fails one at 12.5 mV. The same sweep on the schematic fails one sign at 20 mV and passes at 30 mV.
 
 Ports and crossing tracks
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -587,7 +587,7 @@ The off-at-rest PMOS that grew (pre_in_p, wen_p) add leakage in all 16 columns, 
 
 Figures
 ~~~~~~~
-From `signoff sim signoff/periphery.toml col_io --corner CORNER -j 1` on the extracted col_io and sense_amp, with 16 schematic pixel9t cells and the kit's pin buffers. The schematic figures are from the same command with --schematic, on the new sizes. Each run took 12 to 14 s of CPU.
+From `signoff sim signoff/periphery.toml col_io --corner CORNER -j 1` on the extracted col_io and sense_amp, with 16 schematic pixel9t cells and the kit's pin buffers. The schematic figures are from the same command with --schematic, on the new sizes. Each run took 12 to 17 s of CPU.
 
 =====================================  =======  =======  =======
 Figure                                 tt       ss       ff
@@ -602,7 +602,7 @@ break_before_make_ps, extracted        71       166      29
 col_write_errors, col_read_errors      0, 0     0, 0     0, 0
 =====================================  =======  =======  =======
 
-The limits are 2.5 ns for the write and 4 ns for the precharge. `signoff sim signoff/periphery.toml sense_amp --corner tt --samples 100 --at vdd=1.08 --at temp=0,85 -j 2` on the extracted sense_amp and col_io gives 0 errors in all 200 runs, with the split at the sae edge between 99.71 and 99.73 mV. The 200 runs took 9 min 49 s of CPU, 2.9 s a run.
+The limits are 2.5 ns for the write and 4 ns for the precharge. `signoff sim signoff/periphery.toml sense_amp --corner tt --samples 100 --at vdd=1.08 --at temp=0,85 -j 2` on the extracted sense_amp and col_io gives 0 errors in all 200 runs, with the split at the sae edge between 99.70 and 99.76 mV. The 200 runs took 11 min 21 s of CPU, 3.4 s a run.
 
 Column control charge of the drawn col_io
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -613,7 +613,7 @@ Failures met while drawing
 - A 0.16 um gate riser between a 0.21 um contact pad and a 0.21 um via pad left a 25 nm Metal1 notch. Gate risers are now 0.21 um wide, and 0.32 um where the track is one pitch above the pad.
 - Shared heads with no wire and pads with one via were under the Metal1 area rule. Such heads get a 0.30 um square and gate pads are 0.32 x 0.29 um.
 - The PCells' own pSD reaches 0.3 um beyond a 0.3 um wide device and left notches between abutted copies in a 0.18 um band. The band is now 0.30 um beyond the actives.
-- A riser column at x = 0.14 um put its via pad 5 nm outside the cell and left 0.16 um of Metal2 to the next copy. Riser columns now run from 0.25 to 3.735 um, and the planner assigns them by the left-edge rule, since the first greedy order ran out of columns.
+- A riser column at x = 0.14 um put its via pad 5 nm outside the cell and left 0.16 um of Metal2 to the next copy. Riser columns now stay between 0.25 and 3.665 um, and the planner assigns them by the left-edge rule, since the first greedy order ran out of columns.
 - Two heads of one net 0.2 um apart on one track gave two vias 0.045 um apart. Such heads now share one via.
 - With the extracted col_io the bench's charging curve no longer reached the precharged level, so t_to failed. The curve now runs for 3 ns and the run stops at 188 ns.
 - PMOS PCells near the cell edge put their own nwell up to 0.15 um outside the cell. The chains now start at x = 0.31 um or more and end by 3.74 um.
