@@ -1,0 +1,365 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import (  # noqa: E402
+    BL_X, BLB_X, CELL_WIDTH, SHIELD_X, STRIP_VDD_X, STRIP_VSS_X, STRIP_WIDTH, TRACK,
+    box, device, label, new_layout, square)
+
+# DEVICE CHAINS
+# Kit PCells abut so that neighbours share a contacted head. A finger under 0.3 um is drawn
+# as a dog bone with 0.3 um heads, a wider one as a plain rectangle with shorter heads. Only
+# fingers under 0.3 um and of exactly 0.3 um put their contacts at the same height, so wider
+# devices share heads only with devices of their own width.
+
+def pitch(width, length):
+    return (0.44 if width < 0.3 else 0.38) + length
+
+
+def chain(cell, kind, x, y, parts):
+    """Devices (width, length) in a row from x, sharing heads. Returns head and gate x."""
+    heads, gates = [], []
+    for width, length in parts:
+        device(cell, kind, width, length, x, y)
+        heads.append(x + 0.15)
+        left = x + (0.37 if width < 0.3 else 0.34)
+        gates.append((left, length, width))
+        x += pitch(width, length)
+    heads.append(x + 0.15)
+    return heads, gates
+
+
+def active_top(y, width):
+    return y + max(width, 0.3)
+
+
+def gate_pad(cell, gate, y):
+    """Contact above a gate's device, with a Metal1 pad for one via."""
+    left, length, width = gate
+    centre = left + length / 2
+    if width < 0.3:
+        poly_top = y + 0.15 + width / 2 + 0.18
+    else:
+        poly_top = y + width + 0.18
+    pad_y = active_top(y, width) + 0.33
+    box(cell, "poly", left, poly_top - 0.01, left + length, pad_y)
+    size = max(0.30, length)
+    box(cell, "poly", centre - size / 2, pad_y - 0.15, centre + size / 2, pad_y + 0.15)
+    square(cell, "cont", centre, pad_y, 0.16)
+    box(cell, "m1", centre - 0.16, pad_y - 0.145, centre + 0.16, pad_y + 0.145)
+    return centre, pad_y
+
+
+# WIRES
+# Metal1 runs from the devices to the tracks, Metal2 along them and Metal3 between them.
+
+def m1(cell, x, y1, y2, width=0.16):
+    box(cell, "m1", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def via1(cell, x, y):
+    square(cell, "via1", x, y, 0.19)
+    box(cell, "m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box(cell, "m2", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
+
+
+def via2(cell, x, y):
+    square(cell, "via2", x, y, 0.19)
+    box(cell, "m2", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
+    box(cell, "m3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
+
+
+def m2(cell, y, x1, x2):
+    """Track piece between two via centres, at least long enough for the area rule."""
+    x1, x2 = min(x1, x2) - 0.145, max(x1, x2) + 0.145
+    if x2 - x1 < 0.73:
+        if x1 + x2 < CELL_WIDTH:
+            x2 = x1 + 0.73
+        else:
+            x1 = x2 - 0.73
+    box(cell, "m2", x1, y - 0.10, x2, y + 0.10)
+
+
+def m3(cell, x, y1, y2):
+    y1, y2 = min(y1, y2) - 0.145, max(y1, y2) + 0.145
+    if y2 - y1 < 0.73:
+        y1 = snap((y1 + y2) / 2 - 0.365)
+        y2 = y1 + 0.73
+    box(cell, "m3", x - 0.10, y1, x + 0.10, y2)
+
+
+def rail(cell, y, width):
+    box(cell, "m2", 0, y - 0.10, width, y + 0.10)
+
+
+# ROWS AND CHANNELS
+# A block is drawn from its tables: ROWS, TRACKS (channel: {net: y}), RISERS (net: x), the
+# nets whose track crosses the whole width in a channel (None: in every channel), and its
+# height. Both column circuits are drawn this way.
+
+def terminals(rows):
+    """Head and gate positions of every net, per channel."""
+    found = {}
+    for k, (kind, y, chains, taps) in enumerate(rows):
+        for x, parts, heads, gates in chains:
+            position = x
+            for (width, length), net in zip(parts, gates):
+                left = position + (0.37 if width < 0.3 else 0.34)
+                found.setdefault((k + 1, net), set()).add(round(left + length / 2, 3))
+                position += pitch(width, length)
+            position = x
+            for index, net in enumerate(heads):
+                if net:
+                    found.setdefault((k, net), set()).add(round(position + 0.15, 3))
+                if index < len(parts):
+                    position += pitch(*parts[index])
+        for x, net, kind in taps:
+            found.setdefault((k, net), set()).add(x)
+    return found
+
+
+def wells(cell, rows, width):
+    """Full-width nwell over every PMOS row, merged across neighbouring PMOS rows."""
+    for k, (kind, y, chains, taps) in enumerate(rows):
+        if kind != "pmos":
+            continue
+        tallest = max([0.3] + [w for x, parts, heads, gates in chains for w, length in parts])
+        high = y + tallest + 0.31
+        if k + 1 < len(rows) and rows[k + 1][0] == "pmos":
+            high = rows[k + 1][1] - 0.31
+        box(cell, "nwell", 0, y - 0.31, width, high)
+
+
+def draw_rows(cell, rows, tracks, risers, full_width):
+    vias = {}
+
+    # DEVICES, HEADS AND GATES
+    for k, (kind, y, chains, taps) in enumerate(rows):
+        tallest = 0.3
+        for x, parts, heads, gates in chains:
+            head_x, gate_list = chain(cell, kind, x, y, parts)
+            for hx, net in zip(head_x, heads):
+                if net is None:
+                    box(cell, "m1", hx - 0.15, y, hx + 0.15, y + 0.30)  # area of a bare shared head
+                else:
+                    m1(cell, hx, y + 0.15, tracks[k][net])
+                    vias.setdefault((tracks[k][net], net), set()).add(hx)
+            for gate, net in zip(gate_list, gates):
+                centre, pad_y = gate_pad(cell, gate, y)
+                # A riser one pitch long is as wide as its pad, so no notch is left between
+                # the pad and the via pad of a neighbouring head of the same net.
+                rise = tracks[k + 1][net] - pad_y
+                m1(cell, centre, pad_y, tracks[k + 1][net], 0.32 if 0 < rise < 0.6 else 0.21)
+                vias.setdefault((tracks[k + 1][net], net), set()).add(centre)
+            tallest = max([tallest] + [width for width, length in parts])
+
+        # taps
+        for x, net, tap in taps:
+            box(cell, "activ", x - 0.18, y - 0.03, x + 0.18, y + 0.33)
+            square(cell, "cont", x, y + 0.15, 0.16)
+            box(cell, "m1", x - 0.08, y + 0.02, x + 0.08, y + 0.28)
+            if tap == "p":
+                box(cell, "psd", x - 0.28, y - 0.13, x + 0.28, y + 0.43)
+            m1(cell, x, y + 0.15, tracks[k][net])
+            vias.setdefault((tracks[k][net], net), set()).add(x)
+
+        # implant, full width so that copies merge, with a hole at each well tap
+        if kind == "pmos":
+            edges = [0]
+            for x, net, tap in taps:
+                edges += [x - 0.36, x + 0.36]
+            edges.append(CELL_WIDTH)
+            for left, right in zip(edges[::2], edges[1::2]):
+                if right - left >= 0.31:
+                    box(cell, "psd", left, y - 0.30, right, y + tallest + 0.30)  # covers the PCells' own pSD
+    wells(cell, rows, CELL_WIDTH)
+
+    # VIAS TO THE TRACKS
+    # Two heads of one net closer than the via pitch share one via.
+    for (y, net), xs in vias.items():
+        xs = sorted(xs)
+        kept = [xs[0]]
+        for x in xs[1:]:
+            if x - kept[-1] < 0.41:
+                box(cell, "m1", kept[-1], y - 0.145, x, y + 0.145)
+            else:
+                kept.append(x)
+        for x in kept:
+            via1(cell, x, y)
+
+    # TRACKS
+    found = terminals(rows)
+    for channel, nets in tracks.items():
+        for net, y in nets.items():
+            if net in full_width and full_width[net] in (None, channel):
+                rail(cell, y, CELL_WIDTH)
+                continue
+            xs = set(found[(channel, net)])
+            if net in risers:
+                xs.add(risers[net])
+            m2(cell, y, min(xs), max(xs))
+
+    # RISERS
+    # bl and blb start at the array edge.
+    for net, x in risers.items():
+        ys = sorted(nets[net] for nets in tracks.values() if net in nets)
+        for y in ys:
+            via2(cell, x, y)
+        low, high = ys[0], ys[-1]
+        if net in ("bl", "blb"):
+            low = 0.145
+        m3(cell, x, low, high)
+
+
+def shield(cell, rail_y):
+    """The vss shield from the array edge down to a vss rail."""
+    box(cell, "m3", SHIELD_X - TRACK / 2, 0, SHIELD_X + TRACK / 2, rail_y + 0.145)
+    square(cell, "via2", SHIELD_X, rail_y, 0.19)
+    box(cell, "m2", SHIELD_X - TRACK / 2, rail_y - 0.145, SHIELD_X + TRACK / 2, rail_y + 0.145)
+
+
+def draw_gap(cell, rows, tracks, full_width, height):
+    """Filler over a quad's strip: its supply tracks, the rails and the control lines."""
+    for channel, nets in tracks.items():
+        for net, y in nets.items():
+            if net in full_width and full_width[net] in (None, channel):
+                rail(cell, y, STRIP_WIDTH)
+                if net == "vss":
+                    via2(cell, STRIP_VSS_X, y)
+                if net == "vdd":
+                    via2(cell, STRIP_VDD_X, y)
+    for x in (STRIP_VSS_X, STRIP_VDD_X):
+        box(cell, "m3", x - TRACK / 2, 0, x + TRACK / 2, height)
+    wells(cell, rows, STRIP_WIDTH)  # the columns' wells continue through
+
+
+# COL_IO
+
+# PLACEMENT AND TRACKS
+# Rows from the array edge up: (kind, y, chains, taps). A chain is (x, [(w, l)], head nets,
+# gate nets); None marks a head shared inside a stack. Every head drops on Metal1 to its net's
+# track in the channel below its row, and every gate rises from a contact above its device to
+# its net's track in the channel above. Channel k lies below row k. The nets that span
+# channels climb on Metal3 at RISERS. Drivers sit above the stages they drive, so data and
+# control flow down towards the bit lines.
+ROWS = [
+    ('nmos', 2.000, [
+        (0.400, [(0.8, 0.13), (0.8, 0.13)],
+         ['bl', 'foot', 'blb'],
+         ['dl_b', 'dl']),
+        (1.930, [(0.8, 0.13)],
+         ['foot', 'vss'],
+         ['wen']),
+    ], [(3.25, 'vss', 'p')]),
+    ('pmos', 4.750, [
+        (0.900, [(0.3, 0.18), (0.15, 0.18), (0.3, 0.18)],
+         ['vdd', 'bl', 'blb', 'vdd'],
+         ['pch_g', 'pch_g', 'pch_g']),
+    ], [(3.6, 'vdd', 'n')]),
+    ('pmos', 6.940, [
+        (0.600, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
+         ['vdd', None, 'dl_b', None, 'vdd', 'dl'],
+         ['dl', 'pch_gb', 'pch_g', 'd_t', 'dl_b']),
+    ], []),
+    ('nmos', 9.600, [
+        (0.750, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['vss', None, 'dl_b', None, 'vss', 'dl'],
+         ['dl', 'pch_g', 'pch_gb', 'd_t', 'dl_b']),
+    ], []),
+    ('nmos', 11.850, [
+        (0.700, [(0.3, 0.13), (0.3, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['pch_g', None, 'vss', 'pch_gb', 'vss'],
+         ['pch_gb', 'pch_gb', 'pre_t', 'wen']),
+    ], []),
+    ('pmos', 14.570, [
+        (0.700, [(0.3, 0.13), (0.3, 0.13), (0.3, 0.13)],
+         ['pch_g', 'vdd', None, 'pch_gb'],
+         ['pch_gb', 'pre_t', 'wen']),
+    ], [(3.22, 'vdd', 'n')]),
+    ('pmos', 16.760, [
+        (0.500, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.25)],
+         ['wen_b', 'vdd', 'wen_b', 'vdd', 'wen'],
+         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
+    ], []),
+    ('nmos', 19.770, [
+        (0.500, [(0.3, 0.13), (0.3, 0.13), (0.3, 0.13), (0.15, 0.13)],
+         ['wen_b', None, None, 'vss', 'wen'],
+         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
+    ], []),
+    ('nmos', 22.780, [
+        (0.600, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+         ['we_b', None, 'vss', 'we_t'],
+         ['we', 'we', 'we_b']),
+    ], [(3.15, 'vss', 'p')]),
+    ('pmos', 25.030, [
+        (0.600, [(0.3, 0.13), (0.15, 0.35)],
+         ['we_b', 'vdd', 'we_t'],
+         ['we', 'we_b']),
+    ], [(2.75, 'vdd', 'n')]),
+    ('pmos', 27.630, [
+        (0.310, [(0.3, 0.25), (0.3, 0.13)],
+         ['pre_b', 'vdd', 'pre_t'],
+         ['pre_n', 'pre_b']),
+        (2.010, [(0.15, 0.25), (0.15, 0.25)],
+         ['d_b', 'vdd', 'd_t'],
+         ['d', 'd_b']),
+    ], []),
+    ('nmos', 29.940, [
+        (0.200, [(0.15, 0.13), (0.3, 0.13), (0.3, 0.13)],
+         ['pre_b', 'vss', None, 'pre_t'],
+         ['pre_n', 'pre_b', 'pre_b']),
+        (2.420, [(0.15, 0.13), (0.15, 0.13)],
+         ['d_b', 'vss', 'd_t'],
+         ['d', 'd_b']),
+    ], []),
+]
+TRACKS = {
+    0: {'bl': 1.26, 'blb': 1.26, 'foot': 1.67, 'vss': 0.85},
+    1: {'bl': 4.42, 'blb': 4.42, 'dl': 3.54, 'dl_b': 3.13, 'vdd': 4.01, 'wen': 3.54},
+    2: {'dl': 6.2, 'dl_b': 6.61, 'pch_g': 5.38, 'vdd': 5.79},
+    3: {'d_t': 7.57, 'dl': 8.39, 'dl_b': 8.8, 'pch_g': 7.98, 'pch_gb': 7.57, 'vss': 9.27},
+    4: {'d_t': 10.23, 'dl': 10.23, 'dl_b': 10.64, 'pch_g': 11.05, 'pch_gb': 10.64, 'vss': 11.52},
+    5: {'pch_g': 14.24, 'pch_gb': 13.36, 'pre_t': 12.48, 'vdd': 13.83, 'wen': 12.89},
+    6: {'pch_gb': 15.2, 'pre_t': 15.61, 'vdd': 16.02, 'wen': 15.2, 'wen_b': 16.43},
+    7: {'pch_g': 17.8, 'pre_t': 18.21, 'vss': 19.03, 'we_t': 17.39, 'wen': 19.44, 'wen_b': 18.62},
+    8: {'pch_g': 20.81, 'pre_t': 21.22, 'vss': 22.04, 'we_b': 22.45, 'we_t': 21.63, 'wen_b': 20.4},
+    9: {'vdd': 24.29, 'we': 23.41, 'we_b': 23.88, 'we_t': 24.7},
+    10: {'d_b': 27.3, 'd_t': 26.89, 'pre_b': 26.07, 'pre_t': 26.89, 'vdd': 26.48, 'we': 25.66, 'we_b': 26.07},
+    11: {'d': 28.67, 'd_b': 29.14, 'd_t': 28.67, 'pre_b': 28.73, 'pre_n': 28.26, 'pre_t': 29.14, 'vss': 29.61},
+    12: {'d': 30.98, 'd_b': 31.39, 'pre_b': 30.98, 'pre_n': 30.57},
+}
+RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'd_b': 3.12, 'd_t': 3.53, 'dl': 1.48, 'dl_b': 3.12, 'pch_g': 1.07, 'pch_gb': 0.66, 'pre_b': 0.66, 'pre_n': 1.07, 'pre_t': 1.48, 'vdd': 1.89, 'vss': 2.3, 'we': 1.07, 'we_b': 2.71, 'we_t': 0.66, 'wen': 2.71, 'wen_b': 0.25}
+HEIGHT = 31.84
+
+FULL_WIDTH = {"vss": None, "vdd": None, "pre_n": 11, "we": 10}
+
+
+def draw(layout):
+    """col_io and col_io_gap, with the array edge at y = 0."""
+    draw_gap(layout.create_cell("col_io_gap"), ROWS, TRACKS, FULL_WIDTH, HEIGHT)
+    cell = layout.create_cell("col_io")
+    draw_rows(cell, ROWS, TRACKS, RISERS, FULL_WIDTH)
+    shield(cell, TRACKS[0]["vss"])
+    m3(cell, RISERS["d"], TRACKS[len(ROWS)]["d"], HEIGHT - 0.145)
+
+    # PORT LABELS
+    label(cell, "m3", "bl", BL_X, 0.3)
+    label(cell, "m3", "blb", BLB_X, 0.3)
+    label(cell, "m3", "d", RISERS["d"], HEIGHT - 0.2)
+    label(cell, "m2", "pre_n", 2.0, TRACKS[FULL_WIDTH["pre_n"]]["pre_n"])
+    label(cell, "m2", "we", 2.0, TRACKS[FULL_WIDTH["we"]]["we"])
+    label(cell, "m2", "vdd", 2.0, TRACKS[1]["vdd"])
+    label(cell, "m2", "vss", 3.5, TRACKS[0]["vss"])
+    return cell
+
+
+if __name__ == "__main__":
+    layout = new_layout()
+    draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/col_io.gds")
+    print("col_io %.2f x %.2f um" % (CELL_WIDTH, HEIGHT))
