@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tile plan was reviewed before any design work by reviewers who read only the specification and the plan, and the first landing was reviewed again from its netlists, benches and runs (R12 to R18). Each finding below is a failing case, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
+The tile plan was reviewed before any design work by reviewers who read only the specification and the plan, the first landing was reviewed again from its netlists, benches and runs (R12 to R18), the signed-off tile was reviewed from a clean clone (R19 to R23), and the plan for the macro and the column was reviewed from the plan, the notes and the netlists (R24 to R28). Each finding below is a failing case, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,43 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - Minor
      - The charge was split by stage, both write paths now share one enable device, and the precharge, equaliser and off-at-rest PMOS are narrower. A control generator shared by the 16 columns would save about 5 pJ more, but it changes the ports of col_io and stays open in signoff/pending.
      - The col_io bench's control_we_high_fc (21.2 fC at tt) and frame_energy.
+   * - R19
+     - On a fresh clone `make frame` stopped with no array GDS, because the frame target did not build the layout that the tile benches simulate.
+     - Serious
+     - Every target that simulates a drawn block (frame, leakage, crossings and the signoff runs) builds the layout first, and `make layout` draws every leaf, the macro and its LEF.
+     - tests/test_make_targets.py, which reads `make -n` of those targets for the layout step before the simulation, and a run of `make frame` on a fresh clone, given in the closing note of the landing.
+   * - R20
+     - An idempotent coupling between two bits of one word escapes the March C- test about a third of the time, because the solid and checkerboard backgrounds write both bits together, and the datasheet does not state the fault classes covered.
+     - Serious
+     - Five data backgrounds (solid, 0x5555, 0x3333, 0x0F0F, 0x00FF), so that every pair of bits of a word differs in some background, and the fault classes in the datasheet. Planned with the 64-row controller.
+     - Open. signoff/pending lists it.
+   * - R21
+     - The electrode plates were 5.04 x 4.02 um, so the modulator diffracts at different angles along rows and columns.
+     - Serious
+     - The pixel is redrawn on a square 4.5 um pitch with the same area (20.25 um2, 1198 F2), a 0.3 um plate gap and an 87.1 % fill factor.
+     - The pitch printed by `make layout`, the LEF's SIZE, and signoff/array.toml (DRC, LVS and its three rows on the square-pitch array).
+   * - R22
+     - The periphery was schematic with estimated wire loads, so the tile could not be placed and its locked rows ran on an extracted array alone.
+     - Serious
+     - Every leaf is drawn by its own script and pitch-matched to the array, the macro is assembled by abutment with a LEF abstract, and every locked row runs with every leaf extracted.
+     - signoff/periphery.toml (DRC, LVS and the four leaves' rows), signoff/macro.toml (DRC, LVS of the whole macro, the LEF check, macro_errors and the col_io_on_plate_pitch test bug), and signoff/tile.toml with a layout for every leaf.
+   * - R23
+     - The run's table of values called every tile row "schematic" while the README and datasheet said "extracted array".
+     - Minor
+     - The datasheet says what that column means, and names the source of each figure itself.
+     - The datasheet's introduction.
+   * - R25
+     - The extracted periphery, the sense amplifier's 200 mismatch runs and the macro's row would take CI to about 4 CPU-hours, over CI's two hours on a 2-core machine.
+     - Serious
+     - The frame is budgeted at 18 minutes of CPU a corner and CI at 3 CPU-hours and 40 minutes on 8 cores, summed over every configuration. The margins sweeps step in 4 mV in place of 1 mV.
+     - The table of CPU time a bench and CI's wall and CPU time on a clean clone, in the closing note of the landing and the design notes.
+   * - R28
+     - With its predecoders below row 15, four decoders would be taller than four banks.
+     - Minor
+     - The drawn row_decoder is exactly 16 row pitches tall, one NAND2 and word-line driver a row, with the input inverters and both predecoders beside the drivers.
+     - The macro's DRC and LVS, and a stack of two decoders bank over bank run once with the kit's DRC (design notes, row periphery leaves).
+   * - R30
+     - bl of column k + 1 ran beside blb of column k, 10.4 fF of 18 fF, so a read of ones failed at ss and 0 C from 1.04 V down.
+     - Serious
+     - A vss Metal3 shield between the bit lines of neighbouring columns (the strip's own supply straps where a strip lies between them).
+     - The rows bitline_coupling (worst 4.15 % of a bit line, 57.6 % on the first array) and array_read_1v0 (the array bench at ss, 1.0 V, 0 C, 0 read errors; 22 on the first array) of signoff/array.toml.
