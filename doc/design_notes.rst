@@ -606,7 +606,7 @@ The limits are 2.5 ns for the write and 4 ns for the precharge. `signoff sim sig
 
 Column control charge of the drawn col_io
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The drawn col_io draws 92.4 fC in a write pulse at tt and 52.1 fC in a pulse with we low, against 27.1 and 13.9 fC on the schematic with the new sizes. Its wiring totals 67.2 fF, 42.5 fF of it on the six nets that swing in every write (pre_b, pre_t, pch_gb, pch_g, wen_b, wen), because each of them runs on Metal2 and Metal3 through a 32 um tall cell. The frame pair has 32 write pulses and 4 other pulses, so the drawn column would add about 40 pJ to frame_energy (today 41.77 pJ against 60 pJ). Reordering the rows with the planning script gains under 5 %. Meeting frame_energy needs col_io redrawn compactly (local Metal1 wiring, about a third of the height) or one control generator for the 16 columns, as noted under Column control charge.
+The drawn col_io draws 92.4 fC in a write pulse at tt and 52.1 fC in a pulse with we low, against 27.1 and 13.9 fC on the schematic with the new sizes. Its wiring totals 67.2 fF, 42.5 fF of it on the six nets that swing in every write (pre_b, pre_t, pch_gb, pch_g, wen_b, wen), because each of them runs on Metal2 and Metal3 through a 32 um tall cell. The frame pair has 32 write pulses and 4 other pulses. A scratch copy of signoff/tile.toml that also gives col_io and sense_amp their layout keys (parasitics c) runs the frame pair at tt (`signoff sim COPY frame --corner tt -j 1`, 14 min 23 s of CPU) with 0 frame and read errors and 90.09 pJ, against 41.77 pJ with the schematic periphery and the 60 pJ limit of frame_energy. Reordering the rows with the planning script gains under 5 %. Meeting frame_energy needs col_io redrawn compactly (local Metal1 wiring, about a third of the height) or one control generator for the 16 columns, as noted under Column control charge.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
