@@ -808,3 +808,25 @@ Open
 ~~~~
 - A row of 16 copies and 4 fillers is DRC clean except Metal3 spacing at the right side of each strip: STRIP_VDD_X = 1.50 ends the strip's vdd track at 1.60 um, 0.20 um from the shield at SHIELD_X = 0.10 of the column beyond (M3.b wants 0.21 um). This comes from the floorplan numbers and shows over the shield's length in both rows (1 um in col_io, 3.3 um in sense_amp).
 - make layout builds only the array, so signoff/periphery.toml needs build/gds/col_io.gds and build/gds/sense_amp.gds from the two scripts.
+Margins sweep step
+------------------
+The margins bench swept its bit lines and butterfly diagonals in 1 mV steps, about 9,000 DC points a sample and 1.8 s of CPU a run, and CI runs it about 600 times (the three margins rows and the wide_pull_up fault). With 4 mV steps a run takes about 0.66 s. The nominal figures at tt moved by at most 1.8 mV in write margin and 0.01 mV in read SNM (``signoff sim signoff/tile.toml margins --corner tt --samples 0 --at vdd=1.08,1.0 --at temp=0,85``, schematic, both steps), because the write level is interpolated at the crossing of q and qb. The 100-sample rows at tt, 1.08 V, 0 and 85 C gave 326.4 mV worst write margin and 133.6 mV worst read SNM (``signoff sim signoff/tile.toml margins --corner tt --at vdd=1.08 --at temp=0,85 -j 2``, 2 min 12 s of CPU for 200 runs), against 326.6 mV and 133.6 mV with 1 mV steps.
+
+Tile macro
+----------
+The macro is assembled by layout/pixel_tile.py, which imports the five leaf scripts, draws every leaf into one layout and places them by abutment: the array at the centre, the row decoder on its left, one hold_stage a row on its right, 16 col_io cells above it and 16 sense_amp cells below it, each column row with a filler over every quad's strip. The leaves meet on the tracks of the floorplan in layout/primitives.py, so the script adds nothing between them. It adds only the pins: short straps from the leaves' inputs to the macro's edges, a label on each, and the labels of the 256 electrode plates. The leaves' own labels are removed in the macro, because a label of the same name in 16 copies of a column cell would name 16 nets alike in the flat layout.
+
+The LEF abstract (build/lef/pixel_tile.lef) gives the macro's size, each pin as its metal at the edge (0.5 um deep), the electrode plates as Metal5 pins, and an obstruction over the rest of Metal1 to Metal5. The obstruction leaves a 0.3 um notch around each edge pin, so that a router can reach it, and covers every other metal shape in those notches as well.
+
+Failures met while assembling:
+- The first assembly had eight Metal3 spacing errors (M3.b), two over every strip. The floorplan put the strip's vdd track 0.2 um from the shield of the cell after the strip, and the column circuits draw that shield in every cell, where the array leaves it out. The strip's vdd track moved from 1.50 to 1.45 um from the strip's left edge, which clears both the shield and the Hold gate riser in the array's strip.
+- The straps of the q pins were 0.3 um wide, wider than the sense amplifier's 0.2 um q risers, which put them 0.12 um from their neighbours (40 M3.b errors), and the address pins' LEF rectangles overhung their 0.2 um lines. Every strap and pin is now as wide as the leaves' own tracks.
+
+Macro in the tile configuration
+-------------------------------
+signoff accepts the whole macro as a listed cell, and the macro's row runs on it. signoff/tile.toml lists the leaves instead, each with its layout and ``parasitics = "c"``, so every locked row runs with every block drawn and extracted, and the tile level comes from ip/pixel_tile.sp. We chose this for three reasons:
+- The planted circuit fault hold_rows_reversed is a slip in the tile's own wiring that must move the model's figure. With the macro extracted the tile's netlist comes from the layout, and the slip would show only as an LVS mismatch.
+- The peak bench compares the chained tile with a tile whose hold stages are all fed from the pin (benches/lib/tile_star.sp). With the leaves listed both tiles are built from the same extracted leaves.
+- The benches name the array's latches in the leaf's flat names (xtile.xcore.xarray.xr0q0_xc0_q), which the whole macro would change to xtile.xcore_xarray_xr0q0_xc0_q in every bench and in the model bench.
+
+The wiring between the leaves is short, because they abut, and the macro's own row (macro_errors in signoff/macro.toml) writes and reads rows 0 and 15 on the whole extracted macro at tt, ss and ff, with the LVS of the whole macro against ip/pixel_tile.sp.
