@@ -830,3 +830,21 @@ signoff accepts the whole macro as a listed cell, and the macro's row runs on it
 - The benches name the array's latches in the leaf's flat names (xtile.xcore.xarray.xr0q0_xc0_q), which the whole macro would change to xtile.xcore_xarray_xr0q0_xc0_q in every bench and in the model bench.
 
 The wiring between the leaves is short, because they abut, and the macro's own row (macro_errors in signoff/macro.toml) writes and reads rows 0 and 15 on the whole extracted macro at tt, ss and ff, with the LVS of the whole macro against ip/pixel_tile.sp.
+
+Frame energy of the drawn tile
+------------------------------
+With every leaf drawn and extracted, the frame pair misses its energy limit. Each figure below is ``signoff sim signoff/tile.toml frame --corner CORNER`` on the drawn leaves, every one extracted with capacitance only, with the tile level from its schematic:
+
+======  ==========  ===================  ==========================  ===========
+Corner  energy_pj   driver_energy_pj     frame and read errors       ngspice CPU
+======  ==========  ===================  ==========================  ===========
+tt      99.62       11.04                0, 0                        13 min 2 s
+ss      80.35       8.62                 0, 0                        about 13 min
+ff      125.94      15.63                0, 0                        about 13 min
+sf      80.46       8.84                 0, 0                        about 13 min
+fs      80.42       8.91                 0, 0                        about 13 min
+======  ==========  ===================  ==========================  ===========
+
+The four corners other than tt ran together (51 min 57 s of CPU for the four). The same bench gave 48.28 pJ at tt with the square-pitch array extracted under the schematic periphery, and 90.09 pJ with the first drawn col_io, before its drivers were widened for the write at ss. The function is intact at every corner, and the CPU time stays within the 18 minutes a corner of the macro's budget.
+
+Cause: the drawn col_io repeats the column control in every column, in a cell 4.05 um wide and 32 um tall. Its six control nets that swing in every write (pre_b, pre_t, pch_gb, pch_g, wen_b, wen) carry 42.5 fF of wiring and its data path about 21 fF, so a column draws 92.4 fC in a write pulse at tt against 27.1 fC on its schematic, about 40 pJ more over the frame pair's 32 writes. We estimated a control generator shared by the 16 columns over today's column layout from the extracted capacitances of each net: its per-column risers and data path alone keep the frame near 70 pJ, so sharing the control is not enough without a shorter column. The fix is a compact col_io with local Metal1 wiring together with the shared generator. It is not made in this change, and signoff/pending lists the row with this figure.
