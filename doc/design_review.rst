@@ -100,8 +100,8 @@ The tile plan was reviewed before any design work by reviewers who read only the
    * - R18
      - The column control charge of a write pulse (24.9 fC at tt) exceeded the bit line's own recharge.
      - Minor
-     - The charge was split by stage, both write paths now share one enable device, and the precharge, equaliser and off-at-rest PMOS are narrower. A control generator shared by the 16 columns would save about 5 pJ more, but it changes the ports of col_io and stays open in signoff/pending.
-     - The col_io bench's control_we_high_fc (21.2 fC at tt) and frame_energy.
+     - The charge was split by stage, both write paths now share one enable device, and the precharge, equaliser and off-at-rest PMOS are narrower. On the schematic that left 21.2 fC at tt. The drawn column draws 92.4 fC, because its control wiring runs through a 32 um tall cell, and the fix (a control generator shared by the 16 columns and a compact column) is not made.
+     - Open. The col_io bench's control_we_high_fc (92.4 fC at tt on the drawn col_io) and frame_energy on the drawn tile (99.62 pJ) are both listed in signoff/pending.
    * - R19
      - On a fresh clone `make frame` stopped with no array GDS, because the frame target did not build the layout that the tile benches simulate.
      - Serious
