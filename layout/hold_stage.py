@@ -1,11 +1,9 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from primitives import (  # noqa: E402
-    HOLDB_Y, LAYERS, PITCH, RAIL, VDD_Y, box, device, label, new_layout, square, stack)
+    HOLDB_Y, PITCH, RAIL, VDD_Y, box, chain, label, new_layout, poly_contact, square, stack)
 
 WIDTH = 6.20
 LEFT = 1.02  # first device column, so that the n-well keeps 0.7 um off the array
@@ -17,35 +15,6 @@ PAD_Y = 3.15  # PMOS gate contacts
 HIN_Y = 1.10
 HOUT_Y = 1.80
 HOLDB_VIA_Y = 1.90
-
-
-def geometry(variant, x, y):
-    """Contact column centres and gate spans of a placed PCell, in the parent's coordinates."""
-    layout = variant.layout()
-    columns = sorted({round((s.dbbox().left + s.dbbox().right) / 2 + x, 3)
-                      for s in variant.shapes(layout.layer(*LAYERS["cont"])).each()})
-    gates = sorted({(round(s.dbbox().left + x, 3), round(s.dbbox().right + x, 3),
-                    round(s.dbbox().bottom + y, 3), round(s.dbbox().top + y, 3))
-                    for s in variant.shapes(layout.layer(*LAYERS["poly"])).each()})
-    return columns, gates
-
-
-def chain(cell, kind, width, lengths, x, y):
-    """Single-finger devices in series, each sharing a contact column with the next."""
-    columns, gates = [], []
-    for length in lengths:
-        variant = device(cell, kind, width, length, x, y)
-        own_columns, own_gates = geometry(variant, x, y)
-        columns += own_columns if not columns else own_columns[1:]
-        gates += own_gates
-        x = own_columns[1] - own_columns[0] + x
-    return columns, gates
-
-
-def poly_contact(cell, x, y):
-    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    square(cell, "cont", x, y, 0.16)
-    box(cell, "m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
 def via1(cell, x, y, m2_pad=True):

@@ -111,3 +111,32 @@ def place(parent, child, x, y, mirror_x=False, mirror_y=False):
     else:
         trans = pya.DCplxTrans(1, 0, False, x, y)
     parent.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+
+def geometry(variant, x, y):
+    """Contact column centres and gate spans of a placed PCell, in the parent's coordinates."""
+    layout = variant.layout()
+    columns = sorted({round((s.dbbox().left + s.dbbox().right) / 2 + x, 3)
+                      for s in variant.shapes(layout.layer(*LAYERS["cont"])).each()})
+    gates = sorted({(round(s.dbbox().left + x, 3), round(s.dbbox().right + x, 3),
+                    round(s.dbbox().bottom + y, 3), round(s.dbbox().top + y, 3))
+                    for s in variant.shapes(layout.layer(*LAYERS["poly"])).each()})
+    return columns, gates
+
+
+def chain(cell, kind, width, lengths, x, y):
+    """Single-finger devices in series, each sharing a contact column with the next."""
+    columns, gates = [], []
+    for length in lengths:
+        variant = device(cell, kind, width, length, x, y)
+        own_columns, own_gates = geometry(variant, x, y)
+        columns += own_columns if not columns else own_columns[1:]
+        gates += own_gates
+        x = own_columns[1] - own_columns[0] + x
+    return columns, gates
+
+
+def poly_contact(cell, x, y):
+    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    square(cell, "cont", x, y, 0.16)
+    box(cell, "m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)

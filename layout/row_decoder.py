@@ -1,11 +1,9 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from primitives import (  # noqa: E402
-    LAYERS, PITCH, RAIL, ROWS, VDD_Y, WL_Y, box, device, label, new_layout, square, stack)
+    PITCH, RAIL, ROWS, VDD_Y, WL_Y, box, chain, label, new_layout, poly_contact, square, stack)
 
 # ROW BANDS
 # Every gate has its NMOS on one band and its PMOS on one band of the same row, and each
@@ -35,34 +33,6 @@ def track(name):
     """x of a predecode line."""
     group, index = name[:2], int(name[2:])
     return TRACKS_X + STEP * (index + (4 if group == "ph" else 0))
-
-
-def geometry(variant, x, y):
-    layout = variant.layout()
-    columns = sorted({round((s.dbbox().left + s.dbbox().right) / 2 + x, 3)
-                      for s in variant.shapes(layout.layer(*LAYERS["cont"])).each()})
-    gates = sorted({(round(s.dbbox().left + x, 3), round(s.dbbox().right + x, 3),
-                    round(s.dbbox().bottom + y, 3), round(s.dbbox().top + y, 3))
-                    for s in variant.shapes(layout.layer(*LAYERS["poly"])).each()})
-    return columns, gates
-
-
-def chain(cell, kind, width, lengths, x, y):
-    """Single-finger devices in series, each sharing a contact column with the next."""
-    columns, gates = [], []
-    for length in lengths:
-        variant = device(cell, kind, width, length, x, y)
-        own_columns, own_gates = geometry(variant, x, y)
-        columns += own_columns if not columns else own_columns[1:]
-        gates += own_gates
-        x = own_columns[1] - own_columns[0] + x
-    return columns, gates
-
-
-def poly_contact(cell, x, y):
-    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    square(cell, "cont", x, y, 0.16)
-    box(cell, "m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
 def via1(cell, x, y):
