@@ -28,16 +28,46 @@ The figures below come from one `signoff run signoff/tile.toml` (`make signoff`)
 |---|---|---|
 | pixel9t | ip/pixel9t.sp | 6T latch and the electrode driver, el = NOR(holdb, qb) |
 | pixel_quad | ip/pixel_quad.sp | four pixels sharing one Hold PMOS |
-| pixel_array | ip/pixel_array.sp, layout/pixel_array.py | 16 rows of 4 quads, drawn from the PDK's parameterised cells |
-| row_decoder | ip/row_decoder.sp | two 2-to-4 predecoders and 16 word-line drivers |
-| col_io | ip/col_io.sp | precharge, equaliser and write driver of one column |
-| sense_amp | ip/sense_amp.sp | latch-type sense amplifier with a static output latch |
-| hold_stage, hold_chain | ip/hold_stage.sp, ip/hold_chain.sp | one delay stage and row driver a row, chained from row 0 |
-| pixel_tile | ip/pixel_tile.sp | the tile |
+| pixel_array | ip/pixel_array.sp, layout/pixel_array.py | 16 rows of 4 quads |
+| row_decoder | ip/row_decoder.sp, layout/row_decoder.py | two 2-to-4 predecoders and 16 word-line drivers |
+| col_io | ip/col_io.sp, layout/col_io.py | precharge, equaliser and write driver of one column |
+| sense_amp | ip/sense_amp.sp, layout/sense_amp.py | latch-type sense amplifier with a static output latch |
+| hold_stage, hold_chain | ip/hold_stage.sp, ip/hold_chain.sp, layout/hold_stage.py | one delay stage and row driver a row, chained from row 0 |
+| pixel_tile | ip/pixel_tile.sp, layout/pixel_tile.py | the tile, and the macro assembled from the drawn leaves |
 | pixel_tile_bist | rtl/ | March C- controller, test multiplexer |
 | pixel_tile model | model/pixel_tile.sv | real-number model for system simulation |
 
-The drawn array is 80.64 x 64.32 um with a pixel pitch of 5.04 x 4.02 um.
+## Macro
+
+The tile is a hard macro of 88.92 x 127.03 um (11,296 um2), origin at its lower left corner. The array sits at x = 10.72 to 82.72 um and y = 23.19 to 95.19 um, with the row decoder on its left, one Hold stage a row on its right, the column circuits above it and the sense amplifiers below it. Every leaf is drawn by its own script (layout/*.py) and abuts its neighbours on the tracks of layout/primitives.py, and layout/pixel_tile.py adds only the pins and their short straps. `make layout` writes build/gds/pixel_tile.gds and the LEF abstract build/lef/pixel_tile.lef.
+
+| Leaf | Script | Size (um) | Copies |
+|---|---|---|---|
+| pixel_array | layout/pixel_array.py | 72.00 x 72.00, plates 4.5 x 4.5 um | 1 |
+| row_decoder | layout/row_decoder.py | 10.72 x 72.00 | 1 |
+| hold_stage | layout/hold_stage.py | 6.20 x 4.50 | 16, one a row, chained by abutment |
+| col_io, col_io_gap | layout/col_io.py | 4.05 x 31.84, gap 1.80 x 31.84 | 16 and 4 |
+| sense_amp, sense_amp_gap | layout/sense_amp.py | 4.05 x 23.19, gap 1.80 x 23.19 | 16 and 4 |
+
+The pixel cell is 4.05 x 4.5 um, and every fourth column shares a 1.8 um strip with the quad's Hold PMOS and taps, so the plates repeat on a square 4.5 um pitch with a 0.3 um gap (87.1 % fill factor, 1,198 F2 a pixel). A vss Metal3 shield runs between the bit lines of neighbouring columns.
+
+Pin placement, in macro coordinates (um). Every edge pin is a 0.2 um wide track, 0.5 um deep in the LEF.
+
+| Pin | Edge | Metal | Position |
+|---|---|---|---|
+| a0, a1, a2, a3, wl_en | left | Metal2 | y = 26.34, 30.84, 53.34, 57.84, 62.34 |
+| we, pre_n | left | Metal2 | y = 120.85, 123.45 |
+| sae | left | Metal2 | y = 0.86 |
+| d<c> | top | Metal3 | x = 13.43, 17.48, 23.33, 27.38 for c = 0 to 3, and 18 um further for each quad |
+| q<c> | bottom | Metal3 | 1.505 um left of d<c> (q0 at x = 11.925) |
+| hold | bottom | Metal3 | x = 87.02 |
+| vdd | top and bottom | Metal3 | x = 20.27, 38.27, 56.27, 74.27 |
+| vss | top and bottom | Metal3 | x = 19.02, 37.02, 55.02, 73.02 |
+| e<r>_<c> | inside | Metal5 | plate from x = 10.87 + 4.5 c, y = 23.34 + 4.5 r, 4.2 x 4.2 um |
+
+The LEF gives the size, each pin on its metal and the plates as Metal5 pins, and an obstruction over all other metal from Metal1 to Metal5, with a 0.3 um notch around each edge pin so that a router can reach it. signoff/macro.toml checks the LEF against the layout.
+
+![The macro, layers up to Metal3](pixel_tile.png)
 
 ![Drawn array](pixel_array.png)
 
