@@ -2,46 +2,61 @@
 
 PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, on IHP SG13G2 with sg13_lv devices and one 1.2 V core supply. Each pixel is a 9T cell, a 6T latch with a Hold-gated NOR electrode driver whose Hold PMOS is shared by four cells, driving a 5 fF liquid-crystal load. The hybrid control scheme of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" (section II-A) swaps the common electrode between VITO and VDD - VITO on the inverted sub-frame, so the pixel only swings 0 to VDD.
 
+The tile is a hard macro of 88.92 x 127.03 um with a LEF abstract. Every block is drawn from the PDK's parameterised cells by a short KLayout script, the electrode plates sit on a square 4.5 um pitch, and the leaves abut with no wiring between them.
+
 ```
-                 pre_n  we  d[15:0]             sae  q[15:0]
-              +---------------------------------------------+
-              |  col_io x16 (precharge, equaliser, write)    |
-   a[3:0] --> +------------+--------------------+-----------+
-   wl_en  --> | row_decoder| pixel_array        | hold_chain| <-- hold
-              |            | 16 rows x 4 quads  | row 0 first|
-              +------------+--------------------+-----------+
-              |  sense_amp x16 (latch type, output latch)    |
-              +---------------------------------------------+
-                   e<r>_<c>: 256 electrodes, each 5 fF to VCOM
+              pre_n  we  d[15:0]  vdd vss          (top edge)
+            +------------------------------------------+
+            | col_io x16, one a column, 31.84 um        |
+  a[3:0] -> +-----------+------------------+-----------+
+  wl_en  -> | row_decoder| pixel_array      | hold_stage|
+            | 10.72 um   | 16 x 16 plates   | x16, one  |
+            | one driver | 4.5 um square    | a row,    |
+            | a row      | 72 x 72 um       | 6.2 um    |
+            +-----------+------------------+-----------+
+            | sense_amp x16, one a column, 23.19 um     |
+            +------------------------------------------+
+              sae  q[15:0]  vdd vss  hold      (bottom edge)
+              e<r>_<c>: 256 Metal5 plates, each 5 fF to VCOM
 ```
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the cycle table, the operating conditions, the figures at every corner and the usage rules. The worst figure of each row below comes from one `signoff run signoff/tile.toml` (`make signoff`), in which every tile bench runs the drawn array extracted with capacitance only under the schematic periphery.
+The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement, the cycle table, the operating conditions, the figures at every corner and the usage rules. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit e45c1d3, which runs `signoff run` on each configuration in signoff/. In the tile rows every leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile").
 
 | Row | Worst figure | Limit | Source |
 |---|---|---|---|
-| function_typical, function_corners, write_read_50mhz | 0 errors at all five corners | 0 | extracted array |
-| frame_energy | 41.77 pJ (tt) | 60 pJ | extracted array |
-| hold_delay | 6.66 ns (ss) | 10 ns | extracted array |
-| hold_peak_ratio | 25.8 % (tt) | 35 % | extracted array |
-| standby_current | 0.749 uA (ff, 85 C) | 1 uA | extracted array |
-| write_margin, read_snm | 326.6 mV, 133.6 mV (100 samples) | 120 mV, 80 mV | schematic pixel9t |
-| write_margin_1v0 (stretch) | 279.6 mV | 120 mV | schematic pixel9t |
-| model_hold_agreement | 1.53 % (sf) | 15 % | model against extracted array |
-| model_mean_vlc (stretch) | 0.339 mV (ff) | 5 mV | model |
-| bist_bench, bist_reset, bist_route | 0, 0, 0 | 0 | logic in Icarus, routed logic |
-| bist_setup_slack, bist_hold_slack | 1.677 ns, 0.085 ns | 0 ns | routed logic |
-| march_on_transistors (our own) | 0 errors (tt, ss) | 0 | logic in d_cosim, extracted array |
+| function_typical, function_corners, write_read_50mhz | FILL | 0 | extracted tile |
+| frame_energy (unmet, listed in signoff/pending) | FILL | 60 pJ | extracted tile |
+| hold_delay | FILL | 10 ns | extracted tile |
+| hold_peak_ratio | FILL | 35 % | extracted tile |
+| standby_current | FILL | 1 uA | extracted tile |
+| write_margin, read_snm | FILL | 120 mV, 80 mV | schematic pixel9t |
+| write_margin_1v0 (stretch) | FILL | 120 mV | schematic pixel9t |
+| model_hold_agreement | FILL | 15 % | model against the extracted tile |
+| model_mean_vlc (stretch) | FILL | 5 mV | model |
+| bist_bench, bist_reset, bist_route | FILL | 0 | logic in Icarus, routed logic |
+| bist_setup_slack, bist_hold_slack | FILL | 0 ns | routed logic |
+| march_on_transistors (our own) | FILL | 0 | logic in d_cosim, extracted tile |
 
-signoff/array.toml judges the array alone: DRC and LVS clean, and our own row on row 15's electrode (1.51 ns at ss against 2.5 ns). Four planted faults are listed in the configurations and each must fail its row: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the layout (LVS) and a down element of the March controller running up (bist_bench). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the failures met on the way, the crossings and the run times.
+Three more configurations judge the drawn blocks, each with rows of our own:
+
+| Configuration | Checks and rows | Worst figure | Limit |
+|---|---|---|---|
+| signoff/array.toml | DRC, LVS, row15_electrode_t90, array_read_1v0 (ss, 1.0 V, 0 C), bitline_coupling | FILL | 2.5 ns, 0 errors, 10 % |
+| signoff/periphery.toml | DRC and LVS of every leaf, hold_stage_delay, decoder_wl_delay, decoder_other_wl, col_io_write, col_io_precharge, sense_amp_split (100 samples, 1.08 V, 0 and 85 C) | FILL | 0.35 ns, 1.5 ns, 0, 2.5 ns, 4 ns, 0 errors |
+| signoff/macro.toml | DRC, LVS of the whole macro against ip/pixel_tile.sp, LEF, macro_errors | FILL | 0 errors |
+
+FILL_VERDICTS
+
+Five planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), and a down element of the March controller running up (bist_bench). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
 
 The model and the self-test logic run in Icarus Verilog, which has every real-number feature the model uses, so Verilator is not needed.
 
 ## Commands
 
-    make frame    # the frame pair at tt, printing its figures
-    make layout   # the array GDS from layout/pixel_array.py, in build/gds
+    make frame    # the frame pair at tt on the drawn tile, printing its figures
+    make layout   # every leaf's GDS, the macro's GDS and its LEF, in build/gds and build/lef
     make test     # the project's tests and signoff run on every configuration in signoff/
     make crossings  # hold, col_io, standby and margins at the three crossing cases, outside CI
     make cosim    # the self-test logic compiled for the d_cosim bench
