@@ -848,3 +848,25 @@ fs      80.42       8.91                 0, 0                        about 13 mi
 The four corners other than tt ran together (51 min 57 s of CPU for the four). The same bench gave 48.28 pJ at tt with the square-pitch array extracted under the schematic periphery, and 90.09 pJ with the first drawn col_io, before its drivers were widened for the write at ss. The function is intact at every corner, and the CPU time stays within the 18 minutes a corner of the macro's budget.
 
 Cause: the drawn col_io repeats the column control in every column, in a cell 4.05 um wide and 32 um tall. Its six control nets that swing in every write (pre_b, pre_t, pch_gb, pch_g, wen_b, wen) carry 42.5 fF of wiring and its data path about 21 fF, so a column draws 92.4 fC in a write pulse at tt against 27.1 fC on its schematic, about 40 pJ more over the frame pair's 32 writes. We estimated a control generator shared by the 16 columns over today's column layout from the extracted capacitances of each net: its per-column risers and data path alone keep the frame near 70 pJ, so sharing the control is not enough without a shorter column. The fix is a compact col_io with local Metal1 wiring together with the shared generator. It is not made in this change, and signoff/pending lists the row with this figure.
+
+Model leakage fit at ss and sf
+------------------------------
+In the clean-clone CI run of e45c1d3 the model bench did not finish at ss and sf within its time-out (4 minutes, tripled three times by signoff), so model_hold_agreement and model_mean_vlc gave no figure there and the hold_rows_reversed fault could not be judged. The bench's leakage deck, 200 us of the extracted square-pitch array with every electrode held at its rail, is the part that stalls. Run by hand at ss, it took 141 accepted and 36 rejected time points and 84 s for its first 10 us (6,637 Newton iterations, about 47 a point), while at tt the whole 200 us took 78 points and 2.7 s. A looser reltol (1e-3) cut the first 10 us only to 95 points and 47 s. The cause is not found yet. Both rows and the fault are listed in signoff/pending. At tt, ff and fs the agreement is 0.62, 0.91 and 0.85 %.
+
+CI run time with the drawn tile
+-------------------------------
+`bash .ci/run` on a clean clone of e45c1d3 took 31 min 23 s of wall time and 7,778 s of user CPU plus 84 s of system CPU (2.18 CPU-hours) on 8 cores, within the macro's budget of 3 CPU-hours and 40 minutes. ngspice time of the main benches in that run, each with others sharing the machine:
+
+====================  ==========================================
+Bench                 ngspice time
+====================  ==========================================
+frame                 12 min 39 s (tt), 11 min 32 s to 12 min 16 s elsewhere
+march_cosim           4 min 58 s (tt), 4 min 41 s (ss)
+model                 77 s (tt), 75 s (ff), 80 s (fs); not finished at ss and sf
+standby (ff)          2 min 43 s
+peak (tt)             1 min 32 s
+hold                  36 to 45 s a corner
+macro                 127 s of the macro configuration's spec check for tt, ss and ff
+====================  ==========================================
+
+The two model runs that never finished held two cores for about 12 minutes each.

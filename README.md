@@ -22,32 +22,32 @@ The tile is a hard macro of 88.92 x 127.03 um with a LEF abstract. Every block i
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement, the cycle table, the operating conditions, the figures at every corner and the usage rules. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit e45c1d3, which runs `signoff run` on each configuration in signoff/. In the tile rows every leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile").
+The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement, the cycle table, the operating conditions, the figures at every corner and the usage rules. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit e45c1d3, which runs `signoff run` on each configuration in signoff/. The commits after it change only signoff/pending and the documents. In the tile rows every leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile").
 
 | Row | Worst figure | Limit | Source |
 |---|---|---|---|
-| function_typical, function_corners, write_read_50mhz | FILL | 0 | extracted tile |
-| frame_energy (unmet, listed in signoff/pending) | FILL | 60 pJ | extracted tile |
-| hold_delay | FILL | 10 ns | extracted tile |
-| hold_peak_ratio | FILL | 35 % | extracted tile |
-| standby_current | FILL | 1 uA | extracted tile |
-| write_margin, read_snm | FILL | 120 mV, 80 mV | schematic pixel9t |
-| write_margin_1v0 (stretch) | FILL | 120 mV | schematic pixel9t |
-| model_hold_agreement | FILL | 15 % | model against the extracted tile |
-| model_mean_vlc (stretch) | FILL | 5 mV | model |
-| bist_bench, bist_reset, bist_route | FILL | 0 | logic in Icarus, routed logic |
-| bist_setup_slack, bist_hold_slack | FILL | 0 ns | routed logic |
-| march_on_transistors (our own) | FILL | 0 | logic in d_cosim, extracted tile |
+| function_typical, function_corners, write_read_50mhz | 0 errors at all five corners | 0 | extracted tile |
+| frame_energy (unmet, listed in signoff/pending) | 99.62 pJ (tt) | 60 pJ | extracted tile |
+| hold_delay | 6.65 ns (ss) | 10 ns | extracted tile |
+| hold_peak_ratio | 24.5 % (tt) | 35 % | extracted tile |
+| standby_current | 0.764 uA (ff, 85 C) | 1 uA | extracted tile |
+| write_margin, read_snm | 326.4 mV, 133.6 mV (100 samples) | 120 mV, 80 mV | schematic pixel9t |
+| write_margin_1v0 (stretch) | 278.4 mV | 120 mV | schematic pixel9t |
+| model_hold_agreement (ss and sf listed in signoff/pending) | 0.91 % (ff); no figure at ss and sf | 15 % | model against the extracted tile |
+| model_mean_vlc (stretch) | 0.339 mV (ff); no figure at ss and sf | 5 mV | model |
+| bist_bench, bist_reset, bist_route | 0, 0, 0 | 0 | logic in Icarus, routed logic |
+| bist_setup_slack, bist_hold_slack | 1.677 ns, 0.085 ns | 0 ns | routed logic |
+| march_on_transistors (our own) | 0 errors (tt, ss) | 0 | logic in d_cosim, extracted tile |
 
 Three more configurations judge the drawn blocks, each with rows of our own:
 
 | Configuration | Checks and rows | Worst figure | Limit |
 |---|---|---|---|
-| signoff/array.toml | DRC, LVS, row15_electrode_t90, array_read_1v0 (ss, 1.0 V, 0 C), bitline_coupling | FILL | 2.5 ns, 0 errors, 10 % |
-| signoff/periphery.toml | DRC and LVS of every leaf, hold_stage_delay, decoder_wl_delay, decoder_other_wl, col_io_write, col_io_precharge, sense_amp_split (100 samples, 1.08 V, 0 and 85 C) | FILL | 0.35 ns, 1.5 ns, 0, 2.5 ns, 4 ns, 0 errors |
-| signoff/macro.toml | DRC, LVS of the whole macro against ip/pixel_tile.sp, LEF, macro_errors | FILL | 0 errors |
+| signoff/array.toml | DRC, LVS, row15_electrode_t90, array_read_1v0 (ss, 1.0 V, 0 C), bitline_coupling | 1.404 ns (ss), 0 errors, 4.15 % | 2.5 ns, 0 errors, 10 % |
+| signoff/periphery.toml | DRC and LVS of every leaf, hold_stage_delay, decoder_wl_delay, decoder_other_wl, col_io_write, col_io_precharge, sense_amp_split (100 samples, 1.08 V, 0 and 85 C) | 0.336 ns, 1.367 ns, 0, 2.278 ns, 3.157 ns, 0 errors (each worst at ss) | 0.35 ns, 1.5 ns, 0, 2.5 ns, 4 ns, 0 errors |
+| signoff/macro.toml | DRC, LVS of the whole macro against ip/pixel_tile.sp, LEF, macro_errors | 0 errors at tt, ss and ff | 0 errors |
 
-FILL_VERDICTS
+In that run signoff/array.toml, signoff/macro.toml and signoff/periphery.toml ended SIGNOFF PASS. signoff/tile.toml failed on frame_energy, on model_hold_agreement, whose model bench did not finish its leakage fit at ss and sf, and on the hold_rows_reversed fault, which needs that row. All three are now listed in signoff/pending, so the tile stands OPEN and is not signed off.
 
 Five planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), and a down element of the March controller running up (bist_bench). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
 

@@ -2,7 +2,9 @@
 
 PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, built from sg13_lv devices on IHP SG13G2 and run from one core supply. Each pixel stores one bit in a 6T latch and drives its electrode rail to rail through a NOR driver gated by its row's Hold line. The common electrode (VCOM) swaps between vito and VDD - vito on the inverted sub-frame, as in the hybrid control scheme of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" (section II-A), so the pixel only swings 0 to VDD while the liquid crystal sees the same magnitude with both signs. A March C- self-test controller, started by one tester pin, reads the array back through the sense amplifiers.
 
-The figures below come from one `signoff run signoff/tile.toml` (`make signoff`) on this design, in which every tile bench runs the drawn array extracted with capacitance only under the schematic periphery, unless a line says otherwise. Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every row whose deck holds any block that is not drawn, even where the array in that deck is extracted, so it says "schematic" for every tile row while the periphery is schematic. The tables here name the source of each figure in full.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit e45c1d3, which runs `signoff run` on every configuration in signoff/. In every tile bench each leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile"). Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every tile row, because every tile deck also holds the PDK's pin buffers (sg13g2_buf_2), which are simulated from their SPICE netlist. The tables here name the source of each figure in full.
+
+Two rows of the specification are open on the drawn tile. The frame energy is 99.62 pJ at tt against 60 pJ, and the model bench did not finish its leakage fit at ss and sf, so model_hold_agreement has no figure there. signoff/pending lists both with their reasons.
 
 ## Block diagram
 
@@ -116,14 +118,14 @@ A read must sample q at least 1 ns after the sae rise and q holds until the next
 
 The hold chain delays each row's Hold after the one above it, which spreads the supply current of the electrodes over the chain.
 
-| Path (extracted array, schematic periphery) | tt | ss | ff | sf | fs |
+| Path (extracted tile) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| hold pin to row 0 holdb, ns | 0.24 | 0.37 | 0.18 | 0.31 | 0.28 |
-| each further row, ns | 0.189 | 0.331 | 0.149 | 0.223 | 0.227 |
-| row 15 holdb to its slowest electrode at 0.9 VDD, ns | 0.86 | 1.33 | 0.65 | 0.93 | 1.11 |
-| hold pin to row 15 electrode at 0.9 VDD, ns (hold_delay) | 3.93 | 6.66 | 3.06 | 4.58 | 4.79 |
+| hold pin to row 0 holdb, ns | 0.24 | 0.38 | 0.18 | 0.31 | 0.29 |
+| each further row, ns | 0.194 | 0.334 | 0.149 | 0.235 | 0.244 |
+| row 15 holdb to its slowest electrode at 0.9 VDD, ns | 0.82 | 1.26 | 0.61 | 0.88 | 1.06 |
+| hold pin to row 15 electrode at 0.9 VDD, ns (hold_delay) | 3.97 | 6.65 | 3.02 | 4.72 | 5.02 |
 
-These come from the hold bench of the run above, with every pixel holding a one. The word line follows wl_en by 0.58 ns at tt, 0.94 ns at ss and 0.43 ns at ff, from an earlier decoder bench run on the schematic array (design notes, "Decoder bench run time"). The plots below are the hold and peak benches at tt. With every stage fed from the hold pin the supply current peaks at 3.59 mA, and the chain spreads it to 0.92 mA (25.8 %).
+These come from the hold bench of the run above, with every pixel holding a one. The word line follows wl_en by at most 1.367 ns at ss and 0.635 ns at ff on the drawn decoder and array (decoder_wl_delay in signoff/periphery.toml, same run). The plots below are the hold and peak benches at tt. With every stage fed from the hold pin the supply current peaks at 3.61 mA, and the chain spreads it to 0.89 mA (24.5 %). The two plots were drawn from an earlier run on the first array with the schematic periphery.
 
 ![Hold edge across the rows](hold_edge.png)
 
@@ -146,57 +148,59 @@ Worst value of each row over its corners. The margins rows are judged on one pix
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
-| function_typical, function_corners (frame errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted array |
-| write_read_50mhz (read errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted array |
-| frame_energy | at most 60 pJ | 41.77 pJ | | | | | extracted array |
-| hold_delay | at most 10 ns | 3.93 ns | 6.66 ns | 3.06 ns | 4.58 ns | 4.79 ns | extracted array |
-| hold_peak_ratio | at most 35 % | 25.8 % | | | | | extracted array |
-| standby_current (85 C) | at most 1 uA | | | 0.749 uA | | | extracted array |
-| write_margin, worst of 100 samples | at least 120 mV | 326.6 mV | | | | | schematic pixel9t |
+| function_typical, function_corners (frame errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile |
+| write_read_50mhz (read errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile |
+| frame_energy (open) | at most 60 pJ | 99.62 pJ | | | | | extracted tile |
+| hold_delay | at most 10 ns | 3.97 ns | 6.65 ns | 3.02 ns | 4.72 ns | 5.02 ns | extracted tile |
+| hold_peak_ratio | at most 35 % | 24.5 % | | | | | extracted tile |
+| standby_current (85 C) | at most 1 uA | | | 0.764 uA | | | extracted tile |
+| write_margin, worst of 100 samples | at least 120 mV | 326.4 mV | | | | | schematic pixel9t |
 | read_snm, worst of 100 samples | at least 80 mV | 133.6 mV | | | | | schematic pixel9t |
-| write_margin_1v0 (stretch) | at least 120 mV | 279.6 mV | | | | | schematic pixel9t |
-| model_hold_agreement | at most 15 % | 0.98 % | 0.66 % | 1.19 % | 1.53 % | 1.06 % | model against extracted array |
-| model_mean_vlc (stretch) | at most 5 mV | 0.300 mV | 0.270 mV | 0.339 mV | 0.270 mV | 0.270 mV | model |
-| march_on_transistors (our own row) | 0 errors | 0 | 0 | | | | logic in d_cosim, extracted array |
+| write_margin_1v0 (stretch) | at least 120 mV | 278.4 mV | | | | | schematic pixel9t |
+| model_hold_agreement (open at ss and sf) | at most 15 % | 0.62 % | no figure | 0.91 % | no figure | 0.85 % | model against extracted tile |
+| model_mean_vlc (stretch) | at most 5 mV | 0.300 mV | no figure | 0.339 mV | no figure | 0.270 mV | model |
+| march_on_transistors (our own row) | 0 errors | 0 | 0 | | | | logic in d_cosim, extracted tile |
 | bist_bench (failed checks) | 0 | 0 | | | | | logic and model in Icarus |
 | bist_reset (unknown outputs) | 0 | 0 | | | | | logic in Icarus |
 | bist_route (violations) | 0 | 0 | | | | | routed logic |
 | bist_setup_slack | at least 0 ns | 1.677 ns | | | | | routed logic, slow and fast Liberty |
 | bist_hold_slack | at least 0 ns | 0.085 ns | | | | | routed logic, slow and fast Liberty |
 
-The frame energy is 33.2 pJ at ss, 55.2 pJ at ff, 33.6 pJ at sf and 33.5 pJ at fs in the same run, and the driver supply of the benches adds 7.05 pJ at tt. During the VCOM ramps every electrode stayed between -0.85 and +1.58 mV at every corner. The array alone (signoff/array.toml) is clean in DRC and LVS, and its row 15 electrode reaches 0.9 VDD 0.94 ns (tt), 1.51 ns (ss) and 0.70 ns (ff) after its holdb edge.
+The frame energy is 80.35 pJ at ss, 125.94 pJ at ff, 80.46 pJ at sf and 80.42 pJ at fs in the same run, and the driver supply of the benches adds 11.04 pJ at tt. The drawn column circuits account for about 40 pJ of the figure at tt (design notes, "Frame energy of the drawn tile"). The drawn blocks are judged alone in signoff/array.toml (row 15's electrode 0.89, 1.40 and 0.68 ns after its holdb edge at tt, ss and ff, 0 read errors at ss, 1.0 V, 0 C, and 4.15 % worst bit-line coupling between columns), in signoff/periphery.toml (every leaf clean in DRC and LVS and its own row met at tt, ss and ff) and in signoff/macro.toml (the macro clean in DRC and LVS, its LEF checked, and rows 0 and 15 written and read back with 0 errors at tt, ss and ff), all three SIGNOFF PASS in the same run.
+
+The margins plot below was drawn from an earlier run of the same pixel schematic with 1 mV sweep steps.
 
 ![Cell margins over the mismatch samples](margins.png)
 
 ## Standby and energy
 
-Standby current is the average VDD current with clocks stopped and pins at rest, after the bit lines settle, in each of the four states. The ff figures come from the standby bench of the run above and the tt figures from `signoff sim signoff/tile.toml standby --corner tt` on the same design, both on the extracted array.
+Standby current is the average VDD current with clocks stopped and pins at rest, after the bit lines settle, in each of the four states. The ff figures come from the standby bench of the run above and the tt figures from `signoff sim signoff/tile.toml standby --corner tt` on the same design, both on the extracted tile.
 
 | State | ff, 1.32 V, 85 C | tt, 1.2 V, 25 C |
 |---|---|---|
-| all ones, Hold low | 0.613 uA | 9.2 nA |
-| all ones, Hold high | 0.749 uA | 11.8 nA |
-| all zeros, Hold low | 0.497 uA | 8.3 nA |
-| all zeros, Hold high | 0.558 uA | 9.8 nA |
+| all ones, Hold low | 0.631 uA | 9.2 nA |
+| all ones, Hold high | 0.764 uA | 11.8 nA |
+| all zeros, Hold low | 0.516 uA | 8.3 nA |
+| all zeros, Hold high | 0.575 uA | 9.8 nA |
 
-A frame pair with 1 us displays takes 41.77 pJ from VDD at tt, read cycles excluded. A longer display adds VDD x I_standby for its time, 14.2 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 70 pJ at tt. At ff and 85 C the same term is about 1 nJ per ms of display.
+A frame pair with 1 us displays takes 99.62 pJ from VDD at tt on the drawn tile, read cycles excluded, against the 60 pJ of the specification. A longer display adds VDD x I_standby for its time, 14.2 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 70 pJ at tt. At ff and 85 C the same term is about 1 nJ per ms of display.
 
 ## Real-number model
 
 The model (model/pixel_tile.sv) has the tile's digital pins and one real voltage for each electrode, index 16 x row + column, and runs in Icarus Verilog 13 (`iverilog -g2012`). Every latch powers up unknown. It writes and reads rows on the cycle table above, delays row r's Hold by T_FIRST_NS + r x T_STAGE_NS, moves each electrode exponentially with TAU_EL_NS towards its level, and holds it one driver resistance away from its rail by the leakage current. Pin timing off the table gives unknown data.
 
-The model bench fits the parameters at each corner from block simulations of the extracted array (a hold_stage pair loaded by pixel rows, the quads with their liquid-crystal loads, and the leakage of the standby states) and compares the model's last-row Hold delay with the whole extracted tile at the same corner. From the run above:
+The model bench fits the parameters at each corner from block simulations of the drawn leaves, extracted (a hold_stage pair loaded by pixel rows, the quads with their liquid-crystal loads, and the leakage of the standby states), and compares the model's last-row Hold delay with the whole extracted tile at the same corner. From the run above:
 
 | Parameter | Unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| T_FIRST_NS | ns | 0.237 | 0.367 | 0.184 | 0.306 | 0.282 |
-| T_STAGE_NS | ns | 0.187 | 0.329 | 0.147 | 0.219 | 0.224 |
-| TAU_EL_NS | ns | 0.365 | 0.569 | 0.273 | 0.397 | 0.477 |
-| model, hold pin to row 15 at 0.9 VDD | ns | 3.887 | 6.619 | 3.026 | 4.507 | 4.743 |
-| extracted tile, the same | ns | 3.926 | 6.663 | 3.062 | 4.577 | 4.794 |
-| agreement | % | 0.98 | 0.66 | 1.19 | 1.53 | 1.06 |
+| T_FIRST_NS | ns | 0.239 | no figure | 0.182 | no figure | 0.288 |
+| T_STAGE_NS | ns | 0.193 | no figure | 0.148 | no figure | 0.242 |
+| TAU_EL_NS | ns | 0.348 | no figure | 0.260 | no figure | 0.454 |
+| model, hold pin to row 15 at 0.9 VDD | ns | 3.946 | no figure | 2.996 | no figure | 4.973 |
+| extracted tile, the same | ns | 3.971 | 6.650 | 3.023 | 4.716 | 5.016 |
+| agreement | % | 0.62 | no figure | 0.91 | no figure | 0.85 |
 
-The module's parameter defaults are the tt fit. The droop of an electrode is under 21 uV at every corner. The plot below is the model's frame pair with 1 ms displays at tt. Over such a pair every pixel's mean liquid-crystal voltage is 0.27 to 0.34 mV across the corners, all of it from the blanked intervals and the VCOM ramps.
+At ss and sf the bench's leakage fit on the square-pitch array did not finish within its time-out, so those corners give no model figure. The tile figures there come from the hold bench. The module's parameter defaults are still the tt fit of the first array. The droop of an electrode is under 21 uV at every corner of the first array's fits. The plot below is the model's frame pair with 1 ms displays at tt, drawn from an earlier run. Over such a pair every pixel's mean liquid-crystal voltage is 0.27 to 0.34 mV at tt, ff and fs, all of it from the blanked intervals and the VCOM ramps.
 
 ![Electrode and VCOM over a frame pair with 1 ms displays](model_frame.png)
 
@@ -204,7 +208,7 @@ The module's parameter defaults are the tt fit. The droop of an electrode is und
 
 The March C- controller (rtl/march_c_bist.sv) runs ⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0) on the 16 words, first with a solid background and then with a checkerboard (0x5555 on even rows, 0xAAAA on odd rows). It is clocked at 200 MHz and makes the cycle table above with four clocks a cycle, every tile pin from a flip-flop. A rising edge on bist_start after reset starts it, through a two-flop synchroniser. It compares q 5 ns after each sae rise against the expected word, and an unknown q counts as a miss. A whole test takes 1,288 clocks (6.44 us) from the start pin edge to bist_done, with Hold held low.
 
-Its bench around the model flags every injected stuck-at, transition, coupling and address-decoder fault, 25 of 25, and checks the controller's sequence against its own March C- reference. One run of the first two elements over rows 0 to 3, driven by the controller itself through ngspice d_cosim, writes, reads and rewrites the extracted tile without error at tt and ss, with sae rising 5.03 ns after wl_en at the tile pins. The logic routes in the stock OpenROAD flow with no violation, with 1.677 ns of setup slack and 0.085 ns of hold slack at the slow and fast corners with a 5 % derate.
+Its bench around the model flags every injected stuck-at, transition, coupling and address-decoder fault, 25 of 25, and checks the controller's sequence against its own March C- reference. One run of the first two elements over rows 0 to 3, driven by the controller itself through ngspice d_cosim, writes, reads and rewrites the extracted tile without error at tt and ss, and the bench's pin-timing check counts no error there. The logic routes in the stock OpenROAD flow with no violation, with 1.677 ns of setup slack and 0.085 ns of hold slack at the slow and fast corners with a 5 % derate.
 
 ## Usage rules
 
