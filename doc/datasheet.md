@@ -178,12 +178,12 @@ Standby current is the average VDD current with clocks stopped and pins at rest,
 
 | State | ff, 1.32 V, 85 C | tt, 1.2 V, 25 C |
 |---|---|---|
-| all ones, Hold low | 0.631 uA | 9.2 nA |
-| all ones, Hold high | 0.764 uA | 11.8 nA |
-| all zeros, Hold low | 0.516 uA | 8.3 nA |
-| all zeros, Hold high | 0.575 uA | 9.8 nA |
+| all ones, Hold low | 0.631 uA | 9.6 nA |
+| all ones, Hold high | 0.764 uA | 12.1 nA |
+| all zeros, Hold low | 0.516 uA | 8.6 nA |
+| all zeros, Hold high | 0.575 uA | 10.1 nA |
 
-A frame pair with 1 us displays takes 99.62 pJ from VDD at tt on the drawn tile, read cycles excluded, against the 60 pJ of the specification. A longer display adds VDD x I_standby for its time, 14.2 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 70 pJ at tt. At ff and 85 C the same term is about 1 nJ per ms of display.
+A frame pair with 1 us displays takes 99.62 pJ from VDD at tt on the drawn tile, read cycles excluded, against the 60 pJ of the specification. A longer display adds VDD x I_standby for its time, 14.6 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 129 pJ at tt on the drawn tile. At ff and 85 C the same term is about 1 nJ per ms of display.
 
 ## Real-number model
 
