@@ -806,8 +806,8 @@ Failures met while drawing
 
 Open
 ~~~~
-- A row of 16 copies and 4 fillers is DRC clean except Metal3 spacing at the right side of each strip: STRIP_VDD_X = 1.50 ends the strip's vdd track at 1.60 um, 0.20 um from the shield at SHIELD_X = 0.10 of the column beyond (M3.b wants 0.21 um). This comes from the floorplan numbers and shows over the shield's length in both rows (1 um in col_io, 3.3 um in sense_amp).
-- make layout builds only the array, so signoff/periphery.toml needs build/gds/col_io.gds and build/gds/sense_amp.gds from the two scripts.
+- A row of 16 copies and 4 fillers was DRC clean except Metal3 spacing at the right side of each strip: STRIP_VDD_X = 1.50 ended the strip's vdd track at 1.60 um, 0.20 um from the shield at SHIELD_X = 0.10 of the column beyond (M3.b wants 0.21 um). The floorplan now puts that track at 1.45 um (section Tile macro), and the macro is DRC clean.
+- make layout built only the array. It now draws every leaf, the macro and its LEF.
 Margins sweep step
 ------------------
 The margins bench swept its bit lines and butterfly diagonals in 1 mV steps, about 9,000 DC points a sample and 1.8 s of CPU a run, and CI runs it about 600 times (the three margins rows and the wide_pull_up fault). With 4 mV steps a run takes about 0.66 s. The nominal figures at tt moved by at most 1.8 mV in write margin and 0.01 mV in read SNM (``signoff sim signoff/tile.toml margins --corner tt --samples 0 --at vdd=1.08,1.0 --at temp=0,85``, schematic, both steps), because the write level is interpolated at the crossing of q and qb. The 100-sample rows at tt, 1.08 V, 0 and 85 C gave 326.4 mV worst write margin and 133.6 mV worst read SNM (``signoff sim signoff/tile.toml margins --corner tt --at vdd=1.08 --at temp=0,85 -j 2``, 2 min 12 s of CPU for 200 runs), against 326.6 mV and 133.6 mV with 1 mV steps.
