@@ -140,5 +140,4 @@ if __name__ == "__main__":
     cell = draw(layout)
     os.makedirs("build/gds", exist_ok=True)
     layout.write("build/gds/hold_stage.gds")
-    size = cell.dbbox()
     print("hold_stage %.2f x %.2f um (rails stick out %.2f um)" % (WIDTH, PITCH, RAIL / 2))
