@@ -14,7 +14,7 @@ STAGE_ROWS = 3  # a pair of hold stages and the third stage that loads the secon
 QUAD_ROW = 1  # electrodes timed and probed on the second stage's row
 PROBE_AMPS = 1e-6  # test current of the driver resistance probe
 LEAK_STATE_ROWS = 8  # rows 0 to 7 driven high, rows 8 to 15 blanked
-LEAK_WINDOWS = (("150u", "175u"), ("175u", "200u"))
+LEAK_WINDOWS = (("12u", "16u"), ("16u", "19.5u"))
 LEAK_AGREEMENT = 0.05
 MODEL = ROOT / "model" / "pixel_tile.sv"
 FRAME_BENCH = ROOT / "benches" / "model" / "frame_tb.sv"
@@ -314,8 +314,9 @@ def leakage_deck(environment):
         "* AMMETERS AT THE RAILS",
         "* With the electrode exactly at its rail the driver's on device carries no current, so each",
         "* ammeter carries the leakage of the off devices alone. A blanked quad holding ones leaves",
-        "* its vh between two off PMOS, and under uic vh takes over 20 us to settle, so the",
-        "* current is read late in a long run that only leakage moves.",
+        "* its vh between two off PMOS, which takes over 20 us to settle from 0 V. The run therefore",
+        "* starts from the operating point with the latches held by .ic, not under uic, where the",
+        "* extracted array at ss and sf needed about 47 Newton iterations a time point.",
     ]
     for row in range(ROWS):
         rail = "vpwr" if row < LEAK_STATE_ROWS else "0"
@@ -328,10 +329,10 @@ def leakage_deck(environment):
         ".control",
         "save v(vpwr) " + " ".join(f"ve{row}_{column}#branch" for row in range(ROWS) for column in range(COLUMNS)),
         latch_saves("xarray.", range(ROWS)),
-        "tran 10n 200u 0 5u uic",
+        "tran 10n 20u 0 1u",
         "let supply = 0",
-        "meas tran supply find v(vpwr) at=199u",
-        latch_check("xarray.", range(ROWS), "199u"),
+        "meas tran supply find v(vpwr) at=19u",
+        latch_check("xarray.", range(ROWS), "19u"),
         "foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
         "  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
     ]

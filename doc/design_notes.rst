@@ -851,7 +851,18 @@ Cause: the drawn col_io repeats the column control in every column, in a cell 4.
 
 Model leakage fit at ss and sf
 ------------------------------
-In the clean-clone CI run of e45c1d3 the model bench did not finish at ss and sf within its time-out (4 minutes, tripled three times by signoff), so model_hold_agreement and model_mean_vlc gave no figure there and the hold_rows_reversed fault could not be judged. The bench's leakage deck, 200 us of the extracted square-pitch array with every electrode held at its rail, is the part that stalls. Run by hand at ss, it took 141 accepted and 36 rejected time points and 84 s for its first 10 us (6,637 Newton iterations, about 47 a point), while at tt the whole 200 us took 78 points and 2.7 s. A looser reltol (1e-3) cut the first 10 us only to 95 points and 47 s. The cause is not found yet. Both rows and the fault are listed in signoff/pending. At tt, ff and fs the agreement is 0.62, 0.91 and 0.85 %.
+In the clean-clone CI run of e45c1d3 the model bench did not finish at ss and sf within its time-out (4 minutes, tripled three times by signoff), so model_hold_agreement and model_mean_vlc gave no figure there and the hold_rows_reversed fault could not be judged. The bench's leakage deck, 200 us of the extracted square-pitch array with every electrode held at its rail, was the part that stalled. Run by hand at ss, it took 141 accepted and 36 rejected time points and 84 s for its first 10 us (6,637 Newton iterations, about 47 a point), while at tt the whole 200 us took 78 points and 2.7 s. A looser reltol (1e-3) cut the first 10 us only to 95 points and 47 s.
+
+Cause: the deck started under uic, so every node without an .ic (wells, vh, the drivers' inner nodes) began at 0 V and the whole extracted array relaxed from there, and at ss and sf the Newton iteration crawled through that relaxation. The leakage it reads is a steady state, so the deck now starts from the operating point with the latches held at their .ic values, runs 20 us, and reads its two windows at 12 to 16 us and 16 to 19.5 us. At tt this gives -10.6424 and 6.21932 pA, the same as the 200 us run under uic to six digits. At ss the leakage deck takes 0.8 s of analysis and 21 time points.
+
+``signoff sim signoff/tile.toml model --corner CORNER -j 1`` on the drawn tile then gives:
+
+======  =====================  ===============  ===========
+Corner  model_hold_agreement   model_mean_vlc   CPU
+======  =====================  ===============  ===========
+ss      0.944 %                0.2702 mV        84 s
+sf      1.122 %                0.2701 mV        91 s
+======  =====================  ===============  ===========
 
 CI run time with the drawn tile
 -------------------------------
