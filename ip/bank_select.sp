@@ -1,0 +1,195 @@
+.subckt bank_select a0 a1 a2 a3 a4 a5 wl_en pre_n we sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
++ d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 a0_bank0 a1_bank0 wl_en_bank0
++ a0_bank1 a1_bank1 wl_en_bank1 a0_bank2 a1_bank2 wl_en_bank2 a0_bank3 a1_bank3 wl_en_bank3
++ a2_banks a3_banks pre_n_upper we_upper sae_upper pre_n_lower we_lower sae_lower d_upper0
++ d_upper1 d_upper2 d_upper3 d_upper4 d_upper5 d_upper6 d_upper7 d_upper8 d_upper9 d_upper10
++ d_upper11 d_upper12 d_upper13 d_upper14 d_upper15 d_lower0 d_lower1 d_lower2 d_lower3 d_lower4
++ d_lower5 d_lower6 d_lower7 d_lower8 d_lower9 d_lower10 d_lower11 d_lower12 d_lower13 d_lower14
++ d_lower15 q_upper0 q_upper1 q_upper2 q_upper3 q_upper4 q_upper5 q_upper6 q_upper7 q_upper8
++ q_upper9 q_upper10 q_upper11 q_upper12 q_upper13 q_upper14 q_upper15 q_lower0 q_lower1 q_lower2
++ q_lower3 q_lower4 q_lower5 q_lower6 q_lower7 q_lower8 q_lower9 q_lower10 q_lower11 q_lower12
++ q_lower13 q_lower14 q_lower15 vdd vss
+
+* INPUT PAIRS
+xin_a0 a0 a0_b vdd vss bs_inv_pin
+xbuf_a0 a0_b a0_t vdd vss bs_inv_pin
+xin_a1 a1 a1_b vdd vss bs_inv_pin
+xbuf_a1 a1_b a1_t vdd vss bs_inv_pin
+xin_a2 a2 a2_b vdd vss bs_inv_pin
+xbuf_a2 a2_b a2_banks vdd vss bs_inv_long
+xin_a3 a3 a3_b vdd vss bs_inv_pin
+xbuf_a3 a3_b a3_banks vdd vss bs_inv_long
+xin_a4 a4 a4_b vdd vss bs_inv_pin
+xbuf_a4 a4_b a4_t vdd vss bs_inv_pin
+* a5 gates both strips and all 16 lower data lines, so it gets a third inverter for a5_b.
+xin_a5 a5 a5_n vdd vss bs_inv_pin
+xbuf_a5 a5_n a5_t vdd vss bs_inv_strip
+xbus_a5 a5_t a5_b vdd vss bs_inv_bus
+* pre_n and we meet their strip gates after one inverter, which make the second half of the pair.
+xin_pre pre_n pre_b vdd vss bs_inv_strip
+xin_we we we_b vdd vss bs_inv_strip
+xin_sae sae sae_b vdd vss bs_inv_strip
+xbuf_sae sae_b sae_t vdd vss bs_inv_pin
+* The gate after the first inverter is the second half of the pair on the timed wl_en path, so
+* the enable reaches a bank through two stages.
+xin_en wl_en en_b vdd vss bs_inv_enable
+
+* BANK DECODE (a5 a4)
+xdec0 a5_b a4_b dec_b0 vdd vss bs_nand2
+xdec1 a5_b a4_t dec_b1 vdd vss bs_nand2
+xdec2 a5_t a4_b dec_b2 vdd vss bs_nand2
+xdec3 a5_t a4_t dec_b3 vdd vss bs_nand2
+
+* BANK LINES
+* Each line is low unless its bank is addressed, so an idle bank's low predecoder and
+* wl_en input pair stay still.
+xbank0_a0 a0_b dec_b0 a0_bank0 vdd vss bs_nor2_address
+xbank0_a1 a1_b dec_b0 a1_bank0 vdd vss bs_nor2_address
+xbank0_en en_b dec_b0 wl_en_bank0 vdd vss bs_nor2_enable
+xbank1_a0 a0_b dec_b1 a0_bank1 vdd vss bs_nor2_address
+xbank1_a1 a1_b dec_b1 a1_bank1 vdd vss bs_nor2_address
+xbank1_en en_b dec_b1 wl_en_bank1 vdd vss bs_nor2_enable
+xbank2_a0 a0_b dec_b2 a0_bank2 vdd vss bs_nor2_address
+xbank2_a1 a1_b dec_b2 a1_bank2 vdd vss bs_nor2_address
+xbank2_en en_b dec_b2 wl_en_bank2 vdd vss bs_nor2_enable
+xbank3_a0 a0_b dec_b3 a0_bank3 vdd vss bs_nor2_address
+xbank3_a1 a1_b dec_b3 a1_bank3 vdd vss bs_nor2_address
+xbank3_en en_b dec_b3 wl_en_bank3 vdd vss bs_nor2_enable
+
+* STRIP CONTROLS
+* The strip of the other half keeps pre_n high, we and sae low, so its bit lines float and
+* its sense amplifiers and output latches hold.
+xpre_upper pre_b a5_b pre_n_upper vdd vss bs_nand2_strip
+xpre_lower pre_b a5_t pre_n_lower vdd vss bs_nand2_strip
+xwe_upper we_b a5_t we_upper vdd vss bs_nor2_strip
+xwe_lower we_b a5_b we_lower vdd vss bs_nor2_strip
+xsae_upper sae_b a5_t sae_upper vdd vss bs_nor2_strip
+xsae_lower sae_b a5_b sae_lower vdd vss bs_nor2_strip
+
+* OUTPUT SELECT LATCH
+* Open while sae is high. The address changes only at the start of a cycle, while sae is low,
+* so the latch holds the a5 of the last read until the next read's sae rises, and q never
+* shows the other strip's old word.
+xsel_in_pa sel_pm a5_t vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ clocked inverter
+xsel_in_pb sel_b sae_b sel_pm vdd sg13_lv_pmos w=0.15u l=0.13u $ open while sae is high
+xsel_in_nb sel_b sae_t sel_nm vss sg13_lv_nmos w=0.15u l=0.13u $ open while sae is high
+xsel_in_na sel_nm a5_t vss vss sg13_lv_nmos w=0.15u l=0.13u $ clocked inverter
+xsel_n select sel_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives 16 mux gates
+xsel_p select sel_b vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ drives 16 mux gates
+xsel_kp_pa sel_kpm select vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper
+xsel_kp_pb sel_b sae_t sel_kpm vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, closed latch only
+xsel_kp_nb sel_b sae_b sel_knm vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, closed latch only
+xsel_kp_na sel_knm select vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper
+xsel_inv select select_b vdd vss bs_inv_select
+
+* DATA BITS
+xbit0 d0 a5_b select select_b q_upper0 q_lower0 d_upper0 d_lower0 q0 vdd vss bs_bit
+xbit1 d1 a5_b select select_b q_upper1 q_lower1 d_upper1 d_lower1 q1 vdd vss bs_bit
+xbit2 d2 a5_b select select_b q_upper2 q_lower2 d_upper2 d_lower2 q2 vdd vss bs_bit
+xbit3 d3 a5_b select select_b q_upper3 q_lower3 d_upper3 d_lower3 q3 vdd vss bs_bit
+xbit4 d4 a5_b select select_b q_upper4 q_lower4 d_upper4 d_lower4 q4 vdd vss bs_bit
+xbit5 d5 a5_b select select_b q_upper5 q_lower5 d_upper5 d_lower5 q5 vdd vss bs_bit
+xbit6 d6 a5_b select select_b q_upper6 q_lower6 d_upper6 d_lower6 q6 vdd vss bs_bit
+xbit7 d7 a5_b select select_b q_upper7 q_lower7 d_upper7 d_lower7 q7 vdd vss bs_bit
+xbit8 d8 a5_b select select_b q_upper8 q_lower8 d_upper8 d_lower8 q8 vdd vss bs_bit
+xbit9 d9 a5_b select select_b q_upper9 q_lower9 d_upper9 d_lower9 q9 vdd vss bs_bit
+xbit10 d10 a5_b select select_b q_upper10 q_lower10 d_upper10 d_lower10 q10 vdd vss bs_bit
+xbit11 d11 a5_b select select_b q_upper11 q_lower11 d_upper11 d_lower11 q11 vdd vss bs_bit
+xbit12 d12 a5_b select select_b q_upper12 q_lower12 d_upper12 d_lower12 q12 vdd vss bs_bit
+xbit13 d13 a5_b select select_b q_upper13 q_lower13 d_upper13 d_lower13 q13 vdd vss bs_bit
+xbit14 d14 a5_b select select_b q_upper14 q_lower14 d_upper14 d_lower14 q14 vdd vss bs_bit
+xbit15 d15 a5_b select select_b q_upper15 q_lower15 d_upper15 d_lower15 q15 vdd vss bs_bit
+.ends bank_select
+
+* GATES
+.subckt bs_inv_pin a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ long for leakage, not on a timed edge
+.ends bs_inv_pin
+
+.subckt bs_inv_long a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ four decoder inputs over the column height
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.25u $ long for leakage, address settles by 10 ns
+.ends bs_inv_long
+
+.subckt bs_inv_strip a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ two strip gates of 1.4 to 2.6 um
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ off at rest under pre_n, slightly long for leakage
+.ends bs_inv_strip
+
+.subckt bs_inv_bus a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u $ 17 um of gate on the lower data and strip gates
+xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.18u $ slightly long for leakage
+.ends bs_inv_bus
+
+.subckt bs_inv_enable a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.9u l=0.13u $ timed fall into four enable gates
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ on at rest, leaks nothing
+.ends bs_inv_enable
+
+.subckt bs_inv_select a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives 16 mux gates
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ drives 16 mux gates
+.ends bs_inv_select
+
+.subckt bs_nand2 a b y vdd vss
+xnb y b mid vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+xna mid a vss vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parallel pull-up
+xpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parallel pull-up
+.ends bs_nand2
+
+.subckt bs_nor2_address a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
+xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u $ returns a deselected bank's line quickly
+xpb mid b vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, up to 45 fF of line by 10 ns
+xpa y a mid vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, off at rest in three banks
+.ends bs_nor2_address
+
+* Timed rise into the bank's line. The addressed bank's pull-up sits off with VDD across it at
+* rest, so it is stacked with the bank's decode device and kept at minimum length for speed.
+.subckt bs_nor2_enable a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.45u l=0.13u $ word-line fall follows wl_en
+xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u $ idle bank only, never timed
+xpb mid b vdd vdd sg13_lv_pmos w=3.0u l=0.13u $ on before wl_en, wide to stay out of the way
+xpa y a mid vdd sg13_lv_pmos w=3.0u l=0.13u $ 45 fF of line and the decoder's input
+.ends bs_nor2_enable
+
+* Drives a strip's control line and its 16 input pairs. The stacked NMOS are off at rest.
+.subckt bs_nand2_strip a b y vdd vss
+xna y a mid vss sg13_lv_nmos w=0.8u l=0.13u $ two-high stack, off at rest, pre_n falls into 60 fF
+xnb mid b vss vss sg13_lv_nmos w=0.8u l=0.13u $ two-high stack
+xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on at rest
+xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ idle strip, holds pre_n high
+.ends bs_nand2_strip
+
+.subckt bs_nor2_strip a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ on at rest
+xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u $ idle strip only
+xpb mid b vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ stacked, 75 fF within 1 ns at ss
+xpa y a mid vdd sg13_lv_pmos w=1.5u l=0.13u $ stacked, off at rest
+.ends bs_nor2_strip
+
+* One data bit: d pair into both strips, the lower strip's d gated by a5, and the q multiplexer
+* as an AOI22 with its output inverter.
+.subckt bs_bit d a5_b select select_b q_upper q_lower d_upper d_lower q vdd vss
+xd_in_n d_b d vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
+xd_in_p d_b d vdd vdd sg13_lv_pmos w=0.15u l=0.25u $ d is static at rest, long for leakage
+xd_up_n d_upper d_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ one col_io input and the strip wire
+xd_up_p d_upper d_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ long for leakage, d settles by 5 ns
+xd_lo_na d_lower d_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
+xd_lo_nb d_lower a5_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ holds the lower line low on upper cycles
+xd_lo_pb d_lo_m a5_b vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, 50 fF of line by 5 ns
+xd_lo_pa d_lower d_b d_lo_m vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, off at rest with either d
+
+xq_nua q_b q_upper q_nu vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+xq_nub q_nu select_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+xq_nla q_b q_lower q_nl vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+xq_nlb q_nl select vss vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+xq_pua q_pm q_upper vdd vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked pull-up
+xq_pub q_pm select_b vdd vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked pull-up
+xq_pla q_b q_lower q_pm vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked pull-up
+xq_plb q_b select q_pm vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked pull-up
+xq_n q q_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ as the sense amplifier's output
+xq_p q q_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ long for leakage
+.ends bs_bit
