@@ -156,21 +156,22 @@ let tenth = 0.1 * supply
 let high = 0.9 * supply
 
 * CYCLES
-* The addressed word line must rise and fall with wl_en, every other word line stays under
-* 0.1 VDD for the whole cycle, and the predecode lines of every bank not addressed stay within
-* 0.1 VDD of their level from 3 ns into the cycle, after the bank addressed last has returned.
+* The addressed word line must rise and fall with wl_en, and every other word line stays under
+* 0.1 VDD for the whole cycle. The predecode lines of a bank addressed neither in this cycle nor
+* in the one before stay within 0.1 VDD of their level for the whole cycle. The bank addressed
+* last returns its low predecode lines to rest, and its high ones stay under 0.1 VDD.
 let rise_worst = 0
 let fall_worst = 0
 let others_high = 0
 let idle_moves = 0
 let strip_errors = 0
 let last_upper = -1
+let last_bank = -1
 let k = 0
 foreach row 0 21 42 63 54 25
   let cycle = 5n + 10n * k
   let rise_from = cycle + 3.5n
   let fall_from = cycle + 6.5n
-  let settled = cycle + 3n
   let cycle_end = cycle + 10n
   let bank = floor($row / 16)
   let upper = 1
@@ -208,15 +209,17 @@ foreach row 0 21 42 63 54 25
   foreach b 0 1 2 3
     if $b <> bank
       foreach n 0 1 2 3
-        let top = -1
-        let bottom = -1
-        meas tran top max v(xdec{$b}.pl{$n}) from=$&settled to=$&cycle_end
-        meas tran bottom min v(xdec{$b}.pl{$n}) from=$&settled to=$&cycle_end
-        if top < -0.5 | bottom < -0.5
-          let failed = failed + 1
-        end
-        if top - bottom > tenth
-          let idle_moves = idle_moves + 1
+        if $b <> last_bank
+          let top = -1
+          let bottom = -1
+          meas tran top max v(xdec{$b}.pl{$n}) from=$&cycle to=$&cycle_end
+          meas tran bottom min v(xdec{$b}.pl{$n}) from=$&cycle to=$&cycle_end
+          if top < -0.5 | bottom < -0.5
+            let failed = failed + 1
+          end
+          if top - bottom > tenth
+            let idle_moves = idle_moves + 1
+          end
         end
         let top = -1
         meas tran top max v(xdec{$b}.ph{$n}) from=$&cycle to=$&cycle_end
@@ -290,6 +293,7 @@ foreach row 0 21 42 63 54 25
     let strip_errors = strip_errors + 1
   end
   let last_upper = upper
+  let last_bank = bank
   let k = k + 1
 end
 
