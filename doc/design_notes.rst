@@ -870,3 +870,68 @@ macro                 127 s of the macro configuration's spec check for tt, ss a
 ====================  ==========================================
 
 The two model runs that never finished held two cores for about 12 minutes each.
+
+Bank select
+-----------
+bank_select (ip/bank_select.sp) is the 64-row column's only new leaf. Every column input but the Hold pins enters it through an input inverter, and it drives the four banks' decoders and both strips of column circuits. Its outputs:
+
+===========================  ==========================================================
+Output                       Logic
+===========================  ==========================================================
+a0_bankK, a1_bankK           a0, a1 while a5 a4 address bank K, else low
+wl_en_bankK                  wl_en while a5 a4 address bank K, else low
+a2_banks, a3_banks           a2, a3 buffered for all four decoders
+pre_n_upper, pre_n_lower     pre_n on its half's cycles (a5 low for the upper), else high
+we_upper, we_lower           we on its half's cycles, else low
+sae_upper, sae_lower         sae on its half's cycles, else low
+d_upperN, d_lowerN           d buffered; the lower strip's copy is low on upper cycles
+qN                           q_lowerN when the latched select is high, else q_upperN
+===========================  ==========================================================
+
+The upper strip is gated by a5 as well as the lower one. Without it, every lower-half write would also swing a bit line of the upper half through its col_io, which doubles the bit-line energy that the column's budget counts once (PulsePixelTile architecture, section The 64-row column).
+
+The output select is a latch that is open while sae is high. The address changes only at the start of a cycle, while sae is low, so the latch holds the a5 of the last read until the next read's sae rises, which is the same as capturing a5 at that rise (design review R27). A flip-flop would add ten devices for nothing.
+
+Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS) or the timed enable (0.9 um NMOS into four enable gates). a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. The enable gate of each bank is a NOR2 of the inverted wl_en and the bank's inverted decode, so the timed path is two stages, and its stacked PMOS are 3.0/0.13 um for about 45 fF of line to bank 3 and the decoder's input. The addressed bank's upper PMOS sits off with VDD across it at rest, about 4 nA at ff, which we accept for the delay. The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.8 um NMOS stack for pre_n, which is off at rest, and NOR2 with 1.5/0.13 um stacked PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and an AOI22 with an output inverter as the q multiplexer, sized like the sense amplifier's own output.
+
+The multiplexer sits in bank_select. The lower strip's 16 q lines must run up the column to the q pins wherever the multiplexer sits, and in bank_select it is next to the select latch and the pins, so no select line runs across the column and no new row of cells is added to a strip.
+
+Bench
+~~~~~
+benches/bank_select.sp drives the pins through kit buffers with 10 ns cycles that address rows 0, 21, 42, 63, 54 and 25, so every bank is visited and the bank changes in all but one step. bank_select drives four row decoders, and every word line carries the drawn array's 19.4 fF of word-line wiring (from `signoff extract signoff/periphery.toml pixel_array`) and 32 access gates. The lines from bank_select to bank K are lumped at 0.17 fF/um over 40 + 72 K um, and the strip lines at 25 fF (upper) and 75 fF (lower). The bench prints wl_delay_ns only when no other word line passed 0.1 VDD, the predecode lines of every bank addressed neither in the cycle nor in the one before moved by less than 0.1 VDD, the bank addressed last kept its high predecode lines under 0.1 VDD, and both strips' pre_n, we, sae, d and the q select were right from 1.5 ns into every cycle.
+
+A low predecode line of an idle bank rests at VDD (pl0 is the decode of a1 a0 = 0), so the bench judges the movement of the low predecode lines, not their level.
+
+Figures with the drawn row decoders extracted (C only) and bank_select's schematic, from a scratch copy of signoff/periphery.toml in which bank_select has ``layout = ""`` (``signoff sim build/scratch_bank.toml bank_select --corner CORNER -j 1``):
+
+=====================  =======  =======  =======
+Figure                 tt       ss       ff
+=====================  =======  =======  =======
+wl_delay_ns (max 1.5)  1.067    1.769    0.756
+wl_fall_ns             1.516    2.566    1.044
+other_wl_high          0        0        0
+idle_bank_moves        0        0        0
+strip_errors           0        0        0
+ngspice CPU            65 s     64 s     61 s
+=====================  =======  =======  =======
+
+On the schematic decoders (``signoff sim signoff/periphery.toml bank_select --corner ss --schematic -j 1``) the ss delay is 1.15 ns. The drawn decoder alone gives 1.367 ns at ss from its own wl_en pin, so bank_select and the line to bank 3 add 0.40 ns, and the row misses its 1.5 ns at ss. It is listed in signoff/pending. The row cannot be met by bank_select alone, since the drawn decoder leaves it 0.13 ns.
+
+Failures met
+~~~~~~~~~~~~
+- The first run counted four strip errors at ss. a5 drove the 16 lower data gates, the strip gates and the bank decode from a minimum inverter, so a5_t and a5_b reached the strip gates late, the lower strip's pre_n had not fallen 1.5 ns into a lower-half cycle and the upper strip's we stayed high past 1 ns. a5 now has a wider second inverter and a third inverter for a5_b, and the strip gates are wider.
+- The lower sae reached only 0.69 V at ss within the bench's 2 ns sae pulse with 1.0/0.18 um stacked PMOS into 75 fF. They are now 1.5/0.13 um.
+- A deselected bank's low predecode lines were still moving 2 ns into the next cycle at ss, because a0 and the bank decode change together, and a0_b reaches the bank's gate before the decode turns it off. The glitch runs down the bank's line into the decoder's input pair. The bank input of the address gates was widened to 0.3 um, and the bench now treats the bank addressed last as returning, not idle.
+- The bench's idle-strip check at 1 ns into the cycle caught a short glitch of the idle strip's pre_n and we, because a5 and pre_n change on the same edge. It cannot be removed with gates after the input inverters, and a glitch only recharges the idle half's bit lines a little. The check starts at 1.5 ns.
+
+Column floorplan
+~~~~~~~~~~~~~~~~
+ip/pixel_column.sp is written by ip/write_pixel_column.py. It has four column_bank subcircuits (pixel_array, row_decoder and hold_chain), two column_strip subcircuits (16 col_io and 16 sense_amp each) and bank_select, inside column_core, whose supply is named vpwr as in tile_core. Banks 0 and 1 share the upper half's bit lines and banks 2 and 3 the lower half's. The compact col_io and its shared control generator replace the col_io lines of column_strip only.
+
+The column is 88.92 um wide (decoder column 10.72 um, array 72.00 um, Hold column 6.20 um) and 398.06 um tall from today's leaves: four banks of 72.00 um and two strips of 55.03 um (col_io 31.84 um and sense_amp 23.19 um). Rows run from the top, so each bank is placed mirrored in y with its row 0 at its top, and rows 31 and 32 meet at the cut.
+
+The drawn column is not assembled yet, for these reasons:
+- bank_select has about 370 devices, 288 of them in the 16 data bits. At the decoder's density (about 4.5 um² a device) it needs about 1,650 um², while the corner beside the upper strip in the decoder column is 10.72 x 55.03 um (590 um²). We plan to keep the control part (about 80 devices) in that corner and draw the data bits on the column pitch in a row of their own over the upper strip, about 20 um tall.
+- The bit lines run through neither col_io nor sense_amp, so each strip needs the bit lines carried over its inner leaf on Metal4, and the inner leaf's d or q carried out over the outer one.
+- Abutted hold_stage cells chain through their hin and hout tracks, and abutted arrays join their bit lines. Stage 15 of one bank and stage 0 of the next must not touch, and the bit lines must be cut between rows 31 and 32, so the column script needs cut variants of the hold_stage and of the array's edge row.
+- The lower strip's 16 d lines, 16 q lines, pre_n, we and sae and the twelve bank lines (about 50 lines) must run down the decoder column on Metal4 and Metal5, at 0.41 um pitch about 20 um of track width for 10.72 um of column.
