@@ -926,7 +926,7 @@ Failures met
 
 Column floorplan
 ~~~~~~~~~~~~~~~~
-ip/pixel_column.sp is written by ip/write_pixel_column.py. It has four column_bank subcircuits (pixel_array, row_decoder and hold_chain), two column_strip subcircuits (16 col_io and 16 sense_amp each) and bank_select, inside column_core, whose supply is named vpwr as in tile_core. Banks 0 and 1 share the upper half's bit lines and banks 2 and 3 the lower half's. The compact col_io and its shared control generator replace the col_io lines of column_strip only.
+ip/pixel_column.sp is written by ip/write_pixel_column.py. It has four column_bank subcircuits (pixel_array, row_decoder and hold_chain), two column_strip subcircuits (16 col_io and 16 sense_amp each) and bank_select, inside column_core, whose supply is named vpwr as in tile_core. Banks 0 and 1 share the upper half's bit lines and banks 2 and 3 the lower half's. The compact col_io and its shared control generator replace the col_io lines of column_strip only. The netlist carries no wire loads, because it is the LVS schematic of the drawn column. The lines from bank_select down the column (about 50 fF each to the lower strip and 7 to 44 fF to the banks) exist only in the layout, so a bench on this netlist with extracted leaves misses them until the column itself is drawn and extracted. tests/test_pixel_column_netlist.py checks that the committed netlist is the generator's output and that every instance has its subcircuit's port count. A flat parse of the column in ngspice found no unknown subcircuit or port mismatch.
 
 The column is 88.92 um wide (decoder column 10.72 um, array 72.00 um, Hold column 6.20 um) and 398.06 um tall from today's leaves: four banks of 72.00 um and two strips of 55.03 um (col_io 31.84 um and sense_amp 23.19 um). Rows run from the top, so each bank is placed mirrored in y with its row 0 at its top, and rows 31 and 32 meet at the cut.
 
