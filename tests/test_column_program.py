@@ -1,0 +1,109 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import column_program as plan  # noqa: E402
+
+
+def test_latch_names_follow_bank_and_quad():
+    assert plan.cell(0, 0) == "xcol.xcore.xbank0.xarray.xr0q0_xc0"
+    assert plan.cell(40, 5) == "xcol.xcore.xbank2.xarray.xr8q1_xc1"
+    assert plan.cell(63, 15) == "xcol.xcore.xbank3.xarray.xr15q3_xc3"
+
+
+def test_latch_outside_the_column_is_refused():
+    with pytest.raises(ValueError):
+        plan.cell(64, 0)
+    with pytest.raises(ValueError):
+        plan.cell(0, 16)
+
+
+def level_at(pin, program, time):
+    level = None
+    for when, value in plan.tile.levels(pin, program, []):
+        if when <= time:
+            level = value
+    return level
+
+
+def test_address_pins_select_the_bank_and_the_half():
+    program = plan.rw_cycles()
+    for start, kind, row, data in program:
+        assert level_at("a5", program, start + 1) == row // 32
+        assert level_at("a4", program, start + 1) == (row // 16) % 2
+        assert level_at("a0", program, start + 1) == row % 2
+
+
+def test_halves_alternate_so_both_strips_are_used():
+    rows = [row for start, kind, row, data in plan.rw_cycles()]
+    assert rows == [0, 31, 32, 63, 0, 31, 40, 32, 63]
+    halves = [row // 32 for row in rows]
+    assert 0 in halves and 1 in halves
+
+
+def test_every_read_expects_the_inverse_of_the_read_before():
+    reads = [data for start, kind, row, data in plan.rw_cycles() if kind == "read"]
+    assert len(reads) == 4
+    for earlier, later in zip(reads, reads[1:]):
+        assert all(a != b for a, b in zip(earlier, later))
+
+
+def test_expected_words_follow_the_writes():
+    expected = plan.rw_expected()
+    assert [expected(0, column) for column in range(16)] == plan.WORD
+    assert [expected(31, column) for column in range(16)] == plan.INVERSE
+    assert [expected(40, column) for column in range(16)] == plan.WORD
+    assert all(expected(5, column) == 1 for column in range(16))
+    assert 0 < sum(plan.WORD) < 16
+
+
+def test_q_is_checked_ten_ns_into_the_write_after_the_row_31_read():
+    lines = plan.rw_samples()
+    start = plan.START + 6 * plan.CYCLE
+    assert plan.rw_cycles()[6][1:3] == ("write", 40)
+    held = [index for index, line in enumerate(lines) if f"at={start + 10:g}n" in line]
+    assert len(held) == 16
+    for column, index in enumerate(held):
+        assert f"v(q{column})" in lines[index]
+        check = lines[index + 1]
+        if plan.INVERSE[column]:
+            assert "value < 0.9 * level" in check
+        else:
+            assert check == "if value > 0.1 * level"
+
+
+def test_written_latches_are_checked_with_their_sign():
+    lines = "\n".join(plan.rw_samples())
+    for row in (0, 31):
+        for column in (0, 1):
+            prefix = re.escape(plan.cell(row, column))
+            sign = 1 if plan.rw_expected()(row, column) else -1
+            pattern = rf"meas tran vqb find v\({prefix}_qb\) at=199n\nif vq > 1e\+29 \| vqb > 1e\+29 \| {sign} \* \(vq - vqb\)"
+            assert re.search(pattern, lines), (row, column)
+    assert "if row <> 0 & row <> 31 & row <> 32 & row <> 40 & row <> 63" in lines
+
+
+def test_hold_pins_are_tied_to_one_edge():
+    lines = plan.hold_stimulus()
+    assert sum(line.startswith("vtie_hold") for line in lines) == 4
+    edge = next(line for line in lines if line.startswith("vsource_hold "))
+    assert "2n 0 2.1n {vdd}" in edge
+    assert not any(line.startswith("vsource_hold0") for line in lines)
+
+
+def test_hold_times_are_printed_only_when_nothing_failed():
+    lines = plan.hold_samples()
+    gate = lines.index("if bad = 0")
+    assert lines[gate + 1:gate + 5] == [f"  print row{row}_t90_ns" for row in (15, 31, 47, 63)]
+    assert any("let t_pin = 1e+30" == line for line in lines)
+    assert "counted" not in "\n".join(lines)
+
+
+def test_generated_files_match_the_generator(tmp_path):
+    plan.main(tmp_path)
+    committed = Path(__file__).resolve().parents[1] / "benches" / "lib"
+    for path in sorted(tmp_path.iterdir()):
+        assert path.read_text() == (committed / path.name).read_text(), path.name
