@@ -1,25 +1,36 @@
-// Real-number model of the 16 x 16 pixel-memory tile.
+// Real-number model of the 16 x 16 pixel-memory tile, or of the column of four 16-row banks.
 `timescale 1ns/1ps
 
 module pixel_tile #(
+  parameter int BANKS = 1,               // 16-row banks, each with its own Hold chain and pin
   // Defaults: tt fit (1.2 V, 25 C) of `signoff sim signoff/tile.toml model --corner tt`,
   // extracted array with the schematic periphery
   parameter real VDD_V = 1.2,            // core supply
-  parameter real T_FIRST_NS = 0.237,     // hold pin 50 % to row 0 holdb 50 %
-  parameter real T_STAGE_NS = 0.187,     // each further row's holdb delay
-  parameter real TAU_EL_NS = 0.365,      // electrode time constant
+  parameter real T_FIRST_NS = 0.237,     // hold pin 50 % to row 0 holdb 50 %, rising pin
+  parameter real T_STAGE_NS = 0.187,     // each further row's holdb delay, rising pin
+  parameter real TAU_EL_NS = 0.365,      // electrode time constant, rising
+  parameter real T_FIRST_FALL_NS = 0.237,  // the same three for a falling pin
+  parameter real T_STAGE_FALL_NS = 0.187,
+  parameter real TAU_FALL_NS = 0.365,
   parameter real R_UP_KOHM = 23.2,       // driver resistance, electrode driven to VDD
   parameter real R_DOWN_KOHM = 2.89,     // driver resistance, electrode held at VSS
   parameter real I_LEAK_HIGH_PA = 10.6,  // leakage out of an electrode driven to VDD
   parameter real I_LEAK_LOW_PA = 6.2,    // leakage into an electrode held at VSS
   parameter real T_STEP_NS = 0.01        // electrode sample step while it moves
 ) (
-  input  logic [3:0]  a,
+  input  logic [3 + $clog2(BANKS):0] a,
   input  logic [15:0] d,
   output logic [15:0] q,
-  input  logic        pre_n, wl_en, we, sae, hold,
-  output real         electrode [0:255]  // V, index 16 * row + column
+  input  logic        pre_n, wl_en, we, sae,
+  input  logic [BANKS-1:0] hold,         // one pin a bank
+  output real         electrode [0:256 * BANKS - 1]  // V, index 16 * row + column
 );
+
+  localparam int ROWS = 16 * BANKS;
+
+  initial
+    if (BANKS < 1 || (BANKS & (BANKS - 1)) != 0)
+      $fatal(1, "pixel_tile: BANKS = %0d is not a power of two", BANKS);
 
   // CYCLE TABLE
   localparam real T_SAE_NS = 5.0;       // wl_en rise to sae rise
@@ -32,11 +43,12 @@ module pixel_tile #(
   localparam real V_LOW_V = 1e-9 * I_LEAK_LOW_PA * R_DOWN_KOHM;
   localparam real V_UNKNOWN_V = VDD_V / 2.0;
   localparam real SETTLE_TAUS = 12.0;   // exp(-12) of a swing is below a microvolt
+  localparam real TAU_SLOWEST_NS = (TAU_EL_NS > TAU_FALL_NS) ? TAU_EL_NS : TAU_FALL_NS;
 
-  logic [15:0] store [0:15];
+  logic [15:0] store [0:ROWS-1];
 
   initial begin
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       store[row] = 'x;
     q = 'x;
   end
@@ -46,7 +58,7 @@ module pixel_tile #(
   // a wl_en edge counts as outside the pulse, whatever order the two events run in.
   localparam real NEVER_NS = 1.0e18;
 
-  logic [3:0] row_open;              // row addressed at the wl_en rise
+  logic [$bits(a)-1:0] row_open;     // row addressed at the wl_en rise
   logic       write_open;            // we at the wl_en rise
   logic [15:0] data_open;            // d at the wl_en rise
   real        t_wl_rise_ns = -1.0e9;
@@ -95,7 +107,7 @@ module pixel_tile #(
       store[row_open] = data_open;
     else if (write_open !== 1'b0 || within_pulse(t_we_moved_ns)) begin
       if ($isunknown(row_open) || $isunknown(a))
-        for (int row = 0; row < 16; row++)
+        for (int row = 0; row < ROWS; row++)
           store[row] = 'x;
       else begin
         store[row_open] = 'x;
@@ -119,8 +131,8 @@ module pixel_tile #(
     q <= #(T_SENSE_NS) word_read;
   end
 
-  // HOLD CHAIN AND ELECTRODES
-  logic [255:0] electrode_unknown;  // set while an electrode is driven from an unknown bit
+  // HOLD CHAINS AND ELECTRODES
+  logic [16 * ROWS - 1:0] electrode_unknown;  // set while an electrode is driven from an unknown bit
 
   function automatic real level(input logic row_on, input logic bit_value);
     if (row_on === 1'b0)
@@ -132,13 +144,17 @@ module pixel_tile #(
     return V_UNKNOWN_V;
   endfunction
 
-  for (genvar row = 0; row < 16; row++) begin : rows
-    localparam real T_ROW_NS = T_FIRST_NS + row * T_STAGE_NS;
+  for (genvar row = 0; row < ROWS; row++) begin : rows
+    localparam int BANK = row / 16;
+    localparam int STAGE = row % 16;
+    localparam real T_RISE_NS = T_FIRST_NS + STAGE * T_STAGE_NS;
+    localparam real T_FALL_NS = T_FIRST_FALL_NS + STAGE * T_STAGE_FALL_NS;
 
     logic        row_on;      // holdb low
     logic [15:0] word;
     real         v_from [0:15];
     real         v_to [0:15];
+    real         tau_ns [0:15];
     real         t_edge;
     int          moves;
 
@@ -151,36 +167,50 @@ module pixel_tile #(
       for (int column = 0; column < 16; column++) begin
         v_from[column] = V_LOW_V;
         v_to[column] = V_LOW_V;
+        tau_ns[column] = TAU_EL_NS;
         electrode[16 * row + column] = V_LOW_V;
         electrode_unknown[16 * row + column] = 1'b0;
       end
     end
 
-    // Hold reaches row r after T_FIRST_NS + r x T_STAGE_NS, on both of its edges.
-    always @(hold)
-      row_on <= #(T_ROW_NS) hold;
+    // Each bank's chain delays its own pin, with separate fits for the two edges. An unknown pin
+    // takes the falling edge's delay.
+    always @(hold[BANK])
+      if (hold[BANK] === 1'b1)
+        row_on <= #(T_RISE_NS) 1'b1;
+      else
+        row_on <= #(T_FALL_NS) hold[BANK];
 
-    // Each electrode restarts its exponential from where it is now.
+    // Each electrode restarts its exponential from where it is now, with the time constant of its
+    // direction. A row whose levels stay put schedules nothing.
     always @(row_on or word) begin
-      for (int column = 0; column < 16; column++) begin
-        v_from[column] = v_to[column]
-                       + (v_from[column] - v_to[column]) * $exp(-($realtime - t_edge) / TAU_EL_NS);
-        v_to[column] = level(row_on, word[column]);
-        electrode_unknown[16 * row + column] = (v_to[column] == V_UNKNOWN_V);
+      bit moved;
+      moved = 1'b0;
+      for (int column = 0; column < 16; column++)
+        if (level(row_on, word[column]) != v_to[column])
+          moved = 1'b1;
+      if (moved) begin
+        for (int column = 0; column < 16; column++) begin
+          v_from[column] = v_to[column] + (v_from[column] - v_to[column])
+                                        * $exp(-($realtime - t_edge) / tau_ns[column]);
+          v_to[column] = level(row_on, word[column]);
+          tau_ns[column] = (v_to[column] < v_from[column]) ? TAU_FALL_NS : TAU_EL_NS;
+          electrode_unknown[16 * row + column] = (v_to[column] == V_UNKNOWN_V);
+        end
+        t_edge = $realtime;
+        moves = moves + 1;
+        if (|electrode_unknown[16 * row +: 16])
+          $display("pixel_tile: row %0d electrodes driven from unknown bits at %0.3f ns", row, $realtime);
       end
-      t_edge = $realtime;
-      moves = moves + 1;
-      if (|electrode_unknown[16 * row +: 16])
-        $display("pixel_tile: row %0d electrodes driven from unknown bits at %0.3f ns", row, $realtime);
     end
 
     // Electrodes are sampled every T_STEP_NS while they move and then rest at their level.
     initial forever begin
       @(moves);
-      while ($realtime - t_edge < SETTLE_TAUS * TAU_EL_NS) begin
+      while ($realtime - t_edge < SETTLE_TAUS * TAU_SLOWEST_NS) begin
         for (int column = 0; column < 16; column++)
           electrode[16 * row + column] = v_to[column]
-            + (v_from[column] - v_to[column]) * $exp(-($realtime - t_edge) / TAU_EL_NS);
+            + (v_from[column] - v_to[column]) * $exp(-($realtime - t_edge) / tau_ns[column]);
         #(T_STEP_NS);
       end
       for (int column = 0; column < 16; column++)

@@ -1,8 +1,10 @@
-// Pixel tile self-test logic: March C- controller and the test multiplexer on the tile pins.
+// Self-test logic of the pixel tile or the column: March C- controller and the test multiplexer on its pins.
 `timescale 1ns/1ps
 
 module pixel_tile_bist #(
-  parameter int ROWS = 16
+  parameter int ROWS = 16,
+  parameter int ADDRESS_BITS = 4,
+  parameter int BANKS = 1           // one hold pin a bank
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -14,30 +16,30 @@ module pixel_tile_bist #(
   output logic        bist_active,
 
   // FUNCTIONAL PINS
-  input  logic [3:0]  func_a,
+  input  logic [ADDRESS_BITS-1:0] func_a,
   input  logic [15:0] func_d,
   input  logic        func_pre_n,
   input  logic        func_wl_en,
   input  logic        func_we,
   input  logic        func_sae,
-  input  logic        func_hold,
+  input  logic [BANKS-1:0] func_hold,
 
   // TILE PINS
-  output logic [3:0]  a,
+  output logic [ADDRESS_BITS-1:0] a,
   output logic [15:0] d,
   output logic        pre_n,
   output logic        wl_en,
   output logic        we,
   output logic        sae,
-  output logic        hold,
+  output logic [BANKS-1:0] hold,
   input  logic [15:0] q
 );
 
-  logic [3:0]  test_a;
+  logic [ADDRESS_BITS-1:0] test_a;
   logic [15:0] test_d;
   logic        test_pre_n, test_wl_en, test_we, test_sae;
 
-  march_c_bist #(.ROWS(ROWS)) controller (
+  march_c_bist #(.ROWS(ROWS), .ADDRESS_BITS(ADDRESS_BITS)) controller (
     .clk        (clk),
     .rst_n      (rst_n),
     .bist_start (bist_start),
@@ -53,7 +55,7 @@ module pixel_tile_bist #(
     .bist_fail  (bist_fail)
   );
 
-  test_mux multiplexer (
+  test_mux #(.ADDRESS_BITS(ADDRESS_BITS), .BANKS(BANKS)) multiplexer (
     .test_select (bist_active),
     .func_a      (func_a),
     .func_d      (func_d),

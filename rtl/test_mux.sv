@@ -1,28 +1,31 @@
-// Test multiplexer between the functional pins and the self-test pins of the pixel tile.
+// Test multiplexer between the functional pins and the self-test pins of the pixel tile or the column.
 `timescale 1ns/1ps
 
-module test_mux (
+module test_mux #(
+  parameter int ADDRESS_BITS = 4,
+  parameter int BANKS = 1
+) (
   input  logic        test_select,
-  input  logic [3:0]  func_a,
+  input  logic [ADDRESS_BITS-1:0] func_a,
   input  logic [15:0] func_d,
   input  logic        func_pre_n,
   input  logic        func_wl_en,
   input  logic        func_we,
   input  logic        func_sae,
-  input  logic        func_hold,
-  input  logic [3:0]  test_a,
+  input  logic [BANKS-1:0] func_hold,
+  input  logic [ADDRESS_BITS-1:0] test_a,
   input  logic [15:0] test_d,
   input  logic        test_pre_n,
   input  logic        test_wl_en,
   input  logic        test_we,
   input  logic        test_sae,
-  output logic [3:0]  a,
+  output logic [ADDRESS_BITS-1:0] a,
   output logic [15:0] d,
   output logic        pre_n,
   output logic        wl_en,
   output logic        we,
   output logic        sae,
-  output logic        hold
+  output logic [BANKS-1:0] hold
 );
 
   // Electrodes stay blanked while the test runs
@@ -32,6 +35,6 @@ module test_mux (
   assign wl_en = test_select ? test_wl_en : func_wl_en;
   assign we    = test_select ? test_we    : func_we;
   assign sae   = test_select ? test_sae   : func_sae;
-  assign hold  = test_select ? 1'b0       : func_hold;
+  assign hold  = test_select ? '0         : func_hold;
 
 endmodule

@@ -5,7 +5,11 @@ module bist_tb;
 
   parameter int ROWS = 16;
 
-  localparam int OPERATIONS = 20 * ROWS;             // ten a word on each background
+  // The column's controller drives a[5:0] into four banks of the model, the tile's a[3:0] into one.
+  localparam int ADDRESS_BITS = (ROWS > 16) ? 6 : 4;
+  localparam int BANKS = (ROWS > 16) ? ROWS / 16 : 1;
+  localparam int BACKGROUNDS = 5;
+  localparam int OPERATIONS = 10 * ROWS * BACKGROUNDS;  // ten a word on each background
   localparam int CLOCK_BOUND = 4 * OPERATIONS + 40;  // start, idle cycle and margin
   localparam real GRID_NS = 5.0;
 
@@ -18,20 +22,21 @@ module bist_tb;
   logic        rst_n = 1'b0;
   logic        bist_start = 1'b0;
   wire         bist_done, bist_fail, bist_active;
-  wire  [3:0]  a;
+  wire  [ADDRESS_BITS-1:0] a;
   wire  [15:0] d, q;
-  wire         pre_n, wl_en, we, sae, hold;
+  wire         pre_n, wl_en, we, sae;
+  wire  [BANKS-1:0] hold;
 
   int kind = NONE, row = 0, column = 0, value = 0, forced = 0, other_row = 0, other_column = 0;
 
-  pixel_tile_bist #(.ROWS(ROWS)) dut (
+  pixel_tile_bist #(.ROWS(ROWS), .ADDRESS_BITS(ADDRESS_BITS), .BANKS(BANKS)) dut (
     .clk, .rst_n, .bist_start, .bist_done, .bist_fail, .bist_active,
-    .func_a(4'd0), .func_d(16'd0), .func_pre_n(1'b1), .func_wl_en(1'b0), .func_we(1'b0),
-    .func_sae(1'b0), .func_hold(1'b1),
+    .func_a('0), .func_d(16'd0), .func_pre_n(1'b1), .func_wl_en(1'b0), .func_we(1'b0),
+    .func_sae(1'b0), .func_hold('1),
     .a, .d, .pre_n, .wl_en, .we, .sae, .hold, .q
   );
 
-  faulty_tile tile (
+  faulty_tile #(.ADDRESS_BITS(ADDRESS_BITS), .BANKS(BANKS)) tile (
     .kind, .row, .column, .value, .forced, .other_row, .other_column,
     .a, .d, .q, .pre_n, .wl_en, .we, .sae, .hold
   );
@@ -54,21 +59,23 @@ module bist_tb;
   // Element order (u up, d down, a either, run up) and operations, read here and not taken from the controller.
   string elements [6] = '{"a w0", "u r0 w1", "u r1 w0", "d r0 w1", "d r1 w0", "a r0"};
 
-  logic        ref_write [OPERATIONS];
-  logic [3:0]  ref_address [OPERATIONS];
-  logic [15:0] ref_data [OPERATIONS];
+  // Backgrounds: solid, then four stripe widths, each inverted on odd rows
+  logic [15:0] even_rows [BACKGROUNDS] = '{16'h0000, 16'h5555, 16'h3333, 16'h0F0F, 16'h00FF};
+  logic [15:0] odd_rows [BACKGROUNDS] = '{16'h0000, 16'hAAAA, 16'hCCCC, 16'hF0F0, 16'hFF00};
+
+  logic                    ref_write [OPERATIONS];
+  logic [ADDRESS_BITS-1:0] ref_address [OPERATIONS];
+  logic [15:0]             ref_data [OPERATIONS];
 
   function automatic logic [15:0] background_word(input int background, input int address);
-    if (background == 0)
-      return 16'h0000;
-    return (address % 2 == 0) ? 16'h5555 : 16'hAAAA;
+    return (address % 2 == 0) ? even_rows[background] : odd_rows[background];
   endfunction
 
   initial begin
     int count, address;
     string text;
     count = 0;
-    for (int background = 0; background < 2; background++)
+    for (int background = 0; background < BACKGROUNDS; background++)
       foreach (elements[element]) begin
         text = elements[element];
         for (int word = 0; word < ROWS; word++) begin
@@ -116,11 +123,11 @@ module bist_tb;
   end
 
   always @(hold)
-    if (bist_active === 1'b1 && hold !== 1'b0)
+    if (bist_active === 1'b1 && hold !== '0)
       fail("hold raised while the test runs");
 
   always @(posedge bist_active) #0
-    if (hold !== 1'b0)
+    if (hold !== '0)
       fail("hold not low when the test starts");
 
   always @(posedge wl_en) begin
@@ -170,14 +177,14 @@ module bist_tb;
     end
 
   // ONE RUN
-  int injected = 0, caught = 0, timing_cases = 0;
+  int injected = 0, caught = 0, timing_cases = 0, intra_word = 0, intra_word_caught = 0;
 
   task automatic run(input string name, input int fault_kind, input int fault_row, input int fault_column,
                      input int fault_value, input int fault_forced, input int fault_other_row,
                      input int fault_other_column);
     int clocks;
     int reads;
-    bit clean, timing;
+    bit clean, timing, within_word;
 
     // faults outside the rows tested are left out of a short run
     if (fault_row >= ROWS || fault_other_row >= ROWS || (fault_kind == ADDRESS_BIT_STUCK && (1 << fault_column) >= ROWS))
@@ -186,6 +193,7 @@ module bist_tb;
       {fault_kind, fault_row, fault_column, fault_value, fault_forced, fault_other_row, fault_other_column};
     clean = (fault_kind == NONE);
     timing = (fault_kind >= SAE_LATE);
+    within_word = (fault_kind == COUPLING_SET || fault_kind == COUPLING_INVERT) && fault_row == fault_other_row;
 
     // reset, then a start pin edge between clock edges
     rst_n = 1'b0;
@@ -224,9 +232,11 @@ module bist_tb;
         fail($sformatf("%s: the model read no unknown word", name));
     end
     injected++;
-    if (bist_fail === 1'b1)
+    intra_word += within_word;
+    if (bist_fail === 1'b1) begin
       caught++;
-    else
+      intra_word_caught += within_word;
+    end else
       fail($sformatf("%s: not flagged by bist_fail", name));
     $display("%-34s done after %0d clocks, bist_fail %b, %0d unknown reads", name, clocks, bist_fail, unknown_reads);
   endtask
@@ -259,6 +269,21 @@ module bist_tb;
     run("row 7.12 rise inverts row 8.12", COUPLING_INVERT, 7, 12, 1, 0, 8, 12);
     run("row 8.12 fall inverts row 7.12", COUPLING_INVERT, 8, 12, 0, 0, 7, 12);
 
+    // Couplings within one word. Each pair after the first two differs in one background only,
+    // 0x5555, 0x3333, 0x0F0F or 0x00FF, where a rise forcing 1 or a fall forcing 0 shows.
+    run("row 7 bit 3 rise sets bit 9 to 0", COUPLING_SET, 7, 3, 1, 0, 7, 9);
+    run("row 7 bit 3 rise sets bit 9 to 1", COUPLING_SET, 7, 3, 1, 1, 7, 9);
+    run("row 3 bit 0 rise sets bit 1 to 1", COUPLING_SET, 3, 0, 1, 1, 3, 1);
+    run("row 3 bit 13 fall sets bit 12 to 0", COUPLING_SET, 3, 13, 0, 0, 3, 12);
+    run("row 12 bit 4 fall sets bit 6 to 0", COUPLING_SET, 12, 4, 0, 0, 12, 6);
+    run("row 1 bit 9 rise sets bit 11 to 1", COUPLING_SET, 1, 9, 1, 1, 1, 11);
+    run("row 2 bit 3 rise sets bit 7 to 1", COUPLING_SET, 2, 3, 1, 1, 2, 7);
+    run("row 10 bit 14 fall sets bit 10 to 0", COUPLING_SET, 10, 14, 0, 0, 10, 10);
+    run("row 9 bit 2 fall sets bit 10 to 0", COUPLING_SET, 9, 2, 0, 0, 9, 10);
+    run("row 0 bit 5 rise sets bit 13 to 1", COUPLING_SET, 0, 5, 1, 1, 0, 13);
+    run("row 14 bit 11 fall sets bit 3 to 1", COUPLING_SET, 14, 11, 0, 1, 14, 3);
+    run("row 1 bit 6 rise inverts bit 14", COUPLING_INVERT, 1, 6, 1, 0, 1, 14);
+
     // address decoder faults
     run("address 6 selects row 9", ADDRESS_ALIAS, 6, 0, 0, 0, 9, 0);
     run("address 1 selects row 0", ADDRESS_ALIAS, 1, 0, 0, 0, 0, 0);
@@ -268,6 +293,20 @@ module bist_tb;
 
     // sense amplifier output
     run("q bit 11 stuck at 1", SENSE_STUCK, 0, 11, 1, 0, 0, 0);
+
+    // column only: banks 1 to 3, the bit-line cut between rows 31 and 32, bank address bits
+    run("row 40 bit 1 stuck at 0", STUCK_AT, 40, 1, 0, 0, 0, 0);
+    run("row 63 bit 15 stuck at 1", STUCK_AT, 63, 15, 1, 0, 0, 0);
+    run("row 33 bit 4 cannot rise", TRANSITION, 33, 4, 1, 0, 0, 0);
+    run("row 31.2 rise sets row 32.2 to 1", COUPLING_SET, 31, 2, 1, 1, 32, 2);
+    run("row 48.7 fall sets row 15.7 to 0", COUPLING_SET, 48, 7, 0, 0, 15, 7);
+    run("row 21 bit 5 rise sets bit 7 to 1", COUPLING_SET, 21, 5, 1, 1, 21, 7);
+    run("row 47 bit 0 fall sets bit 8 to 0", COUPLING_SET, 47, 0, 0, 0, 47, 8);
+    run("row 63 bit 9 rise sets bit 13 to 1", COUPLING_SET, 63, 9, 1, 1, 63, 13);
+    run("row 32 bit 3 rise sets bit 9 to 1", COUPLING_SET, 32, 3, 1, 1, 32, 9);
+    run("address 33 selects row 1", ADDRESS_ALIAS, 33, 0, 0, 0, 1, 0);
+    run("address bit 4 stuck at 0", ADDRESS_BIT_STUCK, 0, 4, 0, 0, 0, 0);
+    run("address bit 5 stuck at 1", ADDRESS_BIT_STUCK, 0, 5, 1, 0, 0, 0);
 
     // pin timing off the cycle table
     run("sae 2 ns late", SAE_LATE, 0, 0, 0, 0, 0, 0);
@@ -280,6 +319,8 @@ module bist_tb;
     $display("faults_injected = %0d", injected);
     $display("faults_caught = %0d", caught);
     $display("timing_cases = %0d", timing_cases);
+    $display("intra_word_cases = %0d", intra_word);
+    $display("intra_word_caught = %0d", intra_word_caught);
     $display("failed_checks = %0d", failures);
     $finish;
   end

@@ -1,7 +1,10 @@
 // Test-only wrapper that injects memory faults and pin skew between the self-test pins and the tile model.
 `timescale 1ns/1ps
 
-module faulty_tile (
+module faulty_tile #(
+  parameter int ADDRESS_BITS = 4,
+  parameter int BANKS = 1
+) (
   input  int          kind,
   input  int          row,
   input  int          column,
@@ -9,10 +12,11 @@ module faulty_tile (
   input  int          forced,
   input  int          other_row,
   input  int          other_column,
-  input  logic [3:0]  a,
+  input  logic [ADDRESS_BITS-1:0] a,
   input  logic [15:0] d,
   output logic [15:0] q,
-  input  logic        pre_n, wl_en, we, sae, hold
+  input  logic        pre_n, wl_en, we, sae,
+  input  logic [BANKS-1:0] hold
 );
 
   // FAULT KINDS
@@ -28,15 +32,15 @@ module faulty_tile (
   localparam int WL_LATE = 9;            // wl_en 1 ns late
   localparam int PRECHARGE_LATE = 10;    // pre_n 6 ns late
 
-  logic [3:0]  a_tile;
+  logic [ADDRESS_BITS-1:0] a_tile;
   logic [15:0] d_tile, q_tile;
   logic        pre_n_tile, wl_en_tile, sae_tile;
   logic        pre_n_late, wl_en_late, sae_late;
 
-  real electrode [0:255];
+  real electrode [0:256 * BANKS - 1];
 
   // Hold is low while the test runs, so a coarse electrode step costs nothing here
-  pixel_tile #(.T_STEP_NS(0.1)) tile (
+  pixel_tile #(.BANKS(BANKS), .T_STEP_NS(0.1)) tile (
     .a(a_tile), .d(d_tile), .q(q_tile), .pre_n(pre_n_tile), .wl_en(wl_en_tile),
     .we(we), .sae(sae_tile), .hold(hold), .electrode(electrode)
   );
@@ -61,6 +65,8 @@ module faulty_tile (
 
   // CELL SHADOWS
   // faulty_bit and victim_bit follow the faulty cell and the coupled victim cell (other_row, other_column).
+  // With other_row = row the victim shares the aggressor's word, and a write that moves the aggressor
+  // overrides the victim's own written bit.
   logic faulty_bit, victim_bit;
 
   initial begin
@@ -96,7 +102,7 @@ module faulty_tile (
     end
 
   // READ PATH
-  logic [3:0] row_opened, row_read;
+  logic [ADDRESS_BITS-1:0] row_opened, row_read;
 
   always @(posedge wl_en_tile) row_opened = a_tile;
   always @(posedge sae_tile) row_read <= #1 row_opened;

@@ -3,23 +3,29 @@
 
 module reset_tb;
 
+  parameter int ROWS = 16;
+
+  localparam int ADDRESS_BITS = (ROWS > 16) ? 6 : 4;
+  localparam int BANKS = (ROWS > 16) ? ROWS / 16 : 1;
   localparam int CLOCKS_AFTER_RESET = 40;
   localparam int CLOCKS_OF_TEST = 100;
 
   logic        clk = 1'b0;
   logic        rst_n;
   logic        bist_start;
-  logic [3:0]  func_a;
+  logic [ADDRESS_BITS-1:0] func_a;
   logic [15:0] func_d;
-  logic        func_pre_n, func_wl_en, func_we, func_sae, func_hold;
+  logic        func_pre_n, func_wl_en, func_we, func_sae;
+  logic [BANKS-1:0] func_hold;
   logic [15:0] q;
 
   wire         bist_done, bist_fail, bist_active;
-  wire  [3:0]  a;
+  wire  [ADDRESS_BITS-1:0] a;
   wire  [15:0] d;
-  wire         pre_n, wl_en, we, sae, hold;
+  wire         pre_n, wl_en, we, sae;
+  wire  [BANKS-1:0] hold;
 
-  pixel_tile_bist dut (.*);
+  pixel_tile_bist #(.ROWS(ROWS), .ADDRESS_BITS(ADDRESS_BITS), .BANKS(BANKS)) dut (.*);
 
   always #2.5 clk = !clk;
 
@@ -30,7 +36,7 @@ module reset_tb;
   // OUTPUT CHECKS
   // The controller's own pins are included, since the multiplexer hides them until a test starts
   task automatic check_outputs(input string when);
-    logic [72:0] outputs;
+    logic [2 * ADDRESS_BITS + BANKS + 42:0] outputs;
     outputs = {bist_done, bist_fail, bist_active, a, d, pre_n, wl_en, we, sae, hold,
                dut.test_a, dut.test_d, dut.test_pre_n, dut.test_wl_en, dut.test_we, dut.test_sae};
     checks++;
@@ -66,7 +72,7 @@ module reset_tb;
       check_outputs({name, ", after reset"});
       check_rest({name, ", after reset"});
       func_d = func_d ^ 16'hFFFF;
-      func_hold = !func_hold;
+      func_hold = ~func_hold;
     end
 
     // first cycles of a test started after the reset
@@ -77,20 +83,20 @@ module reset_tb;
       @(posedge clk);
       #0.5 check_outputs({name, ", test after reset"});
     end
-    if (bist_active !== 1'b1 || hold !== 1'b0) begin
+    if (bist_active !== 1'b1 || hold !== '0) begin
       value_errors++;
       $display("no test running after %s", name);
     end
   endtask
 
   initial begin
-    func_a = 4'd5;
+    func_a = 5;
     func_d = 16'h3C5A;
     func_pre_n = 1'b1;
     func_wl_en = 1'b0;
     func_we = 1'b0;
     func_sae = 1'b0;
-    func_hold = 1'b1;
+    func_hold = '1;
     q = 16'h0000;
 
     // FLIP-FLOPS FROM UNKNOWN

@@ -11,9 +11,9 @@ for file in "${sources[@]}"; do
   [ -f "$file" ] || { echo "error: $file is missing" >&2; exit 1; }
 done
 
-# The product's 16 rows with every fault, then the 4-row controller of the transistor run
+# The tile's 16 rows, the 4-row controller of the transistor run, then the 64-row column
 total=0
-for rows in 16 4; do
+for rows in 16 4 64; do
   log="$work/bist_rows$rows.log"
   iverilog -g2012 -P bist_tb.ROWS=$rows -o "$work/bist_rows$rows.vvp" "${sources[@]}" \
     || { echo "error: the bench does not compile for $rows rows" >&2; exit 1; }
