@@ -25,6 +25,7 @@ MEASURE = re.compile(r"^meas (\w+) = (\S+)$")
 MODEL_LINE = re.compile(r"^model (\w+) (\S+)$")
 PIXEL_LINE = re.compile(r"^model pixel (\d+) (\d+) mean_vlc_mv (\S+)$")
 FAILURE = re.compile(r"error|timestep too small", re.I)
+FALL_NAMES = ["t_pin_fall"] + [f"t_el{column}_fall" for column in range(COLUMNS)]
 
 
 class BenchError(Exception):
@@ -68,8 +69,8 @@ def measures(text, names, what):
     return found
 
 
-def model_results(text):
-    """Hold time, read errors and the mean LC voltage of every pixel from the Icarus run."""
+def model_results(text, rows=ROWS):
+    """Hold times, read errors and the mean LC voltage of every pixel from the Icarus run."""
     pixels, figures = {}, {}
     for line in text.splitlines():
         line = line.strip()
@@ -87,11 +88,11 @@ def model_results(text):
         if not match:
             raise BenchError(f"model: unreadable line '{line}'")
         figures[match.group(1)] = number(match.group(2), match.group(1))
-    for name in ("hold_t90_ns", "read_errors", "frame_ns"):
+    for name in ("hold_t90_ns", "fall_t10_ns", "read_errors", "frame_ns"):
         if name not in figures:
             raise BenchError(f"model: no value for {name}")
-    if len(pixels) != ROWS * COLUMNS:
-        raise BenchError(f"model: {len(pixels)} of {ROWS * COLUMNS} pixels printed")
+    if len(pixels) != rows * COLUMNS:
+        raise BenchError(f"model: {len(pixels)} of {rows * COLUMNS} pixels printed")
     if figures["read_errors"] != 0:
         raise BenchError(f"model: {figures['read_errors']:g} read errors")
     return figures, pixels
@@ -130,6 +131,23 @@ def fit_blocks(found, vdd):
         "TAU_EL_NS": 1e9 * t90 / math.log(10.0),
         "R_UP_KOHM": 1e-3 * driven / PROBE_AMPS,
         "R_DOWN_KOHM": 1e-3 * blanked / PROBE_AMPS,
+    }
+
+
+def fit_fall(found):
+    """Falling-edge fits from the same stage pair and quad: Hold pin fall to the holdb rises, and the
+    slowest electrode from holdb1 down to 0.1 VDD (times in s)."""
+    t_pin = found["t_pin_fall"]
+    t_row = [found[f"t_holdb{row}_rise"] for row in range(2)]
+    if not 0 < t_pin < t_row[0] < t_row[1]:
+        raise BenchError(f"stage pair: falling edges out of order ({t_pin:g}, {t_row[0]:g}, {t_row[1]:g} s)")
+    t10 = slowest([found[f"t_el{column}_fall"] for column in range(COLUMNS)], "quad electrodes falling") - t_row[1]
+    if t10 <= 0:
+        raise BenchError("quad: an electrode fell to 0.1 VDD before its holdb rose")
+    return {
+        "T_FIRST_FALL_NS": 1e9 * (t_row[0] - t_pin),
+        "T_STAGE_FALL_NS": 1e9 * (t_row[1] - t_row[0]),
+        "TAU_FALL_NS": 1e9 * t10 / math.log(10.0),
     }
 
 
@@ -215,9 +233,9 @@ end
 """
 
 
-def crossing(name, node, level, edge):
+def crossing(name, node, level, edge, start="1.95n"):
     """A time measure that starts at -1, so a crossing that is not found reads as missing."""
-    return [f"let {name} = -1", f"meas tran {name} when v({node})=$&{level} {edge}=1 from=1.95n",
+    return [f"let {name} = -1", f"meas tran {name} when v({node})=$&{level} {edge}=1 from={start}",
             f'echo "meas {name} = $&{name}"']
 
 
@@ -228,6 +246,16 @@ def edge_times(pin, holdb, rows, electrode):
         lines += crossing(f"t_holdb{row}", holdb.format(row=row), "half", "fall")
     for column in range(COLUMNS):
         lines += crossing(f"t_el{column}", electrode.format(column=column), "high", "rise")
+    return lines
+
+
+def fall_times(pin, holdb, rows, electrode, start):
+    """Hold pin fall, holdb rises of the given rows and electrode falls to 0.1 VDD, from start."""
+    lines = crossing("t_pin_fall", pin, "half", "fall", start)
+    for row in rows:
+        lines += crossing(f"t_holdb{row}_rise", holdb.format(row=row), "half", "rise", start)
+    for column in range(COLUMNS):
+        lines += crossing(f"t_el{column}_fall", electrode.format(column=column), "low", "fall", start)
     return lines
 
 
@@ -283,8 +311,10 @@ def blocks_deck(environment):
         latch_check("xarray.", range(STAGE_ROWS), "1.95n"),
         "let half = 0.5 * supply",
         "let high = 0.9 * supply",
+        "let low = 0.1 * supply",
     ]
     lines += edge_times("hold", "holdb{row}", range(2), f"e{QUAD_ROW}_{{column}}")
+    lines += fall_times("hold", "holdb{row}", range(2), f"e{QUAD_ROW}_{{column}}", "13.5n")
     for name, node, start, stop in (
             ("v_up_probe", probe[0], "11n", "12n"), ("v_up_ref", reference, "11n", "12n"),
             ("v_down_probe", probe[0], "25n", "26n"), ("v_down_ref", reference, "25n", "26n")):
@@ -370,7 +400,7 @@ def tile_deck(environment):
         "rcom vcom_dac vcom 50",
         "",
         "* HOLD EDGE",
-        "vhold_src hold_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "vhold_src hold_src 0 pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0)",
         "xbuf_hold hold hold_src drive 0 sg13g2_buf_2",
         "",
         "* TILE",
@@ -387,7 +417,7 @@ def tile_deck(environment):
         "save v(hold) v(vpwr) v(xtile.holdb0) v(xtile.holdb15)",
         "save " + " ".join(f"v(e15_{column})" for column in range(COLUMNS)),
         latch_saves("xtile.xcore.xarray.", range(ROWS)),
-        "tran 50p 12n uic",
+        "tran 50p 20n uic",
         "let supply = 0",
         "meas tran supply find v(vpwr) at=1.95n",
         latch_check("xtile.xcore.xarray.", range(ROWS), "1.95n"),
@@ -405,6 +435,8 @@ def tile_deck(environment):
         "let high = 0.9 * supply",
     ]
     lines += edge_times("hold", "xtile.holdb{row}", (0, 15), "e15_{column}")
+    lines.append("let low = 0.1 * supply")
+    lines += fall_times("hold", "xtile.holdb{row}", (0, 15), "e15_{column}", "11.5n")
     lines += ['echo "meas supply = $&supply"', "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -428,6 +460,19 @@ def tile_figures(found):
     t_last = slowest([found[f"t_el{column}"] for column in range(COLUMNS)], "tile row-15 electrodes")
     if t_last <= t_last_row:
         raise BenchError("tile: a row-15 electrode crossed 0.9 VDD before its holdb")
+    return 1e9 * (t_first - t_pin), 1e9 * (t_last_row - t_first) / (ROWS - 1), 1e9 * (t_last - t_pin)
+
+
+def tile_fall_figures(found):
+    """The same three figures for Hold's falling edge, to the slowest row-15 electrode at 0.1 VDD, in ns."""
+    t_pin, t_first, t_last_row = found["t_pin_fall"], found["t_holdb0_rise"], found["t_holdb15_rise"]
+    if not (0 < t_pin < t_first and t_pin < t_last_row):
+        raise BenchError(f"tile: a holdb rise ahead of the hold pin's fall ({t_pin:g}, {t_first:g}, {t_last_row:g} s)")
+    if slowest([found[f"t_el{column}"] for column in range(COLUMNS)], "tile row-15 electrodes") >= t_pin:
+        raise BenchError("tile: a row-15 electrode had not reached 0.9 VDD when Hold fell")
+    t_last = slowest([found[f"t_el{column}_fall"] for column in range(COLUMNS)], "tile row-15 electrodes falling")
+    if t_last <= t_last_row:
+        raise BenchError("tile: a row-15 electrode fell to 0.1 VDD before its holdb rose")
     return 1e9 * (t_first - t_pin), 1e9 * (t_last_row - t_first) / (ROWS - 1), 1e9 * (t_last - t_pin)
 
 
@@ -456,13 +501,16 @@ def spice(directory, name, deck):
     return text
 
 
-def run_model(directory, parameters):
-    binary = directory / "frame_tb.vvp"
-    overrides = [f"-Pframe_tb.{name}={value:.9g}" for name, value in sorted(parameters.items())]
+def run_model(directory, parameters, banks=1):
+    """The frame bench on the model, the tile's (one bank) or the column's four banks in their order."""
+    name = "model" if banks == 1 else f"model_banks{banks}"
+    binary = directory / f"frame_tb_{name}.vvp"
+    overrides = [f"-Pframe_tb.{key}={value:.9g}" for key, value in sorted(parameters.items())]
+    overrides.append(f"-Pframe_tb.BANKS={banks}")
     text = run(["iverilog", "-g2012", *overrides, "-o", str(binary), str(FRAME_BENCH), str(MODEL)],
-               directory, "model_build.log")
+               directory, f"{name}_build.log")
     check_log(text, "model build")
-    return run(["vvp", "-n", str(binary)], directory, "model.log")
+    return run(["vvp", "-n", str(binary)], directory, f"{name}.log")
 
 
 def main():
@@ -478,9 +526,11 @@ def main():
     # BLOCK FITS
     names = ["supply", "latches_bad", "t_pin", "t_holdb0", "t_holdb1", "v_up_probe", "v_up_ref",
              "v_down_probe", "v_down_ref"] + [f"t_el{column}" for column in range(COLUMNS)]
+    names += FALL_NAMES + [f"t_holdb{row}_rise" for row in range(2)]
     found = measures(spice(directory, "blocks", blocks_deck(environment)), names, "blocks")
     check_supply(found, vdd, "blocks")
     parameters = fit_blocks(found, vdd)
+    parameters.update(fit_fall(found))
 
     names = ["supply", "latches_bad"] + [f"i_{window}_e{row}_{column}" for window in "ab"
                                          for row in range(ROWS) for column in range(COLUMNS)]
@@ -491,14 +541,18 @@ def main():
     # TILE
     names = ["supply", "latches_bad", "electrodes_high", "t_pin", "t_holdb0", "t_holdb15"]
     names += [f"t_el{column}" for column in range(COLUMNS)]
+    names += FALL_NAMES + ["t_holdb0_rise", "t_holdb15_rise"]
     found = measures(spice(directory, "tile", tile_deck(environment)), names, "tile")
     check_supply(found, vdd, "tile")
     tile_first, tile_stage, t_tile = tile_figures(found)
+    fall_first, fall_stage, t_tile_fall = tile_fall_figures(found)
 
     # MODEL
     parameters.update({"VDD_V": vdd, "VITO_V": vito})
     figures, pixels = model_results(run_model(directory, parameters))
     row, column, mean = worst_pixel(pixels)
+    column_figures, column_pixels = model_results(run_model(directory, parameters, banks=4), rows=4 * ROWS)
+    column_row, _, column_mean = worst_pixel(column_pixels)
 
     for name, value in sorted(parameters.items()):
         if name not in ("VDD_V", "VITO_V"):
@@ -508,9 +562,16 @@ def main():
     print(f"tile_t90_ns = {t_tile:.4f}")
     print(f"model_t90_ns = {figures['hold_t90_ns']:.4f}")
     print(f"hold_error_pct = {hold_error_pct(figures['hold_t90_ns'], t_tile):.3f}")
+    print(f"tile_fall_first_ns = {fall_first:.4f}")
+    print(f"tile_fall_stage_ns = {fall_stage:.4f}")
+    print(f"tile_fall_t10_ns = {t_tile_fall:.4f}")
+    print(f"model_fall_t10_ns = {figures['fall_t10_ns']:.4f}")
+    print(f"fall_error_pct = {hold_error_pct(figures['fall_t10_ns'], t_tile_fall):.3f}")
     print(f"worst_pixel_row = {row}")
     print(f"worst_pixel_column = {column}")
     print(f"mean_vlc_mv = {abs(mean):.4f}")
+    print(f"column_worst_pixel_row = {column_row}")
+    print(f"column_mean_vlc_mv = {abs(column_mean):.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

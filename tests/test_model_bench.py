@@ -199,3 +199,101 @@ def test_block_decks_stay_off_the_tile_and_chain_netlists():
     tile = bench.tile_deck(environment)
     assert tile.index("/run/cells.spice") < tile.index("ip/pixel_tile.sp")
     assert "\nvdd" not in tile and " vdd " not in tile
+
+
+# FALLING EDGE
+def fall_measures(slow_column=5):
+    found = {"t_pin_fall": 14.1e-9, "t_holdb0_rise": 14.3e-9, "t_holdb1_rise": 14.45e-9}
+    for column in range(16):
+        found[f"t_el{column}_fall"] = 14.45e-9 + (0.3e-9 if column == slow_column else 0.2e-9)
+    return found
+
+
+@pytest.mark.parametrize("slow_column", [0, 15])
+def test_fall_fit_known_answer_takes_the_slowest_electrode(slow_column):
+    parameters = bench.fit_fall(fall_measures(slow_column))
+    assert parameters["T_FIRST_FALL_NS"] == pytest.approx(0.20)
+    assert parameters["T_STAGE_FALL_NS"] == pytest.approx(0.15)
+    assert parameters["TAU_FALL_NS"] == pytest.approx(0.3 / math.log(10.0))
+
+
+def test_fall_fit_rejects_swapped_edges_and_missing_crossings():
+    found = fall_measures()
+    found["t_holdb0_rise"], found["t_holdb1_rise"] = found["t_holdb1_rise"], found["t_holdb0_rise"]
+    with pytest.raises(bench.BenchError, match="out of order"):
+        bench.fit_fall(found)
+    found = fall_measures()
+    found["t_el3_fall"] = -1
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.fit_fall(found)
+    found = fall_measures()
+    for column in range(16):
+        found[f"t_el{column}_fall"] = 14.4e-9
+    with pytest.raises(bench.BenchError, match="before its holdb"):
+        bench.fit_fall(found)
+
+
+def tile_edge_measures(slow_column=9):
+    found = {"t_pin": 2.1e-9, "t_holdb0": 2.35e-9, "t_holdb15": 5.35e-9,
+             "t_pin_fall": 12.1e-9, "t_holdb0_rise": 12.3e-9, "t_holdb15_rise": 14.55e-9}
+    for column in range(16):
+        found[f"t_el{column}"] = 6.0e-9
+        found[f"t_el{column}_fall"] = 14.55e-9 + (0.35e-9 if column == slow_column else 0.25e-9)
+    return found
+
+
+@pytest.mark.parametrize("slow_column", [0, 15])
+def test_tile_fall_known_answer(slow_column):
+    first, stage, t10 = bench.tile_fall_figures(tile_edge_measures(slow_column))
+    assert first == pytest.approx(0.20)
+    assert stage == pytest.approx(0.15)
+    assert t10 == pytest.approx(2.80)
+
+
+def test_tile_fall_failures():
+    found = tile_edge_measures()
+    found["t_el4"] = 12.5e-9
+    with pytest.raises(bench.BenchError, match="had not reached"):
+        bench.tile_fall_figures(found)
+    found = tile_edge_measures()
+    found["t_holdb0_rise"] = 11.0e-9
+    with pytest.raises(bench.BenchError, match="ahead of the hold pin"):
+        bench.tile_fall_figures(found)
+    found = tile_edge_measures()
+    found["t_el2_fall"] = -1
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.tile_fall_figures(found)
+
+
+def test_fall_error_is_relative_to_the_tile():
+    assert bench.hold_error_pct(3.9, 2.74) == pytest.approx(100.0 * 1.16 / 2.74)
+    assert bench.hold_error_pct(2.74, 3.9) == pytest.approx(100.0 * 1.16 / 3.9)
+
+
+# COLUMN MODEL
+def column_log(rows=64, worst=(50, 3)):
+    lines = ["model hold_t90_ns 3.98", "model fall_t10_ns 2.70", "model frame_ns 2002920.0",
+             "model read_errors 0"]
+    for row in range(rows):
+        for column in range(16):
+            value = -0.87 if (row, column) == worst else -0.30
+            lines.append(f"model pixel {row} {column} mean_vlc_mv {value}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("worst", [(0, 0), (63, 15)])
+def test_column_log_takes_every_bank(worst):
+    figures, pixels = bench.model_results(column_log(worst=worst), rows=64)
+    assert len(pixels) == 1024
+    assert figures["fall_t10_ns"] == pytest.approx(2.70)
+    assert bench.worst_pixel(pixels) == (worst[0], worst[1], -0.87)
+
+
+def test_column_log_failures():
+    with pytest.raises(bench.BenchError, match="1008 of 1024"):
+        bench.model_results(column_log(rows=63), rows=64)
+    with pytest.raises(bench.BenchError, match="no value for fall_t10_ns"):
+        bench.model_results(column_log().replace("model fall_t10_ns", "model fall_t90_ns"), rows=64)
+    with pytest.raises(bench.BenchError, match="256 of 1024"):
+        bench.model_results((CASES / "model_frame.log").read_text().replace("model hold_t90_ns",
+                            "model fall_t10_ns 2.7\nmodel hold_t90_ns"), rows=64)

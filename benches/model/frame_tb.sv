@@ -1,7 +1,9 @@
-// Hold edge and frame pair on the tile model, with the mean liquid-crystal voltage of every pixel.
+// Hold edges and frame pair on the tile or column model, with the mean liquid-crystal voltage of every pixel.
 `timescale 1ns/1ps
 
 module frame_tb;
+
+  parameter int BANKS = 1;
 
   // FITTED PARAMETERS
   parameter real VDD_V = 1.2;
@@ -9,6 +11,9 @@ module frame_tb;
   parameter real T_FIRST_NS = 1.6;
   parameter real T_STAGE_NS = 0.12;
   parameter real TAU_EL_NS = 0.25;
+  parameter real T_FIRST_FALL_NS = 1.6;
+  parameter real T_STAGE_FALL_NS = 0.12;
+  parameter real TAU_FALL_NS = 0.25;
   parameter real R_UP_KOHM = 20.0;
   parameter real R_DOWN_KOHM = 20.0;
   parameter real I_LEAK_HIGH_PA = 100.0;
@@ -21,15 +26,22 @@ module frame_tb;
   localparam real RAMP_STEP_NS = 1.0;
   localparam real PLOT_STEP_NS = 10000.0;   // plot samples through a display
 
-  logic [3:0]  a = 0;
+  localparam int ROWS = 16 * BANKS;
+  localparam int PIXELS = 16 * ROWS;
+  localparam int LAST_ROW = ROWS - 1;
+
+  logic [3 + $clog2(BANKS):0] a = 0;
   logic [15:0] d = 0;
   logic [15:0] q;
-  logic        pre_n = 1, wl_en = 0, we = 0, sae = 0, hold = 0;
-  real         electrode [0:255];
+  logic        pre_n = 1, wl_en = 0, we = 0, sae = 0;
+  logic [BANKS-1:0] hold = '0;
+  real         electrode [0:PIXELS-1];
   real         vcom_v = VITO_V;
 
   pixel_tile #(
+    .BANKS(BANKS),
     .VDD_V(VDD_V), .T_FIRST_NS(T_FIRST_NS), .T_STAGE_NS(T_STAGE_NS), .TAU_EL_NS(TAU_EL_NS),
+    .T_FIRST_FALL_NS(T_FIRST_FALL_NS), .T_STAGE_FALL_NS(T_STAGE_FALL_NS), .TAU_FALL_NS(TAU_FALL_NS),
     .R_UP_KOHM(R_UP_KOHM), .R_DOWN_KOHM(R_DOWN_KOHM),
     .I_LEAK_HIGH_PA(I_LEAK_HIGH_PA), .I_LEAK_LOW_PA(I_LEAK_LOW_PA)
   ) dut (
@@ -39,7 +51,7 @@ module frame_tb;
   int read_errors = 0;
 
   // CYCLES
-  task automatic write_cycle(input logic [3:0] row, input logic [15:0] word);
+  task automatic write_cycle(input int row, input logic [15:0] word);
     a = row; d = word; we = 1; pre_n = 0;
     #5 pre_n = 1;
     #5 wl_en = 1;
@@ -47,7 +59,7 @@ module frame_tb;
     #5 we = 0;
   endtask
 
-  task automatic read_cycle(input logic [3:0] row, input logic [15:0] expected);
+  task automatic read_cycle(input int row, input logic [15:0] expected);
     a = row; we = 0; pre_n = 0;
     #5 pre_n = 1;
     #5 wl_en = 1;
@@ -64,8 +76,9 @@ module frame_tb;
       pattern[column] = ((row + column) % 2 == 1) ^ inverse;
   endfunction
 
-  // ROW-15 CROSSINGS AT 0.9 VDD
+  // LAST-ROW CROSSINGS, 0.9 VDD ON THE RISE AND 0.1 VDD ON THE FALL
   bit  timing = 0;
+  bit  falling = 0;
   real t_hold_ns;
   real t_cross_ns [0:15];
 
@@ -73,15 +86,15 @@ module frame_tb;
   // The model holds each electrode sample until the next one, so each sample counts for its own
   // duration. VCOM moves in straight lines between its steps and is integrated by trapezoids.
   bit  integrating = 0;
-  real area_v_ns [0:255];
-  real t_last_ns [0:255];
-  real v_last [0:255];
+  real area_v_ns [0:PIXELS-1];
+  real t_last_ns [0:PIXELS-1];
+  real v_last [0:PIXELS-1];
   real vcom_area_v_ns = 0.0;
   real vcom_t_last_ns;
   real vcom_last;
   integer plot;
 
-  for (genvar k = 0; k < 256; k++) begin : pixels
+  for (genvar k = 0; k < PIXELS; k++) begin : pixels
     always @(electrode[k]) begin
       if (integrating)
         area_v_ns[k] += v_last[k] * ($realtime - t_last_ns[k]);
@@ -89,10 +102,11 @@ module frame_tb;
       v_last[k] = electrode[k];
     end
 
-    if (k >= 240) begin : last_row
+    if (k >= 16 * LAST_ROW) begin : last_row
       always @(electrode[k])
-        if (timing && t_cross_ns[k - 240] < 0.0 && electrode[k] >= 0.9 * VDD_V)
-          t_cross_ns[k - 240] = $realtime - t_hold_ns;
+        if (timing && t_cross_ns[k - 16 * LAST_ROW] < 0.0
+            && (falling ? electrode[k] <= 0.1 * VDD_V : electrode[k] >= 0.9 * VDD_V))
+          t_cross_ns[k - 16 * LAST_ROW] = $realtime - t_hold_ns;
     end
   end
 
@@ -120,8 +134,8 @@ module frame_tb;
     end
   endtask
 
+  // Hold pins rise bank by bank as each bank is loaded, and fall together before VCOM moves.
   task automatic display;
-    hold = 1;
     for (int sample = 0; sample < $rtoi(DISPLAY_NS / PLOT_STEP_NS); sample++) begin
       #(PLOT_STEP_NS);
       $fdisplay(plot, "%.4f,%.6f,%.6f", $realtime, electrode[0], vcom_v);
@@ -130,31 +144,27 @@ module frame_tb;
   endtask
 
   task automatic subframe(input bit inverse, input real vcom_next);
-    for (int row = 0; row < 16; row++)
-      write_cycle(row, pattern(row, inverse));
+    for (int bank = 0; bank < BANKS; bank++) begin
+      for (int row = 16 * bank; row < 16 * bank + 16; row++)
+        write_cycle(row, pattern(row, inverse));
+      hold[bank] = 1'b1;
+    end
     display();
     #(CYCLE_NS);
     read_cycle(0, pattern(0, inverse));
-    read_cycle(15, pattern(15, inverse));
+    read_cycle(LAST_ROW, pattern(LAST_ROW, inverse));
     ramp_vcom(vcom_next);
     #(CYCLE_NS);
   endtask
 
-  real t_start_ns, t_end_ns, mean_mv, slowest_ns;
-
-  initial begin
-    plot = $fopen("model_frame.csv", "w");
-    $fdisplay(plot, "time_ns,electrode_0_0_v,vcom_v");
-    #(CYCLE_NS);
-
-    // HOLD EDGE, ALL ONES
-    for (int row = 0; row < 16; row++)
-      write_cycle(row, 16'hFFFF);
+  // Last row's slowest electrode after every Hold pin moves to level, from the pin edge
+  task automatic time_edge(input logic level, output real slowest_ns);
     for (int column = 0; column < 16; column++)
       t_cross_ns[column] = -1.0;
+    falling = !level;
     timing = 1;
     t_hold_ns = $realtime;
-    hold = 1;
+    hold = {BANKS{level}};
     #(100.0);
     timing = 0;
     slowest_ns = 0.0;
@@ -164,13 +174,26 @@ module frame_tb;
       else if (t_cross_ns[column] > slowest_ns)
         slowest_ns = t_cross_ns[column];
     end
-    $display("model hold_t90_ns %.6f", slowest_ns);
-    hold = 0;
-    #(100.0);
+  endtask
+
+  real t_start_ns, t_end_ns, mean_mv, rise_ns, fall_ns;
+
+  initial begin
+    plot = $fopen((BANKS == 1) ? "model_frame.csv" : "model_column_frame.csv", "w");
+    $fdisplay(plot, "time_ns,electrode_0_0_v,vcom_v");
+    #(CYCLE_NS);
+
+    // HOLD EDGES, ALL ONES
+    for (int row = 0; row < ROWS; row++)
+      write_cycle(row, 16'hFFFF);
+    time_edge(1'b1, rise_ns);
+    time_edge(1'b0, fall_ns);
+    $display("model hold_t90_ns %.6f", rise_ns);
+    $display("model fall_t10_ns %.6f", fall_ns);
 
     // FRAME PAIR
     t_start_ns = $realtime;
-    for (int k = 0; k < 256; k++) begin
+    for (int k = 0; k < PIXELS; k++) begin
       area_v_ns[k] = 0.0;
       t_last_ns[k] = t_start_ns;
     end
@@ -184,7 +207,7 @@ module frame_tb;
     t_end_ns = $realtime;
     set_vcom(vcom_v);
     integrating = 0;
-    for (int k = 0; k < 256; k++) begin
+    for (int k = 0; k < PIXELS; k++) begin
       area_v_ns[k] += v_last[k] * (t_end_ns - t_last_ns[k]);
       mean_mv = 1e3 * (area_v_ns[k] - vcom_area_v_ns) / (t_end_ns - t_start_ns);
       $display("model pixel %0d %0d mean_vlc_mv %.6f", k / 16, k % 16, mean_mv);
