@@ -3,15 +3,15 @@
 
 module pixel_tile #(
   parameter int BANKS = 1,               // 16-row banks, each with its own Hold chain and pin
-  // Defaults: tt fit (1.2 V, 25 C) of `signoff sim signoff/tile.toml model --corner tt`,
-  // extracted array with the schematic periphery
+  // Defaults: tt fit (1.2 V, 25 C) of `signoff sim signoff/tile.toml model --corner tt -j 1`,
+  // every leaf drawn and extracted
   parameter real VDD_V = 1.2,            // core supply
-  parameter real T_FIRST_NS = 0.237,     // hold pin 50 % to row 0 holdb 50 %, rising pin
-  parameter real T_STAGE_NS = 0.187,     // each further row's holdb delay, rising pin
-  parameter real TAU_EL_NS = 0.365,      // electrode time constant, rising
-  parameter real T_FIRST_FALL_NS = 0.237,  // the same three for a falling pin
-  parameter real T_STAGE_FALL_NS = 0.187,
-  parameter real TAU_FALL_NS = 0.365,
+  parameter real T_FIRST_NS = 0.239,     // hold pin 50 % to row 0 holdb 50 %, rising pin
+  parameter real T_STAGE_NS = 0.193,     // each further row's holdb delay, rising pin
+  parameter real TAU_EL_NS = 0.348,      // electrode time constant, rising
+  parameter real T_FIRST_FALL_NS = 0.455,  // the same three for a falling pin
+  parameter real T_STAGE_FALL_NS = 0.177,
+  parameter real TAU_FALL_NS = 0.172,
   parameter real R_UP_KOHM = 23.2,       // driver resistance, electrode driven to VDD
   parameter real R_DOWN_KOHM = 2.89,     // driver resistance, electrode held at VSS
   parameter real I_LEAK_HIGH_PA = 10.6,  // leakage out of an electrode driven to VDD
@@ -174,10 +174,16 @@ module pixel_tile #(
     end
 
     // Each bank's chain delays its own pin, with separate fits for the two edges. An unknown pin
-    // takes the falling edge's delay.
+    // takes the falling edge's delay. A fall never lands ahead of a rise still on its way, since
+    // the fall's fit can be the faster one down the chain and a short pulse would leave the row on.
+    real t_rise_due = 0.0;
+
     always @(hold[BANK])
-      if (hold[BANK] === 1'b1)
+      if (hold[BANK] === 1'b1) begin
+        t_rise_due = $realtime + T_RISE_NS;
         row_on <= #(T_RISE_NS) 1'b1;
+      end else if (t_rise_due - $realtime > T_FALL_NS)
+        row_on <= #(t_rise_due - $realtime) hold[BANK];
       else
         row_on <= #(T_FALL_NS) hold[BANK];
 

@@ -163,7 +163,8 @@ def test_hold_error_is_relative_to_the_tile():
 
 def test_model_log_known_answer():
     figures, pixels = bench.model_results((CASES / "model_frame.log").read_text())
-    assert figures["hold_t90_ns"] == pytest.approx(3.887)
+    assert figures["hold_t90_ns"] == pytest.approx(3.946)
+    assert figures["fall_t10_ns"] == pytest.approx(3.506)
     assert len(pixels) == 256
     row, column, mean = bench.worst_pixel(pixels)
     assert mean == pytest.approx(-0.300, abs=0.002)
@@ -297,3 +298,24 @@ def test_column_log_failures():
     with pytest.raises(bench.BenchError, match="256 of 1024"):
         bench.model_results((CASES / "model_frame.log").read_text().replace("model hold_t90_ns",
                             "model fall_t10_ns 2.7\nmodel hold_t90_ns"), rows=64)
+
+
+def test_fall_logs_known_answer():
+    names = BLOCK_NAMES + bench.FALL_NAMES + ["t_holdb0_rise", "t_holdb1_rise"]
+    found = bench.measures((CASES / "model_blocks_fall.log").read_text(), names, "blocks")
+    parameters = bench.fit_fall(found)
+    assert parameters["T_FIRST_FALL_NS"] == pytest.approx(1e9 * (1.45771e-8 - 1.41217e-8))
+    assert parameters["T_STAGE_FALL_NS"] == pytest.approx(1e9 * (1.47538e-8 - 1.45771e-8))
+    names = TILE_NAMES + bench.FALL_NAMES + ["t_holdb0_rise", "t_holdb15_rise"]
+    found = bench.measures((CASES / "model_tile_fall.log").read_text(), names, "tile")
+    first, stage, t10 = bench.tile_fall_figures(found)
+    assert first == pytest.approx(1e9 * (1.25782e-8 - 1.21216e-8))
+    assert stage == pytest.approx(1e9 * (1.52996e-8 - 1.25782e-8) / 15)
+    assert t10 == pytest.approx(3.5731, abs=1e-3)
+
+
+def test_column_frame_log_known_answer():
+    figures, pixels = bench.model_results((CASES / "model_column_frame.log").read_text(), rows=64)
+    row, column, mean = bench.worst_pixel(pixels)
+    assert row // 16 == 3
+    assert mean == pytest.approx(-0.875, abs=0.002)
