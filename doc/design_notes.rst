@@ -371,7 +371,7 @@ pre_n low, a or we moving, in a read                   q: 'x
 
 Each pin keeps the time of its first move within a pulse, and a move in the same time step as a wl_en edge counts as outside the pulse. The result is therefore the same whichever order the simulator runs events of one time step in, for example a controller that raises sae and lowers wl_en with two nonblocking assignments. A d that moves during a read leaves the row and q alone, since the write driver is off.
 
-Row r's holdb follows the hold pin after T_FIRST_NS + r x T_STAGE_NS, on both edges. We time the fall of Hold with the rise, because no row limit times it. Every electrode then moves exponentially, with TAU_EL_NS, from where it is towards its level:
+Row r's holdb follows the rising hold pin after T_FIRST_NS + r x T_STAGE_NS and the falling pin after T_FIRST_FALL_NS + r x T_STAGE_FALL_NS. Every electrode then moves exponentially from where it is towards its level, with TAU_EL_NS when it rises and TAU_FALL_NS when it falls:
 
 ===========================  ============================================
 Row state and bit            Electrode level
@@ -434,7 +434,7 @@ Every pixel has the same mean LC voltage in the model, because the checkerboard 
 
 March C- self-test logic
 ------------------------
-The controller (rtl/march_c_bist.sv) runs at 200 MHz and counts four clocks a memory cycle, so every tile pin is a flip-flop output that changes on the 5 ns grid of the cycle table. A two-flop synchroniser and an edge detector on bist_start start the test. One idle cycle with the pins at rest follows the start, and then the controller runs the six March C- elements on the solid background and again on the checkerboard. The test multiplexer (rtl/test_mux.sv) passes the controller's pins and holds hold low while bist_active is high, and passes the functional pins otherwise. The select changes only at cycle boundaries, when the controller's pins are at rest.
+The controller (rtl/march_c_bist.sv) runs at 200 MHz and counts four clocks a memory cycle, so every tile pin is a flip-flop output that changes on the 5 ns grid of the cycle table. A two-flop synchroniser and an edge detector on bist_start start the test. One idle cycle with the pins at rest follows the start, and then the controller runs the six March C- elements on each data background in turn (section "Five data backgrounds" below; the first version ran the solid background and the checkerboard only). The test multiplexer (rtl/test_mux.sv) passes the controller's pins and holds hold low while bist_active is high, and passes the functional pins otherwise. The select changes only at cycle boundaries, when the controller's pins are at rest.
 
 ==============  ==========================================================================
 Clock in cycle  Register update at the rising edge
@@ -445,7 +445,7 @@ Clock in cycle  Register update at the rising edge
 3               wl_en falls, sae rises on a read
 ==============  ==========================================================================
 
-q is compared at the edge that ends the cycle, 5 ns after the sae rise, against d, which carries the expected word during a read. An unknown q sets bist_fail, because the comparison takes its else branch. A full run at ROWS = 16 is 320 operations and 1,288 clocks from the start pin edge to bist_done. The checkerboard is 0x5555 on even rows and 0xAAAA on odd rows. The tile model puts bit c on column c, so this background is the inverse of D = (row + column) mod 2. March C- writes and reads both polarities, so the detection is the same.
+q is compared at the edge that ends the cycle, 5 ns after the sae rise, against d, which carries the expected word during a read. An unknown q sets bist_fail, because the comparison takes its else branch. With two backgrounds a full run at ROWS = 16 was 320 operations and 1,288 clocks from the start pin edge to bist_done. The checkerboard is 0x5555 on even rows and 0xAAAA on odd rows. The tile model puts bit c on column c, so this background is the inverse of D = (row + column) mod 2. March C- writes and reads both polarities, so the detection is the same.
 
 The bench (benches/bist/bist_tb.sv) builds its own list of March C- operations from the element strings and checks every word-line pulse against it (kind, address, written word, order), the cycle table of every pin edge, and hold. Faults are injected by benches/bist/faulty_tile.sv between the pins and the model. Stuck-at and transition faults change d on the way in, so the model stores the faulty bit. Coupling faults replace the victim bit on its reads, and decoder faults remap a. Pin skew cases delay sae, wl_en or pre_n, and the model must read unknown words there. The short run at ROWS = 4 leaves out the faults outside rows 0 to 3, including the address bit 2 and 3 faults, which no test of those rows can see.
 
@@ -870,3 +870,120 @@ macro                 127 s of the macro configuration's spec check for tt, ss a
 ====================  ==========================================
 
 The two model runs that never finished held two cores for about 12 minutes each.
+
+Five data backgrounds
+---------------------
+With the solid and checkerboard backgrounds alone, two bits of one word hold the same value in both backgrounds whenever their indices have the same parity, so every write that moves one of them writes the other the same way. An idempotent coupling of the kinds "a rise forces 1" or "a fall forces 0" between such bits is then never seen. The controller now runs the six March C- elements once for each of five backgrounds:
+
+==========  =========  ========
+Background  Even rows  Odd rows
+==========  =========  ========
+0, solid    0x0000     0x0000
+1           0x5555     0xAAAA
+2           0x3333     0xCCCC
+3           0x0F0F     0xF0F0
+4           0x00FF     0xFF00
+==========  =========  ========
+
+Bits i and j differ in background k + 1 when bit k of i XOR j is set, so every pair of the 16 bits differs in at least one background, and March C- then tries both directions of each bit against the other written the opposite way. Odd rows take the inverse of each striped background, so background 1 is the checkerboard of the first controller. The backgrounds come from one function (background_word in rtl/march_c_bist.sv). A run at ROWS = 16 is now 800 operations and 3,208 clocks (16.04 us) from the start pin edge to bist_done.
+
+Parameters of the logic:
+
+============  ====  ======  ==========================================
+Parameter     Tile  Column  Use
+============  ====  ======  ==========================================
+ROWS          16    64      words marched (4 in the transistor run)
+ADDRESS_BITS  4     6       width of a and func_a
+BANKS         1     4       width of hold and func_hold, all held low
+============  ====  ======  ==========================================
+
+The defaults are the tile's, so benches/cosim/march_tester.sv and the tile's flow build the same ports as before. The march_cosim bench covers the first two elements of the solid background, which are unchanged, and gave 0 errors at tt with the five-background logic (`signoff sim signoff/tile.toml march_cosim --corner tt -j 1`, 5 min 49 s of CPU with one other simulation sharing the machine). We did not run it again at ss.
+
+Couplings within a word
+-----------------------
+benches/bist/faulty_tile.sv already placed the victim's shadow bit anywhere, so a coupling within a word is a COUPLING_SET or COUPLING_INVERT case with the victim in the aggressor's row. A write that moves the aggressor overrides the victim's own written bit, which is the usual model of such a fault in a word-wide write. The tile cases are 12 pairs. Two are caught by any background (R20's own example, bit 3 of row 7 rising forcing bit 9 to 0, is one of them). Each of the others needs one or two of the striped backgrounds. The column adds four such cases in banks 1 to 3.
+
+A copy of the controller and bench cut to two backgrounds (LAST_BACKGROUND = 1 in rtl/march_c_bist.sv and BACKGROUNDS = 2 in benches/bist/bist_tb.sv, compiled with ``iverilog -g2012 -P bist_tb.ROWS=16`` in a scratch folder) missed 7 of the 12 tile cases:
+
+- row 7, bit 3 rise sets bit 9 to 1
+- row 12, bit 4 fall sets bit 6 to 0
+- row 1, bit 9 rise sets bit 11 to 1
+- row 2, bit 3 rise sets bit 7 to 1
+- row 10, bit 14 fall sets bit 10 to 0
+- row 9, bit 2 fall sets bit 10 to 0
+- row 0, bit 5 rise sets bit 13 to 1
+
+The five-background controller flags all 12. No case of the bench is a miss today. A case that fails stays in the list and shows as a failed check.
+
+Column self-test
+----------------
+The column's logic is the same RTL with ROWS = 64, ADDRESS_BITS = 6 and BANKS = 4. In the bist bench its memory is the model with four banks (section "Model banks and the falling edge"), and the wrapper widens a to six bits. The 64-row run repeats every tile case and adds faults in banks 1 to 3, a coupling across the bit-line cut (row 31 to row 32), an address alias between banks (33 to 1), and address bits 4 and 5 stuck. benches/bist/run.sh runs 16, 4 and 64 rows. benches/bist/run_reset.sh runs the reset test at 16 and 64 rows and prints the sums as its figures, each run's own lines carrying its row count. benches/bist_flow/run.sh takes ``column`` as its argument and passes the three parameters to the flow as VERILOG_TOP_PARAMS under FLOW_VARIANT column. signoff/tile.toml runs it as bench bist_flow_column, with rows of our own (bist_column_route, bist_column_setup_slack, bist_column_hold_slack) at the limits of the tile's locked rows.
+
+Self-test figures, five backgrounds
+-----------------------------------
+From ``signoff sim signoff/tile.toml bist bist_reset -j 1``, ``signoff sim signoff/tile.toml bist_flow -j 2`` and ``signoff sim signoff/tile.toml bist_flow_column -j 2``. The bist figures come from the logic and the real-number model in Icarus, the reset figures from the RTL in Icarus, and the flow figures from the routed logic at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates.
+
+=================================  =========================  ==========  ========================
+Figure                             Result                     Row limit   CPU
+=================================  =========================  ==========  ========================
+bist.failures                      0                          at most 0   37 s (4, 1 and 32 s)
+faults caught, 16 rows             37 of 37 (12 in a word)                (same run)
+faults caught, 4 rows              16 of 16 (6 in a word)                 (same run)
+faults caught, 64 rows             49 of 49 (16 in a word)                (same run)
+bist_reset.unknown_outputs         0 (16 and 64 rows)         at most 0   under 1 s
+bist_flow.route_violations         0                          at most 0   136 s (110 s of wall)
+bist_flow.setup_slack_ns           1.500                      at least 0  (same run)
+bist_flow.hold_slack_ns            0.079                      at least 0  (same run)
+bist_flow_column.route_violations  0                          at most 0   145 s (119 s of wall)
+bist_flow_column.setup_slack_ns    1.526                      at least 0  (same run)
+bist_flow_column.hold_slack_ns     0.089                      at least 0  (same run)
+=================================  =========================  ==========  ========================
+
+The bist CPU is that of each vvp run (16, 4 and 64 rows), the flow CPU the flow's own figure on two cores. The 64-row run takes most of the bench, 51 runs of 12,808 clocks each.
+
+Planted background slip
+-----------------------
+tests/faults/background_repeated.patch makes background 3 repeat the 0x3333 stripes. A fault-free tile still passes that controller. In a patched copy, benches/bist/run.sh gave 19,806 failed checks, almost all from the bench's own reference of the written words, and bist_fail missed the two couplings within a word on the tile, and three on the column, that need the 0x0F0F background (35 of 37 and 46 of 49 caught). The fault is registered against spec:bist_bench. We checked it on a copy by hand, since ``signoff run --only faults`` would also rerun the model bench at every corner for hold_rows_reversed.
+
+Failures met with the five backgrounds
+--------------------------------------
+- tests/faults/down_element_runs_up.patch stopped applying, because the backgrounds function now follows runs_down and the hunk's last context line changed. The patch was made again from the same one-line slip, and the bench fails the patched copy with 39,600 failed checks.
+- A first check of the reset test's reach on the 64-row logic removed the reset of the background register, and the test still counted 0 unknown outputs. That register is loaded when a test starts, so it never reaches a pin unknown, and nothing is wrong. Removing the reset of the a register instead gave 306 unknown outputs at 64 rows.
+
+Model banks and the falling edge
+--------------------------------
+model/pixel_tile.sv takes BANKS (1 for the tile, 4 for the column). The address is 4 + log2(BANKS) bits wide, hold has one bit a bank, and row r follows hold[r / 16] through its own chain, with stage r mod 16. The tile's use is unchanged, since one bank gives a[3:0], one hold bit and 256 electrodes. A row whose electrode levels do not change (a write while Hold is low) no longer starts the sampling loop, which keeps the 64-row self-test run short.
+
+The falling edge has its own fit. The blocks deck of the model bench already lowered the hold pin at 14.1 ns, so it now also times the holdb rises of the stage pair and the slowest row-1 electrode down to 0.1 VDD: T_FIRST_FALL_NS is the pin fall to holdb0's rise, T_STAGE_FALL_NS holdb0 to holdb1, and TAU_FALL_NS the time from holdb1 to the electrode at 0.1 VDD divided by ln 10. The tile deck lowers the hold pin 10 ns after it rose and times the slowest row-15 electrode down to 0.1 VDD, after checking that every one of them had reached 0.9 VDD. frame_tb times the model's last row on both edges, and the bench prints fall_error_pct beside hold_error_pct. The fall figure is printed only and gates nothing.
+
+The falling fits run down the chain faster than the rising ones at tt (0.177 against 0.193 ns a stage), so a fall can reach row 15 ahead of a rise still on its way for a Hold pulse shorter than about 20 ps. The model delays such a fall until the rise has landed, so a short pulse cannot leave a row on.
+
+From ``signoff sim signoff/tile.toml model --corner tt -j 1`` (fits from the drawn leaves, extracted, with the kit buffer; the tile is the extracted leaves under the schematic tile level; the model in Icarus):
+
+=============================  =========  ========
+Figure (tt)                    Rise       Fall
+=============================  =========  ========
+T_FIRST (ns)                   0.239      0.455
+T_STAGE (ns)                   0.193      0.177
+TAU (ns)                       0.348      0.172
+Tile, first row (ns)           0.240      0.457
+Tile, stage (ns)               0.194      0.181
+Tile, pin to row 15 (ns)       3.971      3.573
+Model, pin to row 15 (ns)      3.946      3.506
+Agreement (%)                  0.62       1.88
+=============================  =========  ========
+
+The rising fit and its figures are as before. Timed with the rising fit, as the model did before, the fall would have come out at 3.95 ns against 3.57 ns, 10 % late. The design review measured 2.74 ns at tt on an earlier array, and we have not traced the difference to today's 3.57 ns. The module's defaults are now this tt fit. The bench took 128 s of CPU alone and 141 s with the march_cosim run beside it, of which the tile deck is 81 s, up from about 45 s, because it runs to 20 ns for the fall. We ran only tt, since the leakage fit is known to stall at ss and sf.
+
+Column bank order
+-----------------
+benches/model/frame_tb.sv takes BANKS. With four banks it loads each bank in turn and raises that bank's Hold pin after its 16 writes, displays for 1 ms from the last one, lowers all four pins, reads rows 0 and 63, and only then ramps VCOM. Sub-frame B repeats this order with the inverse pattern. After each swap every bank stays dark until its own reload, so bank 3 is blanked for 64 write cycles a sub-frame where the tile is blanked for 16. The model bench runs it after the tile's frame with the same fit and prints column_mean_vlc_mv, the largest magnitude over the 1,024 pixels:
+
+=====================  ==========  ================================
+Frame, 1 ms displays   mean_vlc    Pixels
+=====================  ==========  ================================
+Tile (one bank)        0.300 mV    all within 0.2 uV of each other
+Column (four banks)    0.875 mV    worst in bank 3 (row 63)
+=====================  ==========  ================================
+
+Both come from the tt run above. Banks 0 to 3 of the column show 0.300, 0.492, 0.683 and 0.875 mV, 0.192 mV more for each bank loaded ahead of it (16 cycles of 20 ns at VDD over the 2 ms pair). The column run takes about 11 s of Icarus CPU. Its figure is printed and gates nothing, since the column's rows belong to the column's own configuration.

@@ -269,8 +269,9 @@ module bist_tb;
     run("row 7.12 rise inverts row 8.12", COUPLING_INVERT, 7, 12, 1, 0, 8, 12);
     run("row 8.12 fall inverts row 7.12", COUPLING_INVERT, 8, 12, 0, 0, 7, 12);
 
-    // Couplings within one word. Each pair after the first two differs in one background only,
-    // 0x5555, 0x3333, 0x0F0F or 0x00FF, where a rise forcing 1 or a fall forcing 0 shows.
+    // Couplings within one word. A rise forcing 0, a fall forcing 1 or an inversion shows on any
+    // background. A rise forcing 1 or a fall forcing 0 shows only in a background where the two bits
+    // differ, and most pairs here differ in one striped background alone.
     run("row 7 bit 3 rise sets bit 9 to 0", COUPLING_SET, 7, 3, 1, 0, 7, 9);
     run("row 7 bit 3 rise sets bit 9 to 1", COUPLING_SET, 7, 3, 1, 1, 7, 9);
     run("row 3 bit 0 rise sets bit 1 to 1", COUPLING_SET, 3, 0, 1, 1, 3, 1);

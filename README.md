@@ -36,7 +36,7 @@ The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement
 | model_hold_agreement (ss and sf listed in signoff/pending) | 0.91 % (ff); no figure at ss and sf | 15 % | model against the extracted tile |
 | model_mean_vlc (stretch) | 0.339 mV (ff); no figure at ss and sf | 5 mV | model |
 | bist_bench, bist_reset, bist_route | 0, 0, 0 | 0 | logic in Icarus, routed logic |
-| bist_setup_slack, bist_hold_slack | 1.677 ns, 0.085 ns | 0 ns | routed logic |
+| bist_setup_slack, bist_hold_slack | 1.677 ns, 0.085 ns (1.500 ns, 0.079 ns with five backgrounds) | 0 ns | routed logic |
 | march_on_transistors (our own) | 0 errors (tt, ss) | 0 | logic in d_cosim, extracted tile |
 
 Three more configurations judge the drawn blocks, each with rows of our own:
@@ -49,7 +49,9 @@ Three more configurations judge the drawn blocks, each with rows of our own:
 
 In that run signoff/array.toml, signoff/macro.toml and signoff/periphery.toml ended SIGNOFF PASS. signoff/tile.toml failed on frame_energy, on model_hold_agreement, whose model bench did not finish its leakage fit at ss and sf, and on the hold_rows_reversed fault, which needs that row. All three are now listed in signoff/pending, so the tile stands OPEN and is not signed off.
 
-Five planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), and a down element of the March controller running up (bist_bench). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
+Six planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), a down element of the March controller running up (bist_bench), and one of its data backgrounds repeating another (bist_bench). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
+
+The self-test controller now runs five data backgrounds, so it also finds couplings between two bits of one word, and takes ROWS = 64 with a[5:0] for the column. Its rows in the table above come from the whole run of e45c1d3, and the five-background figures in brackets from `signoff sim signoff/tile.toml bist_flow -j 2`. The bist and bist_reset rows stay at 0 with five backgrounds, and the column's logic routes with no violation and 1.526 ns and 0.089 ns of slack (datasheet, section Self-test).
 
 The model and the self-test logic run in Icarus Verilog, which has every real-number feature the model uses, so Verilator is not needed.
 

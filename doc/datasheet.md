@@ -144,7 +144,7 @@ These come from the hold bench of the run above, with every pixel holding a one.
 
 ## Results
 
-Worst value of each row over its corners. The margins rows are judged on one pixel9t from its schematic, with 100 fixed-seed mismatch samples at tt, 1.08 V, 0 and 85 C. The self-test rows come from the logic in Icarus and from the stock OpenROAD flow, whose slow and fast Liberty corners time the routed logic.
+Worst value of each row over its corners. The margins rows are judged on one pixel9t from its schematic, with 100 fixed-seed mismatch samples at tt, 1.08 V, 0 and 85 C. The self-test rows come from the logic in Icarus and from the stock OpenROAD flow, whose slow and fast Liberty corners time the routed logic. They are from `signoff sim signoff/tile.toml BENCH` runs of the five-background logic (benches bist, bist_reset, bist_flow and bist_flow_column), made after the whole run that gave the other rows.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
@@ -163,8 +163,9 @@ Worst value of each row over its corners. The margins rows are judged on one pix
 | bist_bench (failed checks) | 0 | 0 | | | | | logic and model in Icarus |
 | bist_reset (unknown outputs) | 0 | 0 | | | | | logic in Icarus |
 | bist_route (violations) | 0 | 0 | | | | | routed logic |
-| bist_setup_slack | at least 0 ns | 1.677 ns | | | | | routed logic, slow and fast Liberty |
-| bist_hold_slack | at least 0 ns | 0.085 ns | | | | | routed logic, slow and fast Liberty |
+| bist_setup_slack | at least 0 ns | 1.500 ns | | | | | routed logic, slow and fast Liberty |
+| bist_hold_slack | at least 0 ns | 0.079 ns | | | | | routed logic, slow and fast Liberty |
+| bist_column_route, bist_column_setup_slack, bist_column_hold_slack (our own rows) | 0, at least 0 ns | 0, 1.526 ns, 0.089 ns | | | | | column's routed logic, slow and fast Liberty |
 
 The frame energy is 80.35 pJ at ss, 125.94 pJ at ff, 80.46 pJ at sf and 80.42 pJ at fs in the same run, and the driver supply of the benches adds 11.04 pJ at tt. The drawn column circuits account for about 40 pJ of the figure at tt (design notes, "Frame energy of the drawn tile"). The drawn blocks are judged alone in signoff/array.toml (row 15's electrode 0.89, 1.40 and 0.68 ns after its holdb edge at tt, ss and ff, 0 read errors at ss, 1.0 V, 0 C, and 4.15 % worst bit-line coupling between columns), in signoff/periphery.toml (every leaf clean in DRC and LVS and its own row met at tt, ss and ff) and in signoff/macro.toml (the macro clean in DRC and LVS, its LEF checked, and rows 0 and 15 written and read back with 0 errors at tt, ss and ff), all three SIGNOFF PASS in the same run.
 
@@ -187,7 +188,7 @@ A frame pair with 1 us displays takes 99.62 pJ from VDD at tt on the drawn tile,
 
 ## Real-number model
 
-The model (model/pixel_tile.sv) has the tile's digital pins and one real voltage for each electrode, index 16 x row + column, and runs in Icarus Verilog 13 (`iverilog -g2012`). Every latch powers up unknown. It writes and reads rows on the cycle table above, delays row r's Hold by T_FIRST_NS + r x T_STAGE_NS, moves each electrode exponentially with TAU_EL_NS towards its level, and holds it one driver resistance away from its rail by the leakage current. Pin timing off the table gives unknown data.
+The model (model/pixel_tile.sv) has the tile's digital pins and one real voltage for each electrode, index 16 x row + column, and runs in Icarus Verilog 13 (`iverilog -g2012`). Every latch powers up unknown. It writes and reads rows on the cycle table above, delays row r's Hold by T_FIRST_NS + r x T_STAGE_NS on the rising pin and by T_FIRST_FALL_NS + r x T_STAGE_FALL_NS on the falling pin, moves each electrode exponentially towards its level with TAU_EL_NS on a rise and TAU_FALL_NS on a fall, and holds it one driver resistance away from its rail by the leakage current. Pin timing off the table gives unknown data.
 
 The model bench fits the parameters at each corner from block simulations of the drawn leaves, extracted (a hold_stage pair loaded by pixel rows, the quads with their liquid-crystal loads, and the leakage of the standby states), and compares the model's last-row Hold delay with the whole extracted tile at the same corner. From the run above:
 
@@ -200,15 +201,38 @@ The model bench fits the parameters at each corner from block simulations of the
 | extracted tile, the same | ns | 3.971 | 6.650 | 3.023 | 4.716 | 5.016 |
 | agreement | % | 0.62 | no figure | 0.91 | no figure | 0.85 |
 
-At ss and sf the bench's leakage fit on the square-pitch array did not finish within its time-out, so those corners give no model figure. The tile figures there come from the hold bench. The module's parameter defaults are still the tt fit of the first array. The droop of an electrode is under 21 uV at every corner of the first array's fits. The plot below is the model's frame pair with 1 ms displays at tt, drawn from an earlier run. Over such a pair every pixel's mean liquid-crystal voltage is 0.27 to 0.34 mV at tt, ff and fs, all of it from the blanked intervals and the VCOM ramps.
+At ss and sf the bench's leakage fit on the square-pitch array did not finish within its time-out, so those corners give no model figure. The tile figures there come from the hold bench.
+
+The falling edge has its own fit. At tt, from `signoff sim signoff/tile.toml model --corner tt -j 1` on the drawn leaves, the fall fit is T_FIRST_FALL_NS = 0.455 ns, T_STAGE_FALL_NS = 0.177 ns and TAU_FALL_NS = 0.172 ns, and the hold pin's fall reaches row 15's slowest electrode at 0.1 VDD after 3.506 ns in the model against 3.573 ns on the extracted tile (fall_error_pct 1.88 %). The other corners were not run with the fall fit. The module's parameter defaults are this tt fit.
+
+With BANKS = 4 the model is the 64-row column: a[5:0], one Hold pin a bank, each bank's rows timed by their own 16-stage chain, and 1,024 electrodes. In the column's frame pair each bank is loaded and raised in turn, all four pins fall before VCOM moves, and each bank stays dark after the swap until its own reload. Its worst mean liquid-crystal voltage with 1 ms displays is 0.875 mV at tt (model, bank 3), against 0.300 mV for the tile in the same run. The droop of an electrode is under 21 uV at every corner of the first array's fits. The plot below is the model's frame pair with 1 ms displays at tt, drawn from an earlier run. Over such a pair every pixel's mean liquid-crystal voltage is 0.27 to 0.34 mV at tt, ff and fs, all of it from the blanked intervals and the VCOM ramps.
 
 ![Electrode and VCOM over a frame pair with 1 ms displays](model_frame.png)
 
 ## Self-test
 
-The March C- controller (rtl/march_c_bist.sv) runs ⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0) on the 16 words, first with a solid background and then with a checkerboard (0x5555 on even rows, 0xAAAA on odd rows). It is clocked at 200 MHz and makes the cycle table above with four clocks a cycle, every tile pin from a flip-flop. A rising edge on bist_start after reset starts it, through a two-flop synchroniser. It compares q 5 ns after each sae rise against the expected word, and an unknown q counts as a miss. A whole test takes 1,288 clocks (6.44 us) from the start pin edge to bist_done, with Hold held low.
+The March C- controller (rtl/march_c_bist.sv) runs ⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0) on the 16 words once for each of five data backgrounds. It is clocked at 200 MHz and makes the cycle table above with four clocks a cycle, every tile pin from a flip-flop. A rising edge on bist_start after reset starts it, through a two-flop synchroniser. It compares q 5 ns after each sae rise against the expected word, and an unknown q counts as a miss. A whole test takes 3,208 clocks (16.04 us) from the start pin edge to bist_done, with Hold held low.
 
-Its bench around the model flags every injected stuck-at, transition, coupling and address-decoder fault, 25 of 25, and checks the controller's sequence against its own March C- reference. One run of the first two elements over rows 0 to 3, driven by the controller itself through ngspice d_cosim, writes, reads and rewrites the extracted tile without error at tt and ss, and the bench's pin-timing check counts no error there. The logic routes in the stock OpenROAD flow with no violation, with 1.677 ns of setup slack and 0.085 ns of hold slack at the slow and fast corners with a 5 % derate.
+| Background | Even rows | Odd rows |
+|---|---|---|
+| 0, solid | 0x0000 | 0x0000 |
+| 1, checkerboard | 0x5555 | 0xAAAA |
+| 2 | 0x3333 | 0xCCCC |
+| 3 | 0x0F0F | 0xF0F0 |
+| 4 | 0x00FF | 0xFF00 |
+
+Every two bits of a word hold opposite values in at least one background, so a write that moves one bit while its neighbour in the word is written the other way is tried for every pair. The test covers these fault classes:
+
+- stuck-at cells and stuck sense amplifier outputs;
+- transition faults, either direction;
+- coupling faults between words, idempotent and inversion;
+- coupling faults between two bits of one word, idempotent (a rise or fall of one bit forcing the other to 0 or 1) and inversion;
+- address decoder faults (one address reaching another row, an address bit stuck at 0 or 1);
+- pin timing off the cycle table, which the model turns into unknown reads.
+
+Its bench around the real-number model flags every injected fault: 37 of 37 on the tile (12 of them within one word), 16 of 16 with the 4-row setting of the transistor run, and 49 of 49 on the 64-row column (16 within one word). It also checks the controller's sequence against its own March C- reference. The same controller cut to the solid and checkerboard backgrounds missed 7 of the tile's 12 couplings within a word (design notes, "Couplings within a word"). One run of the first two elements over rows 0 to 3, driven by the controller itself through ngspice d_cosim, writes, reads and rewrites the extracted tile without error at tt and ss, and the bench's pin-timing check counts no error there. The logic routes in the stock OpenROAD flow with no violation, with 1.500 ns of setup slack and 0.079 ns of hold slack at the slow and fast corners with a 5 % derate.
+
+The same RTL serves the 64-row column with ROWS = 64, ADDRESS_BITS = 6 and BANKS = 4. It then drives a[5:0], holds hold0 to hold3 low, and takes 12,808 clocks (64.04 us). Routed alone it has no violation, 1.526 ns of setup slack and 0.089 ns of hold slack.
 
 ## Usage rules
 
