@@ -6,33 +6,33 @@ module pixel_tile_bist #(
   parameter int ADDRESS_BITS = 4,
   parameter int BANKS = 1           // one hold pin a bank
 ) (
-  input  logic        clk,
-  input  logic        rst_n,
+  input  logic                      clk,
+  input  logic                      rst_n,
 
   // TESTER PINS
-  input  logic        bist_start,
-  output logic        bist_done,
-  output logic        bist_fail,
-  output logic        bist_active,
+  input  logic                      bist_start,
+  output logic                      bist_done,
+  output logic                      bist_fail,
+  output logic                      bist_active,
 
   // FUNCTIONAL PINS
-  input  logic [ADDRESS_BITS-1:0] func_a,
-  input  logic [15:0] func_d,
-  input  logic        func_pre_n,
-  input  logic        func_wl_en,
-  input  logic        func_we,
-  input  logic        func_sae,
-  input  logic [BANKS-1:0] func_hold,
+  input  logic [ADDRESS_BITS-1:0]   func_a,
+  input  logic [15:0]               func_d,
+  input  logic                      func_pre_n,
+  input  logic                      func_wl_en,
+  input  logic                      func_we,
+  input  logic                      func_sae,
+  input  logic [BANKS-1:0]          func_hold,
 
   // TILE PINS
-  output logic [ADDRESS_BITS-1:0] a,
-  output logic [15:0] d,
-  output logic        pre_n,
-  output logic        wl_en,
-  output logic        we,
-  output logic        sae,
-  output logic [BANKS-1:0] hold,
-  input  logic [15:0] q
+  output logic [ADDRESS_BITS-1:0]   a,
+  output logic [15:0]               d,
+  output logic                      pre_n,
+  output logic                      wl_en,
+  output logic                      we,
+  output logic                      sae,
+  output logic [BANKS-1:0]          hold,
+  input  logic [15:0]               q
 );
 
   logic [ADDRESS_BITS-1:0] test_a;
