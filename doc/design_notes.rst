@@ -973,7 +973,7 @@ Model, pin to row 15 (ns)      3.946      3.506
 Agreement (%)                  0.62       1.88
 =============================  =========  ========
 
-The rising fit and its figures are as before. Timed with the rising fit, as the model did before, the fall would have come out at 3.95 ns against 3.57 ns, 10 % late. The design review measured 2.74 ns at tt on an earlier array, and we have not traced the difference to today's 3.57 ns. The module's defaults are now this tt fit. The bench took 128 s of CPU alone and 141 s with the march_cosim run beside it, of which the tile deck is 81 s, up from about 45 s, because it runs to 20 ns for the fall. We ran only tt, since the leakage fit is known to stall at ss and sf.
+The rising fit and its figures are as before. Timed with the rising fit, as the model did before, the fall would have come out at 3.95 ns against 3.57 ns, 10 % late. The design review measured 2.74 ns at tt on an earlier array, and we have not traced the difference to today's 3.57 ns. The module's defaults are now this tt fit. The bench took 128 s of CPU alone and 141 s with the march_cosim run beside it, of which the tile deck is 81 s, up from about 45 s, because it runs to 20 ns for the fall. We ran only tt, since the leakage fit is known to stall at ss and sf. With tests/faults/hold_rows_reversed.patch applied in the worktree for one run and then reverted, the same command at tt still printed every figure, with hold_error_pct at 284 % and fall_error_pct at 318 %, so the fault keeps failing its row rather than stopping the bench. That run took 163 s of CPU against the bench's 4 minutes.
 
 Column bank order
 -----------------
