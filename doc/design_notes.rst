@@ -939,7 +939,7 @@ bist_flow_column.setup_slack_ns    1.526                      at least 0  (same 
 bist_flow_column.hold_slack_ns     0.089                      at least 0  (same run)
 =================================  =========================  ==========  ========================
 
-The bist CPU is that of each vvp run (16, 4 and 64 rows), the flow CPU the flow's own figure on two cores. The 64-row run takes most of the bench, 51 runs of 12,808 clocks each.
+The bist CPU is that of each vvp run (16, 4 and 64 rows), the flow CPU the flow's own figure on two cores. The 64-row run takes most of the bench, 51 runs of 12,808 clocks each. Against the two-background logic, CI gains about 26 s in the bist bench and 145 s for the column's flow, and the model bench's longer tile deck adds about 35 s at each corner that finishes (section "Model banks and the falling edge").
 
 Planted background slip
 -----------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tile plan was reviewed before any design work by reviewers who read only the specification and the plan, the first landing was reviewed again from its netlists, benches and runs (R12 to R18), the signed-off tile was reviewed from a clean clone (R19 to R23), and the plan for the macro and the column was reviewed from the plan, the notes and the netlists (R24 to R28). Each finding below is a failing case, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
+The tile plan was reviewed before any design work by reviewers who read only the specification and the plan, the first landing was reviewed again from its netlists, benches and runs (R12 to R18), the signed-off tile was reviewed from a clean clone (R19 to R23), and the plan for the macro and the column was reviewed from the plan, the notes and the netlists (R24 to R28). R29 and R30 were found after that review. Each finding below is a failing case, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The tile plan was reviewed before any design work by reviewers who read only the
    * - R20
      - An idempotent coupling between two bits of one word escapes the March C- test about a third of the time, because the solid and checkerboard backgrounds write both bits together, and the datasheet does not state the fault classes covered.
      - Serious
-     - Five data backgrounds (solid, 0x5555, 0x3333, 0x0F0F, 0x00FF), so that every pair of bits of a word differs in some background, and the fault classes in the datasheet. Planned with the 64-row controller.
-     - Open. signoff/pending lists it.
+     - Five data backgrounds (solid, 0x5555, 0x3333, 0x0F0F, 0x00FF, each inverted on odd rows), so that every pair of bits of a word differs in some background, and the fault classes in the datasheet's self-test section. The same controller takes ROWS = 64 with a[5:0] for the column.
+     - bist_bench, whose bench injects 12 couplings within a word on the tile and 16 on the column, all flagged (7 of the tile's 12 escape a two-background copy), and the background_repeated test bug.
    * - R21
      - The electrode plates were 5.04 x 4.02 um, so the modulator diffracts at different angles along rows and columns.
      - Serious
@@ -132,11 +132,21 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - Serious
      - The frame is budgeted at 18 minutes of CPU a corner and CI at 3 CPU-hours and 40 minutes on 8 cores, summed over every configuration. The margins sweeps step in 4 mV in place of 1 mV.
      - The table of CPU time a bench and CI's wall and CPU time on a clean clone, in the closing note of the landing and the design notes.
+   * - R26
+     - The rolling update cannot span the VCOM swap, so every bank stays dark after the swap until its own reload, and the worst pixel's blanking imbalance is not cut by the banks.
+     - Minor
+     - The rolling update serves reloads within one VCOM polarity, and the model's mean-voltage figure runs the column's real bank order.
+     - The model with four banks in the model bench's column frame pair (column_mean_vlc_mv, 0.875 mV at tt against the tile's 0.300 mV, printed only).
    * - R28
      - With its predecoders below row 15, four decoders would be taller than four banks.
      - Minor
      - The drawn row_decoder is exactly 16 row pitches tall, one NAND2 and word-line driver a row, with the input inverters and both predecoders beside the drivers.
      - The macro's DRC and LVS, and a stack of two decoders bank over bank run once with the kit's DRC (design notes, row periphery leaves).
+   * - R29
+     - The model timed Hold's falling edge with the rising edge's fit, about 40 % late on that edge, so its blanked intervals and mean liquid-crystal voltage were off.
+     - Minor
+     - The model bench fits the falling edge on its own (first row, stage, electrode) at each corner, and the model uses it.
+     - fall_error_pct beside hold_error_pct in the model bench (1.88 % at tt on the drawn tile; the other corners not yet run with it).
    * - R30
      - bl of column k + 1 ran beside blb of column k, 10.4 fF of 18 fF, so a read of ones failed at ss and 0 C from 1.04 V down.
      - Serious
