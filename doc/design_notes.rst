@@ -903,7 +903,7 @@ The upper strip is gated by a5 as well as the lower one. Without it, every lower
 
 The output select is a latch that is open while sae is high. The address changes only at the start of a cycle, while sae is low, so the latch holds the a5 of the last read until the next read's sae rises, which is the same as capturing a5 at that rise (design review R27). A flip-flop would add ten devices for nothing.
 
-Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS) or the timed enable (0.9 um NMOS into four enable gates). a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. The enable gate of each bank is a NOR2 of the inverted wl_en and the bank's inverted decode, so the timed path is two stages, and its stacked PMOS are 3.0/0.13 um for about 45 fF of line to bank 3 and the decoder's input. The addressed bank's upper PMOS sits off with VDD across it at rest, about 4 nA at ff, which we accept for the delay. The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.8 um NMOS stack for pre_n, which is off at rest, and NOR2 with 1.5/0.13 um stacked PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and an AOI22 with an output inverter as the q multiplexer, sized like the sense amplifier's own output.
+Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS). wl_en has no input inverter. a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. wl_en enters a NAND2 with each bank's decode, and an inverter drives the bank's line, so the timed path is two stages with a single PMOS pulling the line up. The drivers are sized by line (section Enable path below). The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.8 um NMOS stack for pre_n, which is off at rest, and NOR2 with 1.5/0.13 um stacked PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and an AOI22 with an output inverter as the q multiplexer, sized like the sense amplifier's own output.
 
 The multiplexer sits in bank_select. The lower strip's 16 q lines must run up the column to the q pins wherever the multiplexer sits, and in bank_select it is next to the select latch and the pins, so no select line runs across the column and no new row of cells is added to a strip.
 
@@ -927,6 +927,38 @@ ngspice CPU            65 s     64 s     61 s
 =====================  =======  =======  =======
 
 On the schematic decoders (``signoff sim signoff/periphery.toml bank_select --corner ss --schematic -j 1``) the ss delay is 1.15 ns. The drawn decoder alone gives 1.367 ns at ss from its own wl_en pin, so bank_select and the line to bank 3 add 0.40 ns, and the row misses its 1.5 ns at ss. It is listed in signoff/pending. The row cannot be met by bank_select alone, since the drawn decoder leaves it 0.13 ns.
+
+Enable path
+~~~~~~~~~~~
+The first cut reached each bank through an input inverter and a NOR2 with 3.0/0.13 um stacked PMOS, and missed at ss by 0.27 ns. We made three attempts on the schematic, each run with ``signoff sim build/scratch_bank.toml bank_select --corner ss -j 1`` on the scratch copy described above (drawn decoders extracted, bank_select schematic, about 65 s of CPU each):
+
+==================================================================  ==============
+Enable path                                                          wl_delay_ns, ss
+==================================================================  ==============
+Inverter and NOR2 with 3.0 um stacked PMOS (first cut)              1.769
+1. NAND2 of wl_en and the bank decode, then an inverter with a      1.592
+   4.0/0.13 um PMOS, in every bank
+2. As 1, sized by line: 4.0 um PMOS for banks 0 and 1, 12.0 um      1.560
+   for banks 2 and 3, NAND2 NMOS 0.8 and 2.0 um
+3. Transmission gate from the wl_en pin (1.5 and 3.0 um PMOS), no   1.680
+   gate stage
+==================================================================  ==============
+
+The second attempt is kept. The decoder bench on the drawn decoder (``signoff sim signoff/periphery.toml decoder --corner ss -j 1``) gives 1.367, 1.306, 1.209, 1.182, 1.308 and 1.209 ns for rows 0, 5, 10, 15, 6 and 9 of a bank. The bank bench addresses the same rows of each bank and gives 1.560, 1.529, 1.393, 1.382, 1.532 and 1.446 ns, so bank_select adds 0.19 to 0.24 ns whatever the bank, and the wider drivers of banks 2 and 3 have taken the line out of the figure. What is left is the NAND2 and the driver, two gate delays at ss against the 0.13 ns that the decoder's slowest row leaves. The transmission gate removes the stages but hands the line to the pin driver, whose edge then slows the decoder's input pair more than the two stages cost. The row stays in signoff/pending. It can be met only by a faster decoder input or a looser row.
+
+With the second attempt the four drivers hold 32 um of minimum-length PMOS off with VDD across them at rest. From the leakage sweep (4.26 nA per um at ff, 85 C) that is about 0.14 uA, under 4 % of the column's standby budget.
+
+Schematic figures of the second attempt, from the same command at each corner:
+
+=====================  =======  =======  =======
+Figure                 tt       ss       ff
+=====================  =======  =======  =======
+wl_delay_ns (max 1.5)  0.970    1.560    0.704
+wl_fall_ns             1.115    1.846    0.782
+other_wl_high          0        0        0
+idle_bank_moves        0        0        0
+strip_errors           0        0        0
+=====================  =======  =======  =======
 
 Failures met
 ~~~~~~~~~~~~

@@ -30,31 +30,36 @@ xin_pre pre_n pre_b vdd vss bs_inv_strip
 xin_we we we_b vdd vss bs_inv_strip
 xin_sae sae sae_b vdd vss bs_inv_strip
 xbuf_sae sae_b sae_t vdd vss bs_inv_pin
-* The gate after the first inverter is the second half of the pair on the timed wl_en path, so
-* the enable reaches a bank through two stages.
-xin_en wl_en en_b vdd vss bs_inv_enable
-
 * BANK DECODE (a5 a4)
 xdec0 a5_b a4_b dec_b0 vdd vss bs_nand2
 xdec1 a5_b a4_t dec_b1 vdd vss bs_nand2
 xdec2 a5_t a4_b dec_b2 vdd vss bs_nand2
 xdec3 a5_t a4_t dec_b3 vdd vss bs_nand2
+xdec_t0 dec_b0 dec_t0 vdd vss bs_inv_pin
+xdec_t1 dec_b1 dec_t1 vdd vss bs_inv_pin
+xdec_t2 dec_b2 dec_t2 vdd vss bs_inv_pin
+xdec_t3 dec_b3 dec_t3 vdd vss bs_inv_pin
 
 * BANK LINES
 * Each line is low unless its bank is addressed, so an idle bank's low predecoder and
-* wl_en input pair stay still.
+* wl_en input pair stay still. wl_en enters its bank's NAND2 directly, and the driver after it
+* pulls the line up through one PMOS, so the timed path is two stages with no stacked pull-up.
 xbank0_a0 a0_b dec_b0 a0_bank0 vdd vss bs_nor2_address
 xbank0_a1 a1_b dec_b0 a1_bank0 vdd vss bs_nor2_address
-xbank0_en en_b dec_b0 wl_en_bank0 vdd vss bs_nor2_enable
+xbank0_gate wl_en dec_t0 en_b0 vdd vss bs_nand2_near
+xbank0_en en_b0 wl_en_bank0 vdd vss bs_inv_near
 xbank1_a0 a0_b dec_b1 a0_bank1 vdd vss bs_nor2_address
 xbank1_a1 a1_b dec_b1 a1_bank1 vdd vss bs_nor2_address
-xbank1_en en_b dec_b1 wl_en_bank1 vdd vss bs_nor2_enable
+xbank1_gate wl_en dec_t1 en_b1 vdd vss bs_nand2_near
+xbank1_en en_b1 wl_en_bank1 vdd vss bs_inv_near
 xbank2_a0 a0_b dec_b2 a0_bank2 vdd vss bs_nor2_address
 xbank2_a1 a1_b dec_b2 a1_bank2 vdd vss bs_nor2_address
-xbank2_en en_b dec_b2 wl_en_bank2 vdd vss bs_nor2_enable
+xbank2_gate wl_en dec_t2 en_b2 vdd vss bs_nand2_far
+xbank2_en en_b2 wl_en_bank2 vdd vss bs_inv_far
 xbank3_a0 a0_b dec_b3 a0_bank3 vdd vss bs_nor2_address
 xbank3_a1 a1_b dec_b3 a1_bank3 vdd vss bs_nor2_address
-xbank3_en en_b dec_b3 wl_en_bank3 vdd vss bs_nor2_enable
+xbank3_gate wl_en dec_t3 en_b3 vdd vss bs_nand2_far
+xbank3_en en_b3 wl_en_bank3 vdd vss bs_inv_far
 
 * STRIP CONTROLS
 * The strip of the other half keeps pre_n high, we and sae low, so its bit lines float and
@@ -122,11 +127,6 @@ xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u $ 17 um of gate on the lower data and
 xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.18u $ slightly long for leakage
 .ends bs_inv_bus
 
-.subckt bs_inv_enable a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.9u l=0.13u $ timed fall into four enable gates
-xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ on at rest, leaks nothing
-.ends bs_inv_enable
-
 .subckt bs_inv_select a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives 16 mux gates
 xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ drives 16 mux gates
@@ -146,14 +146,31 @@ xpb mid b vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, up to 45 fF of line by 
 xpa y a mid vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, off at rest in three banks
 .ends bs_nor2_address
 
-* Timed rise into the bank's line. The addressed bank's pull-up sits off with VDD across it at
-* rest, so it is stacked with the bank's decode device and kept at minimum length for speed.
-.subckt bs_nor2_enable a b y vdd vss
-xna y a vss vss sg13_lv_nmos w=0.45u l=0.13u $ word-line fall follows wl_en
-xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u $ idle bank only, never timed
-xpb mid b vdd vdd sg13_lv_pmos w=3.0u l=0.13u $ on before wl_en, wide to stay out of the way
-xpa y a mid vdd sg13_lv_pmos w=3.0u l=0.13u $ 45 fF of line and the decoder's input
-.ends bs_nor2_enable
+* wl_en is the upper device of the stack, so the stack node is already low when it rises. Banks
+* 0 and 1 sit within 20 fF of line, banks 2 and 3 within 45 fF, and each pair has its own size.
+.subckt bs_nand2_near a b y vdd vss
+xna y a mid vss sg13_lv_nmos w=0.8u l=0.13u $ timed fall
+xnb mid b vss vss sg13_lv_nmos w=0.8u l=0.13u $ bank decode, settled before wl_en
+xpa y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ word-line fall follows wl_en
+xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ idle bank only
+.ends bs_nand2_near
+
+.subckt bs_inv_near a y vdd vss
+xn y a vss vss sg13_lv_nmos w=1.0u l=0.13u $ word-line fall follows wl_en
+xp y a vdd vdd sg13_lv_pmos w=4.0u l=0.13u $ up to 20 fF of line and the decoder's input
+.ends bs_inv_near
+
+.subckt bs_nand2_far a b y vdd vss
+xna y a mid vss sg13_lv_nmos w=2.0u l=0.13u $ timed fall
+xnb mid b vss vss sg13_lv_nmos w=2.0u l=0.13u $ bank decode, settled before wl_en
+xpa y a vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ word-line fall follows wl_en
+xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ idle bank only
+.ends bs_nand2_far
+
+.subckt bs_inv_far a y vdd vss
+xn y a vss vss sg13_lv_nmos w=2.0u l=0.13u $ word-line fall follows wl_en
+xp y a vdd vdd sg13_lv_pmos w=12.0u l=0.13u $ up to 45 fF of line and the decoder's input
+.ends bs_inv_far
 
 * Drives a strip's control line and its 16 input pairs. The stacked NMOS are off at rest.
 .subckt bs_nand2_strip a b y vdd vss
