@@ -960,6 +960,17 @@ idle_bank_moves        0        0        0
 strip_errors           0        0        0
 =====================  =======  =======  =======
 
+Gates for the drawn rows
+~~~~~~~~~~~~~~~~~~~~~~~~
+bank_select is drawn in rows of the decoder's height, where an NMOS finger is at most 0.6 um and a PMOS finger 1.0 um, and a gate's NMOS and PMOS share their poly columns. The schematic was changed to gates that draw that way, with the same logic:
+
+- Wider devices are parallel fingers (the strip drivers' stacks and the enable NAND2 as two or three parallel stacks, which the netlist repeats). The far drivers' NMOS became 3.6 um (twelve 0.3 um fingers under twelve 1.0 um PMOS fingers), the near ones 1.2 um.
+- Every NMOS of a stack or a NOR2 has one width, so the narrow devices of the address and strip NOR2 were widened to 0.3 and 0.6 um, and the strip NAND2 stack is 0.6 um.
+- The output select latch is four NAND2 (set and reset gated by sae_t, cross-coupled pair), since the clocked inverter needs different gates on its NMOS and PMOS in one column.
+- The q multiplexer is three NAND2 in place of the AOI22 and its inverter.
+
+``signoff sim build/scratch_bank.toml bank_select --corner ss -j 1`` (schematic) gives 1.578 ns at ss with every check passed (other_wl_high, idle_bank_moves and strip_errors 0).
+
 Failures met
 ~~~~~~~~~~~~
 - The first run counted four strip errors at ss. a5 drove the 16 lower data gates, the strip gates and the bank decode from a minimum inverter, so a5_t and a5_b reached the strip gates late, the lower strip's pre_n had not fallen 1.5 ns into a lower-half cycle and the upper strip's we stayed high past 1 ns. a5 now has a wider second inverter and a third inverter for a5_b, and the strip gates are wider.

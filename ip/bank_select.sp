@@ -30,6 +30,7 @@ xin_pre pre_n pre_b vdd vss bs_inv_strip
 xin_we we we_b vdd vss bs_inv_strip
 xin_sae sae sae_b vdd vss bs_inv_strip
 xbuf_sae sae_b sae_t vdd vss bs_inv_pin
+
 * BANK DECODE (a5 a4)
 xdec0 a5_b a4_b dec_b0 vdd vss bs_nand2
 xdec1 a5_b a4_t dec_b1 vdd vss bs_nand2
@@ -44,20 +45,20 @@ xdec_t3 dec_b3 dec_t3 vdd vss bs_inv_pin
 * Each line is low unless its bank is addressed, so an idle bank's low predecoder and
 * wl_en input pair stay still. wl_en enters its bank's NAND2 directly, and the driver after it
 * pulls the line up through one PMOS, so the timed path is two stages with no stacked pull-up.
-xbank0_a0 a0_b dec_b0 a0_bank0 vdd vss bs_nor2_address
-xbank0_a1 a1_b dec_b0 a1_bank0 vdd vss bs_nor2_address
+xbank0_a0 dec_b0 a0_b a0_bank0 vdd vss bs_nor2_address
+xbank0_a1 dec_b0 a1_b a1_bank0 vdd vss bs_nor2_address
 xbank0_gate wl_en dec_t0 en_b0 vdd vss bs_nand2_near
 xbank0_en en_b0 wl_en_bank0 vdd vss bs_inv_near
-xbank1_a0 a0_b dec_b1 a0_bank1 vdd vss bs_nor2_address
-xbank1_a1 a1_b dec_b1 a1_bank1 vdd vss bs_nor2_address
+xbank1_a0 dec_b1 a0_b a0_bank1 vdd vss bs_nor2_address
+xbank1_a1 dec_b1 a1_b a1_bank1 vdd vss bs_nor2_address
 xbank1_gate wl_en dec_t1 en_b1 vdd vss bs_nand2_near
 xbank1_en en_b1 wl_en_bank1 vdd vss bs_inv_near
-xbank2_a0 a0_b dec_b2 a0_bank2 vdd vss bs_nor2_address
-xbank2_a1 a1_b dec_b2 a1_bank2 vdd vss bs_nor2_address
+xbank2_a0 dec_b2 a0_b a0_bank2 vdd vss bs_nor2_address
+xbank2_a1 dec_b2 a1_b a1_bank2 vdd vss bs_nor2_address
 xbank2_gate wl_en dec_t2 en_b2 vdd vss bs_nand2_far
 xbank2_en en_b2 wl_en_bank2 vdd vss bs_inv_far
-xbank3_a0 a0_b dec_b3 a0_bank3 vdd vss bs_nor2_address
-xbank3_a1 a1_b dec_b3 a1_bank3 vdd vss bs_nor2_address
+xbank3_a0 dec_b3 a0_b a0_bank3 vdd vss bs_nor2_address
+xbank3_a1 dec_b3 a1_b a1_bank3 vdd vss bs_nor2_address
 xbank3_gate wl_en dec_t3 en_b3 vdd vss bs_nand2_far
 xbank3_en en_b3 wl_en_bank3 vdd vss bs_inv_far
 
@@ -66,26 +67,19 @@ xbank3_en en_b3 wl_en_bank3 vdd vss bs_inv_far
 * its sense amplifiers and output latches hold.
 xpre_upper pre_b a5_b pre_n_upper vdd vss bs_nand2_strip
 xpre_lower pre_b a5_t pre_n_lower vdd vss bs_nand2_strip
-xwe_upper we_b a5_t we_upper vdd vss bs_nor2_strip
-xwe_lower we_b a5_b we_lower vdd vss bs_nor2_strip
-xsae_upper sae_b a5_t sae_upper vdd vss bs_nor2_strip
-xsae_lower sae_b a5_b sae_lower vdd vss bs_nor2_strip
+xwe_upper a5_t we_b we_upper vdd vss bs_nor2_strip
+xwe_lower a5_b we_b we_lower vdd vss bs_nor2_strip
+xsae_upper a5_t sae_b sae_upper vdd vss bs_nor2_strip
+xsae_lower a5_b sae_b sae_lower vdd vss bs_nor2_strip
 
 * OUTPUT SELECT LATCH
-* Open while sae is high. The address changes only at the start of a cycle, while sae is low,
-* so the latch holds the a5 of the last read until the next read's sae rises, and q never
-* shows the other strip's old word.
-xsel_in_pa sel_pm a5_t vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ clocked inverter
-xsel_in_pb sel_b sae_b sel_pm vdd sg13_lv_pmos w=0.15u l=0.13u $ open while sae is high
-xsel_in_nb sel_b sae_t sel_nm vss sg13_lv_nmos w=0.15u l=0.13u $ open while sae is high
-xsel_in_na sel_nm a5_t vss vss sg13_lv_nmos w=0.15u l=0.13u $ clocked inverter
-xsel_n select sel_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives 16 mux gates
-xsel_p select sel_b vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ drives 16 mux gates
-xsel_kp_pa sel_kpm select vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper
-xsel_kp_pb sel_b sae_t sel_kpm vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, closed latch only
-xsel_kp_nb sel_b sae_b sel_knm vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, closed latch only
-xsel_kp_na sel_knm select vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper
-xsel_inv select select_b vdd vss bs_inv_select
+* A NAND2 latch, open while sae is high. The address changes only at the start of a cycle, while
+* sae is low, so the latch holds the a5 of the last read until the next read's sae rises, and q
+* never shows the other strip's old word.
+xsel_set a5_t sae_t sel_set_b vdd vss bs_nand2
+xsel_reset a5_n sae_t sel_reset_b vdd vss bs_nand2
+xsel_high sel_set_b select_b select vdd vss bs_nand2
+xsel_low sel_reset_b select select_b vdd vss bs_nand2
 
 * DATA BITS
 xbit0 d0 a5_b select select_b q_upper0 q_lower0 d_upper0 d_lower0 q0 vdd vss bs_bit
@@ -107,6 +101,8 @@ xbit15 d15 a5_b select select_b q_upper15 q_lower15 d_upper15 d_lower15 q15 vdd 
 .ends bank_select
 
 * GATES
+* Inputs are listed from the device nearest the supply. Devices wider than the rows' bands are
+* drawn as parallel fingers, and wide stacks as parallel stacks, which the netlist repeats.
 .subckt bs_inv_pin a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ long for leakage, not on a timed edge
@@ -118,95 +114,94 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.25u $ long for leakage, address settles b
 .ends bs_inv_long
 
 .subckt bs_inv_strip a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ two strip gates of 1.4 to 2.6 um
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ two strip gates
 xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ off at rest under pre_n, slightly long for leakage
 .ends bs_inv_strip
 
 .subckt bs_inv_bus a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u $ 17 um of gate on the lower data and strip gates
+xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u $ lower data and strip gates
 xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.18u $ slightly long for leakage
 .ends bs_inv_bus
 
-.subckt bs_inv_select a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives 16 mux gates
-xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ drives 16 mux gates
-.ends bs_inv_select
-
 .subckt bs_nand2 a b y vdd vss
-xnb y b mid vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
 xna mid a vss vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
-xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parallel pull-up
+xnb y b mid vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
 xpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parallel pull-up
+xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parallel pull-up
 .ends bs_nand2
 
 .subckt bs_nor2_address a b y vdd vss
-xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u $ returns a deselected bank's line quickly
-xpb mid b vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, up to 45 fF of line by 10 ns
-xpa y a mid vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, off at rest in three banks
+xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ returns a deselected bank's line quickly
+xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpa mid a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, up to 45 fF of line by 10 ns
+xpb y b mid vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, off at rest in three banks
 .ends bs_nor2_address
 
-* wl_en is the upper device of the stack, so the stack node is already low when it rises. Banks
-* 0 and 1 sit within 20 fF of line, banks 2 and 3 within 45 fF, and each pair has its own size.
+* wl_en is the upper device of each stack, so the stack node is already low when it rises.
+* Banks 0 and 1 sit within 20 fF of line, banks 2 and 3 within 45 fF.
 .subckt bs_nand2_near a b y vdd vss
-xna y a mid vss sg13_lv_nmos w=0.8u l=0.13u $ timed fall
-xnb mid b vss vss sg13_lv_nmos w=0.8u l=0.13u $ bank decode, settled before wl_en
-xpa y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ word-line fall follows wl_en
-xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ idle bank only
+xna1 y a mid1 vss sg13_lv_nmos w=0.4u l=0.13u $ timed fall
+xnb1 mid1 b vss vss sg13_lv_nmos w=0.4u l=0.13u $ bank decode, settled before wl_en
+xna2 y a mid2 vss sg13_lv_nmos w=0.4u l=0.13u $ timed fall
+xnb2 mid2 b vss vss sg13_lv_nmos w=0.4u l=0.13u $ bank decode
+xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ word-line fall follows wl_en
+xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ idle bank only
 .ends bs_nand2_near
 
 .subckt bs_inv_near a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1.0u l=0.13u $ word-line fall follows wl_en
+xn y a vss vss sg13_lv_nmos w=1.2u l=0.13u $ word-line fall follows wl_en
 xp y a vdd vdd sg13_lv_pmos w=4.0u l=0.13u $ up to 20 fF of line and the decoder's input
 .ends bs_inv_near
 
 .subckt bs_nand2_far a b y vdd vss
-xna y a mid vss sg13_lv_nmos w=2.0u l=0.13u $ timed fall
-xnb mid b vss vss sg13_lv_nmos w=2.0u l=0.13u $ bank decode, settled before wl_en
-xpa y a vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ word-line fall follows wl_en
-xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ idle bank only
+xna1 y a mid1 vss sg13_lv_nmos w=0.6u l=0.13u $ timed fall
+xnb1 mid1 b vss vss sg13_lv_nmos w=0.6u l=0.13u $ bank decode, settled before wl_en
+xna2 y a mid2 vss sg13_lv_nmos w=0.6u l=0.13u $ timed fall
+xnb2 mid2 b vss vss sg13_lv_nmos w=0.6u l=0.13u $ bank decode
+xna3 y a mid3 vss sg13_lv_nmos w=0.6u l=0.13u $ timed fall
+xnb3 mid3 b vss vss sg13_lv_nmos w=0.6u l=0.13u $ bank decode
+xpa y a vdd vdd sg13_lv_pmos w=1.05u l=0.13u $ word-line fall follows wl_en
+xpb y b vdd vdd sg13_lv_pmos w=1.05u l=0.13u $ idle bank only
 .ends bs_nand2_far
 
 .subckt bs_inv_far a y vdd vss
-xn y a vss vss sg13_lv_nmos w=2.0u l=0.13u $ word-line fall follows wl_en
+xn y a vss vss sg13_lv_nmos w=3.6u l=0.13u $ word-line fall follows wl_en
 xp y a vdd vdd sg13_lv_pmos w=12.0u l=0.13u $ up to 45 fF of line and the decoder's input
 .ends bs_inv_far
 
 * Drives a strip's control line and its 16 input pairs. The stacked NMOS are off at rest.
 .subckt bs_nand2_strip a b y vdd vss
-xna y a mid vss sg13_lv_nmos w=0.8u l=0.13u $ two-high stack, off at rest, pre_n falls into 60 fF
-xnb mid b vss vss sg13_lv_nmos w=0.8u l=0.13u $ two-high stack
+xna mid a vss vss sg13_lv_nmos w=0.6u l=0.13u $ two-high stack, off at rest, pre_n falls into 60 fF
+xnb y b mid vss sg13_lv_nmos w=0.6u l=0.13u $ two-high stack
 xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ on at rest
 xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ idle strip, holds pre_n high
 .ends bs_nand2_strip
 
 .subckt bs_nor2_strip a b y vdd vss
-xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ on at rest
-xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u $ idle strip only
-xpb mid b vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ stacked, 75 fF within 1 ns at ss
-xpa y a mid vdd sg13_lv_pmos w=1.5u l=0.13u $ stacked, off at rest
+xna y a vss vss sg13_lv_nmos w=0.6u l=0.13u $ idle strip only
+xnb y b vss vss sg13_lv_nmos w=0.6u l=0.13u $ on at rest
+xpa1 mid1 a vdd vdd sg13_lv_pmos w=0.75u l=0.13u $ stacked, 75 fF within 1 ns at ss
+xpb1 y b mid1 vdd sg13_lv_pmos w=0.75u l=0.13u $ stacked, off at rest
+xpa2 mid2 a vdd vdd sg13_lv_pmos w=0.75u l=0.13u $ stacked
+xpb2 y b mid2 vdd sg13_lv_pmos w=0.75u l=0.13u $ stacked, off at rest
 .ends bs_nor2_strip
 
 * One data bit: d pair into both strips, the lower strip's d gated by a5, and the q multiplexer
-* as an AOI22 with its output inverter.
+* as three NAND2.
 .subckt bs_bit d a5_b select select_b q_upper q_lower d_upper d_lower q vdd vss
 xd_in_n d_b d vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xd_in_p d_b d vdd vdd sg13_lv_pmos w=0.15u l=0.25u $ d is static at rest, long for leakage
 xd_up_n d_upper d_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ one col_io input and the strip wire
 xd_up_p d_upper d_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ long for leakage, d settles by 5 ns
-xd_lo_na d_lower d_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xd_lo_nb d_lower a5_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ holds the lower line low on upper cycles
-xd_lo_pb d_lo_m a5_b vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, 50 fF of line by 5 ns
-xd_lo_pa d_lower d_b d_lo_m vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, off at rest with either d
-
-xq_nua q_b q_upper q_nu vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
-xq_nub q_nu select_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
-xq_nla q_b q_lower q_nl vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
-xq_nlb q_nl select vss vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
-xq_pua q_pm q_upper vdd vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked pull-up
-xq_pub q_pm select_b vdd vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked pull-up
-xq_pla q_b q_lower q_pm vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked pull-up
-xq_plb q_b select q_pm vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked pull-up
-xq_n q q_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ as the sense amplifier's output
-xq_p q q_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ long for leakage
+xd_lower a5_b d_b d_lower vdd vss bs_nor2_data
+xq_upper select_b q_upper q_upper_b vdd vss bs_nand2
+xq_lower select q_lower q_lower_b vdd vss bs_nand2
+xq q_upper_b q_lower_b q vdd vss bs_nand2
 .ends bs_bit
+
+.subckt bs_nor2_data a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u $ holds the lower line low on upper cycles
+xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
+xpa mid a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, 50 fF of line by 5 ns
+xpb y b mid vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, off at rest with either d
+.ends bs_nor2_data
