@@ -901,9 +901,9 @@ qN                           q_lowerN when the latched select is high, else q_up
 
 The upper strip is gated by a5 as well as the lower one. Without it, every lower-half write would also swing a bit line of the upper half through its col_io, which doubles the bit-line energy that the column's budget counts once (PulsePixelTile architecture, section The 64-row column).
 
-The output select is a latch that is open while sae is high. The address changes only at the start of a cycle, while sae is low, so the latch holds the a5 of the last read until the next read's sae rises, which is the same as capturing a5 at that rise (design review R27). A flip-flop would add ten devices for nothing.
+The output select is a latch that is open while sae is high. The address changes only at the start of a cycle, while sae is low, so the latch holds the a5 of the last read until the next read's sae rises, which is the same as capturing a5 at that rise (design review R27). A flip-flop would add devices for nothing.
 
-Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS). wl_en has no input inverter. a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. wl_en enters a NAND2 with each bank's decode, and an inverter drives the bank's line, so the timed path is two stages with a single PMOS pulling the line up. The drivers are sized by line (section Enable path below). The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.8 um NMOS stack for pre_n, which is off at rest, and NOR2 with 1.5/0.13 um stacked PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and an AOI22 with an output inverter as the q multiplexer, sized like the sense amplifier's own output.
+Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS). wl_en has no input inverter. a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. wl_en enters a NAND2 with each bank's decode, and an inverter drives the bank's line, so the timed path is two stages with a single PMOS pulling the line up. The drivers are sized by line (section Enable path below). The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.6 um NMOS stack for pre_n, which is off at rest, and NOR2 with two parallel stacks of 0.75/0.13 um PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and three NAND2 as the q multiplexer.
 
 The multiplexer sits in bank_select. The lower strip's 16 q lines must run up the column to the q pins wherever the multiplexer sits, and in bank_select it is next to the select latch and the pins, so no select line runs across the column and no new row of cells is added to a strip.
 
@@ -970,6 +970,16 @@ bank_select is drawn in rows of the decoder's height, where an NMOS finger is at
 - The q multiplexer is three NAND2 in place of the AOI22 and its inverter.
 
 ``signoff sim build/scratch_bank.toml bank_select --corner ss -j 1`` (schematic) gives 1.578 ns at ss with every check passed (other_wl_high, idle_bank_moves and strip_errors 0).
+
+Drawn floorplan
+~~~~~~~~~~~~~~~
+bank_select is not drawn yet. The plan for layout/bank_select.py, from the gates above:
+
+- The leaf is one cell in rows of 4.5 um, with the decoder's gate style (NMOS band, PMOS band, poly columns contacted above the PMOS, Metal2 stubs to Metal3 lanes, vss on Metal1 at each row edge and vdd on Metal2 along each row).
+- The control part has 51 gates and 156 devices, about 98 um of row length with the 4.0 and 12.0 um drivers drawn as 1.0 um fingers. The decoder-column corner beside sense_amp holds five rows (50 um of row, less the taps), so the control part takes nine rows of the decoder column (the corner and the data row beside it) and the data row's top row over the bits for the latch and strip gates.
+- Each data bit (20 devices) is three rows on the column pitch (4.05 um): the two inverters and the NOR2, two NAND2, and the output NAND2. With the top row the data row is 18 um tall, and bank_select is 41.19 um tall in the decoder column.
+- In the upper strip col_io stays next to the array as drawn, sense_amp sits above it mirrored in y, and the data row sits above sense_amp. q_upper meets sense_amp's q on Metal3, d_upper and the bit lines cross sense_amp on Metal4, and sae_upper meets sense_amp's sae rail at the corner's right edge.
+- a5_b, select and select_b run along the data row on Metal4. The 35 lower-strip lines leave the bits on Metal4 and Metal5 to the decoder column and run down it with the 14 bank lines and pre_n_upper and we_upper, 51 lines on two metals at 0.41 um pitch against 52 tracks in 10.72 um.
 
 Failures met
 ~~~~~~~~~~~~
