@@ -976,7 +976,7 @@ Drawn floorplan
 bank_select is not drawn yet. The plan for layout/bank_select.py, from the gates above:
 
 - The leaf is one cell in rows of 4.5 um, with the decoder's gate style (NMOS band, PMOS band, poly columns contacted above the PMOS, Metal2 stubs to Metal3 lanes, vss on Metal1 at each row edge and vdd on Metal2 along each row).
-- The control part has 51 gates and 156 devices, about 98 um of row length with the 4.0 and 12.0 um drivers drawn as 1.0 um fingers. The decoder-column corner beside sense_amp holds five rows (50 um of row, less the taps), so the control part takes nine rows of the decoder column (the corner and the data row beside it) and the data row's top row over the bits for the latch and strip gates.
+- The control part has 51 gates and 174 devices, about 98 um of row length with the 4.0 and 12.0 um drivers drawn as 1.0 um fingers. The decoder-column corner beside sense_amp holds five rows (50 um of row, less the taps), so the control part takes nine rows of the decoder column (the corner and the data row beside it) and the data row's top row over the bits for the latch and strip gates.
 - Each data bit (20 devices) is three rows on the column pitch (4.05 um): the two inverters and the NOR2, two NAND2, and the output NAND2. With the top row the data row is 18 um tall, and bank_select is 41.19 um tall in the decoder column.
 - In the upper strip col_io stays next to the array as drawn, sense_amp sits above it mirrored in y, and the data row sits above sense_amp. q_upper meets sense_amp's q on Metal3, d_upper and the bit lines cross sense_amp on Metal4, and sae_upper meets sense_amp's sae rail at the corner's right edge.
 - a5_b, select and select_b run along the data row on Metal4. The 35 lower-strip lines leave the bits on Metal4 and Metal5 to the decoder column and run down it with the 14 bank lines and pre_n_upper and we_upper, 51 lines on two metals at 0.41 um pitch against 52 tracks in 10.72 um.
