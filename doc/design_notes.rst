@@ -901,9 +901,9 @@ qN                           q_lowerN when the latched select is high, else q_up
 
 The upper strip is gated by a5 as well as the lower one. Without it, every lower-half write would also swing a bit line of the upper half through its col_io, which doubles the bit-line energy that the column's budget counts once (PulsePixelTile architecture, section The 64-row column).
 
-The output select is a latch that is open while sae is high. The address changes only at the start of a cycle, while sae is low, so the latch holds the a5 of the last read until the next read's sae rises, which is the same as capturing a5 at that rise (design review R27). A flip-flop would add ten devices for nothing.
+The output select is a latch that is open while sae is high. The address changes only at the start of a cycle, while sae is low, so the latch holds the a5 of the last read until the next read's sae rises, which is the same as capturing a5 at that rise (design review R27). A flip-flop would add devices for nothing.
 
-Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS) or the timed enable (0.9 um NMOS into four enable gates). a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. The enable gate of each bank is a NOR2 of the inverted wl_en and the bank's inverted decode, so the timed path is two stages, and its stacked PMOS are 3.0/0.13 um for about 45 fF of line to bank 3 and the decoder's input. The addressed bank's upper PMOS sits off with VDD across it at rest, about 4 nA at ff, which we accept for the delay. The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.8 um NMOS stack for pre_n, which is off at rest, and NOR2 with 1.5/0.13 um stacked PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and an AOI22 with an output inverter as the q multiplexer, sized like the sense amplifier's own output.
+Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS). wl_en has no input inverter. a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. wl_en enters a NAND2 with each bank's decode, and an inverter drives the bank's line, so the timed path is two stages with a single PMOS pulling the line up. The drivers are sized by line (section Enable path below). The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.6 um NMOS stack for pre_n, which is off at rest, and NOR2 with two parallel stacks of 0.75/0.13 um PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and three NAND2 as the q multiplexer.
 
 The multiplexer sits in bank_select. The lower strip's 16 q lines must run up the column to the q pins wherever the multiplexer sits, and in bank_select it is next to the select latch and the pins, so no select line runs across the column and no new row of cells is added to a strip.
 
@@ -927,6 +927,59 @@ ngspice CPU            65 s     64 s     61 s
 =====================  =======  =======  =======
 
 On the schematic decoders (``signoff sim signoff/periphery.toml bank_select --corner ss --schematic -j 1``) the ss delay is 1.15 ns. The drawn decoder alone gives 1.367 ns at ss from its own wl_en pin, so bank_select and the line to bank 3 add 0.40 ns, and the row misses its 1.5 ns at ss. It is listed in signoff/pending. The row cannot be met by bank_select alone, since the drawn decoder leaves it 0.13 ns.
+
+Enable path
+~~~~~~~~~~~
+The first cut reached each bank through an input inverter and a NOR2 with 3.0/0.13 um stacked PMOS, and missed at ss by 0.27 ns. We made three attempts on the schematic, each run with ``signoff sim build/scratch_bank.toml bank_select --corner ss -j 1`` on the scratch copy described above (drawn decoders extracted, bank_select schematic, about 65 s of CPU each):
+
+==================================================================  ==============
+Enable path                                                          wl_delay_ns, ss
+==================================================================  ==============
+Inverter and NOR2 with 3.0 um stacked PMOS (first cut)              1.769
+1. NAND2 of wl_en and the bank decode, then an inverter with a      1.592
+   4.0/0.13 um PMOS, in every bank
+2. As 1, sized by line: 4.0 um PMOS for banks 0 and 1, 12.0 um      1.560
+   for banks 2 and 3, NAND2 NMOS 0.8 and 2.0 um
+3. Transmission gate from the wl_en pin (1.5 and 3.0 um PMOS), no   1.680
+   gate stage
+==================================================================  ==============
+
+The second attempt is kept. The decoder bench on the drawn decoder (``signoff sim signoff/periphery.toml decoder --corner ss -j 1``) gives 1.367, 1.306, 1.209, 1.182, 1.308 and 1.209 ns for rows 0, 5, 10, 15, 6 and 9 of a bank. The bank bench addresses the same rows of each bank and gives 1.560, 1.529, 1.393, 1.382, 1.532 and 1.446 ns, so bank_select adds 0.19 to 0.24 ns whatever the bank, and the wider drivers of banks 2 and 3 have taken the line out of the figure. What is left is the NAND2 and the driver, two gate delays at ss against the 0.13 ns that the decoder's slowest row leaves. The transmission gate removes the stages but hands the line to the pin driver, whose edge then slows the decoder's input pair more than the two stages cost. The row stays in signoff/pending. It can be met only by a faster decoder input or a looser row.
+
+With the second attempt the four drivers hold 32 um of minimum-length PMOS off with VDD across them at rest. From the leakage sweep (4.26 nA per um at ff, 85 C) that is about 0.14 uA, under 4 % of the column's standby budget.
+
+Schematic figures of the second attempt, from the same command at each corner:
+
+=====================  =======  =======  =======
+Figure                 tt       ss       ff
+=====================  =======  =======  =======
+wl_delay_ns (max 1.5)  0.970    1.560    0.704
+wl_fall_ns             1.115    1.846    0.782
+other_wl_high          0        0        0
+idle_bank_moves        0        0        0
+strip_errors           0        0        0
+=====================  =======  =======  =======
+
+Gates for the drawn rows
+~~~~~~~~~~~~~~~~~~~~~~~~
+bank_select is drawn in rows of the decoder's height, where an NMOS finger is at most 0.6 um and a PMOS finger 1.0 um, and a gate's NMOS and PMOS share their poly columns. The schematic was changed to gates that draw that way, with the same logic:
+
+- Wider devices are parallel fingers (the strip drivers' stacks and the enable NAND2 as two or three parallel stacks, which the netlist repeats). The far drivers' NMOS became 3.6 um (twelve 0.3 um fingers under twelve 1.0 um PMOS fingers), the near ones 1.2 um.
+- Every NMOS of a stack or a NOR2 has one width, so the narrow devices of the address and strip NOR2 were widened to 0.3 and 0.6 um, and the strip NAND2 stack is 0.6 um.
+- The output select latch is four NAND2 (set and reset gated by sae_t, cross-coupled pair), since the clocked inverter needs different gates on its NMOS and PMOS in one column.
+- The q multiplexer is three NAND2 in place of the AOI22 and its inverter.
+
+``signoff sim build/scratch_bank.toml bank_select --corner ss -j 1`` (schematic) gives 1.578 ns at ss with every check passed (other_wl_high, idle_bank_moves and strip_errors 0).
+
+Drawn floorplan
+~~~~~~~~~~~~~~~
+bank_select is not drawn yet. The plan for layout/bank_select.py, from the gates above:
+
+- The leaf is one cell in rows of 4.5 um, with the decoder's gate style (NMOS band, PMOS band, poly columns contacted above the PMOS, Metal2 stubs to Metal3 lanes, vss on Metal1 at each row edge and vdd on Metal2 along each row).
+- The control part has 51 gates and 174 devices, about 98 um of row length with the 4.0 and 12.0 um drivers drawn as 1.0 um fingers. The decoder-column corner beside sense_amp holds five rows (50 um of row, less the taps), so the control part takes nine rows of the decoder column (the corner and the data row beside it) and the data row's top row over the bits for the latch and strip gates.
+- Each data bit (20 devices) is three rows on the column pitch (4.05 um): the two inverters and the NOR2, two NAND2, and the output NAND2. With the top row the data row is 18 um tall, and bank_select is 41.19 um tall in the decoder column.
+- In the upper strip col_io stays next to the array as drawn, sense_amp sits above it mirrored in y, and the data row sits above sense_amp. q_upper meets sense_amp's q on Metal3, d_upper and the bit lines cross sense_amp on Metal4, and sae_upper meets sense_amp's sae rail at the corner's right edge.
+- a5_b, select and select_b run along the data row on Metal4. The 35 lower-strip lines leave the bits on Metal4 and Metal5 to the decoder column and run down it with the 14 bank lines and pre_n_upper and we_upper, 51 lines on two metals at 0.41 um pitch against 52 tracks in 10.72 um.
 
 Failures met
 ~~~~~~~~~~~~
