@@ -4,6 +4,7 @@ array bench: rows 0 and 15 written with ones and zeros and read back through the
 
 * COLUMN AND HOLD FIXTURES
 * Schematic periphery around the extracted array, as in the tile.
+.include ../ip/col_ctrl.sp
 .include ../ip/col_io.sp
 .include ../ip/sense_amp.sp
 .include ../ip/hold_stage.sp
@@ -61,52 +62,53 @@ xhold14 hold_idle hout14 holdb14 vpwr 0 hold_stage
 xhold15 hold15 hout15 holdb15 vpwr 0 hold_stage
 
 * COLUMNS
-xcol0 bl0 blb0 pre_n we d vpwr 0 col_io
+xcontrol pre_n we pch_g pch_gb wen vpwr 0 col_ctrl
+xcol0 bl0 blb0 pch_g pch_gb wen d vpwr 0 col_io
 xsense0 bl0 blb0 sae q0 vpwr 0 sense_amp
 xread0 q_out0 q0 drive 0 sg13g2_buf_2
-xcol1 bl1 blb1 pre_n we d vpwr 0 col_io
+xcol1 bl1 blb1 pch_g pch_gb wen d vpwr 0 col_io
 xsense1 bl1 blb1 sae q1 vpwr 0 sense_amp
 xread1 q_out1 q1 drive 0 sg13g2_buf_2
-xcol2 bl2 blb2 pre_n we d vpwr 0 col_io
+xcol2 bl2 blb2 pch_g pch_gb wen d vpwr 0 col_io
 xsense2 bl2 blb2 sae q2 vpwr 0 sense_amp
 xread2 q_out2 q2 drive 0 sg13g2_buf_2
-xcol3 bl3 blb3 pre_n we d vpwr 0 col_io
+xcol3 bl3 blb3 pch_g pch_gb wen d vpwr 0 col_io
 xsense3 bl3 blb3 sae q3 vpwr 0 sense_amp
 xread3 q_out3 q3 drive 0 sg13g2_buf_2
-xcol4 bl4 blb4 pre_n we d vpwr 0 col_io
+xcol4 bl4 blb4 pch_g pch_gb wen d vpwr 0 col_io
 xsense4 bl4 blb4 sae q4 vpwr 0 sense_amp
 xread4 q_out4 q4 drive 0 sg13g2_buf_2
-xcol5 bl5 blb5 pre_n we d vpwr 0 col_io
+xcol5 bl5 blb5 pch_g pch_gb wen d vpwr 0 col_io
 xsense5 bl5 blb5 sae q5 vpwr 0 sense_amp
 xread5 q_out5 q5 drive 0 sg13g2_buf_2
-xcol6 bl6 blb6 pre_n we d vpwr 0 col_io
+xcol6 bl6 blb6 pch_g pch_gb wen d vpwr 0 col_io
 xsense6 bl6 blb6 sae q6 vpwr 0 sense_amp
 xread6 q_out6 q6 drive 0 sg13g2_buf_2
-xcol7 bl7 blb7 pre_n we d vpwr 0 col_io
+xcol7 bl7 blb7 pch_g pch_gb wen d vpwr 0 col_io
 xsense7 bl7 blb7 sae q7 vpwr 0 sense_amp
 xread7 q_out7 q7 drive 0 sg13g2_buf_2
-xcol8 bl8 blb8 pre_n we d vpwr 0 col_io
+xcol8 bl8 blb8 pch_g pch_gb wen d vpwr 0 col_io
 xsense8 bl8 blb8 sae q8 vpwr 0 sense_amp
 xread8 q_out8 q8 drive 0 sg13g2_buf_2
-xcol9 bl9 blb9 pre_n we d vpwr 0 col_io
+xcol9 bl9 blb9 pch_g pch_gb wen d vpwr 0 col_io
 xsense9 bl9 blb9 sae q9 vpwr 0 sense_amp
 xread9 q_out9 q9 drive 0 sg13g2_buf_2
-xcol10 bl10 blb10 pre_n we d vpwr 0 col_io
+xcol10 bl10 blb10 pch_g pch_gb wen d vpwr 0 col_io
 xsense10 bl10 blb10 sae q10 vpwr 0 sense_amp
 xread10 q_out10 q10 drive 0 sg13g2_buf_2
-xcol11 bl11 blb11 pre_n we d vpwr 0 col_io
+xcol11 bl11 blb11 pch_g pch_gb wen d vpwr 0 col_io
 xsense11 bl11 blb11 sae q11 vpwr 0 sense_amp
 xread11 q_out11 q11 drive 0 sg13g2_buf_2
-xcol12 bl12 blb12 pre_n we d vpwr 0 col_io
+xcol12 bl12 blb12 pch_g pch_gb wen d vpwr 0 col_io
 xsense12 bl12 blb12 sae q12 vpwr 0 sense_amp
 xread12 q_out12 q12 drive 0 sg13g2_buf_2
-xcol13 bl13 blb13 pre_n we d vpwr 0 col_io
+xcol13 bl13 blb13 pch_g pch_gb wen d vpwr 0 col_io
 xsense13 bl13 blb13 sae q13 vpwr 0 sense_amp
 xread13 q_out13 q13 drive 0 sg13g2_buf_2
-xcol14 bl14 blb14 pre_n we d vpwr 0 col_io
+xcol14 bl14 blb14 pch_g pch_gb wen d vpwr 0 col_io
 xsense14 bl14 blb14 sae q14 vpwr 0 sense_amp
 xread14 q_out14 q14 drive 0 sg13g2_buf_2
-xcol15 bl15 blb15 pre_n we d vpwr 0 col_io
+xcol15 bl15 blb15 pch_g pch_gb wen d vpwr 0 col_io
 xsense15 bl15 blb15 sae q15 vpwr 0 sense_amp
 xread15 q_out15 q15 drive 0 sg13g2_buf_2
 

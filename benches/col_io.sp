@@ -1,9 +1,11 @@
 column bench: precharge charge of a write cycle, and writes and reads through one column
 
 .include ../ip/pixel9t.sp
+.include ../ip/col_ctrl.sp
 
 * SUPPLIES
 vdrv vdrv 0 {vdd}
+vctrl vctrl 0 {vdd}
 vcolio vcolio 0 {vdd}
 vsense vsense 0 {vdd}
 vcell vcell 0 {vdd}
@@ -22,6 +24,21 @@ vwe we_src 0 pwl(0 0 40n 0 40.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd} 1
 xbuf_we we we_src vdrv 0 sg13g2_buf_2
 vd d_src 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0)
 xbuf_d d d_src vdrv 0 sg13g2_buf_2
+xbuf_d1 d1 d_src vdrv 0 sg13g2_buf_2
+xbuf_d2 d2 d_src vdrv 0 sg13g2_buf_2
+xbuf_d3 d3 d_src vdrv 0 sg13g2_buf_2
+xbuf_d4 d4 d_src vdrv 0 sg13g2_buf_2
+xbuf_d5 d5 d_src vdrv 0 sg13g2_buf_2
+xbuf_d6 d6 d_src vdrv 0 sg13g2_buf_2
+xbuf_d7 d7 d_src vdrv 0 sg13g2_buf_2
+xbuf_d8 d8 d_src vdrv 0 sg13g2_buf_2
+xbuf_d9 d9 d_src vdrv 0 sg13g2_buf_2
+xbuf_d10 d10 d_src vdrv 0 sg13g2_buf_2
+xbuf_d11 d11 d_src vdrv 0 sg13g2_buf_2
+xbuf_d12 d12 d_src vdrv 0 sg13g2_buf_2
+xbuf_d13 d13 d_src vdrv 0 sg13g2_buf_2
+xbuf_d14 d14 d_src vdrv 0 sg13g2_buf_2
+xbuf_d15 d15 d_src vdrv 0 sg13g2_buf_2
 vwl0 wl0_src 0 pwl(0 0 70n 0 70.1n {vdd} 75n {vdd} 75.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0
 + 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0 170n 0 170.1n {vdd} 175n {vdd} 175.1n 0)
 xbuf_wl0 wl0 wl0_src vdrv 0 sg13g2_buf_2
@@ -32,10 +49,63 @@ vsae sae_src 0 pwl(0 0 115n 0 115.1n {vdd} 120n {vdd} 120.1n 0 155n 0 155.1n {vd
 + 175n 0 175.1n {vdd} 180n {vdd} 180.1n 0)
 xbuf_sae sae sae_src vdrv 0 sg13g2_buf_2
 
-* COLUMN
-xcolio bl blb pre_n we d vcolio 0 col_io
+* COLUMNS
+* The generator and the 16 columns as they sit in the tile. Column 0 carries the pixels and the
+* sense amplifier. Every other column writes the same data into a fixture of the extracted
+* bit-line capacitance (bitline_cap_ff of the drawn column at tt). The four col_io_gap fillers carry
+* 7.2 um of each control track, which no listed cell extracts.
+xctrl pre_n we pch_g pch_gb wen vctrl 0 col_ctrl
+xcolio bl blb pch_g pch_gb wen d vcolio 0 col_io
 xsense bl blb sae q vsense 0 sense_amp
 xreader q_out q vdrv 0 sg13g2_buf_2
+xgap_pch_g pch_g 0 cparasitic c=0.8f
+xgap_pch_gb pch_gb 0 cparasitic c=0.8f
+xgap_wen wen 0 cparasitic c=0.8f
+xcolio1 bl1 blb1 pch_g pch_gb wen d1 vcolio 0 col_io
+cfix_bl1 bl1 0 18.6f
+cfix_blb1 blb1 0 18.6f
+xcolio2 bl2 blb2 pch_g pch_gb wen d2 vcolio 0 col_io
+cfix_bl2 bl2 0 18.6f
+cfix_blb2 blb2 0 18.6f
+xcolio3 bl3 blb3 pch_g pch_gb wen d3 vcolio 0 col_io
+cfix_bl3 bl3 0 18.6f
+cfix_blb3 blb3 0 18.6f
+xcolio4 bl4 blb4 pch_g pch_gb wen d4 vcolio 0 col_io
+cfix_bl4 bl4 0 18.6f
+cfix_blb4 blb4 0 18.6f
+xcolio5 bl5 blb5 pch_g pch_gb wen d5 vcolio 0 col_io
+cfix_bl5 bl5 0 18.6f
+cfix_blb5 blb5 0 18.6f
+xcolio6 bl6 blb6 pch_g pch_gb wen d6 vcolio 0 col_io
+cfix_bl6 bl6 0 18.6f
+cfix_blb6 blb6 0 18.6f
+xcolio7 bl7 blb7 pch_g pch_gb wen d7 vcolio 0 col_io
+cfix_bl7 bl7 0 18.6f
+cfix_blb7 blb7 0 18.6f
+xcolio8 bl8 blb8 pch_g pch_gb wen d8 vcolio 0 col_io
+cfix_bl8 bl8 0 18.6f
+cfix_blb8 blb8 0 18.6f
+xcolio9 bl9 blb9 pch_g pch_gb wen d9 vcolio 0 col_io
+cfix_bl9 bl9 0 18.6f
+cfix_blb9 blb9 0 18.6f
+xcolio10 bl10 blb10 pch_g pch_gb wen d10 vcolio 0 col_io
+cfix_bl10 bl10 0 18.6f
+cfix_blb10 blb10 0 18.6f
+xcolio11 bl11 blb11 pch_g pch_gb wen d11 vcolio 0 col_io
+cfix_bl11 bl11 0 18.6f
+cfix_blb11 blb11 0 18.6f
+xcolio12 bl12 blb12 pch_g pch_gb wen d12 vcolio 0 col_io
+cfix_bl12 bl12 0 18.6f
+cfix_blb12 blb12 0 18.6f
+xcolio13 bl13 blb13 pch_g pch_gb wen d13 vcolio 0 col_io
+cfix_bl13 bl13 0 18.6f
+cfix_blb13 blb13 0 18.6f
+xcolio14 bl14 blb14 pch_g pch_gb wen d14 vcolio 0 col_io
+cfix_bl14 bl14 0 18.6f
+cfix_blb14 blb14 0 18.6f
+xcolio15 bl15 blb15 pch_g pch_gb wen d15 vcolio 0 col_io
+cfix_bl15 bl15 0 18.6f
+cfix_blb15 blb15 0 18.6f
 
 * PIXEL LOAD
 * One column of 16 cells with the quad's wire loads, Hold low. Each cell has its own Hold PMOS
@@ -137,10 +207,12 @@ xwblb15 blb 0 cparasitic c=0.7f
 xwel15 el15 0 cparasitic c=1f
 clc15 el15 vcom 5f
 
-* BIT-LINE CHARGE CURVE
+* BIT-LINE CHARGE CURVES
 * After the last read leaves blb near 0 V, a known current charges it at rest. The time between two
-* levels gives the bit line's own charge over that swing, junctions included.
+* levels gives the bit line's own charge over that swing, junctions included. A fixture line is
+* read the same way on a falling curve of blb1 from VDD.
 icurve 0 blb pwl(0 0 181n 0 181.01n 10u 184n 10u 184.01n 0)
+icurve_fixture blb1 0 pwl(0 0 181n 0 181.01n 10u 184n 10u 184.01n 0)
 
 * STARTING STATE
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0
@@ -160,10 +232,28 @@ icurve 0 blb pwl(0 0 181n 0 181.01n 10u 184n 10u 184.01n 0)
 .ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
 .ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
 .ic v(bl)={vdd} v(blb)={vdd}
+.ic v(bl1)={vdd} v(blb1)={vdd}
+.ic v(bl2)={vdd} v(blb2)={vdd}
+.ic v(bl3)={vdd} v(blb3)={vdd}
+.ic v(bl4)={vdd} v(blb4)={vdd}
+.ic v(bl5)={vdd} v(blb5)={vdd}
+.ic v(bl6)={vdd} v(blb6)={vdd}
+.ic v(bl7)={vdd} v(blb7)={vdd}
+.ic v(bl8)={vdd} v(blb8)={vdd}
+.ic v(bl9)={vdd} v(blb9)={vdd}
+.ic v(bl10)={vdd} v(blb10)={vdd}
+.ic v(bl11)={vdd} v(blb11)={vdd}
+.ic v(bl12)={vdd} v(blb12)={vdd}
+.ic v(bl13)={vdd} v(blb13)={vdd}
+.ic v(bl14)={vdd} v(blb14)={vdd}
+.ic v(bl15)={vdd} v(blb15)={vdd}
 
 .control
-save pre_n sae q bl blb wl0 wl15 vcell xcolio.wen xcolio.pch_g
-save vcolio#branch vsense#branch vcell#branch vdrv#branch
+save pre_n sae q bl blb wl0 wl15 vcell wen pch_g
+save vctrl#branch vcolio#branch vsense#branch vcell#branch vdrv#branch
+foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save bl{$c} blb{$c}
+end
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xcell{$r}.q xcell{$r}.qb
 end
@@ -271,82 +361,97 @@ end
 
 * CONTROL CHARGE OF A PULSE
 * Each window runs from the pre_n fall to 3 ns after its rise, so it also covers the write driver
-* turning on. The idle pulse and the first write start with both bit lines at VDD.
+* turning on. The generator and the 16 columns are on their own supplies, and every control figure
+* is for one column, a sixteenth of their sum. The idle pulse starts with every bit line at VDD.
+let ictrl = -vctrl#branch
 let icolio = -vcolio#branch
 let isense = -vsense#branch
 let icell = -vcell#branch
 let idriver = -vdrv#branch
-let icolumn = icolio + isense + icell
-let control_low = -1
-let control_high = -1
-let control_colio = -1
+let idle_ctrl = -1
+let idle_colio = -1
 let control_sense = -1
 let control_cell = -1
 let control_driver = -1
-meas tran control_low integ icolumn from=20n to=28n
-meas tran control_high integ icolumn from=40n to=48n
-meas tran control_colio integ icolio from=40n to=48n
+meas tran idle_ctrl integ ictrl from=20n to=28n
+meas tran idle_colio integ icolio from=20n to=28n
 meas tran control_sense integ isense from=40n to=48n
 meas tran control_cell integ icell from=40n to=48n
 meas tran control_driver integ idriver from=40n to=48n
-if control_low < -0.5 | control_high < -0.5 | control_colio < -0.5 | control_sense < -0.5 | control_cell < -0.5 | control_driver < -0.5
+if idle_ctrl < -0.5 | idle_colio < -0.5 | control_sense < -0.5 | control_cell < -0.5 | control_driver < -0.5
   let failed = failed + 1
 end
+let control_low = (idle_ctrl + idle_colio) / 16
 
-* BIT-LINE CHARGE CURVE
+* BIT-LINE CHARGE CURVES
 * The charge between two levels is the curve current times the time between them. Below 5 mV the
-* curve's low-end capacitance is used, since the write leaves the line a few millivolts under 0 V.
+* rising curve's low-end capacitance is used, since a write leaves the line a few millivolts under
+* 0 V. The falling curve starts from the fixture line's rest level, so a level within 0.5 mV of
+* that is read as the rest level.
 let curve_current = 10u
 let floor = 0.005
 let t_floor = -1
 let t_knee = -1
 let t_full = -1
+let fixture_top = -1
+let t_fixture_top = -1
+let t_fixture_zero = -1
 meas tran t_floor when v(blb)=$&floor rise=1 td=181n
 meas tran t_knee when v(blb)=0.1 rise=1 td=181n
 meas tran t_full when v(blb)=$&supply rise=1 td=181n
-if t_floor < 0 | t_knee < 0 | t_full < 0
+meas tran fixture_top find v(blb1) at=181n
+let fixture_ceiling = fixture_top - 0.0005
+meas tran t_fixture_top when v(blb1)=$&fixture_ceiling fall=1 td=181n
+meas tran t_fixture_zero when v(blb1)=0 fall=1 td=181n
+if t_floor < 0 | t_knee < 0 | t_full < 0 | fixture_top < half | t_fixture_top < 0 | t_fixture_zero < 0
   let failed = failed + 1
 end
 let cap_low = curve_current * (t_knee - t_floor) / (0.1 - floor)
 let bitline_cap = curve_current * (t_full - t_floor) / (supply - floor)
+let fixture_cap = curve_current * (t_fixture_zero - t_fixture_top) / fixture_ceiling
 
-* WRITES AFTER A WRITE
-* Cycle 2 recharges blb from the first write, cycle 3 recharges bl from the second. Each line
-* recovers from its level as the precharge gate starts to fall to its level as it starts to rise.
-* The gaps between the enable and the precharge gate show that the two never conduct together.
-compose write_start values 60n 80n
-let precharge = vector(2)
-let recharge = vector(2)
+* WRITE PULSES
+* Three writes, each flipping the data latches: the first with every bit line at VDD, then two that
+* recharge the lines written before. Each line recovers from its level as the precharge gate starts
+* to fall to its level as it starts to rise, and that recharge is taken off the supplies' charge.
+* The gaps between the enable and the precharge gate show that the two never conduct together,
+* on the falling edge of the enable in the two writes after a write.
+compose write_start values 40n 60n 80n
+let per_column = vector(3)
+let generator = vector(3)
 let gap = 1
+let fixture_low = 2 * supply
 let k = 0
-while k < 2
+while k < 3
   let window_start = write_start[k]
   let window_end = window_start + 8n
   let rise_from = window_start + 4n
   let t_on = -1
   let t_off = -1
-  let t_pch_on = -1
   let t_pch_off = -1
   let t_wen_off = -1
   let t_wen_on = -1
-  let charge = -1
-  meas tran t_on when v(xcolio.pch_g)=$&high fall=1 td=$&window_start
-  meas tran t_off when v(xcolio.pch_g)=$&low rise=1 td=$&rise_from
-  meas tran t_pch_off when v(xcolio.pch_g)=$&high rise=1 td=$&rise_from
-  meas tran t_wen_off when v(xcolio.wen)=$&low fall=1 td=$&window_start
-  meas tran t_wen_on when v(xcolio.wen)=$&low rise=1 td=$&rise_from
-  meas tran charge integ icolumn from=$&window_start to=$&window_end
-  if t_on < 0 | t_off < 0 | t_pch_off < 0 | t_wen_off < 0 | t_wen_on < 0 | charge < -0.5
+  let charge_ctrl = -1
+  let charge_colio = -1
+  meas tran t_on when v(pch_g)=$&high fall=1 td=$&window_start
+  meas tran t_off when v(pch_g)=$&low rise=1 td=$&rise_from
+  meas tran t_pch_off when v(pch_g)=$&high rise=1 td=$&rise_from
+  meas tran t_wen_off when v(wen)=$&low fall=1 td=$&window_start
+  meas tran t_wen_on when v(wen)=$&low rise=1 td=$&rise_from
+  meas tran charge_ctrl integ ictrl from=$&window_start to=$&window_end
+  meas tran charge_colio integ icolio from=$&window_start to=$&window_end
+  if t_on < 0 | t_off < 0 | t_pch_off < 0 | t_wen_off < 0 | t_wen_on < 0 | charge_ctrl < -0.5 | charge_colio < -0.5
     let failed = failed + 1
   end
-  if t_on - t_wen_off < gap
+  if k > 0 & t_on - t_wen_off < gap
     let gap = t_on - t_wen_off
   end
   if t_wen_on - t_pch_off < gap
     let gap = t_wen_on - t_pch_off
   end
-  let precharge[k] = charge
-  let recharge[k] = 0
+
+  * column 0, on the rising curve
+  let recharge = 0
   foreach line bl blb
     let v_from = -1
     let v_to = -1
@@ -356,7 +461,7 @@ while k < 2
       let failed = failed + 1
     end
     if v_from < floor
-      let recharge[k] = recharge[k] + cap_low * (floor - v_from)
+      let recharge = recharge + cap_low * (floor - v_from)
       let v_from = floor
     end
     if v_to - v_from > 0.001
@@ -367,12 +472,45 @@ while k < 2
       if t_from < 0 | t_to < 0
         let failed = failed + 1
       end
-      let recharge[k] = recharge[k] + curve_current * (t_to - t_from)
+      let recharge = recharge + curve_current * (t_to - t_from)
     end
   end
+
+  * fixture columns, on the falling curve
+  foreach line bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
+    let v_from = -1
+    let v_to = -1
+    meas tran v_from find v($line) at=$&t_on
+    meas tran v_to find v($line) at=$&t_off
+    if v_from < -0.5 | v_to < -0.5
+      let failed = failed + 1
+    end
+    if v_to < fixture_low
+      let fixture_low = v_to
+    end
+    if v_to > fixture_ceiling
+      let v_to = fixture_ceiling
+    end
+    if v_to - v_from > 0.001
+      let t_from = -1
+      let t_to = -1
+      meas tran t_to when v(blb1)=$&v_to fall=1 td=181n
+      meas tran t_from when v(blb1)=$&v_from fall=1 td=181n
+      if t_from < 0 | t_to < 0
+        let failed = failed + 1
+      end
+      let recharge = recharge + curve_current * (t_from - t_to)
+    end
+  end
+  let generator[k] = charge_ctrl / 16
+  let per_column[k] = (charge_ctrl + charge_colio - recharge) / 16
   let k = k + 1
 end
-let excess = precharge - recharge
+let control_high = vecmax(per_column)
+let control_after = per_column[1]
+if per_column[2] > control_after
+  let control_after = per_column[2]
+end
 
 * PRECHARGE LEVEL AND ENABLE AT REST
 * Each precharge must bring both bit lines to within 1 % of VDD by the time the precharge gate
@@ -390,7 +528,7 @@ while k < length(pulse_start)
   let t_pre = -1
   let t_end = -1
   meas tran t_pre when v(pre_n)=$&half fall=1 td=$&fall_from
-  meas tran t_end when v(xcolio.pch_g)=$&low rise=1 td=$&rise_from
+  meas tran t_end when v(pch_g)=$&low rise=1 td=$&rise_from
   if t_pre < 0 | t_end < 0 | t_end > pulse_start[k] + 6n
     let failed = failed + 1
   end
@@ -426,16 +564,15 @@ while k < length(idle_from)
   let from = idle_from[k]
   let to = idle_to[k]
   let enable_peak = supply
-  meas tran enable_peak max v(xcolio.wen) from=$&from to=$&to
+  meas tran enable_peak max v(wen) from=$&from to=$&to
   if enable_peak > enable_idle
     let enable_idle = enable_peak
   end
   let k = k + 1
 end
-if precharge_low < near_full | precharge_time = 0 | enable_idle > low | gap <= 0
+if precharge_low < near_full | fixture_low < near_full | precharge_time = 0 | enable_idle > low | gap <= 0
   let failed = failed + 1
 end
-let over_control = excess - control_high
 
 * WRITE AND PRECHARGE TIMES
 * Each write pulls one line below 0.1 VDD after its pre_n rise, and the next pulse's pre_n fall
@@ -495,40 +632,36 @@ end
 if start_bad = 0 & failed = 0
   let control_low_fc = control_low * 1e15
   let control_high_fc = control_high * 1e15
-  let control_colio_fc = control_colio * 1e15
+  let control_first_fc = per_column[0] * 1e15
+  let control_after_fc = control_after * 1e15
+  let generator_fc = vecmax(generator) * 1e15
   let control_sense_fc = control_sense * 1e15
   let control_cell_fc = control_cell * 1e15
   let control_driver_fc = control_driver * 1e15
-  let blb_precharge_fc = precharge[0] * 1e15
-  let blb_recharge_fc = recharge[0] * 1e15
-  let bl_precharge_fc = precharge[1] * 1e15
-  let bl_recharge_fc = recharge[1] * 1e15
-  let excess_fc = vecmax(excess) * 1e15
-  let over_control_fc = vecmax(over_control) * 1e15
   let gap_ps = gap * 1e12
   let cap_ff = bitline_cap * 1e15
+  let fixture_cap_ff = fixture_cap * 1e15
   let split_early_mv = split_early * 1000
   let split_sae_mv = split_sae * 1000
   let precharge_low_mv = precharge_low * 1000
+  let fixture_low_mv = fixture_low * 1000
   let precharge_time_ns = precharge_time * 1e9
   let enable_idle_mv = enable_idle * 1000
   echo "control_we_low_fc = $&control_low_fc"
   echo "control_we_high_fc = $&control_high_fc"
-  echo "control_colio_fc = $&control_colio_fc"
+  echo "control_first_write_fc = $&control_first_fc"
+  echo "control_write_after_write_fc = $&control_after_fc"
+  echo "control_generator_fc = $&generator_fc"
   echo "control_sense_fc = $&control_sense_fc"
   echo "control_cell_fc = $&control_cell_fc"
   echo "control_pin_driver_fc = $&control_driver_fc"
-  echo "write_blb_precharge_fc = $&blb_precharge_fc"
-  echo "write_blb_recharge_fc = $&blb_recharge_fc"
-  echo "write_bl_precharge_fc = $&bl_precharge_fc"
-  echo "write_bl_recharge_fc = $&bl_recharge_fc"
-  echo "write_excess_fc = $&excess_fc"
-  echo "write_excess_over_control_fc = $&over_control_fc"
   echo "break_before_make_ps = $&gap_ps"
   echo "precharge_end_low_mv = $&precharge_low_mv"
+  echo "fixture_precharge_low_mv = $&fixture_low_mv"
   echo "precharge_time_ns = $&precharge_time_ns"
   echo "enable_idle_peak_mv = $&enable_idle_mv"
   echo "bitline_cap_ff = $&cap_ff"
+  echo "fixture_line_cap_ff = $&fixture_cap_ff"
   echo "col_write_errors = $&write_errors"
   echo "col_read_errors = $&read_errors"
   echo "read_split_3p5ns_mv = $&split_early_mv"

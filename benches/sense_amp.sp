@@ -21,7 +21,8 @@ xbuf_sae sae sae_src vdrv 0 sg13g2_buf_2
 
 * COLUMN
 xsense bl blb sae q vsense 0 sense_amp
-xcolio bl blb pre_n we d vcol 0 col_io
+xctrl pre_n we pch_g pch_gb wen vcol 0 col_ctrl
+xcolio bl blb pch_g pch_gb wen d vcol 0 col_io
 xreader q_out q vdrv 0 sg13g2_buf_2
 
 * BIT-LINE SPLIT

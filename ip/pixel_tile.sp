@@ -1,5 +1,6 @@
 .include pixel_array.sp
 .include row_decoder.sp
+.include col_ctrl.sp
 .include col_io.sp
 .include sense_amp.sp
 .include hold_chain.sp
@@ -53,22 +54,23 @@ xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl1
 + vss row_decoder
 
 * COLUMNS
-xcolumn0 bl0 blb0 pre_n we d0 vpwr vss col_io
-xcolumn1 bl1 blb1 pre_n we d1 vpwr vss col_io
-xcolumn2 bl2 blb2 pre_n we d2 vpwr vss col_io
-xcolumn3 bl3 blb3 pre_n we d3 vpwr vss col_io
-xcolumn4 bl4 blb4 pre_n we d4 vpwr vss col_io
-xcolumn5 bl5 blb5 pre_n we d5 vpwr vss col_io
-xcolumn6 bl6 blb6 pre_n we d6 vpwr vss col_io
-xcolumn7 bl7 blb7 pre_n we d7 vpwr vss col_io
-xcolumn8 bl8 blb8 pre_n we d8 vpwr vss col_io
-xcolumn9 bl9 blb9 pre_n we d9 vpwr vss col_io
-xcolumn10 bl10 blb10 pre_n we d10 vpwr vss col_io
-xcolumn11 bl11 blb11 pre_n we d11 vpwr vss col_io
-xcolumn12 bl12 blb12 pre_n we d12 vpwr vss col_io
-xcolumn13 bl13 blb13 pre_n we d13 vpwr vss col_io
-xcolumn14 bl14 blb14 pre_n we d14 vpwr vss col_io
-xcolumn15 bl15 blb15 pre_n we d15 vpwr vss col_io
+xcontrol pre_n we pch_g pch_gb wen vpwr vss col_ctrl
+xcolumn0 bl0 blb0 pch_g pch_gb wen d0 vpwr vss col_io
+xcolumn1 bl1 blb1 pch_g pch_gb wen d1 vpwr vss col_io
+xcolumn2 bl2 blb2 pch_g pch_gb wen d2 vpwr vss col_io
+xcolumn3 bl3 blb3 pch_g pch_gb wen d3 vpwr vss col_io
+xcolumn4 bl4 blb4 pch_g pch_gb wen d4 vpwr vss col_io
+xcolumn5 bl5 blb5 pch_g pch_gb wen d5 vpwr vss col_io
+xcolumn6 bl6 blb6 pch_g pch_gb wen d6 vpwr vss col_io
+xcolumn7 bl7 blb7 pch_g pch_gb wen d7 vpwr vss col_io
+xcolumn8 bl8 blb8 pch_g pch_gb wen d8 vpwr vss col_io
+xcolumn9 bl9 blb9 pch_g pch_gb wen d9 vpwr vss col_io
+xcolumn10 bl10 blb10 pch_g pch_gb wen d10 vpwr vss col_io
+xcolumn11 bl11 blb11 pch_g pch_gb wen d11 vpwr vss col_io
+xcolumn12 bl12 blb12 pch_g pch_gb wen d12 vpwr vss col_io
+xcolumn13 bl13 blb13 pch_g pch_gb wen d13 vpwr vss col_io
+xcolumn14 bl14 blb14 pch_g pch_gb wen d14 vpwr vss col_io
+xcolumn15 bl15 blb15 pch_g pch_gb wen d15 vpwr vss col_io
 
 xsense0 bl0 blb0 sae q0 vpwr vss sense_amp
 xsense1 bl1 blb1 sae q1 vpwr vss sense_amp
