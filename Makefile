@@ -33,6 +33,7 @@ layout:
 	$(KLAYOUT) layout/row_decoder.py
 	$(KLAYOUT) layout/hold_stage.py
 	$(KLAYOUT) layout/col_io.py
+	$(KLAYOUT) layout/col_ctrl.py
 	$(KLAYOUT) layout/sense_amp.py
 	$(KLAYOUT) layout/pixel_tile.py
 

@@ -73,11 +73,11 @@ def via2(cell, x, y):
     box(cell, "m3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
 
 
-def m2(cell, y, x1, x2):
+def m2(cell, y, x1, x2, width=CELL_WIDTH):
     """Track piece between two via centres, at least long enough for the area rule."""
     x1, x2 = min(x1, x2) - 0.145, max(x1, x2) + 0.145
     if x2 - x1 < 0.73:
-        if x1 + x2 < CELL_WIDTH:
+        if x1 + x2 < width:
             x2 = x1 + 0.73
         else:
             x1 = x2 - 0.73
@@ -134,7 +134,8 @@ def wells(cell, rows, width):
         box(cell, "nwell", 0, y - 0.31, width, high)
 
 
-def draw_rows(cell, rows, tracks, risers, full_width):
+def draw_rows(cell, rows, tracks, risers, full_width, width=CELL_WIDTH, extra=None):
+    """extra: {(channel, net): [x]} where a track must also reach, such as a pin or a cell edge."""
     vias = {}
 
     # DEVICES, HEADS AND GATES
@@ -172,11 +173,11 @@ def draw_rows(cell, rows, tracks, risers, full_width):
             edges = [0]
             for x, net, tap in taps:
                 edges += [x - 0.36, x + 0.36]
-            edges.append(CELL_WIDTH)
+            edges.append(width)
             for left, right in zip(edges[::2], edges[1::2]):
                 if right - left >= 0.31:
                     box(cell, "psd", left, y - 0.30, right, y + tallest + 0.30)  # covers the PCells' own pSD
-    wells(cell, rows, CELL_WIDTH)
+    wells(cell, rows, width)
 
     # VIAS TO THE TRACKS
     # Two heads of one net closer than the via pitch share one via.
@@ -196,12 +197,13 @@ def draw_rows(cell, rows, tracks, risers, full_width):
     for channel, nets in tracks.items():
         for net, y in nets.items():
             if net in full_width and full_width[net] in (None, channel):
-                rail(cell, y, CELL_WIDTH)
+                rail(cell, y, width)
                 continue
-            xs = set(found[(channel, net)])
+            xs = set(found.get((channel, net), ()))
+            xs.update((extra or {}).get((channel, net), ()))
             if net in risers:
                 xs.add(risers[net])
-            m2(cell, y, min(xs), max(xs))
+            m2(cell, y, min(xs), max(xs), width)
 
     # RISERS
     # bl and blb start at the array edge.
@@ -244,98 +246,47 @@ def draw_gap(cell, rows, tracks, full_width, height):
 # gate nets); None marks a head shared inside a stack. Every head drops on Metal1 to its net's
 # track in the channel below its row, and every gate rises from a contact above its device to
 # its net's track in the channel above. Channel k lies below row k. The nets that span
-# channels climb on Metal3 at RISERS. Drivers sit above the stages they drive, so data and
-# control flow down towards the bit lines.
+# channels climb on Metal3 at RISERS. The write driver sits at the array edge, the precharge
+# devices above it and the data latch at the top, where d enters.
 ROWS = [
     ('nmos', 2.000, [
-        (0.400, [(0.8, 0.13), (0.8, 0.13)],
+        (0.400, [(0.5, 0.13), (0.5, 0.13)],
          ['bl', 'foot', 'blb'],
          ['dl_b', 'dl']),
-        (1.930, [(0.8, 0.13)],
+        (1.930, [(0.5, 0.13)],
          ['foot', 'vss'],
          ['wen']),
     ], [(3.25, 'vss', 'p')]),
-    ('pmos', 4.750, [
-        (0.900, [(0.3, 0.18), (0.15, 0.18), (0.3, 0.18)],
+    ('pmos', 4.860, [
+        (0.900, [(0.3, 0.13), (0.15, 0.13), (0.3, 0.13)],
          ['vdd', 'bl', 'blb', 'vdd'],
          ['pch_g', 'pch_g', 'pch_g']),
     ], [(3.6, 'vdd', 'n')]),
-    ('pmos', 6.940, [
+    ('pmos', 7.050, [
         (0.600, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
          ['vdd', None, 'dl_b', None, 'vdd', 'dl'],
-         ['dl', 'pch_gb', 'pch_g', 'd_t', 'dl_b']),
+         ['dl', 'pch_gb', 'pch_g', 'd', 'dl_b']),
     ], []),
-    ('nmos', 9.600, [
+    ('nmos', 9.710, [
         (0.750, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
          ['vss', None, 'dl_b', None, 'vss', 'dl'],
-         ['dl', 'pch_g', 'pch_gb', 'd_t', 'dl_b']),
-    ], []),
-    ('nmos', 11.850, [
-        (0.700, [(0.3, 0.13), (0.3, 0.13), (0.15, 0.13), (0.15, 0.13)],
-         ['pch_g', None, 'vss', 'pch_gb', 'vss'],
-         ['pch_gb', 'pch_gb', 'pre_t', 'wen']),
-    ], []),
-    ('pmos', 14.570, [
-        (0.700, [(0.3, 0.13), (0.3, 0.13), (0.3, 0.13)],
-         ['pch_g', 'vdd', None, 'pch_gb'],
-         ['pch_gb', 'pre_t', 'wen']),
-    ], [(3.22, 'vdd', 'n')]),
-    ('pmos', 16.760, [
-        (0.500, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.25)],
-         ['wen_b', 'vdd', 'wen_b', 'vdd', 'wen'],
-         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
-    ], []),
-    ('nmos', 19.770, [
-        (0.500, [(0.3, 0.13), (0.3, 0.13), (0.3, 0.13), (0.15, 0.13)],
-         ['wen_b', None, None, 'vss', 'wen'],
-         ['we_t', 'pre_t', 'pch_g', 'wen_b']),
-    ], []),
-    ('nmos', 22.780, [
-        (0.600, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
-         ['we_b', None, 'vss', 'we_t'],
-         ['we', 'we', 'we_b']),
-    ], [(3.15, 'vss', 'p')]),
-    ('pmos', 25.030, [
-        (0.600, [(0.3, 0.13), (0.15, 0.35)],
-         ['we_b', 'vdd', 'we_t'],
-         ['we', 'we_b']),
-    ], [(2.75, 'vdd', 'n')]),
-    ('pmos', 27.630, [
-        (0.310, [(0.3, 0.25), (0.3, 0.13)],
-         ['pre_b', 'vdd', 'pre_t'],
-         ['pre_n', 'pre_b']),
-        (2.010, [(0.15, 0.25), (0.15, 0.25)],
-         ['d_b', 'vdd', 'd_t'],
-         ['d', 'd_b']),
-    ], []),
-    ('nmos', 29.940, [
-        (0.200, [(0.15, 0.13), (0.3, 0.13), (0.3, 0.13)],
-         ['pre_b', 'vss', None, 'pre_t'],
-         ['pre_n', 'pre_b', 'pre_b']),
-        (2.420, [(0.15, 0.13), (0.15, 0.13)],
-         ['d_b', 'vss', 'd_t'],
-         ['d', 'd_b']),
+         ['dl', 'pch_g', 'pch_gb', 'd', 'dl_b']),
     ], []),
 ]
 TRACKS = {
-    0: {'bl': 1.26, 'blb': 1.26, 'foot': 1.67, 'vss': 0.85},
-    1: {'bl': 4.42, 'blb': 4.42, 'dl': 3.54, 'dl_b': 3.13, 'vdd': 4.01, 'wen': 3.54},
-    2: {'dl': 6.2, 'dl_b': 6.61, 'pch_g': 5.38, 'vdd': 5.79},
-    3: {'d_t': 7.57, 'dl': 8.39, 'dl_b': 8.8, 'pch_g': 7.98, 'pch_gb': 7.57, 'vss': 9.27},
-    4: {'d_t': 10.23, 'dl': 10.23, 'dl_b': 10.64, 'pch_g': 11.05, 'pch_gb': 10.64, 'vss': 11.52},
-    5: {'pch_g': 14.24, 'pch_gb': 13.36, 'pre_t': 12.48, 'vdd': 13.83, 'wen': 12.89},
-    6: {'pch_gb': 15.2, 'pre_t': 15.61, 'vdd': 16.02, 'wen': 15.2, 'wen_b': 16.43},
-    7: {'pch_g': 17.8, 'pre_t': 18.21, 'vss': 19.03, 'we_t': 17.39, 'wen': 19.44, 'wen_b': 18.62},
-    8: {'pch_g': 20.81, 'pre_t': 21.22, 'vss': 22.04, 'we_b': 22.45, 'we_t': 21.63, 'wen_b': 20.4},
-    9: {'vdd': 24.29, 'we': 23.41, 'we_b': 23.88, 'we_t': 24.7},
-    10: {'d_b': 27.3, 'd_t': 26.89, 'pre_b': 26.07, 'pre_t': 26.89, 'vdd': 26.48, 'we': 25.66, 'we_b': 26.07},
-    11: {'d': 28.67, 'd_b': 29.14, 'd_t': 28.67, 'pre_b': 28.73, 'pre_n': 28.26, 'pre_t': 29.14, 'vss': 29.61},
-    12: {'d': 30.98, 'd_b': 31.39, 'pre_b': 30.98, 'pre_n': 30.57},
+    0: {'vss': 0.85, 'bl': 1.26, 'blb': 1.26, 'foot': 1.67},
+    1: {'dl_b': 2.83, 'dl': 3.24, 'wen': 3.65, 'vdd': 4.12, 'bl': 4.53, 'blb': 4.53},
+    2: {'pch_g': 5.49, 'vdd': 5.90, 'dl': 6.31, 'dl_b': 6.72},
+    3: {'d': 7.68, 'pch_gb': 7.68, 'pch_g': 8.09, 'dl': 8.50, 'dl_b': 8.91, 'vss': 9.38},
+    4: {'d': 10.34, 'dl': 10.34, 'pch_gb': 10.75, 'pch_g': 11.16, 'dl_b': 11.16},
 }
-RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'd_b': 3.12, 'd_t': 3.53, 'dl': 1.48, 'dl_b': 3.12, 'pch_g': 1.07, 'pch_gb': 0.66, 'pre_b': 0.66, 'pre_n': 1.07, 'pre_t': 1.48, 'vdd': 1.89, 'vss': 2.3, 'we': 1.07, 'we_b': 2.71, 'we_t': 0.66, 'wen': 2.71, 'wen_b': 0.25}
-HEIGHT = 31.84
+RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.48, 'dl_b': 3.12, 'pch_g': 1.07, 'pch_gb': 0.66,
+          'vdd': 1.89, 'vss': 2.3}
+HEIGHT = 11.51
 
-FULL_WIDTH = {"vss": None, "vdd": None, "pre_n": 11, "we": 10}
+# The control lines and supplies cross every cell and filler, so the 16 columns and the
+# generator beside column 0 join by abutment.
+FULL_WIDTH = {"vss": None, "vdd": None, "wen": 1, "pch_g": 2, "pch_gb": 4}
 
 
 def draw(layout):
@@ -350,8 +301,8 @@ def draw(layout):
     label(cell, "m3", "bl", BL_X, 0.3)
     label(cell, "m3", "blb", BLB_X, 0.3)
     label(cell, "m3", "d", RISERS["d"], HEIGHT - 0.2)
-    label(cell, "m2", "pre_n", 2.0, TRACKS[FULL_WIDTH["pre_n"]]["pre_n"])
-    label(cell, "m2", "we", 2.0, TRACKS[FULL_WIDTH["we"]]["we"])
+    for net in ("wen", "pch_g", "pch_gb"):
+        label(cell, "m2", net, 2.0, TRACKS[FULL_WIDTH[net]][net])
     label(cell, "m2", "vdd", 2.0, TRACKS[1]["vdd"])
     label(cell, "m2", "vss", 3.5, TRACKS[0]["vss"])
     return cell
