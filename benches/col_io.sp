@@ -53,14 +53,15 @@ xbuf_sae sae sae_src vdrv 0 sg13g2_buf_2
 * The generator and the 16 columns as they sit in the tile. Column 0 carries the pixels and the
 * sense amplifier. Every other column writes the same data into a fixture of the extracted
 * bit-line capacitance (bitline_cap_ff of the drawn column at tt). The four col_io_gap fillers carry
-* 7.2 um of each control track, which no listed cell extracts.
+* 7.2 um of each control track, which no listed cell extracts, taken at the 0.3 fF/um of the
+* drawn col_io's wen track.
 xctrl pre_n we pch_g pch_gb wen vctrl 0 col_ctrl
 xcolio bl blb pch_g pch_gb wen d vcolio 0 col_io
 xsense bl blb sae q vsense 0 sense_amp
 xreader q_out q vdrv 0 sg13g2_buf_2
-xgap_pch_g pch_g 0 cparasitic c=0.8f
-xgap_pch_gb pch_gb 0 cparasitic c=0.8f
-xgap_wen wen 0 cparasitic c=0.8f
+xgap_pch_g pch_g 0 cparasitic c=2.1f
+xgap_pch_gb pch_gb 0 cparasitic c=2.1f
+xgap_wen wen 0 cparasitic c=2.1f
 xcolio1 bl1 blb1 pch_g pch_gb wen d1 vcolio 0 col_io
 cfix_bl1 bl1 0 18.6f
 cfix_blb1 blb1 0 18.6f

@@ -280,8 +280,8 @@ TRACKS = {
     3: {'d': 7.68, 'pch_gb': 7.68, 'pch_g': 8.09, 'dl': 8.50, 'dl_b': 8.91, 'vss': 9.38},
     4: {'d': 10.34, 'dl': 10.34, 'pch_gb': 10.75, 'pch_g': 11.16, 'dl_b': 11.16},
 }
-RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.48, 'dl_b': 3.12, 'pch_g': 1.07, 'pch_gb': 0.66,
-          'vdd': 1.89, 'vss': 2.3}
+RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.48, 'dl_b': 3.12, 'pch_g': 1.89, 'pch_gb': 0.66,
+          'vdd': 1.07, 'vss': 2.3}
 HEIGHT = 11.51
 
 # The control lines and supplies cross every cell and filler, so the 16 columns and the
