@@ -870,3 +870,79 @@ macro                 127 s of the macro configuration's spec check for tt, ss a
 ====================  ==========================================
 
 The two model runs that never finished held two cores for about 12 minutes each.
+
+Shared column control
+---------------------
+The column control is now made once. col_ctrl (ip/col_ctrl.sp, layout/col_ctrl.py) takes pre_n and we through their input pairs and holds the break-before-make logic that each col_io used to repeat: pch_gb = NOR(pre_t, wen), pch_g = NOT pch_gb, wen_b = NAND(we_t, pre_t, pch_g) and wen = NOT wen_b. It drives pch_g, pch_gb and wen into all 16 columns. Each col_io (ip/col_io.sp) keeps its data latch, clocked by pch_g and pch_gb, the precharge and equaliser devices on pch_g, and the write driver with its shared enable device on wen. d enters at the latch's clocked inverter, which with the dl inverter is the column's input pair, so d_b and d_t are gone. The latch opens only once the precharge gate is low, after wen has fallen, so new data never reaches the bit lines through the last write's enable.
+
+Ports
+~~~~~
+========  ======================================  =================================================
+Leaf      Ports                                   Drawn
+========  ======================================  =================================================
+col_ctrl  pre_n we pch_g pch_gb wen vdd vss       10.72 x 11.51 um, left of column 0, above the row decoder
+col_io    bl blb pch_g pch_gb wen d vdd vss       4.05 x 11.51 um, one a column
+========  ======================================  =================================================
+
+Both are drawn with the row drawer of layout/col_io.py, which now takes the cell width and extra points that a track must reach (a pin or the cell edge). col_io has the same four rows as the bottom of the previous cell (write driver, precharge, latch PMOS, latch NMOS) and no control logic, so it is 11.51 um tall against 31.84 um. The floorplan contract is kept: bl and blb on Metal3 at BL_X and BLB_X from the bottom edge, the vss shield at SHIELD_X, d on Metal3 at x = 2.71 um leaving the top edge, and col_io_gap with the strip's supply tracks from edge to edge. The lines that cross every cell and filler on Metal2 are:
+
+======  ==========================
+Net     Height in col_io (um)
+======  ==========================
+vss     0.85 and 9.38
+wen     3.65
+vdd     4.12 and 5.90
+pch_g   5.49
+pch_gb  10.75
+======  ==========================
+
+col_ctrl carries these lines at the same heights to its right edge, so column 0's col_io joins it by abutment, and labels pre_n and we on Metal2 at x = 0.2 um. Its NMOS row sits below its PMOS row with each gate's NMOS under its PMOS, from the input pairs on the left to the precharge driver on the right. Its track heights and riser columns came from a scratch planning script that checks the Metal1 and Metal2 spacing rules of the drawer and searches riser columns at random, and they are entered as tables. A scratch layout of col_ctrl, the row decoder, the array and eight col_io with two fillers, as the macro places them, was clean in the kit's three KLayout decks. make layout draws col_ctrl before the macro. layout/pixel_tile.py still reads pre_n and we from col_io and stops with a KeyError until the macro takes them from col_ctrl.
+
+Sizes
+~~~~~
+Generator sizes, in um:
+
+==================================  ==============  =============================
+Stage                               NMOS            PMOS
+==================================  ==============  =============================
+pre_n input pair (pre_b, pre_t)     0.6, 2 x 0.6    0.6/0.25 (off at rest), 0.6
+we input pair (we_b, we_t)          2 x 0.3, 0.3    0.3, 0.3/0.25 (off at rest)
+NAND3 (wen_b)                       3 x 0.6         1.2, 1.2, 1.2
+wen driver                          0.6             1.2/0.18 (off at rest)
+NOR2 (pch_gb)                       1.2, 1.2        2 x 1.2 (off at rest)
+pch_g driver                        2 x 1.2         2.4
+==================================  ==============  =============================
+
+Every length is 0.13 um unless given. Stacks marked 2 x or 3 x are series devices that sit off at rest, and every other device that sits off with VDD across it is a PMOS at 0.18 or 0.25 um. Wide devices are drawn as parallel fingers of 0.6 or 1.2 um. In col_io the precharge devices are now 0.3/0.13 um and the equaliser 0.15/0.13 um (0.18 um before), since the bit lines float at VDD at rest and the shorter gate carries less charge, and the write devices are 0.5/0.13 um (0.8 um before). The latch is unchanged.
+
+The NAND3's PMOS are wide and its NMOS narrow on purpose. The NAND sees pch_g rise through about 0.13 pF of wiring and gates, and the wide PMOS hold wen_b high until pch_g is close to VDD, so wen starts to rise only after the precharge gate is above 0.9 VDD.
+
+Figures
+~~~~~~~
+The col_io bench now runs col_ctrl and 16 col_io as they sit in the tile. Column 0 carries the 16 schematic pixel9t and the sense amplifier as before. Columns 1 to 15 write the same data into 18.6 fF fixture capacitors on their bit lines, and the col_io_gap fillers' share of each control track is a 2.1 fF cparasitic. control_we_high_fc is the column control charge of one write pulse per column: the charge of col_ctrl and of the 16 col_io over the pulse, less the bit-line recharge of all 32 lines, divided by 16, the largest of three writes. The first write starts with every bit line at VDD and the two others recharge the lines written before. Column 0's recharge comes from its rising charge curve as before, and the fixture lines' from a falling curve of blb1 at rest. Each figure below is from ``signoff sim signoff/periphery.toml col_io --corner CORNER -j 1`` on the extracted col_ctrl and col_io. Each run took 34 to 45 s of ngspice analysis time.
+
+==================================  =======  =======  =======
+Figure                              tt       ss       ff
+==================================  =======  =======  =======
+write_low_ns (row max 2.5)          1.34     2.18     0.95
+precharge_ns (row max 4)            2.12     3.48     1.49
+control_we_high_fc                  33.8     30.3     38.7
+control_first_write_fc              28.6     25.7     32.6
+control_generator_fc                21.1     18.9     23.5
+control_we_low_fc                   15.7     14.2     17.5
+break_before_make_ps                36       100      15
+precharge_time_ns                   2.32     3.80     1.63
+bitline_cap_ff                      18.4     19.7     17.2
+col_write_errors, col_read_errors   0, 0     0, 0     0, 0
+==================================  =======  =======  =======
+
+The previous column drew 92.4 fC at tt under the old definition, which had no recharge to subtract. Both rows hold at the three corners, but the control charge is almost three times the 12 fC aimed at, and signoff/pending lists it. The extracted wiring of one col_io is 20.3 fF in all, against 67.2 fF before. Of it, pch_g carries 5.2 fF, pch_gb 2.2 fF and wen 1.5 fF, so each column adds about 10 fC of wiring charge to the generator. dl and dl_b carry 5.9 and 5.0 fF, and one of them rises in every write that changes the data. Both are spread over the Metal3 risers and the Metal2 channels of the row drawer, and the largest single couplings are pch_g to dl (1.45 fF) and to the two supplies (1.3 fF each). With the schematic col_io and col_ctrl the same bench gave 11.6 fC at tt for the earlier sizes. The standby bench and the frame have not been run with the new column.
+
+Failures met
+~~~~~~~~~~~~
+- The first bench counted the break-before-make gap in the first write too, where wen is already low before pre_n falls, and printed no figure. The falling-edge gap is now taken only in the two writes after a write.
+- With the first generator (pch_g driver 1.5 um, NAND3 PMOS 0.3 um) the extracted column let wen rise 0.15 ns before pch_g reached 0.9 VDD at tt, so the bench printed no figure. The pch_g driver went to 2.4 um, the NOR2 PMOS to 1.2 um and the NAND3 PMOS to 1.2 um.
+- Narrowing the NAND3 and the wen NMOS to 0.3 um instead also closed the gap, but wen then fell so slowly that the precharge took 3.26 ns at tt and did not finish within the bench's window at ss. Those devices are back at 0.6 um, and the pch_g pull-down stack went from 0.6 to 1.2 um.
+- In col_ctrl the n-tap 0.40 um from the left edge had 0.22 um of n-well around it (NW.e wants 0.24 um), the p-tap's pSD came 0.12 um from an NMOS (pSD.d wants 0.18 um), and a gate pad 0.32 um wide met a via pad of another net 0.16 um away, because the planner took gate pads as 0.21 um wide. The n-tap moved to 0.45 um with the PMOS row, the p-tap to 0.34 um, and the planner now uses the pad's own width.
+- The first planner runs found no track for pre_t, we_t or wen in the middle channel, where every NMOS gate of one net sits below a PMOS head of another and the four control lines at col_io's heights fill the rest. The control lines now reach the right edge from their own risers instead of being the nets' channel tracks, the NOR2 and pch_g driver chains were reversed to break a cycle of such orderings, and the channel between the rows holds 13 track heights.
+- Moving col_io's dl riser next to d put d and dl on one Metal2 height and shorted them, which LVS found. The risers are back in the drawer's order except pch_g and vdd, which swapped, and that cut pch_gb's wiring from 2.85 to 2.17 fF.
