@@ -5,6 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import col_ctrl  # noqa: E402
 import col_io  # noqa: E402
 import hold_stage  # noqa: E402
 import pixel_array  # noqa: E402
@@ -54,6 +55,7 @@ class Macro:
             "pixel_array": pixel_array.draw(self.layout),
             "row_decoder": row_decoder.draw(self.layout),
             "hold_stage": hold_stage.draw(self.layout),
+            "col_ctrl": col_ctrl.draw(self.layout),
             "col_io": col_io.draw(self.layout),
             "sense_amp": sense_amp.draw(self.layout),
         }
@@ -79,6 +81,7 @@ class Macro:
         x0, y0 = self.origin
         place(self.top, self.leaves["pixel_array"], x0, y0)
         place(self.top, self.leaves["row_decoder"], 0, y0)
+        place(self.top, self.leaves["col_ctrl"], 0, y0 + ARRAY_HEIGHT)
         for row in range(ROWS):
             place(self.top, self.leaves["hold_stage"], x0 + ARRAY_WIDTH, y0 + row * PITCH)
         for column in range(COLUMNS):
@@ -130,11 +133,13 @@ class Macro:
             metal, x, y = self.leaf_port("sense_amp", "q", x0 + column_left(column), 0)
             self.edge_pin("q%d" % column, metal, x, y, "bottom")
 
-        # column controls run along their strips, out to the left edge over the corner
-        for leaf, name, y_offset in (("col_io", "pre_n", y0 + ARRAY_HEIGHT), ("col_io", "we", y0 + ARRAY_HEIGHT),
-                                     ("sense_amp", "sae", 0)):
-            metal, x, y = self.leaf_port(leaf, name, x0, y_offset)
-            self.edge_pin(name, metal, x0, y, "left")
+        # pre_n and we enter the column control generator at the left edge, and sae runs along
+        # its strip, out to the left edge over the corner
+        for name in ("pre_n", "we"):
+            metal, x, y = self.leaf_port("col_ctrl", name, 0, y0 + ARRAY_HEIGHT)
+            self.edge_pin(name, metal, x, y, "left")
+        metal, x, y = self.leaf_port("sense_amp", "sae", x0, 0)
+        self.edge_pin("sae", metal, x0, y, "left")
 
         # hold enters the chain's first stage at the bottom of the right column
         metal, x, y = self.leaf_port("hold_stage", "hin", x0 + ARRAY_WIDTH, y0)
