@@ -936,7 +936,7 @@ bitline_cap_ff                      18.4     19.7     17.2
 col_write_errors, col_read_errors   0, 0     0, 0     0, 0
 ==================================  =======  =======  =======
 
-The previous column drew 92.4 fC at tt under the old definition, which had no recharge to subtract. Both rows hold at the three corners, but the control charge is almost three times the 12 fC aimed at, and signoff/pending lists it. The extracted wiring of one col_io is 20.3 fF in all, against 67.2 fF before. Of it, pch_g carries 5.2 fF, pch_gb 2.2 fF and wen 1.5 fF, so each column adds about 10 fC of wiring charge to the generator. dl and dl_b carry 5.9 and 5.0 fF, and one of them rises in every write that changes the data. Both are spread over the Metal3 risers and the Metal2 channels of the row drawer, and the largest single couplings are pch_g to dl (1.45 fF) and to the two supplies (1.3 fF each). With the schematic col_io and col_ctrl the same bench gave 11.6 fC at tt for the earlier sizes. The standby bench and the frame have not been run with the new column.
+The previous column drew 92.4 fC at tt under the old definition, which had no recharge to subtract. Both rows hold at the three corners, but the control charge is almost three times the 12 fC aimed at, and signoff/pending lists it. The extracted wiring of one col_io is 20.3 fF in all, against 67.2 fF before. Of it, pch_g carries 5.2 fF, pch_gb 2.2 fF and wen 1.5 fF, so each column adds about 10 fC of wiring charge to the generator. dl and dl_b carry 5.9 and 5.0 fF, and one of them rises in every write that changes the data. Both are spread over the Metal3 risers and the Metal2 channels of the row drawer, and the largest single couplings are pch_g to dl (1.45 fF) and to the two supplies (1.3 fF each). On the schematic (the same command with --schematic) the final sizes give 13.0 fC at tt, 8.3 fC of it in the generator, with the write at 0.75 ns and the precharge at 0.97 ns, so even a column without wiring sits just above the aim. In signoff/tile.toml, where col_ctrl is not listed and stays schematic, ``signoff sim signoff/tile.toml col_io --corner tt -j 1`` gives 31.8 fC in 33 s. ``signoff run signoff/periphery.toml -j 2`` passes with col_ctrl and col_io DRC clean and matched, the rows above and 0 errors in the sense amplifier's 200 mismatch runs, which now load the bit lines with the extracted col_ctrl and col_io (8 min 45 s of wall time, 17 min 11 s of CPU). The standby bench and the frame have not been run with the new column.
 
 Failures met
 ~~~~~~~~~~~~
