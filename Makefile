@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: frame test unit signoff generate leakage layout cosim crossings plots clean
+.PHONY: frame test unit signoff generate leakage layout cosim crossings plots column clean
 
 # Frame pair at one corner, figures on the terminal
 frame: layout
@@ -24,6 +24,8 @@ signoff: layout cosim
 
 generate:
 	$(PYTHON) benches/tile_program.py
+	$(PYTHON) benches/column_program.py
+	$(PYTHON) ip/write_pixel_column.py
 
 # Every leaf's GDS, the macro's GDS and its LEF, from the kit's PCells, into build/gds and build/lef
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
@@ -74,6 +76,19 @@ crossings: layout
 	    $(SIGNOFF) sim signoff/tile.toml $$bench --corner $$process --at vdd=$$supply --at temp=$$temp \
 	      --samples 0 -j 1 --out build/crossings/$$bench-$$process-$${supply}v-$${temp}c || status=1; \
 	  done; \
+	done; \
+	exit $$status
+
+# The column's benches at the corners that CI leaves out, each run's figures in build/column
+COLUMN_CORNERS = tt ff sf fs
+
+column: layout
+	@status=0; \
+	for corner in tt ff; do \
+	  $(SIGNOFF) sim signoff/column.toml column_rw --corner $$corner -j 1 --out build/column/rw-$$corner || status=1; \
+	done; \
+	for corner in $(COLUMN_CORNERS); do \
+	  $(SIGNOFF) sim signoff/column.toml column_model --corner $$corner -j 1 --out build/column/model-$$corner || status=1; \
 	done; \
 	exit $$status
 

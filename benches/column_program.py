@@ -151,7 +151,7 @@ def rw_stimulus():
 # The four Hold pins rise together from one source, every latch at one. The last row of each
 # bank is timed from the pin to its slowest electrode at 0.9 VDD.
 HOLD_EDGE = 2.0  # ns
-HOLD_END = 14.0  # ns
+HOLD_END = 12.5  # ns, the limit is 10 ns from the pin at 2 ns
 LAST_ROWS = [bank * BANK_ROWS + BANK_ROWS - 1 for bank in range(BANKS)]
 
 
@@ -165,7 +165,7 @@ def hold_stimulus():
 def hold_samples():
     before = HOLD_EDGE - 0.05
     nodes = ["v(vdd)", "v(vcom)", "v(hold0)"] + [f"v(e{row}_{column})" for row in LAST_ROWS for column in range(COLUMNS)]
-    lines = [".control"] + saves(nodes) + [f"tran 50p {tile.ns(HOLD_END)} uic", "let bad = 0"]
+    lines = [".control"] + saves(nodes) + [f"tran 50p {tile.ns(HOLD_END)} 0 0.25n uic", "let bad = 0"]
     lines += measured("level", f"find v(vdd) at={tile.ns(before)}")
     lines += [f"if level > {MISSING / 10:g}", "  let level = 0", "end", "let half = 0.5 * level", "let high = 0.9 * level"]
     lines += counted_bad("level < 0.5")

@@ -442,6 +442,41 @@ def tile_deck(environment):
     return "\n".join(lines)
 
 
+COLUMN_LINE = re.compile(r"^(row\d+_t90_ns) = (\S+)$")
+COLUMN_BAD = re.compile(r"^latches or electrodes wrong before the edge, or a measure failed: (\S+)$")
+
+
+def column_deck(environment):
+    """Hold edge of the 64-row column, the four Hold pins tied, all ones (benches/column_program.py)."""
+    parts = ["column_harness.inc", "column_hold_stimulus.inc", "column_ones.inc"]
+    lines = [preamble("Hold edge of the column against the model", environment,
+                      [ROOT / "ip" / "pixel_column.sp"] + [FIXTURES / part for part in parts]),
+             ".options klu noinit", f".include {FIXTURES / 'column_hold_samples.inc'}", ".end", ""]
+    return "\n".join(lines)
+
+
+def column_figures(text):
+    """The slowest electrode of row 63 from the Hold pin in ns, from the column deck's log."""
+    found, bad = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        match = COLUMN_BAD.match(line)
+        if match:
+            bad = number(match.group(1), "column checks")
+        match = COLUMN_LINE.match(line)
+        if match:
+            found[match.group(1)] = number(match.group(2), match.group(1))
+    if bad is None:
+        raise BenchError("column: no line of checks before the edge")
+    if bad != 0:
+        raise BenchError(f"column: {bad:g} latches, electrodes or measures wrong before the edge")
+    if "row63_t90_ns" not in found:
+        raise BenchError("column: no value for row63_t90_ns")
+    if not 0 < found["row63_t90_ns"] < 1000:
+        raise BenchError(f"column: row 63 did not reach 0.9 VDD ({found['row63_t90_ns']:g} ns)")
+    return found["row63_t90_ns"]
+
+
 def check_supply(found, vdd, what):
     if abs(found["supply"] - vdd) > 0.01 * vdd:
         raise BenchError(f"{what}: supply at {found['supply']:g} V, expected {vdd:g} V")
@@ -514,7 +549,7 @@ def run_model(directory, parameters, banks=1):
     return run(["vvp", "-n", str(binary)], directory, f"{name}.log")
 
 
-def main():
+def main(column=False):
     environment = dict(os.environ)
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VITO"):
         if not environment.get(name):
@@ -538,6 +573,9 @@ def main():
     found = measures(spice(directory, "leakage", leakage_deck(environment)), names, "leakage")
     check_supply(found, vdd, "leakage")
     parameters.update(fit_leakage(found))
+
+    if column:
+        return column_main(directory, parameters, vdd, vito)
 
     # TILE
     names = ["supply", "latches_bad", "electrodes_high", "t_pin", "t_holdb0", "t_holdb15"]
@@ -577,9 +615,24 @@ def main():
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
+def column_main(directory, parameters, vdd, vito):
+    """Row 63 of the column with its four Hold pins tied, against the model with four banks."""
+    environment = dict(os.environ)
+    t_column = column_figures(spice(directory, "column", column_deck(environment)))
+    parameters.update({"VDD_V": vdd, "VITO_V": vito})
+    figures, pixels = model_results(run_model(directory, parameters, banks=4), rows=4 * ROWS)
+    print(f"column_t90_ns = {t_column:.4f}")
+    print(f"model_column_t90_ns = {figures['hold_t90_ns']:.4f}")
+    print(f"column_hold_error_pct = {hold_error_pct(figures['hold_t90_ns'], t_column):.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] not in ([], ["column"]):
+            raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is 'column'")
+        main(column=sys.argv[1:] == ["column"])
     except BenchError as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -319,3 +319,34 @@ def test_column_frame_log_known_answer():
     row, column, mean = bench.worst_pixel(pixels)
     assert row // 16 == 3
     assert mean == pytest.approx(-0.875, abs=0.002)
+
+
+COLUMN_LOG = """latches or electrodes wrong before the edge, or a measure failed: 0
+row15_t90_ns = 6.6708220000e+00
+row31_t90_ns = 6.6708220000e+00
+row47_t90_ns = 6.6708220000e+00
+row63_t90_ns = 6.7708220000e+00
+"""
+
+
+def test_column_row63_is_read_from_its_own_line():
+    assert bench.column_figures(COLUMN_LOG) == pytest.approx(6.770822)
+
+
+def test_column_checks_that_failed_give_no_figure():
+    with pytest.raises(bench.BenchError, match="wrong before the edge"):
+        bench.column_figures(COLUMN_LOG.replace("failed: 0", "failed: 3"))
+
+
+def test_column_without_row63_or_checks_fails():
+    with pytest.raises(bench.BenchError, match="row63_t90_ns"):
+        bench.column_figures(COLUMN_LOG.replace("row63_t90_ns = 6.7708220000e+00\n", ""))
+    with pytest.raises(bench.BenchError, match="no line of checks"):
+        bench.column_figures(COLUMN_LOG.splitlines(True)[1:] and "".join(COLUMN_LOG.splitlines(True)[1:]))
+
+
+def test_column_garbled_or_unreached_value_fails():
+    with pytest.raises(bench.BenchError):
+        bench.column_figures(COLUMN_LOG.replace("6.7708220000e+00", "6.77.08"))
+    with pytest.raises(bench.BenchError, match="did not reach"):
+        bench.column_figures(COLUMN_LOG.replace("6.7708220000e+00", "1.0e+21"))
