@@ -13,14 +13,22 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop
+# Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop. The column's two
+# long runs use two cores for most of the run, so its configuration runs beside the others and
+# its report is printed at the end.
 signoff: layout cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build; \
+	$(SIGNOFF) run signoff/column.toml > build/column_signoff.log 2>&1 & column=$$!; \
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/column.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || { status=1; break; }; \
+	done; \
+	wait $$column || status=1; \
+	cat build/column_signoff.log; \
+	exit $$status
 
 generate:
 	$(PYTHON) benches/tile_program.py

@@ -12,7 +12,7 @@ def dry_run(target):
     return result.stdout
 
 
-@pytest.mark.parametrize("target", ["frame", "leakage", "crossings"])
+@pytest.mark.parametrize("target", ["frame", "leakage", "crossings", "column"])
 def test_simulation_targets_draw_the_layout_first(target):
     commands = dry_run(target).splitlines()
     drawn = [n for n, line in enumerate(commands) if "layout/pixel_array.py" in line]
