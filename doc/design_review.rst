@@ -100,8 +100,8 @@ The tile plan was reviewed before any design work by reviewers who read only the
    * - R18
      - The column control charge of a write pulse (24.9 fC at tt) exceeded the bit line's own recharge.
      - Minor
-     - The charge was split by stage, both write paths now share one enable device, and the precharge, equaliser and off-at-rest PMOS are narrower. On the schematic that left 21.2 fC at tt. The drawn column draws 92.4 fC, because its control wiring runs through a 32 um tall cell, and the fix (a control generator shared by the 16 columns and a compact column) is not made.
-     - Open. The col_io bench's control_we_high_fc (92.4 fC at tt on the drawn col_io) and frame_energy on the drawn tile (99.62 pJ) are both listed in signoff/pending.
+     - The charge was split by stage, both write paths share one enable device, and the precharge, equaliser and off-at-rest PMOS are narrower. Once drawn, the column control moved into one generator (col_ctrl) shared by the 16 columns, and col_io shrank from 31.84 to 11.51 um with its control lines as Metal2 tracks across the row.
+     - frame_energy on the drawn tile (59.85 pJ at tt against 60 pJ, from 99.62 pJ with a control block in every column) and the col_io bench's control_we_high_fc (33.8 fC at tt extracted against an aim of 12 fC, listed in signoff/pending as col_io_control_charge).
    * - R19
      - On a fresh clone `make frame` stopped with no array GDS, because the frame target did not build the layout that the tile benches simulate.
      - Serious
@@ -127,6 +127,11 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - Minor
      - The datasheet says what that column means, and names the source of each figure itself.
      - The datasheet's introduction.
+   * - R24
+     - The column's energy budget left out the long d, we and pre_n lines to the lower strip and the idle banks' predecode lines.
+     - Serious
+     - bank_select gates the lower strip's d, we, pre_n and sae with a[5] (and the upper strip's likewise), and gates a[1:0] and wl_en into the addressed bank only.
+     - The bank_select bench's strip and idle-bank checks (signoff/periphery.toml). The column frame pair of `make column`, which would give the energy split, is not built and is listed in signoff/pending.
    * - R25
      - The extracted periphery, the sense amplifier's 200 mismatch runs and the macro's row would take CI to about 4 CPU-hours, over CI's two hours on a 2-core machine.
      - Serious
@@ -137,6 +142,11 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - Minor
      - The rolling update serves reloads within one VCOM polarity, and the model's mean-voltage figure runs the column's real bank order.
      - The model with four banks in the model bench's column frame pair (column_mean_vlc_mv, 0.875 mV at tt against the tile's 0.300 mV, printed only).
+   * - R27
+     - With one sae for both strips and a q multiplexer switched by a[5] at the cycle start, a read of row 31 followed by a write to row 40 showed a random word 10 ns into the next cycle.
+     - Minor
+     - Only the addressed strip's sae fires, and the multiplexer's select is latched from a[5] while sae is high.
+     - column_rw_errors in signoff/column.toml, whose bench reads row 31, writes row 40 and checks q 10 ns into that cycle (0 errors at ss on the extracted leaves).
    * - R28
      - With its predecoders below row 15, four decoders would be taller than four banks.
      - Minor

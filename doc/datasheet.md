@@ -11,7 +11,7 @@ Two rows of the specification are open on the drawn tile. The frame energy is 99
 ```
                  pre_n  we  d[15:0]             sae  q[15:0]
               +---------------------------------------------+
-              |  col_io x16 (precharge, equaliser, write)    |
+              | col_ctrl + col_io x16 (precharge, write)     |
    a[3:0] --> +------------+--------------------+-----------+
    wl_en  --> | row_decoder| pixel_array        | hold_chain| <-- hold
               | predecode, | 16 rows x 4 quads  | 16 stages,|
@@ -32,7 +32,8 @@ Two rows of the specification are open on the drawn tile. The frame energy is 99
 | pixel_quad | ip/pixel_quad.sp | four pixels sharing one Hold PMOS |
 | pixel_array | ip/pixel_array.sp, layout/pixel_array.py | 16 rows of 4 quads |
 | row_decoder | ip/row_decoder.sp, layout/row_decoder.py | two 2-to-4 predecoders and 16 word-line drivers |
-| col_io | ip/col_io.sp, layout/col_io.py | precharge, equaliser and write driver of one column |
+| col_ctrl | ip/col_ctrl.sp, layout/col_ctrl.py | pre_n and we input pairs and the break-before-make control, shared by the 16 columns |
+| col_io | ip/col_io.sp, layout/col_io.py | data latch, precharge, equaliser and write driver of one column |
 | sense_amp | ip/sense_amp.sp, layout/sense_amp.py | latch-type sense amplifier with a static output latch |
 | hold_stage, hold_chain | ip/hold_stage.sp, ip/hold_chain.sp, layout/hold_stage.py | one delay stage and row driver a row, chained from row 0 |
 | pixel_tile | ip/pixel_tile.sp, layout/pixel_tile.py | the tile, and the macro assembled from the drawn leaves |
@@ -41,14 +42,15 @@ Two rows of the specification are open on the drawn tile. The frame energy is 99
 
 ## Macro
 
-The tile is a hard macro of 88.92 x 127.03 um (11,296 um2), origin at its lower left corner. The array sits at x = 10.72 to 82.72 um and y = 23.19 to 95.19 um, with the row decoder on its left, one Hold stage a row on its right, the column circuits above it and the sense amplifiers below it. Every leaf is drawn by its own script (layout/*.py) and abuts its neighbours on the tracks of layout/primitives.py, and layout/pixel_tile.py adds only the pins and their short straps. `make layout` writes build/gds/pixel_tile.gds and the LEF abstract build/lef/pixel_tile.lef.
+The tile is a hard macro of 88.92 x 106.70 um (9,488 um2), origin at its lower left corner. The array sits at x = 10.72 to 82.72 um and y = 23.19 to 95.19 um, with the row decoder on its left, one Hold stage a row on its right, the column circuits above it and the sense amplifiers below it. The column control generator sits above the row decoder, beside column 0, and drives pch_g, pch_gb and wen along Metal2 tracks through the 16 column cells. Every leaf is drawn by its own script (layout/*.py) and abuts its neighbours on the tracks of layout/primitives.py, and layout/pixel_tile.py adds only the pins and their short straps. `make layout` writes build/gds/pixel_tile.gds and the LEF abstract build/lef/pixel_tile.lef.
 
 | Leaf | Script | Size (um) | Copies |
 |---|---|---|---|
 | pixel_array | layout/pixel_array.py | 72.00 x 72.00, plates 4.5 x 4.5 um | 1 |
 | row_decoder | layout/row_decoder.py | 10.72 x 72.00 | 1 |
 | hold_stage | layout/hold_stage.py | 6.20 x 4.50 | 16, one a row, chained by abutment |
-| col_io, col_io_gap | layout/col_io.py | 4.05 x 31.84, gap 1.80 x 31.84 | 16 and 4 |
+| col_ctrl | layout/col_ctrl.py | 10.72 x 11.51 | 1 |
+| col_io, col_io_gap | layout/col_io.py | 4.05 x 11.51, gap 1.80 x 11.51 | 16 and 4 |
 | sense_amp, sense_amp_gap | layout/sense_amp.py | 4.05 x 23.19, gap 1.80 x 23.19 | 16 and 4 |
 
 The pixel cell is 4.05 x 4.5 um, and every fourth column shares a 1.8 um strip with the quad's Hold PMOS and taps, so the plates repeat on a square 4.5 um pitch with a 0.3 um gap (87.1 % fill factor, 1,198 F2 a pixel). A vss Metal3 shield runs between the bit lines of neighbouring columns.
@@ -58,7 +60,7 @@ Pin placement, in macro coordinates (um). Every edge pin is a 0.2 um wide track,
 | Pin | Edge | Metal | Position |
 |---|---|---|---|
 | a0, a1, a2, a3, wl_en | left | Metal2 | y = 26.34, 30.84, 53.34, 57.84, 62.34 |
-| we, pre_n | left | Metal2 | y = 120.85, 123.45 |
+| we, pre_n | left | Metal2 | y = 103.17, 103.62 |
 | sae | left | Metal2 | y = 0.86 |
 | d<c> | top | Metal3 | x = 13.43, 17.48, 23.33, 27.38 for c = 0 to 3, and 18 um further for each quad |
 | q<c> | bottom | Metal3 | 1.505 um left of d<c> (q0 at x = 11.925) |
