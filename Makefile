@@ -34,6 +34,7 @@ layout:
 	$(KLAYOUT) layout/hold_stage.py
 	$(KLAYOUT) layout/col_io.py
 	$(KLAYOUT) layout/sense_amp.py
+	$(KLAYOUT) layout/bank_select.py
 	$(KLAYOUT) layout/pixel_tile.py
 
 # Self-test logic and its tester, compiled for d_cosim in the march_cosim bench
