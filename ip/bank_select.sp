@@ -22,14 +22,14 @@ xbuf_a3 a3_b a3_banks vdd vss bs_inv_long
 xin_a4 a4 a4_b vdd vss bs_inv_pin
 xbuf_a4 a4_b a4_t vdd vss bs_inv_pin
 * a5 gates both strips and all 16 lower data lines, so it gets a third inverter for a5_b.
-xin_a5 a5 a5_n vdd vss bs_inv_pin
-xbuf_a5 a5_n a5_t vdd vss bs_inv_strip
-xbus_a5 a5_t a5_b vdd vss bs_inv_bus
+xin_a5 a5 a5_n vdd vss bs_inv_strip
+xbuf_a5 a5_n a5_t vdd vss bs_inv_bus
+xbus_a5 a5_t a5_b vdd vss bs_inv_wide
 * pre_n and we meet their strip gates after one inverter, which make the second half of the pair.
 xin_pre pre_n pre_b vdd vss bs_inv_strip
 xin_we we we_b vdd vss bs_inv_strip
 xin_sae sae sae_b vdd vss bs_inv_strip
-xbuf_sae sae_b sae_t vdd vss bs_inv_pin
+xbuf_sae sae_b sae_t vdd vss bs_inv_strip
 
 * BANK DECODE (a5 a4)
 xdec0 a5_b a4_b dec_b0 vdd vss bs_nand2
@@ -78,8 +78,12 @@ xsae_lower a5_b sae_b sae_lower vdd vss bs_nor2_strip
 * never shows the other strip's old word.
 xsel_set a5_t sae_t sel_set_b vdd vss bs_nand2
 xsel_reset a5_n sae_t sel_reset_b vdd vss bs_nand2
-xsel_high sel_set_b select_b select vdd vss bs_nand2
-xsel_low sel_reset_b select select_b vdd vss bs_nand2
+xsel_high sel_set_b held_b held vdd vss bs_nand2
+xsel_low sel_reset_b held held_b vdd vss bs_nand2
+* The latch drives the 16 bits through inverters. Loaded with the select lines along the data
+* row, it did not flip within the sae pulse at ss.
+xsel_drive held_b select vdd vss bs_inv_wide
+xsel_drive_b held select_b vdd vss bs_inv_wide
 
 * DATA BITS
 xbit0 d0 a5_b select select_b q_upper0 q_lower0 d_upper0 d_lower0 q0 vdd vss bs_bit
@@ -122,6 +126,11 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ off at rest under pre_n, slightly l
 xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u $ lower data and strip gates
 xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.18u $ slightly long for leakage
 .ends bs_inv_bus
+
+.subckt bs_inv_wide a y vdd vss
+xn y a vss vss sg13_lv_nmos w=1.2u l=0.13u $ a line along the data row and its 16 gates
+xp y a vdd vdd sg13_lv_pmos w=2.4u l=0.18u $ slightly long for leakage
+.ends bs_inv_wide
 
 .subckt bs_nand2 a b y vdd vss
 xna mid a vss vss sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
@@ -202,6 +211,6 @@ xq q_upper_b q_lower_b q vdd vss bs_nand2
 .subckt bs_nor2_data a b y vdd vss
 xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u $ holds the lower line low on upper cycles
 xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xpa mid a vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, 50 fF of line by 5 ns
-xpb y b mid vdd sg13_lv_pmos w=0.6u l=0.18u $ stacked, off at rest with either d
+xpa mid a vdd vdd sg13_lv_pmos w=0.8u l=0.18u $ stacked, 50 fF of line and its wiring by 4 ns
+xpb y b mid vdd sg13_lv_pmos w=0.8u l=0.18u $ stacked, off at rest with either d
 .ends bs_nor2_data

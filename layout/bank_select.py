@@ -41,6 +41,10 @@ TRUNK_ORIGIN = 0.45
 SPACE = 0.21  # Metal2, Metal3 and Metal4
 END = 0.145  # metal past a via centre
 MIN_LENGTH = 0.72  # 0.2 um wide metal at its minimum area
+# The select lines switch in opposite directions along the whole data row, so their trunks keep
+# a free track from any other to avoid doubling their coupling.
+LONELY = ("select", "select_b")
+LONELY_SPACE = SPACE + LANE_PITCH
 
 # GATES
 # Each entry: NMOS width, lengths and column roles, PMOS width, lengths and column roles, and
@@ -52,6 +56,8 @@ GATES = {
     "inv_strip": (0.3, [0.13], ["out", "vss"], 0.6, [0.18], ["out", "vdd"], "a"),
     "inv_bus": (0.3, [0.13] * 2, ["vss", "out", "vss"], 0.6, [0.18] * 2, ["vdd", "out", "vdd"],
                 "aa"),
+    "inv_wide": (0.3, [0.13] * 4, ["vss", "out"] * 2 + ["vss"], 0.6, [0.18] * 4,
+                 ["vdd", "out"] * 2 + ["vdd"], "aaaa"),
     "inv_near": (0.3, [0.13] * 4, ["vss", "out"] * 2 + ["vss"], 1.0, [0.13] * 4,
                  ["vdd", "out"] * 2 + ["vdd"], "aaaa"),
     "inv_far": (0.3, [0.13] * 12, ["vss", "out"] * 6 + ["vss"], 1.0, [0.13] * 12,
@@ -69,7 +75,7 @@ GATES = {
                      ["vdd", "local", "out"], "ab"),
     "nor2_strip": (0.3, [0.13] * 4, ["out", "vss", "out", "vss", "out"], 0.75, [0.13] * 4,
                    ["vdd", "local", "out", "local", "vdd"], "abba"),
-    "nor2_data": (0.15, [0.13] * 2, ["out", "vss", "out"], 0.6, [0.18] * 2,
+    "nor2_data": (0.15, [0.13] * 2, ["out", "vss", "out"], 0.8, [0.18] * 2,
                   ["vdd", "local", "out"], "ab"),
 }
 
@@ -97,13 +103,13 @@ CONTROL = {
         ("inv_pin", "a1", None, "a1_b"), ("inv_pin", "a1_b", None, "a1_t"),
         ("inv_pin", "a2", None, "a2_b")],
     7: [("inv_long", "a2_b", None, "a2_banks"), ("inv_pin", "a3", None, "a3_b"),
-        ("inv_long", "a3_b", None, "a3_banks"), ("inv_pin", "a5", None, "a5_n"),
-        ("inv_strip", "a5_n", None, "a5_t"), ("inv_bus", "a5_t", None, "a5_b"),
-        ("inv_strip", "pre_n", None, "pre_b")],
-    8: [("inv_strip", "we", None, "we_b"), ("inv_strip", "sae", None, "sae_b"),
-        ("inv_pin", "sae_b", None, "sae_t"),
+        ("inv_long", "a3_b", None, "a3_banks"), ("inv_strip", "a5", None, "a5_n"),
+        ("inv_bus", "a5_n", None, "a5_t"), ("inv_wide", "a5_t", None, "a5_b")],
+    8: [("inv_strip", "pre_n", None, "pre_b"), ("inv_strip", "we", None, "we_b"),
+        ("inv_strip", "sae", None, "sae_b"), ("inv_strip", "sae_b", None, "sae_t"),
         ("nand2", "a5_t", "sae_t", "sel_set_b"), ("nand2", "a5_n", "sae_t", "sel_reset_b"),
-        ("nand2", "sel_set_b", "select_b", "select"), ("nand2", "sel_reset_b", "select", "select_b"),
+        ("nand2", "sel_set_b", "held_b", "held"), ("nand2", "sel_reset_b", "held", "held_b"),
+        ("inv_wide", "held_b", None, "select"), ("inv_wide", "held", None, "select_b"),
         ("nand2_strip", "pre_b", "a5_b", "pre_n_upper"),
         ("nand2_strip", "pre_b", "a5_t", "pre_n_lower"),
         ("nor2_strip", "a5_t", "we_b", "we_upper"), ("nor2_strip", "a5_b", "we_b", "we_lower"),
@@ -320,7 +326,7 @@ class Router:
         extents = [self.extent(group) for group in groups]
         trunk = None
         if len(groups) > 1:
-            trunk = self.trunk(groups, extents)
+            trunk = self.trunk(net, groups, extents)
             extents = [(min(low, trunk - 0.3), max(high, trunk + 0.3)) for low, high in extents]
         for group, (low, high) in zip(groups, extents):
             lane = self.lane(group, low, high)
@@ -348,15 +354,16 @@ class Router:
             lanes = [x for x, _ in self.ends.get(net, [])]
             box(self.cell, "m4", min(lanes) - END, trunk - 0.1, max(lanes) + END, trunk + 0.1)
 
-    def trunk(self, groups, extents):
+    def trunk(self, net, groups, extents):
         xs = [pin.candidates[0][0] for group in groups for pin in group]
         left, right = min(xs) - 5.2, max(xs) + 5.2  # the farthest lane a group may take
         middle = sum((low + high) / 2 for low, high in extents) / len(extents)
         heights = [snap(TRUNK_ORIGIN + LANE_PITCH * k) for k in range(int(HEIGHT / LANE_PITCH))]
         heights.sort(key=lambda y: sum(max(low - y, 0, y - high) for low, high in extents)
                      + 0.01 * abs(y - middle))
+        space = LONELY_SPACE if net in LONELY else SPACE
         for y in heights:
-            if self.free(self.trunks.get(y, []), left, right):
+            if self.free(self.trunks.get(y, []), left, right, space):
                 self.trunks.setdefault(y, []).append((left, right))
                 return y
         raise RuntimeError("no trunk height left")
@@ -386,7 +393,9 @@ class Router:
         options.sort()
         for length, x, height, left, right in options:
             key = (pin.row, height)
-            taken = [(a, b) for a, b, net in self.stubs.get(key, []) if net != pin.net]
+            # A stub of the same net may overlap its own kind, never leave a notch
+            taken = [(a, b) for a, b, net in self.stubs.get(key, [])
+                     if net != pin.net or not (left <= b and right >= a)]
             if self.free(taken, left, right):
                 self.stubs.setdefault(key, []).append((snap(left), snap(right), pin.net))
                 y = pin.row * PITCH + height
