@@ -78,8 +78,8 @@ xsae_lower a5_b sae_b sae_lower vdd vss bs_nor2_strip
 * never shows the other strip's old word.
 xsel_set a5_t sae_t sel_set_b vdd vss bs_nand2
 xsel_reset a5_n sae_t sel_reset_b vdd vss bs_nand2
-xsel_high sel_set_b held_b held vdd vss bs_nand2
-xsel_low sel_reset_b held held_b vdd vss bs_nand2
+xsel_high sel_set_b held_b held vdd vss bs_nand2_strip
+xsel_low sel_reset_b held held_b vdd vss bs_nand2_strip
 * The latch drives the 16 bits through inverters. Loaded with the select lines along the data
 * row, it did not flip within the sae pulse at ss.
 xsel_drive held_b select vdd vss bs_inv_wide
