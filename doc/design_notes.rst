@@ -973,13 +973,56 @@ bank_select is drawn in rows of the decoder's height, where an NMOS finger is at
 
 Drawn floorplan
 ~~~~~~~~~~~~~~~
-bank_select is not drawn yet. The plan for layout/bank_select.py, from the gates above:
+The plan for layout/bank_select.py, from the gates above (section Drawn layout below has what was drawn):
 
 - The leaf is one cell in rows of 4.5 um, with the decoder's gate style (NMOS band, PMOS band, poly columns contacted above the PMOS, Metal2 stubs to Metal3 lanes, vss on Metal1 at each row edge and vdd on Metal2 along each row).
 - The control part has 51 gates and 174 devices, about 98 um of row length with the 4.0 and 12.0 um drivers drawn as 1.0 um fingers. The decoder-column corner beside sense_amp holds five rows (50 um of row, less the taps), so the control part takes nine rows of the decoder column (the corner and the data row beside it) and the data row's top row over the bits for the latch and strip gates.
 - Each data bit (20 devices) is three rows on the column pitch (4.05 um): the two inverters and the NOR2, two NAND2, and the output NAND2. With the top row the data row is 18 um tall, and bank_select is 41.19 um tall in the decoder column.
 - In the upper strip col_io stays next to the array as drawn, sense_amp sits above it mirrored in y, and the data row sits above sense_amp. q_upper meets sense_amp's q on Metal3, d_upper and the bit lines cross sense_amp on Metal4, and sae_upper meets sense_amp's sae rail at the corner's right edge.
 - a5_b, select and select_b run along the data row on Metal4. The 35 lower-strip lines leave the bits on Metal4 and Metal5 to the decoder column and run down it with the 14 bank lines and pre_n_upper and we_upper, 51 lines on two metals at 0.41 um pitch against 52 tracks in 10.72 um.
+
+Drawn layout
+~~~~~~~~~~~~
+layout/bank_select.py draws bank_select as one cell of 82.72 x 40.50 um between rail centres. Nine rows of 4.5 um sit in the decoder column (x up to 10.72 um). The top four rows continue over the array's width: the three rows of each data bit sit on the column pitch of the array (column_left), and the top row holds the input inverters of pre_n, we and sae, the output latch, its select drivers and the six strip gates. Taps stand at the start of every row and in the 1.8 um strip of each quad. The gates keep the row decoder's style (NMOS band, PMOS band, poly contacted above the PMOS, vss on Metal1 at each row edge, vdd on Metal2 along each row).
+
+Every pin reaches a vertical Metal3 lane by a Metal2 stub. A net has one lane for each 3.6 um of x in the control part, each data bit and each stretch of the top row, and its lanes are joined by a Metal4 trunk. The script places the lanes and stubs itself and stops if a pin cannot be reached. Ports are labelled on their lanes, vdd on a Metal2 rail and vss on a Metal1 rail. The 35 lower-strip lines and the bank lines are not yet carried to the cell's edge, since their path down the decoder column is the column script's.
+
+The drawing needed five schematic changes, all for the wiring of the data row (see the failures below):
+
+====================================  ==========================  ==========================
+Gate                                  Before                      Drawn
+====================================  ==========================  ==========================
+xin_a5, xbuf_a5, xbus_a5              0.15/0.3, 0.3/0.6, 0.6/1.2  0.3/0.6, 0.6/1.2, 1.2/2.4
+xbuf_sae                              0.15/0.3                    0.3/0.6
+Output latch (xsel_high, xsel_low)    NAND2 0.3/0.3               NAND2 0.6/0.6
+select, select_b                      latch nodes                 1.2/2.4 inverters
+Lower data NOR2, stacked PMOS         0.6 each                    0.8 each
+====================================  ==========================  ==========================
+
+Sizes are NMOS/PMOS widths in um. bank_select now has 498 devices, 178 in the control part and 20 in each bit. The ports are unchanged, so ip/pixel_column.sp was not regenerated.
+
+DRC and LVS pass in ``signoff run signoff/periphery.toml --only drc,lvs``. Figures from the extracted layout (C only), with the drawn decoders extracted as before (``signoff sim signoff/periphery.toml bank_select --corner CORNER -j 1``, tt and ff run side by side):
+
+=====================  =======  =======  =======
+Figure                 tt       ss       ff
+=====================  =======  =======  =======
+wl_delay_ns (max 1.5)  0.987    1.624    0.713
+wl_fall_ns             1.071    1.798    0.746
+other_wl_high          0        0        0
+idle_bank_moves        0        0        0
+strip_errors           0        0        0
+CPU of the command     69 s     57 s     62 s
+=====================  =======  =======  =======
+
+The ss delay is 0.046 ns over the schematic's 1.578 ns, and the row stays in signoff/pending with the extracted figure. We did not rerun the schematic after the five changes above.
+
+Failures met in the drawing
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+- DRC found a pSD notch under 0.31 um between the last gate of a control row and bit 0. The pSD of neighbouring gates is now merged wherever the gap is under 0.5 um.
+- DRC found Metal1 0.12 um from the drain join, because the PCell's contact Metal1 of a 0.6 um NMOS reaches the top of its active area. The join is now at 1.31 um, and the output stubs moved with it (0.84, 1.31, 1.72 and 2.13 um).
+- LVS found the inputs of the lower q NAND2 swapped in its stack. The select input is now next to vss, as in the schematic.
+- DRC found a Metal2 notch between two stubs of one net, which the router let sit closer than 0.21 um. Stubs of one net now overlap or keep the spacing.
+- The first extracted run at ss counted nine strip errors. The output latch drove the select lines along the whole data row, with select_b beside select on Metal4 switching the other way, and did not flip within the 2 ns sae pulse. a5_b fell 1.4 ns after a5, so the upper strip's pre_n was still low 1.5 ns into the first lower cycle and d_lower reached only 0.86 V at 4 ns. The a5 chain, sae_t and the lower data pull-up were widened, the latch drives the select lines through 1.2/2.4 um inverters, and the select trunks keep a free track from every other trunk. That left one error: q rose 1.79 ns after sae, where the bench samples it at 1.65 ns, and 0.61 ns of that was in the latch's own two stages. With the latch's NAND2 at 0.6 um every strip check passes.
 
 Failures met
 ~~~~~~~~~~~~
