@@ -903,7 +903,7 @@ The upper strip is gated by a5 as well as the lower one. Without it, every lower
 
 The output select is a latch that is open while sae is high. The address changes only at the start of a cycle, while sae is low, so the latch holds the a5 of the last read until the next read's sae rises, which is the same as capturing a5 at that rise (design review R27). A flip-flop would add devices for nothing.
 
-Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS). wl_en has no input inverter. a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. wl_en enters a NAND2 with each bank's decode, and an inverter drives the bank's line, so the timed path is two stages with a single PMOS pulling the line up. The drivers are sized by line (section Enable path below). The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.6 um NMOS stack for pre_n, which is off at rest, and NOR2 with two parallel stacks of 0.75/0.13 um PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and three NAND2 as the q multiplexer.
+Sizes. Every input inverter is a minimum NMOS with a 0.3/0.25 um PMOS except where it drives the strip gates (0.3/0.13 NMOS, 0.6/0.18 PMOS). wl_en has no input inverter. a5 gets a third inverter (0.6/1.2 um) for a5_b, which carries 17 um of gate on the lower data and strip gates. wl_en enters a NAND2 with each bank's decode, and an inverter drives the bank's line, so the timed path is two stages with a single PMOS pulling the line up. The drivers are sized by line (section Enable path below). The address gates have 0.6/0.18 um stacked PMOS and a 0.3 um NMOS on the bank input, so that a deselected bank's line returns within the cycle. The strip gates are a NAND2 with a 0.6 um NMOS stack for pre_n, which is off at rest, and NOR2 with two parallel stacks of 0.75/0.13 um PMOS for we and sae, which drive about 75 fF on the lower strip. Each data bit has a minimum input inverter, a 0.15/0.3 um driver for its upper col_io, a NOR2 with 0.6/0.18 um stacked PMOS for the lower line, and three NAND2 as the q multiplexer. The drawing changed five of these sizes (section Drawn layout below).
 
 The multiplexer sits in bank_select. The lower strip's 16 q lines must run up the column to the q pins wherever the multiplexer sits, and in bank_select it is next to the select latch and the pins, so no select line runs across the column and no new row of cells is added to a strip.
 

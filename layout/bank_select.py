@@ -24,7 +24,6 @@ GAP = 0.21  # between the active areas of neighbouring gates
 DECODER_WIDTH = 10.72
 ROWS = 9
 BIT_ROWS = (5, 6, 7)
-TOP_ROW = 8
 BITS = 16
 WIDTH = DECODER_WIDTH + BITS // 4 * 18.0
 HEIGHT = ROWS * PITCH
