@@ -983,7 +983,7 @@ The plan for layout/bank_select.py, from the gates above (section Drawn layout b
 
 Drawn layout
 ~~~~~~~~~~~~
-layout/bank_select.py draws bank_select as one cell of 82.72 x 40.50 um between rail centres. Nine rows of 4.5 um sit in the decoder column (x up to 10.72 um). The top four rows continue over the array's width: the three rows of each data bit sit on the column pitch of the array (column_left), and the top row holds the input inverters of pre_n, we and sae, the output latch, its select drivers and the six strip gates. Taps stand at the start of every row and in the 1.8 um strip of each quad. The gates keep the row decoder's style (NMOS band, PMOS band, poly contacted above the PMOS, vss on Metal1 at each row edge, vdd on Metal2 along each row).
+layout/bank_select.py draws bank_select as one cell 82.71 um wide and 40.50 um tall between rail centres. Nine rows of 4.5 um sit in the decoder column (x up to 10.72 um). The top four rows continue over the array's width: the three rows of each data bit sit on the column pitch of the array (column_left), and the top row holds the input inverters of pre_n, we and sae, the output latch, its select drivers and the six strip gates. Taps stand at the start of every row and in the 1.8 um strip of each quad. The gates keep the row decoder's style (NMOS band, PMOS band, poly contacted above the PMOS, vss on Metal1 at each row edge, vdd on Metal2 along each row).
 
 Every pin reaches a vertical Metal3 lane by a Metal2 stub. A net has one lane for each 3.6 um of x in the control part, each data bit and each stretch of the top row, and its lanes are joined by a Metal4 trunk. The script places the lanes and stubs itself and stops if a pin cannot be reached. Ports are labelled on their lanes, vdd on a Metal2 rail and vss on a Metal1 rail. The 35 lower-strip lines and the bank lines are not yet carried to the cell's edge, since their path down the decoder column is the column script's.
 
