@@ -107,3 +107,34 @@ def test_generated_files_match_the_generator(tmp_path):
     committed = Path(__file__).resolve().parents[1] / "benches" / "lib"
     for path in sorted(tmp_path.iterdir()):
         assert path.read_text() == (committed / path.name).read_text(), path.name
+
+
+def test_standby_reads_both_states_of_both_data_and_checks_settling():
+    lines = plan.standby_samples()
+    text = "\n".join(lines)
+    assert text.count("avg i(vsource_vdd)") == 8
+    assert "from=15000n to=17500n" in text and "from=17500n to=20000n" in text
+    assert text.count("abs(window0 - window1) > 0.05 * abs(window1)") == 4
+    assert lines.index("alterparam data=0") > lines.index("let standby_ones_high_ua = -window1 * 1e6")
+
+
+def test_standby_latches_are_checked_with_the_sign_of_the_data():
+    text = "\n".join(plan.standby_samples())
+    ones, zeros = text.split("alterparam data=0")
+    assert "1 * (vq - vqb) < 0.9 * level" in ones and "-1 * (vq - vqb)" not in ones
+    assert "-1 * (vq - vqb) < 0.9 * level" in zeros
+
+
+def test_standby_figures_only_when_nothing_failed():
+    lines = plan.standby_samples()
+    gate = lines.index("if bad = 0")
+    assert "  print standby_worst_ua" in lines[gate:]
+    assert not any(line.strip().startswith("print") for line in lines[:gate])
+
+
+def test_standby_hold_pins_rise_at_the_second_state():
+    lines = plan.standby_stimulus()
+    edge = next(line for line in lines if line.startswith("vsource_hold "))
+    assert "10000n 0 10000.1n {vdd}" in edge
+    assert sum(line.startswith("vtie_hold") for line in lines) == 4
+    assert ".ic v(xcol.xcore.xbank3.xarray.xr15q3_xc3_q)={data*vdd} v(xcol.xcore.xbank3.xarray.xr15q3_xc3_qb)={vdd-data*vdd}" in lines
