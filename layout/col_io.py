@@ -109,7 +109,8 @@ def terminals(rows):
             position = x
             for (width, length), net in zip(parts, gates):
                 left = position + (0.37 if width < 0.3 else 0.34)
-                found.setdefault((k + 1, net), set()).add(round(left + length / 2, 3))
+                if net:
+                    found.setdefault((k + 1, net), set()).add(round(left + length / 2, 3))
                 position += pitch(width, length)
             position = x
             for index, net in enumerate(heads):
@@ -150,6 +151,8 @@ def draw_rows(cell, rows, tracks, risers, full_width, width=CELL_WIDTH, extra=No
                     m1(cell, hx, y + 0.15, tracks[k][net])
                     vias.setdefault((tracks[k][net], net), set()).add(hx)
             for gate, net in zip(gate_list, gates):
+                if net is None:
+                    continue  # joined in poly by the caller
                 centre, pad_y = gate_pad(cell, gate, y)
                 # A riser one pitch long is as wide as its pad, so no notch is left between
                 # the pad and the via pad of a neighbouring head of the same net.
@@ -241,13 +244,15 @@ def draw_gap(cell, rows, tracks, full_width, height):
 
 # COL_IO
 
+LATCH_X = 0.6  # both latch rows, so that their gates line up
+
 # PLACEMENT AND TRACKS
 # Rows from the array edge up: (kind, y, chains, taps). A chain is (x, [(w, l)], head nets,
-# gate nets); None marks a head shared inside a stack. Every head drops on Metal1 to its net's
-# track in the channel below its row, and every gate rises from a contact above its device to
-# its net's track in the channel above. Channel k lies below row k. The nets that span
-# channels climb on Metal3 at RISERS. The write driver sits at the array edge, the precharge
-# devices above it and the data latch at the top, where d enters.
+# gate nets); None marks a head shared inside a stack, or a gate joined in poly. Every head
+# drops on Metal1 to its net's track in the channel below its row, and every other gate rises
+# from a contact above its device to its net's track in the channel above. Channel k lies below
+# row k. The nets that span channels climb on Metal3 at RISERS. The write driver sits at the
+# array edge, the precharge devices above it and the data latch at the top, where d enters.
 ROWS = [
     ('nmos', 2.000, [
         (0.400, [(0.5, 0.13), (0.5, 0.13)],
@@ -263,25 +268,25 @@ ROWS = [
          ['pch_g', 'pch_g', 'pch_g']),
     ], [(3.6, 'vdd', 'n')]),
     ('pmos', 7.050, [
-        (0.600, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
+        (LATCH_X, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
          ['vdd', None, 'dl_b', None, 'vdd', 'dl'],
-         ['dl', 'pch_gb', 'pch_g', 'd', 'dl_b']),
+         ['dl', 'pch_gb', 'pch_g', None, 'dl_b']),
     ], []),
     ('nmos', 9.710, [
-        (0.750, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
+        (LATCH_X, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
          ['vss', None, 'dl_b', None, 'vss', 'dl'],
-         ['dl', 'pch_g', 'pch_gb', 'd', 'dl_b']),
+         [None, None, 'pch_gb', 'd', None]),
     ], []),
 ]
 TRACKS = {
     0: {'vss': 0.85, 'bl': 1.26, 'blb': 1.26, 'foot': 1.67},
     1: {'dl_b': 2.83, 'dl': 3.24, 'wen': 3.65, 'vdd': 4.12, 'bl': 4.53, 'blb': 4.53},
     2: {'pch_g': 5.49, 'vdd': 5.90, 'dl': 6.31, 'dl_b': 6.72},
-    3: {'d': 7.68, 'pch_gb': 7.68, 'pch_g': 8.09, 'dl': 8.50, 'dl_b': 8.91, 'vss': 9.38},
-    4: {'d': 10.34, 'dl': 10.34, 'pch_gb': 10.75, 'pch_g': 11.16, 'dl_b': 11.16},
+    3: {'pch_gb': 7.68, 'pch_g': 7.68, 'dl_b': 8.15, 'dl': 8.63, 'vss': 9.38},
+    4: {'d': 10.34, 'pch_gb': 10.75},
 }
-RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.48, 'dl_b': 3.12, 'pch_g': 1.89, 'pch_gb': 0.66,
-          'vdd': 1.07, 'vss': 2.3}
+RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.2, 'dl_b': 3.2, 'pch_g': 2.175, 'pch_gb': 0.66,
+          'vdd': 2.71, 'vss': SHIELD_X}
 HEIGHT = 11.51
 
 # The control lines and supplies cross every cell and filler, so the 16 columns and the
@@ -289,12 +294,33 @@ HEIGHT = 11.51
 FULL_WIDTH = {"vss": None, "vdd": None, "wen": 1, "pch_g": 2, "pch_gb": 4}
 
 
+def latch_gates(cell):
+    """Poly from the PMOS gates of the latch to the NMOS gates above them."""
+    pmos_y, nmos_y = ROWS[2][1], ROWS[3][1]
+    pad_y = pmos_y + 0.63
+    pmos_top = pmos_y + 0.405  # end of a 0.15 um finger's poly
+    nmos_bottom = nmos_y - 0.095
+    gates = [LATCH_X + 0.37 + index * 0.57 for index in range(5)]  # left edges, 0.13 um each
+
+    # dl, d and dl_b go straight across
+    for left, low in ((gates[0], pad_y), (gates[3], pmos_top), (gates[4], pad_y)):
+        box(cell, "poly", left, low, left + 0.13, nmos_bottom)
+
+    # pch_g crosses over from the PMOS input gate to the NMOS keeper gate, above the pch_gb contact
+    jog = pad_y + 0.33
+    box(cell, "poly", gates[2], pad_y, gates[2] + 0.13, jog + 0.13)
+    box(cell, "poly", gates[1], jog, gates[2] + 0.13, jog + 0.13)
+    box(cell, "poly", gates[1], jog, gates[1] + 0.13, nmos_bottom)
+
+
 def draw(layout):
     """col_io and col_io_gap, with the array edge at y = 0."""
     draw_gap(layout.create_cell("col_io_gap"), ROWS, TRACKS, FULL_WIDTH, HEIGHT)
     cell = layout.create_cell("col_io")
-    draw_rows(cell, ROWS, TRACKS, RISERS, FULL_WIDTH)
+    # pch_g's stub grows right, away from pch_gb on the same height
+    draw_rows(cell, ROWS, TRACKS, RISERS, FULL_WIDTH, extra={(3, "pch_g"): [RISERS["pch_g"] + 0.44]})
     shield(cell, TRACKS[0]["vss"])
+    latch_gates(cell)
     m3(cell, RISERS["d"], TRACKS[len(ROWS)]["d"], HEIGHT - 0.145)
 
     # PORT LABELS
