@@ -270,7 +270,7 @@ ROWS = [
     ('pmos', 7.050, [
         (LATCH_X, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
          ['vdd', None, 'dl_b', None, 'vdd', 'dl'],
-         ['dl', 'pch_gb', 'pch_g', None, 'dl_b']),
+         ['dl', 'pch_gb', None, None, 'dl_b']),
     ], []),
     ('nmos', 9.710, [
         (LATCH_X, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
@@ -282,10 +282,10 @@ TRACKS = {
     0: {'vss': 0.85, 'bl': 1.26, 'blb': 1.26, 'foot': 1.67},
     1: {'dl_b': 2.83, 'dl': 3.24, 'wen': 3.65, 'vdd': 4.12, 'bl': 4.53, 'blb': 4.53},
     2: {'pch_g': 5.49, 'vdd': 5.90, 'dl': 6.31, 'dl_b': 6.72},
-    3: {'pch_gb': 7.68, 'pch_g': 7.68, 'dl_b': 8.15, 'dl': 8.63, 'vss': 9.38},
+    3: {'pch_gb': 7.68, 'dl_b': 8.15, 'dl': 8.63, 'vss': 9.38},
     4: {'d': 10.34, 'pch_gb': 10.75},
 }
-RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.2, 'dl_b': 3.2, 'pch_g': 2.175, 'pch_gb': 0.66,
+RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.2, 'dl_b': 3.2, 'pch_gb': 0.66,
           'vdd': 2.71, 'vss': SHIELD_X}
 HEIGHT = 11.51
 
@@ -295,10 +295,10 @@ FULL_WIDTH = {"vss": None, "vdd": None, "wen": 1, "pch_g": 2, "pch_gb": 4}
 
 
 def latch_gates(cell):
-    """Poly from the PMOS gates of the latch to the NMOS gates above them."""
+    """Poly from the PMOS gates of the latch to the NMOS gates above them, and pch_g's contact."""
     pmos_y, nmos_y = ROWS[2][1], ROWS[3][1]
     pad_y = pmos_y + 0.63
-    pmos_top = pmos_y + 0.405  # end of a 0.15 um finger's poly
+    pmos_top, pmos_bottom = pmos_y + 0.405, pmos_y - 0.105  # ends of a 0.15 um finger's poly
     nmos_bottom = nmos_y - 0.095
     gates = [LATCH_X + 0.37 + index * 0.57 for index in range(5)]  # left edges, 0.13 um each
 
@@ -308,17 +308,31 @@ def latch_gates(cell):
 
     # pch_g crosses over from the PMOS input gate to the NMOS keeper gate, above the pch_gb contact
     jog = pad_y + 0.33
-    box(cell, "poly", gates[2], pad_y, gates[2] + 0.13, jog + 0.13)
+    box(cell, "poly", gates[2], pmos_top - 0.01, gates[2] + 0.13, jog + 0.13)
     box(cell, "poly", gates[1], jog, gates[2] + 0.13, jog + 0.13)
     box(cell, "poly", gates[1], jog, gates[1] + 0.13, nmos_bottom)
+
+    # pch_g reaches its track from below the PMOS row on Metal1, where the dl_b head has
+    # already turned onto its own track, and joins the precharge gates' pads there.
+    centre = gates[2] + 0.065
+    contact_y = TRACKS[2]["dl_b"] - 0.52
+    box(cell, "poly", gates[2], contact_y, gates[2] + 0.13, pmos_bottom + 0.01)
+    box(cell, "poly", centre - 0.15, contact_y - 0.15, centre + 0.15, contact_y + 0.15)
+    square(cell, "cont", centre, contact_y, 0.16)
+    box(cell, "m1", centre - 0.16, contact_y - 0.145, centre + 0.16, contact_y + 0.145)
+    rail_y = TRACKS[2]["pch_g"]
+    m1(cell, centre, contact_y, rail_y, 0.21)
+    precharge = [ROWS[1][2][0][0] + offset for offset in (0.405, 0.945, 1.485)]  # gate centres
+    near = [x for x in precharge if abs(x - centre) < 0.41]
+    box(cell, "m1", min(near + [centre]) - 0.105, rail_y - 0.145, max(near + [centre]) + 0.105,
+        rail_y + 0.145)
 
 
 def draw(layout):
     """col_io and col_io_gap, with the array edge at y = 0."""
     draw_gap(layout.create_cell("col_io_gap"), ROWS, TRACKS, FULL_WIDTH, HEIGHT)
     cell = layout.create_cell("col_io")
-    # pch_g's stub grows right, away from pch_gb on the same height
-    draw_rows(cell, ROWS, TRACKS, RISERS, FULL_WIDTH, extra={(3, "pch_g"): [RISERS["pch_g"] + 0.44]})
+    draw_rows(cell, ROWS, TRACKS, RISERS, FULL_WIDTH)
     shield(cell, TRACKS[0]["vss"])
     latch_gates(cell)
     m3(cell, RISERS["d"], TRACKS[len(ROWS)]["d"], HEIGHT - 0.145)
