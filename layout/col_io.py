@@ -269,8 +269,8 @@ ROWS = [
     ], [(3.6, 'vdd', 'n')]),
     ('pmos', 7.050, [
         (LATCH_X, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.3, 0.18)],
-         ['vdd', None, 'dl_b', None, 'vdd', 'dl'],
-         ['dl', 'pch_gb', None, None, 'dl_b']),
+         ['vdd', None, None, None, 'vdd', None],
+         [None, None, None, None, None]),
     ], []),
     ('nmos', 9.710, [
         (LATCH_X, [(0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13), (0.15, 0.13)],
@@ -281,30 +281,46 @@ ROWS = [
 TRACKS = {
     0: {'vss': 0.85, 'bl': 1.26, 'blb': 1.26, 'foot': 1.67},
     1: {'dl_b': 2.83, 'dl': 3.24, 'wen': 3.65, 'vdd': 4.12, 'bl': 4.53, 'blb': 4.53},
-    2: {'pch_g': 5.49, 'vdd': 5.90, 'dl': 6.31, 'dl_b': 6.72},
+    2: {'pch_g': 5.49, 'vdd': 5.90},
     3: {'pch_gb': 7.68, 'dl_b': 8.15, 'dl': 8.63, 'vss': 9.38},
     4: {'d': 10.34, 'pch_gb': 10.75},
 }
-RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.2, 'dl_b': 3.2, 'pch_gb': 0.66,
+RISERS = {'bl': 0.55, 'blb': 3.7, 'd': 2.71, 'dl': 1.2, 'dl_b': 3.17, 'pch_gb': 0.66,
           'vdd': 2.71, 'vss': SHIELD_X}
 HEIGHT = 11.51
+
+# The latch's gate contacts in channel 3, drawn with its poly: (channel, net) to x. The
+# contacts sit off the gates, so that dl and dl_b can run on Metal1 from the PMOS drains to the
+# NMOS drains beside them.
+LATCH_CONTACTS = {(3, "dl"): [1.035], (3, "pch_gb"): [1.44], (3, "dl_b"): [3.17]}
 
 # The control lines and supplies cross every cell and filler, so the 16 columns and the
 # generator beside column 0 join by abutment.
 FULL_WIDTH = {"vss": None, "vdd": None, "wen": 1, "pch_g": 2, "pch_gb": 4}
 
 
+def poly_contact(cell, x, y):
+    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    square(cell, "cont", x, y, 0.16)
+    box(cell, "m1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+
+
 def latch_gates(cell):
-    """Poly from the PMOS gates of the latch to the NMOS gates above them, and pch_g's contact."""
+    """Poly from the PMOS gates of the latch to the NMOS gates above them, with their contacts."""
     pmos_y, nmos_y = ROWS[2][1], ROWS[3][1]
-    pad_y = pmos_y + 0.63
     pmos_top, pmos_bottom = pmos_y + 0.405, pmos_y - 0.105  # ends of a 0.15 um finger's poly
     nmos_bottom = nmos_y - 0.095
     gates = [LATCH_X + 0.37 + index * 0.57 for index in range(5)]  # left edges, 0.13 um each
+    heads = [LATCH_X + 0.15 + index * 0.57 for index in range(6)]
+    heads[5] -= 0.005  # the 0.18 um device's drain
 
     # dl, d and dl_b go straight across
-    for left, low in ((gates[0], pad_y), (gates[3], pmos_top), (gates[4], pad_y)):
-        box(cell, "poly", left, low, left + 0.13, nmos_bottom)
+    for left in gates[0], gates[3], gates[4]:
+        box(cell, "poly", left, pmos_top - 0.01, left + 0.13, nmos_bottom)
+
+    # pch_gb's contact sits left of its gate
+    pad_y = pmos_y + 0.63
+    box(cell, "poly", gates[1], pmos_top - 0.01, gates[1] + 0.13, pad_y)
 
     # pch_g crosses over from the PMOS input gate to the NMOS keeper gate, above the pch_gb contact
     jog = pad_y + 0.33
@@ -312,14 +328,21 @@ def latch_gates(cell):
     box(cell, "poly", gates[1], jog, gates[2] + 0.13, jog + 0.13)
     box(cell, "poly", gates[1], jog, gates[1] + 0.13, nmos_bottom)
 
-    # pch_g reaches its track from below the PMOS row on Metal1, where the dl_b head has
-    # already turned onto its own track, and joins the precharge gates' pads there.
+    for (channel, net), (x,) in LATCH_CONTACTS.items():
+        y = TRACKS[channel][net]
+        poly_contact(cell, x, y)
+        via1(cell, x, y)
+
+    # dl_b and dl from the PMOS drains up to where the NMOS drains meet their tracks
+    for head, net in ((heads[2], "dl_b"), (heads[5], "dl")):
+        m1(cell, head, pmos_y + 0.15, TRACKS[3][net])
+
+    # pch_g reaches its track from below the PMOS row on Metal1 and joins the precharge
+    # gates' pads there, so that it needs no riser.
     centre = gates[2] + 0.065
-    contact_y = TRACKS[2]["dl_b"] - 0.52
+    contact_y = pmos_y - 0.85
     box(cell, "poly", gates[2], contact_y, gates[2] + 0.13, pmos_bottom + 0.01)
-    box(cell, "poly", centre - 0.15, contact_y - 0.15, centre + 0.15, contact_y + 0.15)
-    square(cell, "cont", centre, contact_y, 0.16)
-    box(cell, "m1", centre - 0.16, contact_y - 0.145, centre + 0.16, contact_y + 0.145)
+    poly_contact(cell, centre, contact_y)
     rail_y = TRACKS[2]["pch_g"]
     m1(cell, centre, contact_y, rail_y, 0.21)
     precharge = [ROWS[1][2][0][0] + offset for offset in (0.405, 0.945, 1.485)]  # gate centres
@@ -332,7 +355,7 @@ def draw(layout):
     """col_io and col_io_gap, with the array edge at y = 0."""
     draw_gap(layout.create_cell("col_io_gap"), ROWS, TRACKS, FULL_WIDTH, HEIGHT)
     cell = layout.create_cell("col_io")
-    draw_rows(cell, ROWS, TRACKS, RISERS, FULL_WIDTH)
+    draw_rows(cell, ROWS, TRACKS, RISERS, FULL_WIDTH, extra=LATCH_CONTACTS)
     shield(cell, TRACKS[0]["vss"])
     latch_gates(cell)
     m3(cell, RISERS["d"], TRACKS[len(ROWS)]["d"], HEIGHT - 0.145)
