@@ -1192,3 +1192,54 @@ Failures met
 - In col_ctrl the n-tap 0.40 um from the left edge had 0.22 um of n-well around it (NW.e wants 0.24 um), the p-tap's pSD came 0.12 um from an NMOS (pSD.d wants 0.18 um), and a gate pad 0.32 um wide met a via pad of another net 0.16 um away, because the planner took gate pads as 0.21 um wide. The n-tap moved to 0.45 um with the PMOS row, the p-tap to 0.34 um, and the planner now uses the pad's own width.
 - The first planner runs found no track for pre_t, we_t or wen in the middle channel, where every NMOS gate of one net sits below a PMOS head of another and the four control lines at col_io's heights fill the rest. The control lines now reach the right edge from their own risers instead of being the nets' channel tracks, the NOR2 and pch_g driver chains were reversed to break a cycle of such orderings, and the channel between the rows holds 13 track heights.
 - Moving col_io's dl riser next to d put d and dl on one Metal2 height and shorted them, which LVS found. The risers are back in the drawer's order except pch_g and vdd, which swapped, and that cut pch_gb's wiring from 2.85 to 2.17 fF.
+
+Column wiring
+~~~~~~~~~~~~~
+We redrew the wiring of col_io to take the latch and clock nets off the Metal3 risers and Metal2 channels that the row drawer gives every net. The rows, the devices and their sizes are unchanged, and so are the heights of the full-width tracks, the bit lines, the shield and d. The changes are:
+
+- Both latch rows start at the same x, so every latch gate lies under its partner in the NMOS row. dl, d and dl_b run straight across in poly from the PMOS gate to the NMOS gate, and pch_g crosses from the PMOS input gate to the NMOS keeper gate in a poly jog above the pch_gb contact. The drawer leaves a gate whose net is None to the caller.
+- The latch's contacts in the channel between its rows sit off their gates (pch_gb left of its gate, dl_b between the d and dl_b gates), which frees the columns above the dl_b and dl drains. Each net's PMOS and NMOS drains are joined there on Metal1, so the channel below the latch holds only pch_g and vdd.
+- pch_g is contacted below the PMOS latch row and drops on Metal1 to the precharge gates' pads on its own track, so it has no riser. Only d and pch_gb still reach the top channel.
+- The vss riser continues the shield at SHIELD_X up to the upper vss track, away from the signal risers, and the dl, dl_b and vdd risers were moved so that no two signal risers run side by side at the minimum pitch.
+
+The extracted wiring of one col_io, as the sum of Magic's capacitors on each net in the netlist of ``signoff extract signoff/periphery.toml col_io``:
+
+========  ===========  ==========
+Net       Before (fF)  After (fF)
+========  ===========  ==========
+pch_g     5.17         2.33
+pch_gb    2.17         1.74
+wen       1.45         1.45
+dl        5.92         2.88
+dl_b      4.96         3.01
+d         2.41         0.87
+bl        1.76         2.29
+blb       2.57         2.58
+All nets  20.3         14.7
+========  ===========  ==========
+
+What is left on pch_g is mostly its full-width track beside the vdd track at 5.90 um, over the n-well of the two PMOS rows. bl gains 0.5 fF from the longer shield beside it, which moves the bench's bit-line capacitance by less than 0.1 fF. At the frame weights of 0.83 pJ per fF on the control lines and 0.37 pJ per fF on dl or dl_b, the cut is worth about 4.6 pJ over the frame pair (an estimate, not a run).
+
+The col_io bench on the redrawn cell, from ``signoff sim signoff/periphery.toml col_io --corner CORNER -j 1`` with col_ctrl and col_io extracted. Each run took 29 to 38 s.
+
+==================================  =======  =======  =======
+Figure                              tt       ss       ff
+==================================  =======  =======  =======
+write_low_ns (row max 2.5)          1.21     1.98     0.87
+precharge_ns (row max 4)            1.72     2.83     1.21
+control_we_high_fc                  23.5     21.0     27.1
+control_first_write_fc              22.9     20.5     26.3
+control_generator_fc                16.0     14.2     18.1
+control_we_low_fc                   11.0     9.9      12.4
+break_before_make_ps                91       166      56
+precharge_time_ns                   1.93     3.15     1.35
+bitline_cap_ff                      18.4     19.7     17.2
+col_write_errors, col_read_errors   0, 0     0, 0     0, 0
+==================================  =======  =======  =======
+
+control_we_high_fc at tt fell from 33.8 to 23.5 fC (13.0 fC on the schematic). The three steps gave 25.5 fC (poly across the latch, the vss riser on the shield line, risers spread out), 24.6 fC (pch_g without a riser) and 23.5 fC (the drains joined on Metal1). The generator's own share fell from 21.1 to 16.0 fC because it drives less wiring. The break-before-make gap grew from 36 to 91 ps at tt, since pch_g now rises faster. ``make layout`` builds every leaf and the macro, ``signoff run signoff/macro.toml --only drc,lvs,lef`` passes, and ``signoff run signoff/periphery.toml --only drc,lvs`` passes for col_io and col_ctrl (bank_select is still open).
+
+Failures met in the redrawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+- The first drawing with poly across the latch put short pch_g and pch_gb pieces on one Metal2 height in the latch channel. The drawer stretches a short piece to the area rule towards the cell's middle, so pch_g's piece grew left into pch_gb's, and the extraction reported the two ports shorted. pch_g's piece was given an extra point to its right. The later drawing has no pch_g piece in that channel.
+- Moving the dl riser to the right of the cell and dl_b's to the left, to shorten their lower tracks, raised the wiring instead (dl's lower track then ran 2 um beside wen, and pch_g's riser sat next to dl_b's). Moving pch_gb's riser onto its contact or away from the shield did not help either. Neither was kept.
