@@ -222,7 +222,7 @@ def standby_samples():
     for data, name in ((1, "ones"), (0, "zeros")):
         if data == 0:
             lines += ["alterparam data=0", "reset"]
-        lines += [f"tran {tile.ns(CYCLE / 2)} {tile.ns(2 * STATE)} 0 {tile.ns(tile.STANDBY_STEP)} uic"]
+        lines += [f"tran 0.1n {tile.ns(2 * STATE)} 0 {tile.ns(tile.STANDBY_STEP)} uic"]
         lines += measured("level", f"find v(vdd) at={tile.ns(WINDOWS[0][0])}") + counted_bad("level > 10 | level < 0.5")
         for hold, state in ((0, "low"), (1, "high")):
             offset = hold * STATE
