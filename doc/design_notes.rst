@@ -1237,7 +1237,7 @@ bitline_cap_ff                      18.4     19.7     17.2
 col_write_errors, col_read_errors   0, 0     0, 0     0, 0
 ==================================  =======  =======  =======
 
-control_we_high_fc at tt fell from 33.8 to 23.5 fC (13.0 fC on the schematic). The three steps gave 25.5 fC (poly across the latch, the vss riser on the shield line, risers spread out), 24.6 fC (pch_g without a riser) and 23.5 fC (the drains joined on Metal1). The generator's own share fell from 21.1 to 16.0 fC because it drives less wiring. The break-before-make gap grew from 36 to 91 ps at tt. In the tile configuration, ``signoff sim signoff/tile.toml frame --corner tt -j 1`` now gives 55.1 pJ for the frame pair against 59.85 pJ before and the 60 pJ limit (11 min 54 s of CPU), with the extracted col_io and the other drawn leaves, col_ctrl still schematic there and the fillers' share of the control tracks still left out. The frame was not run at ss or ff. ``make layout`` builds every leaf and the macro, ``signoff run signoff/macro.toml --only drc,lvs,lef`` passes, and ``signoff run signoff/periphery.toml --only drc,lvs`` passes for col_io and col_ctrl (bank_select is still open).
+control_we_high_fc at tt fell from 33.8 to 23.5 fC (13.0 fC on the schematic). The three steps gave 25.5 fC (poly across the latch, the vss riser on the shield line, risers spread out), 24.6 fC (pch_g without a riser) and 23.5 fC (the drains joined on Metal1). The generator's own share fell from 21.1 to 16.0 fC because it drives less wiring. The break-before-make gap grew from 36 to 91 ps at tt. In the tile configuration, ``signoff sim signoff/tile.toml frame --corner tt -j 1`` now gives 55.1 pJ for the frame pair against 59.85 pJ before and the 60 pJ limit (11 min 54 s of CPU), with col_ctrl, col_io and the other drawn leaves extracted and the fillers' share of the control tracks still left out. The frame was not run at ss or ff. ``make layout`` builds every leaf and the macro, ``signoff run signoff/macro.toml --only drc,lvs,lef`` passes, and ``signoff run signoff/periphery.toml --only drc,lvs`` passes for col_io and col_ctrl (bank_select is still open).
 
 Failures met in the redrawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
