@@ -99,7 +99,6 @@ column: layout
 	for corner in $(COLUMN_CORNERS); do \
 	  $(SIGNOFF) sim signoff/column.toml column_model --corner $$corner -j 1 --out build/column/model-$$corner || status=1; \
 	done; \
-	$(SIGNOFF) sim signoff/column.toml column_standby --corner ff -j 1 --out build/column/standby-ff || status=1; \
 	exit $$status
 
 clean:

@@ -14,8 +14,9 @@ ccharge_vdrv charge_vdrv 0 1
 .save charge_vdd charge_vdrv
 
 * At the default reltol of 1e-3 the extracted tile stopped at ss with a timestep too small,
-* and 1e-4 took over 20 minutes a corner. 5e-4 reads the energy within 0.8 % of 3e-4.
-.options klu reltol=5e-4
+* and 1e-4 took over 20 minutes a corner. 5e-4 read the energy within 0.8 % of 3e-4, but with
+* the shared column control it stopped at sf on the a0 edge at 321.6 ns, and 4e-4 runs through.
+.options klu reltol=4e-4
 .tran 1n {frame_end} 0 20n uic
 
 .control

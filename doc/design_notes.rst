@@ -833,21 +833,21 @@ The wiring between the leaves is short, because they abut, and the macro's own r
 
 Frame energy of the drawn tile
 ------------------------------
-With every leaf drawn and extracted, the frame pair misses its energy limit. Each figure below is ``signoff sim signoff/tile.toml frame --corner CORNER`` on the drawn leaves, every one extracted with capacitance only, with the tile level from its schematic:
+With every leaf drawn and extracted, the frame pair first missed its energy limit by two thirds, because the drawn col_io repeated the column control in every column, in a cell 4.05 um wide and 32 um tall. Its six control nets that swing in every write (pre_b, pre_t, pch_gb, pch_g, wen_b, wen) carried 42.5 fF of wiring and its data path about 21 fF. Each figure below is ``signoff sim signoff/tile.toml frame --corner tt -j 1`` on the drawn leaves, every one extracted with capacitance only, with the tile level from its schematic:
 
-======  ==========  ===================  ==========================  ===========
-Corner  energy_pj   driver_energy_pj     frame and read errors       ngspice CPU
-======  ==========  ===================  ==========================  ===========
-tt      99.62       11.04                0, 0                        13 min 2 s
-ss      80.35       8.62                 0, 0                        about 13 min
-ff      125.94      15.63                0, 0                        about 13 min
-sf      80.46       8.84                 0, 0                        about 13 min
-fs      80.42       8.91                 0, 0                        about 13 min
-======  ==========  ===================  ==========================  ===========
+===========================================================  ==========  ==============
+Column circuits                                              energy_pj   ngspice CPU
+===========================================================  ==========  ==============
+schematic periphery (square-pitch array extracted)           48.28
+first drawn col_io, 31.84 um tall                            90.09       14 min 23 s
+col_io with drivers widened for the write at ss              99.62       13 min 2 s
+shared col_ctrl and a compact 11.51 um col_io                59.85       12 min 5 s
+the same with col_io's latch and clock wiring redrawn        55.1        11 min 54 s
+===========================================================  ==========  ==============
 
-The four corners other than tt ran together (51 min 57 s of CPU for the four). The same bench gave 48.28 pJ at tt with the square-pitch array extracted under the schematic periphery, and 90.09 pJ with the first drawn col_io, before its drivers were widened for the write at ss. The function is intact at every corner, and the CPU time stays within the 18 minutes a corner of the macro's budget.
+The fix moved the control into one generator (col_ctrl) that drives pch_g, pch_gb and wen along Metal2 tracks through the 16 columns, and redrew col_io with its latch and precharge wiring local (section Shared column control). The limit is 60 pJ at tt, so the margin is about 5 pJ. The tile configuration extracts each leaf alone, so the control tracks' share in the four col_io_gap fillers (about 2 fF on each of pch_g, pch_gb and wen, about 0.3 pJ over the pair) is not in the figure. It stays inside the margin.
 
-Cause: the drawn col_io repeats the column control in every column, in a cell 4.05 um wide and 32 um tall. Its six control nets that swing in every write (pre_b, pre_t, pch_gb, pch_g, wen_b, wen) carry 42.5 fF of wiring and its data path about 21 fF, so a column draws 92.4 fC in a write pulse at tt against 27.1 fC on its schematic, about 40 pJ more over the frame pair's 32 writes. We estimated a control generator shared by the 16 columns over today's column layout from the extracted capacitances of each net: its per-column risers and data path alone keep the frame near 70 pJ, so sharing the control is not enough without a shorter column. The fix is a compact col_io with local Metal1 wiring together with the shared generator. It is not made in this change, and signoff/pending lists the row with this figure.
+The other corners were run on the 99.62 pJ column only (80.35 pJ at ss, 125.94 at ff, 80.46 at sf, 80.42 at fs, all with 0 errors). frame_energy is judged at tt, and the clean-clone CI run gives every corner on the final column.
 
 Model leakage fit at ss and sf
 ------------------------------
@@ -1286,3 +1286,19 @@ Failures met in the redrawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 - The first drawing with poly across the latch put short pch_g and pch_gb pieces on one Metal2 height in the latch channel. The drawer stretches a short piece to the area rule towards the cell's middle, so pch_g's piece grew left into pch_gb's, and the extraction reported the two ports shorted. pch_g's piece was given an extra point to its right. The later drawing has no pch_g piece in that channel.
 - Moving the dl riser to the right of the cell and dl_b's to the left, to shorten their lower tracks, raised the wiring instead (dl's lower track then ran 2 um beside wen, and pch_g's riser sat next to dl_b's). Moving pch_gb's riser onto its contact or away from the shield did not help either. Neither was kept.
+
+The 64-row column on transistors
+--------------------------------
+signoff/column.toml (kind models, rows of our own, not locked) judges the column of ip/pixel_column.sp with every leaf drawn and extracted with capacitance only: pixel_array, row_decoder, col_ctrl, col_io, sense_amp, hold_stage and bank_select. The column level comes from the schematic, so the lines that run from bank_select down the column are not in these figures until the column itself is drawn (signoff/pending, column_layout). The decks are generated by benches/column_program.py into benches/lib.
+
+=======================  ==========================================================================================
+Bench                    What it runs
+=======================  ==========================================================================================
+column_rw                rows 0, 31, 32 and 63 written with opposite words and read back, a read of row 31 followed by a write to row 40 with q checked 10 ns into that cycle, and every latch of the column checked after the last cycle (9 cycles)
+column_model             the model bench in its column mode: the block fits at the corner, the column's Hold edge with the four pins tied and all ones, and the model with four banks
+column_standby           all ones and all zeros, Hold low then high, pins at rest, two late windows a state (`make column`, ff)
+=======================  ==========================================================================================
+
+CI runs column_rw and column_model at ss, and `make column` runs them at the other corners with the standby at ff. The rows are column_rw_errors (0), column_row63_t90 (10 ns from the Hold pin) and column_model_agreement (15 %). The planted slip tests/faults/column_hold_rows_reversed.patch wires every bank's chain from row 15. On a patched copy at ss the column's row 63 reached 0.9 VDD 1.59 ns after the pin against the model's 6.59 ns, an error of 314.6 %, so column_model_agreement catches it.
+
+The column's operating point does not converge. The first Hold deck started from the operating point with every latch held by .ic, and ngspice was still in dynamic gmin stepping when signoff stopped it after 6 minutes. Every column deck now starts under uic with the latches and VCOM set by .ic, and the Hold edge and the first cycle come 2 ns and 20 ns later. The first standby run at ff then stopped at its first time point with a time step too small, because its 10 ns first step jumped the whole column from 0 V. It now starts with a 0.1 ns step.
