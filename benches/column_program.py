@@ -132,12 +132,7 @@ def rw_samples():
     after = next(index for index, (start, kind, row, data) in enumerate(program) if kind == "read" and row == 31)
     checks.append((program[after + 1][0] + HELD_AT, program[after][3]))
     for when, data in checks:
-        for column in range(COLUMNS):
-            lines += measured("value", f"find v(q{column}) at={tile.ns(when)}")
-            if data[column]:
-                lines += counted(f"value > {MISSING / 10:g} | value < 0.9 * level")
-            else:
-                lines += counted("value > 0.1 * level")
+        lines += tile.q_checks(when, data)
     return lines + ["print errors", "rusage all", ".endc"]
 
 

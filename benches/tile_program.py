@@ -323,13 +323,20 @@ def macro_samples():
     for start, kind, row, data in program:
         if kind != "read":
             continue
-        for column in range(COLUMNS):
-            lines += measured("value", f"find v(q{column}) at={ns(start + 19)}")
-            if data[column]:
-                lines += counted(f"value > {MISSING / 10:g} | value < 0.9 * level")
-            else:
-                lines += counted("value > 0.1 * level")
+        lines += q_checks(start + 19, data)
     return lines + ["print errors", "rusage all", ".endc"]
+
+
+def q_checks(time, data):
+    """Control lines that count every q bit that is not at the level of data at the given time."""
+    lines = []
+    for column in range(COLUMNS):
+        lines += measured("value", f"find v(q{column}) at={ns(time)}")
+        if data[column]:
+            lines += counted(f"value > {MISSING / 10:g} | value < 0.9 * level")
+        else:
+            lines += counted("value > 0.1 * level")
+    return lines
 
 
 def main(folder):
