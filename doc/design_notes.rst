@@ -843,11 +843,16 @@ first drawn col_io, 31.84 um tall                            90.09       14 min 
 col_io with drivers widened for the write at ss              99.62       13 min 2 s
 shared col_ctrl and a compact 11.51 um col_io                59.85       12 min 5 s
 the same with col_io's latch and clock wiring redrawn        55.1        11 min 54 s
+the same at reltol 4e-4, clean-clone CI run of 48f1389       55.22       17 min 30 s
 ===========================================================  ==========  ==============
 
 The fix moved the control into one generator (col_ctrl) that drives pch_g, pch_gb and wen along Metal2 tracks through the 16 columns, and redrew col_io with its latch and precharge wiring local (section Shared column control). The limit is 60 pJ at tt, so the margin is about 5 pJ. The tile configuration extracts each leaf alone, so the control tracks' share in the four col_io_gap fillers (about 2 fF on each of pch_g, pch_gb and wen, about 0.3 pJ over the pair) is not in the figure. It stays inside the margin.
 
-The other corners were run on the 99.62 pJ column only (80.35 pJ at ss, 125.94 at ff, 80.46 at sf, 80.42 at fs, all with 0 errors). frame_energy is judged at tt, and the clean-clone CI run gives every corner on the final column.
+In the CI run the frame at reltol 5e-4 stopped at sf with a time step too small on the a0 edge at 321.6 ns, so the deck now runs at 4e-4 (section Frame at sf). In the clean-clone CI run of 48f1389 the frame pair takes 55.22 pJ at tt, 44.29 pJ at ss, 71.02 pJ at ff, 44.40 pJ at sf and 44.13 pJ at fs, with 0 frame and read errors at every corner, and the CPU times of the table's last line are ngspice's own with the machine shared by CI's other runs. frame_energy is judged at tt.
+
+Frame at sf
+-----------
+The first clean-clone CI run with the redrawn col_io (commit 05b7fb2) stopped the frame at sf with a time step too small at 321.6 ns, on the node inside the kit buffer that drives a0, as a0 rises for row 15 of the first load. A copy of its deck cut at 345 ns failed the same way at reltol 5e-4 and with a 10 ns step cap, and ran through at reltol 4e-4 (487 s) and with method=trap at 5e-4 (344 s). The frame keeps gear and runs at 4e-4, the smaller change from the setting the earlier runs used.
 
 Model leakage fit at ss and sf
 ------------------------------
@@ -1302,3 +1307,46 @@ column_standby           all ones and all zeros, Hold low then high, pins at res
 CI runs column_rw and column_model at ss, and `make column` runs them at the other corners with the standby at ff. The rows are column_rw_errors (0), column_row63_t90 (10 ns from the Hold pin) and column_model_agreement (15 %). The planted slip tests/faults/column_hold_rows_reversed.patch wires every bank's chain from row 15. On a patched copy at ss the column's row 63 reached 0.9 VDD 1.59 ns after the pin against the model's 6.59 ns, an error of 314.6 %, so column_model_agreement catches it.
 
 The column's operating point does not converge. The first Hold deck started from the operating point with every latch held by .ic, and ngspice was still in dynamic gmin stepping when signoff stopped it after 6 minutes. Every column deck now starts under uic with the latches and VCOM set by .ic, and the Hold edge and the first cycle come 2 ns and 20 ns later. The first standby run at ff then stopped at its first time point with a time step too small, because its 10 ns first step jumped the whole column from 0 V. It now starts with a 0.1 ns step.
+
+Column figures
+~~~~~~~~~~~~~~
+The ss column is from the clean-clone CI run. The other corners are `make column` on commit 9451402 (``signoff sim signoff/column.toml BENCH --corner CORNER -j 1``), whose column circuits and bank_select are those of the CI run; its six runs ran together with other simulations on the machine.
+
+=====================  ========  ========  ========  ========  ========  ==========================================
+Figure                 tt        ss        ff        sf        fs        Limit
+=====================  ========  ========  ========  ========  ========  ==========================================
+column_rw errors       0         0         0                             0
+row 63 t90, column     4.008 ns  6.703 ns  3.049 ns  4.757 ns  5.066 ns  10 ns
+row 63 t90, model      3.946 ns  6.587 ns  2.996 ns  4.663 ns  4.973 ns
+model agreement        1.558 %   1.736 %   1.726 %   1.968 %   1.837 %   15 %
+column_rw time         1,155 s   818 s     1,122 s                       ngspice elapsed
+column_model CPU       312 s     199 s     292 s     333 s     329 s     the bench's own figure
+=====================  ========  ========  ========  ========  ========  ==========================================
+
+The column_rw runs at tt and ff shared the machine with up to nine other runs, which is why they took longer than the CI run at ss. The standby bench ran once at ff (``signoff sim signoff/column.toml column_standby --corner ff -j 1``) and had not finished after its 30 minutes (1,694 s of CPU), so it gives no figure and `make column` leaves it out. The chained and star peak, the rolling update and the column frame pair have no bench yet. All four are listed in signoff/pending.
+
+CI run time with the column
+---------------------------
+`bash .ci/run` on a clean clone of 48f1389, with an empty HOME and CI=true, exited 0 after 42 min 56 s of wall time and 13,215 s of user and 143 s of system CPU (3.71 CPU-hours) on 8 cores, over the budget of 40 minutes and 3 CPU-hours. signoff/tile.toml, signoff/array.toml, signoff/macro.toml and signoff/column.toml ended SIGNOFF PASS and signoff/periphery.toml OPEN on bank_select_wl_delay. ngspice time of the main benches in that run, with the other runs sharing the machine:
+
+=========================  ================================================
+Bench                      ngspice time
+=========================  ================================================
+frame                      1,050 s (tt), 1,022 to 1,062 s at the others
+column_rw (ss)             1,016 s
+march_cosim                331 s (tt), 332 s (ss)
+column_model (ss)          254 s, and 323 s again for its planted fault
+standby (ff)               244 s
+array                      150 to 173 s a corner
+macro                      139 to 146 s a corner
+model                      146 to 159 s a corner (the bench's own figure)
+peak (tt)                  134 s
+bank_select                87 to 106 s a corner
+decoder                    89 to 95 s a corner
+hold                       51 to 64 s a corner
+col_io                     43 to 50 s a corner
+hold_stage                 22 to 24 s a corner
+bist_flow, column flow     127 s and 144 s of flow CPU
+=========================  ================================================
+
+The frame's reltol went from 5e-4 to 4e-4 in this change (section Frame at sf), which raised its time from about 13 to about 17.5 minutes a corner, and the column adds about 27 minutes of CPU. Both are listed in signoff/pending with the levers not yet tried.

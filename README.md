@@ -2,12 +2,12 @@
 
 PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, on IHP SG13G2 with sg13_lv devices and one 1.2 V core supply. Each pixel is a 9T cell, a 6T latch with a Hold-gated NOR electrode driver whose Hold PMOS is shared by four cells, driving a 5 fF liquid-crystal load. The hybrid control scheme of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" (section II-A) swaps the common electrode between VITO and VDD - VITO on the inverted sub-frame, so the pixel only swings 0 to VDD.
 
-The tile is a hard macro of 88.92 x 127.03 um with a LEF abstract. Every block is drawn from the PDK's parameterised cells by a short KLayout script, the electrode plates sit on a square 4.5 um pitch, and the leaves abut with no wiring between them.
+The tile is a hard macro of 88.92 x 106.70 um with a LEF abstract. Every block is drawn from the PDK's parameterised cells by a short KLayout script, the electrode plates sit on a square 4.5 um pitch, and the leaves abut with no wiring between them.
 
 ```
               pre_n  we  d[15:0]  vdd vss          (top edge)
             +------------------------------------------+
-            | col_io x16, one a column, 31.84 um        |
+            | col_ctrl + col_io x16, one a column, 11.51 um |
   a[3:0] -> +-----------+------------------+-----------+
   wl_en  -> | row_decoder| pixel_array      | hold_stage|
             | 10.72 um   | 16 x 16 plates   | x16, one  |
@@ -22,36 +22,38 @@ The tile is a hard macro of 88.92 x 127.03 um with a LEF abstract. Every block i
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement, the cycle table, the operating conditions, the figures at every corner and the usage rules. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit e45c1d3, which runs `signoff run` on each configuration in signoff/. The commits after it change only signoff/pending and the documents. In the tile rows every leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile").
+The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement, the cycle table, the operating conditions, the figures at every corner, the column and the usage rules. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 48f1389, which runs `signoff run` on each configuration in signoff/. In the tile rows every leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile").
 
 | Row | Worst figure | Limit | Source |
 |---|---|---|---|
 | function_typical, function_corners, write_read_50mhz | 0 errors at all five corners | 0 | extracted tile |
-| frame_energy (unmet, listed in signoff/pending) | 99.62 pJ (tt) | 60 pJ | extracted tile |
+| frame_energy | 55.22 pJ (tt) | 60 pJ | extracted tile |
 | hold_delay | 6.65 ns (ss) | 10 ns | extracted tile |
 | hold_peak_ratio | 24.5 % (tt) | 35 % | extracted tile |
-| standby_current | 0.764 uA (ff, 85 C) | 1 uA | extracted tile |
+| standby_current | 0.721 uA (ff, 85 C) | 1 uA | extracted tile |
 | write_margin, read_snm | 326.4 mV, 133.6 mV (100 samples) | 120 mV, 80 mV | schematic pixel9t |
 | write_margin_1v0 (stretch) | 278.4 mV | 120 mV | schematic pixel9t |
-| model_hold_agreement (ss and sf listed in signoff/pending) | 0.91 % (ff); no figure at ss and sf | 15 % | model against the extracted tile |
-| model_mean_vlc (stretch) | 0.339 mV (ff); no figure at ss and sf | 5 mV | model |
+| model_hold_agreement | 1.12 % (sf) | 15 % | model against the extracted tile |
+| model_mean_vlc (stretch) | 0.339 mV (ff) | 5 mV | model |
 | bist_bench, bist_reset, bist_route | 0, 0, 0 | 0 | logic in Icarus, routed logic |
-| bist_setup_slack, bist_hold_slack | 1.677 ns, 0.085 ns (1.500 ns, 0.079 ns with five backgrounds) | 0 ns | routed logic |
+| bist_setup_slack, bist_hold_slack | 1.500 ns, 0.079 ns | 0 ns | routed logic |
 | march_on_transistors (our own) | 0 errors (tt, ss) | 0 | logic in d_cosim, extracted tile |
+| bist_column_route, bist_column_setup_slack, bist_column_hold_slack (our own) | 0, 1.526 ns, 0.089 ns | 0, 0 ns | the column's routed logic |
 
-Three more configurations judge the drawn blocks, each with rows of our own:
+Four more configurations judge the drawn blocks and the column, each with rows of our own:
 
 | Configuration | Checks and rows | Worst figure | Limit |
 |---|---|---|---|
 | signoff/array.toml | DRC, LVS, row15_electrode_t90, array_read_1v0 (ss, 1.0 V, 0 C), bitline_coupling | 1.404 ns (ss), 0 errors, 4.15 % | 2.5 ns, 0 errors, 10 % |
-| signoff/periphery.toml | DRC and LVS of every leaf, hold_stage_delay, decoder_wl_delay, decoder_other_wl, col_io_write, col_io_precharge, sense_amp_split (100 samples, 1.08 V, 0 and 85 C) | 0.336 ns, 1.367 ns, 0, 2.278 ns, 3.157 ns, 0 errors (each worst at ss) | 0.35 ns, 1.5 ns, 0, 2.5 ns, 4 ns, 0 errors |
+| signoff/periphery.toml | DRC and LVS of every leaf, hold_stage_delay, decoder_wl_delay, decoder_other_wl, bank_select_wl_delay, col_io_write, col_io_precharge, sense_amp_split (100 samples, 1.08 V, 0 and 85 C) | 0.336 ns, 1.367 ns, 0, 1.624 ns (unmet, listed), 1.980 ns, 2.830 ns, 0 errors (each worst at ss) | 0.35 ns, 1.5 ns, 0, 1.5 ns, 2.5 ns, 4 ns, 0 errors |
 | signoff/macro.toml | DRC, LVS of the whole macro against ip/pixel_tile.sp, LEF, macro_errors | 0 errors at tt, ss and ff | 0 errors |
+| signoff/column.toml | column_rw_errors, column_row63_t90, column_model_agreement, at ss | 0, 6.703 ns, 1.74 % | 0, 10 ns, 15 % |
 
-In that run signoff/array.toml, signoff/macro.toml and signoff/periphery.toml ended SIGNOFF PASS. signoff/tile.toml failed on frame_energy, on model_hold_agreement, whose model bench did not finish its leakage fit at ss and sf, and on the hold_rows_reversed fault, which needs that row. All three are now listed in signoff/pending, so the tile stands OPEN and is not signed off.
+In that run signoff/tile.toml, signoff/array.toml, signoff/macro.toml and signoff/column.toml ended SIGNOFF PASS, and signoff/periphery.toml ended OPEN on bank_select's word-line delay, which signoff/pending lists. The run took 42 min 56 s of wall time and 3.71 CPU-hours on 8 cores, over the budget of 40 minutes and 3 CPU-hours (signoff/pending, ci_cpu_time).
 
-Six planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), a down element of the March controller running up (bist_bench), and one of its data backgrounds repeating another (bist_bench). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
+Seven planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), a down element of the March controller running up (bist_bench), one of its data backgrounds repeating another (bist_bench), and every bank's Hold chain of the column wired from row 15 (column_model_agreement). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
 
-The self-test controller now runs five data backgrounds, so it also finds couplings between two bits of one word, and takes ROWS = 64 with a[5:0] for the column. Its rows in the table above come from the whole run of e45c1d3, and the five-background figures in brackets from `signoff sim signoff/tile.toml bist_flow -j 2`. The bist and bist_reset rows stay at 0 with five backgrounds, and the column's logic routes with no violation and 1.526 ns and 0.089 ns of slack (datasheet, section Self-test).
+The 64-row column (ip/pixel_column.sp) is built from the tile's drawn leaves and the new bank_select leaf, and is judged on its leaves, each extracted. Its layout is not assembled yet. `make column` runs its benches at the corners that CI leaves out.
 
 The model and the self-test logic run in Icarus Verilog, which has every real-number feature the model uses, so Verilator is not needed.
 
@@ -61,6 +63,7 @@ The model and the self-test logic run in Icarus Verilog, which has every real-nu
     make layout   # every leaf's GDS, the macro's GDS and its LEF, in build/gds and build/lef
     make test     # the project's tests and signoff run on every configuration in signoff/
     make crossings  # hold, col_io, standby and margins at the three crossing cases, outside CI
+    make column   # the column's benches at tt, ff, sf and fs, outside CI, in build/column
     make cosim    # the self-test logic compiled for the d_cosim bench
     make plots    # the datasheet plots from the last signoff run, in a venv with matplotlib
 

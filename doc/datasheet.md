@@ -2,9 +2,9 @@
 
 PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, built from sg13_lv devices on IHP SG13G2 and run from one core supply. Each pixel stores one bit in a 6T latch and drives its electrode rail to rail through a NOR driver gated by its row's Hold line. The common electrode (VCOM) swaps between vito and VDD - vito on the inverted sub-frame, as in the hybrid control scheme of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" (section II-A), so the pixel only swings 0 to VDD while the liquid crystal sees the same magnitude with both signs. A March C- self-test controller, started by one tester pin, reads the array back through the sense amplifiers.
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit e45c1d3, which runs `signoff run` on every configuration in signoff/. In every tile bench each leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile"). Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every tile row, because every tile deck also holds the PDK's pin buffers (sg13g2_buf_2), which are simulated from their SPICE netlist. The tables here name the source of each figure in full.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 48f1389, which runs `signoff run` on every configuration in signoff/. In every tile bench each leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile"). Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every tile row, because every tile deck also holds the PDK's pin buffers (sg13g2_buf_2), which are simulated from their SPICE netlist. The tables here name the source of each figure in full.
 
-Two rows of the specification are open on the drawn tile. The frame energy is 99.62 pJ at tt against 60 pJ, and the model bench did not finish its leakage fit at ss and sf, so model_hold_agreement has no figure there. signoff/pending lists both with their reasons.
+Every row of the specification is met on the drawn tile in that run. The rows of our own that are still open, and the parts of the column not built yet, are listed in signoff/pending.
 
 ## Block diagram
 
@@ -152,15 +152,15 @@ Worst value of each row over its corners. The margins rows are judged on one pix
 |---|---|---|---|---|---|---|---|
 | function_typical, function_corners (frame errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile |
 | write_read_50mhz (read errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile |
-| frame_energy (open) | at most 60 pJ | 99.62 pJ | | | | | extracted tile |
+| frame_energy | at most 60 pJ | 55.22 pJ | | | | | extracted tile |
 | hold_delay | at most 10 ns | 3.97 ns | 6.65 ns | 3.02 ns | 4.72 ns | 5.02 ns | extracted tile |
 | hold_peak_ratio | at most 35 % | 24.5 % | | | | | extracted tile |
-| standby_current (85 C) | at most 1 uA | | | 0.764 uA | | | extracted tile |
+| standby_current (85 C) | at most 1 uA | | | 0.721 uA | | | extracted tile |
 | write_margin, worst of 100 samples | at least 120 mV | 326.4 mV | | | | | schematic pixel9t |
 | read_snm, worst of 100 samples | at least 80 mV | 133.6 mV | | | | | schematic pixel9t |
 | write_margin_1v0 (stretch) | at least 120 mV | 278.4 mV | | | | | schematic pixel9t |
-| model_hold_agreement (open at ss and sf) | at most 15 % | 0.62 % | no figure | 0.91 % | no figure | 0.85 % | model against extracted tile |
-| model_mean_vlc (stretch) | at most 5 mV | 0.300 mV | no figure | 0.339 mV | no figure | 0.270 mV | model |
+| model_hold_agreement | at most 15 % | 0.61 % | 0.95 % | 0.93 % | 1.12 % | 0.82 % | model against extracted tile |
+| model_mean_vlc (stretch) | at most 5 mV | 0.300 mV | 0.270 mV | 0.339 mV | 0.270 mV | 0.270 mV | model |
 | march_on_transistors (our own row) | 0 errors | 0 | 0 | | | | logic in d_cosim, extracted tile |
 | bist_bench (failed checks) | 0 | 0 | | | | | logic and model in Icarus |
 | bist_reset (unknown outputs) | 0 | 0 | | | | | logic in Icarus |
@@ -169,7 +169,7 @@ Worst value of each row over its corners. The margins rows are judged on one pix
 | bist_hold_slack | at least 0 ns | 0.079 ns | | | | | routed logic, slow and fast Liberty |
 | bist_column_route, bist_column_setup_slack, bist_column_hold_slack (our own rows) | 0, at least 0 ns | 0, 1.526 ns, 0.089 ns | | | | | column's routed logic, slow and fast Liberty |
 
-The frame energy is 80.35 pJ at ss, 125.94 pJ at ff, 80.46 pJ at sf and 80.42 pJ at fs in the same run, and the driver supply of the benches adds 11.04 pJ at tt. The drawn column circuits account for about 40 pJ of the figure at tt (design notes, "Frame energy of the drawn tile"). The drawn blocks are judged alone in signoff/array.toml (row 15's electrode 0.89, 1.40 and 0.68 ns after its holdb edge at tt, ss and ff, 0 read errors at ss, 1.0 V, 0 C, and 4.15 % worst bit-line coupling between columns), in signoff/periphery.toml (every leaf clean in DRC and LVS and its own row met at tt, ss and ff) and in signoff/macro.toml (the macro clean in DRC and LVS, its LEF checked, and rows 0 and 15 written and read back with 0 errors at tt, ss and ff), all three SIGNOFF PASS in the same run.
+The frame energy is 44.29 pJ at ss, 71.02 pJ at ff, 44.40 pJ at sf and 44.13 pJ at fs in the same run, and the driver supply of the benches adds 7.03 pJ at tt. The column control is one generator shared by the 16 columns, which took the figure at tt from 99.62 pJ to 55.22 pJ (design notes, "Frame energy of the drawn tile"). The drawn blocks are judged alone in signoff/array.toml (row 15's electrode 0.89, 1.40 and 0.68 ns after its holdb edge at tt, ss and ff, 0 read errors at ss, 1.0 V, 0 C, and 4.15 % worst bit-line coupling between columns), in signoff/periphery.toml (every leaf clean in DRC and LVS and its own row met at tt, ss and ff, except bank_select's word-line delay of 1.624 ns at ss against 1.5 ns, which is listed in signoff/pending) and in signoff/macro.toml (the macro clean in DRC and LVS, its LEF checked, and rows 0 and 15 written and read back with 0 errors at tt, ss and ff), array and macro SIGNOFF PASS and periphery OPEN in the same run.
 
 The margins plot below was drawn from an earlier run of the same pixel schematic with 1 mV sweep steps.
 
@@ -177,16 +177,16 @@ The margins plot below was drawn from an earlier run of the same pixel schematic
 
 ## Standby and energy
 
-Standby current is the average VDD current with clocks stopped and pins at rest, after the bit lines settle, in each of the four states. The ff figures come from the standby bench of the run above and the tt figures from `signoff sim signoff/tile.toml standby --corner tt` on the same design, both on the extracted tile.
+Standby current is the average VDD current with clocks stopped and pins at rest, after the bit lines settle, in each of the four states. The ff figures come from the standby bench of the run above and the tt figures from `signoff sim signoff/tile.toml standby --corner tt` on the drawn tile before the column control was shared (each column then had its own), both on the extracted tile.
 
 | State | ff, 1.32 V, 85 C | tt, 1.2 V, 25 C |
 |---|---|---|
-| all ones, Hold low | 0.631 uA | 9.6 nA |
-| all ones, Hold high | 0.764 uA | 12.1 nA |
-| all zeros, Hold low | 0.516 uA | 8.6 nA |
-| all zeros, Hold high | 0.575 uA | 10.1 nA |
+| all ones, Hold low | 0.588 uA | 9.6 nA |
+| all ones, Hold high | 0.721 uA | 12.1 nA |
+| all zeros, Hold low | 0.477 uA | 8.6 nA |
+| all zeros, Hold high | 0.536 uA | 10.1 nA |
 
-A frame pair with 1 us displays takes 99.62 pJ from VDD at tt on the drawn tile, read cycles excluded, against the 60 pJ of the specification. A longer display adds VDD x I_standby for its time, 14.6 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 129 pJ at tt on the drawn tile. At ff and 85 C the same term is about 1 nJ per ms of display.
+A frame pair with 1 us displays takes 55.22 pJ from VDD at tt on the drawn tile, read cycles excluded, against the 60 pJ of the specification. A longer display adds VDD x I_standby for its time, 14.6 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 84 pJ at tt on the drawn tile. At ff and 85 C the same term is about 1 nJ per ms of display.
 
 ## Real-number model
 
@@ -196,16 +196,14 @@ The model bench fits the parameters at each corner from block simulations of the
 
 | Parameter | Unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| T_FIRST_NS | ns | 0.239 | no figure | 0.182 | no figure | 0.288 |
-| T_STAGE_NS | ns | 0.193 | no figure | 0.148 | no figure | 0.242 |
-| TAU_EL_NS | ns | 0.348 | no figure | 0.260 | no figure | 0.454 |
-| model, hold pin to row 15 at 0.9 VDD | ns | 3.946 | no figure | 2.996 | no figure | 4.973 |
-| extracted tile, the same | ns | 3.971 | 6.650 | 3.023 | 4.716 | 5.016 |
-| agreement | % | 0.62 | no figure | 0.91 | no figure | 0.85 |
+| T_FIRST_NS | ns | 0.239 | 0.377 | 0.182 | 0.313 | 0.288 |
+| T_STAGE_NS | ns | 0.193 | 0.331 | 0.148 | 0.231 | 0.242 |
+| TAU_EL_NS | ns | 0.348 | 0.541 | 0.260 | 0.378 | 0.454 |
+| model, hold pin to row 15 at 0.9 VDD | ns | 3.946 | 6.587 | 2.996 | 4.663 | 4.973 |
+| extracted tile, the same | ns | 3.970 | 6.650 | 3.024 | 4.716 | 5.014 |
+| agreement | % | 0.61 | 0.95 | 0.93 | 1.12 | 0.82 |
 
-At ss and sf the bench's leakage fit on the square-pitch array did not finish within its time-out, so those corners give no model figure. The tile figures there come from the hold bench.
-
-The falling edge has its own fit. At tt, from `signoff sim signoff/tile.toml model --corner tt -j 1` on the drawn leaves, the fall fit is T_FIRST_FALL_NS = 0.455 ns, T_STAGE_FALL_NS = 0.177 ns and TAU_FALL_NS = 0.172 ns, and the hold pin's fall reaches row 15's slowest electrode at 0.1 VDD after 3.506 ns in the model against 3.573 ns on the extracted tile (fall_error_pct 1.88 %). The other corners were not run with the fall fit. The module's parameter defaults are this tt fit.
+The falling edge has its own fit. At tt, from `signoff sim signoff/tile.toml model --corner tt -j 1` on the drawn leaves, the fall fit is T_FIRST_FALL_NS = 0.455 ns, T_STAGE_FALL_NS = 0.177 ns and TAU_FALL_NS = 0.172 ns, and the hold pin's fall reaches row 15's slowest electrode at 0.1 VDD after 3.506 ns in the model against 3.573 ns on the extracted tile (fall_error_pct 1.88 %). In the CI run the fall-edge agreement is 1.91, 1.73, 0.62, 2.27 and 1.81 % at tt, ss, ff, sf and fs. The module's parameter defaults are this tt fit.
 
 With BANKS = 4 the model is the 64-row column: a[5:0], one Hold pin a bank, each bank's rows timed by their own 16-stage chain, and 1,024 electrodes. In the column's frame pair each bank is loaded and raised in turn, all four pins fall before VCOM moves, and each bank stays dark after the swap until its own reload. Its worst mean liquid-crystal voltage with 1 ms displays is 0.875 mV at tt (model, bank 3), against 0.300 mV for the tile in the same run. The droop of an electrode is under 21 uV at every corner of the first array's fits. The plot below is the model's frame pair with 1 ms displays at tt, drawn from an earlier run. Over such a pair every pixel's mean liquid-crystal voltage is 0.27 to 0.34 mV at tt, ff and fs, all of it from the blanked intervals and the VCOM ramps.
 
@@ -235,6 +233,52 @@ Every two bits of a word hold opposite values in at least one background, so a w
 Its bench around the real-number model flags every injected fault: 37 of 37 on the tile (12 of them within one word), 16 of 16 with the 4-row setting of the transistor run, and 49 of 49 on the 64-row column (16 within one word). It also checks the controller's sequence against its own March C- reference. The same controller cut to the solid and checkerboard backgrounds missed 7 of the tile's 12 couplings within a word (design notes, "Couplings within a word"). One run of the first two elements over rows 0 to 3, driven by the controller itself through ngspice d_cosim, writes, reads and rewrites the extracted tile without error at tt and ss, and the bench's pin-timing check counts no error there. The logic routes in the stock OpenROAD flow with no violation, with 1.500 ns of setup slack and 0.079 ns of hold slack at the slow and fast corners with a 5 % derate.
 
 The same RTL serves the 64-row column with ROWS = 64, ADDRESS_BITS = 6 and BANKS = 4. It then drives a[5:0], holds hold0 to hold3 low, and takes 12,808 clocks (64.04 us). Routed alone it has no violation, 1.526 ns of setup slack and 0.089 ns of hold slack.
+
+## Column
+
+The 64-row column (ip/pixel_column.sp, written by ip/write_pixel_column.py) is the tile's successor for real panel sizes. It stacks four banks of 16 rows, each with the tile's drawn pixel_array, row_decoder and its own 16-stage Hold chain, over one set of 16 bit-line pairs that is cut between rows 31 and 32. Banks 0 and 1 are served by a column strip (col_ctrl, 16 col_io and 16 sense_amp) at the top edge and banks 2 and 3 by a second strip at the bottom edge, so each bit line carries 32 cells. bank_select (ip/bank_select.sp, layout/bank_select.py) decodes a[5:4], passes wl_en and a[1:0] to the addressed bank only, gates each strip's d, we, pre_n and sae with a[5], and holds the q multiplexer's select from a[5] while sae is high, so q keeps the last read word until the next read. The column is judged on its drawn leaves, each extracted with capacitance only (signoff/column.toml). The column itself is not assembled as a layout yet, and signoff/pending lists it.
+
+```
+                 d[15:0]  q[15:0]  pre_n we sae
+              +---------------------------------------------+
+   a[5:0] --> | bank_select (decoder column and a data row)  |
+   wl_en  --> +---------------------------------------------+
+              | col_ctrl + col_io x16, sense_amp x16 (upper) |
+              +------------+--------------------+-----------+
+              | row_decoder| bank 0, rows 0-15  | chain 0   | <-- hold0
+              | row_decoder| bank 1, rows 16-31 | chain 1   | <-- hold1
+              |            | -- bit lines cut --|           |
+              | row_decoder| bank 2, rows 32-47 | chain 2   | <-- hold2
+              | row_decoder| bank 3, rows 48-63 | chain 3   | <-- hold3
+              +------------+--------------------+-----------+
+              | col_ctrl + col_io x16, sense_amp x16 (lower) |
+              +---------------------------------------------+
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | core supply, 1.08 to 1.32 V |
+| a[5:0] | in | row address; a[5:4] select the bank, a[5] the half |
+| d[15:0], q[15:0] | in, out | write and read data, as in the tile |
+| pre_n, wl_en, we, sae | in | as in the tile, on the tile's cycle table |
+| hold0 to hold3 | in | Hold of banks 0 to 3 |
+| e<r>_<c> | out | electrode of row r (0 to 63), column c |
+
+Banked Hold. Each bank has its own chain and pin. With the four pins tied, every bank switches its rows in the same order as the tile, and row 63 reaches 0.9 VDD as late as row 15 does in the tile. Driven apart, the pins give the rolling update, where one bank is blanked and reloaded while the other three display. The rules are:
+
+- A rolling update serves reloads within one VCOM polarity, such as the bit planes of a pulse-code sequence.
+- All four Hold pins must be low for every VCOM ramp, as in the tile. A bank showing sub-frame A data under sub-frame B's VCOM would show the inverse image, so after each swap every bank stays dark until its own reload.
+- Hold must stay low after power-up until each bank is loaded.
+
+The column's figures below come from its leaves, each drawn and extracted with capacitance only, under the column's schematic ("extracted leaves"). The ss column is from the clean-clone CI run, and the other corners from `make column` on commit 9451402, whose column circuits are those of the CI run.
+
+| Row (our own) | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| column_rw_errors | 0 | 0 | 0 | 0 | | | extracted leaves |
+| column_row63_t90, four Hold pins tied | at most 10 ns | 4.01 ns | 6.70 ns | 3.05 ns | 4.76 ns | 5.07 ns | extracted leaves |
+| column_model_agreement | at most 15 % | 1.56 % | 1.74 % | 1.73 % | 1.97 % | 1.84 % | model against extracted leaves |
+
+Row 63 reaches 0.9 VDD within 1 % of the tile's row 15 at every corner, because each bank's chain starts from its own pin. The following figures of the column are not measured yet, and signoff/pending lists them: the chained against star peak, the standby current at ff (limit 4 uA, aim 3 uA), the rolling update and the frame pair's energy. The plan's estimate for the frame pair at tt is about 290 pJ (0.28 pJ a pixel against the tile's 55.1 pJ, or 0.22 pJ a pixel), with the lower strip's lines gated by a[5]. bank_select's wl_en path misses its own 1.5 ns at ss (1.624 ns extracted), and is listed in signoff/pending.
 
 ## Usage rules
 
