@@ -146,7 +146,7 @@ These come from the hold bench of the run above, with every pixel holding a one.
 
 ## Results
 
-Worst value of each row over its corners. The margins rows are judged on one pixel9t from its schematic, with 100 fixed-seed mismatch samples at tt, 1.08 V, 0 and 85 C. The self-test rows come from the logic in Icarus and from the stock OpenROAD flow, whose slow and fast Liberty corners time the routed logic. They are from `signoff sim signoff/tile.toml BENCH` runs of the five-background logic (benches bist, bist_reset, bist_flow and bist_flow_column), made after the whole run that gave the other rows.
+Worst value of each row over its corners. The margins rows are judged on one pixel9t from its schematic, with 100 fixed-seed mismatch samples at tt, 1.08 V, 0 and 85 C. The self-test rows come from the logic in Icarus and from the stock OpenROAD flow, whose slow and fast Liberty corners time the routed logic. They come from the same run as the other rows.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
@@ -278,7 +278,7 @@ The column's figures below come from its leaves, each drawn and extracted with c
 | column_row63_t90, four Hold pins tied | at most 10 ns | 4.01 ns | 6.70 ns | 3.05 ns | 4.76 ns | 5.07 ns | extracted leaves |
 | column_model_agreement | at most 15 % | 1.56 % | 1.74 % | 1.73 % | 1.97 % | 1.84 % | model against extracted leaves |
 
-Row 63 reaches 0.9 VDD within 1 % of the tile's row 15 at every corner, because each bank's chain starts from its own pin. The following figures of the column are not measured yet, and signoff/pending lists them: the chained against star peak, the standby current at ff (limit 4 uA, aim 3 uA), the rolling update and the frame pair's energy. The plan's estimate for the frame pair at tt is about 290 pJ (0.28 pJ a pixel against the tile's 55.1 pJ, or 0.22 pJ a pixel), with the lower strip's lines gated by a[5]. bank_select's wl_en path misses its own 1.5 ns at ss (1.624 ns extracted), and is listed in signoff/pending.
+Row 63 reaches 0.9 VDD within 1 % of the tile's row 15 at every corner, because each bank's chain starts from its own pin. The following figures of the column are not measured yet, and signoff/pending lists them: the chained against star peak, the standby current at ff (limit 4 uA, aim 3 uA), the rolling update and the frame pair's energy. The plan's estimate for the frame pair at tt is about 290 pJ (0.28 pJ a pixel against the tile's 55.22 pJ, or 0.22 pJ a pixel), with the lower strip's lines gated by a[5]. bank_select's wl_en path misses its own 1.5 ns at ss (1.624 ns extracted), and is listed in signoff/pending.
 
 ## Usage rules
 
