@@ -58,14 +58,6 @@ def saves(nodes):
     return lines + grid([f"save v({LOOP_CELL}_q) v({LOOP_CELL}_qb)"])
 
 
-def counted(failed):
-    return tile.counted(failed)
-
-
-def measured(name, measure):
-    return tile.measured(name, measure)
-
-
 LOOP_CELL = "xcol.xcore.xbank{$bank}.xarray.xr{$local}q{$quad}_xc{$cell}"
 
 
@@ -81,6 +73,11 @@ def grid(body, skip_rows=()):
         head += [f"        if {kept}"]
         body = ["  " + line for line in body] + ["end"]
     return head + [f"        {line}" for line in body] + ["      end", "    end", "  end", "end"]
+
+
+def latch_measures(prefix, at):
+    """vq and vqb of the latch at prefix at the given time, each from a failing sentinel."""
+    return tile.measured("vq", f"find v({prefix}_q) at={at}") + tile.measured("vqb", f"find v({prefix}_qb) at={at}")
 
 
 def latch_failed(sign):
@@ -113,19 +110,17 @@ def rw_samples():
     end = program[-1][0] + CYCLE
     expected = rw_expected()
     lines = [".control"] + saves(["v(vdd)"] + [f"v(q{column})" for column in range(COLUMNS)])
-    lines += [f"tran 0.1n {tile.ns(end)} 0 1n uic", "let errors = 0"] + measured("level", f"find v(vdd) at={tile.ns(START)}")
-    lines += counted(f"level > {MISSING / 10:g}")
+    lines += [f"tran 0.1n {tile.ns(end)} 0 1n uic", "let errors = 0"] + tile.measured("level", f"find v(vdd) at={tile.ns(START)}")
+    lines += tile.counted(f"level > {MISSING / 10:g}")
 
     # every latch of the column after the last cycle, written rows one by one
     at = tile.ns(end - 1)
     written = sorted({row for kind, row, data in RW_PROGRAM if kind == "write"})
-    lines += grid(measured("vq", f"find v({LOOP_CELL}_q) at={at}") + measured("vqb", f"find v({LOOP_CELL}_qb) at={at}")
-                  + counted(latch_failed(1)), written)
+    lines += grid(latch_measures(LOOP_CELL, at) + tile.counted(latch_failed(1)), written)
     for row in written:
         for column in range(COLUMNS):
-            prefix = cell(row, column)
-            lines += measured("vq", f"find v({prefix}_q) at={at}") + measured("vqb", f"find v({prefix}_qb) at={at}")
-            lines += counted(latch_failed(1 if expected(row, column) else -1))
+            lines += latch_measures(cell(row, column), at)
+            lines += tile.counted(latch_failed(1 if expected(row, column) else -1))
 
     # q at the end of each read, and row 31's word still on q into the next cycle
     checks = [(start + 19, data) for start, kind, row, data in program if kind == "read"]
@@ -161,34 +156,30 @@ def hold_samples():
     before = HOLD_EDGE - 0.05
     nodes = ["v(vdd)", "v(vcom)", "v(hold0)"] + [f"v(e{row}_{column})" for row in LAST_ROWS for column in range(COLUMNS)]
     lines = [".control"] + saves(nodes) + [f"tran 50p {tile.ns(HOLD_END)} 0 0.25n uic", "let bad = 0"]
-    lines += measured("level", f"find v(vdd) at={tile.ns(before)}")
+    lines += tile.measured("level", f"find v(vdd) at={tile.ns(before)}")
     lines += [f"if level > {MISSING / 10:g}", "  let level = 0", "end", "let half = 0.5 * level", "let high = 0.9 * level"]
-    lines += counted_bad("level < 0.5")
+    lines += tile.counted("level < 0.5", "bad")
 
     # every latch holds its one, and the last rows sit at VSS, before the edge
     at = tile.ns(before)
-    lines += grid(measured("vq", f"find v({LOOP_CELL}_q) at={at}") + measured("vqb", f"find v({LOOP_CELL}_qb) at={at}")
-                  + counted_bad(latch_failed(1)))
+    lines += grid(latch_measures(LOOP_CELL, at) + tile.counted(latch_failed(1), "bad"))
     for row in LAST_ROWS:
         for column in range(COLUMNS):
-            lines += measured("value", f"max v(e{row}_{column}) from={tile.ns(before - 0.45)} to={tile.ns(before)}")
-            lines += counted_bad("value > 0.1 * level")
+            lines += tile.measured("value", f"max v(e{row}_{column}) from={tile.ns(before - 0.45)} to={tile.ns(before)}")
+            lines += tile.counted("value > 0.1 * level", "bad")
 
     # pin and electrode times
-    lines += measured("t_pin", f"when v(hold0)=$&half rise=1 from={tile.ns(before)}") + counted_bad("t_pin > 1")
+    lines += tile.measured("t_pin", f"when v(hold0)=$&half rise=1 from={tile.ns(before)}") + tile.counted("t_pin > 1", "bad")
     for row in LAST_ROWS:
         lines += ["let slowest = 0"]
         for column in range(COLUMNS):
-            lines += measured("t_el", f"when v(e{row}_{column})=$&high rise=1 from={tile.ns(before)}")
+            lines += tile.measured("t_el", f"when v(e{row}_{column})=$&high rise=1 from={tile.ns(before)}")
             lines += ["if t_el > slowest", "  let slowest = t_el", "end"]
         lines += [f"let row{row}_t90_ns = (slowest - t_pin) * 1e9"]
     lines += ["echo \"latches or electrodes wrong before the edge, or a measure failed: $&bad\"", "if bad = 0"]
     lines += [f"  print row{row}_t90_ns" for row in LAST_ROWS]
     return lines + ["end", "rusage all", ".endc"]
 
-
-def counted_bad(failed):
-    return [f"if {failed}", "  let bad = bad + 1", "end"]
 
 
 # STANDBY
@@ -218,17 +209,16 @@ def standby_samples():
         if data == 0:
             lines += ["alterparam data=0", "reset"]
         lines += [f"tran 0.1n {tile.ns(2 * STATE)} 0 {tile.ns(tile.STANDBY_STEP)} uic"]
-        lines += measured("level", f"find v(vdd) at={tile.ns(WINDOWS[0][0])}") + counted_bad("level > 10 | level < 0.5")
+        lines += tile.measured("level", f"find v(vdd) at={tile.ns(WINDOWS[0][0])}") + tile.counted("level > 10 | level < 0.5", "bad")
         for hold, state in ((0, "low"), (1, "high")):
             offset = hold * STATE
             at = tile.ns(offset + WINDOWS[0][0])
             sign = 1 if data else -1
-            lines += grid(measured("vq", f"find v({LOOP_CELL}_q) at={at}") + measured("vqb", f"find v({LOOP_CELL}_qb) at={at}")
-                          + counted_bad(latch_failed(sign)))
+            lines += grid(latch_measures(LOOP_CELL, at) + tile.counted(latch_failed(sign), "bad"))
             for index, (begin, end) in enumerate(WINDOWS):
-                lines += measured(f"window{index}", f"avg i(vsource_vdd) from={tile.ns(offset + begin)} to={tile.ns(offset + end)}")
-            lines += counted_bad(f"window0 > {MISSING / 10:g} | window1 > {MISSING / 10:g}")
-            lines += counted_bad(f"abs(window0 - window1) > {SETTLED} * abs(window1)")
+                lines += tile.measured(f"window{index}", f"avg i(vsource_vdd) from={tile.ns(offset + begin)} to={tile.ns(offset + end)}")
+            lines += tile.counted(f"window0 > {MISSING / 10:g} | window1 > {MISSING / 10:g}", "bad")
+            lines += tile.counted(f"abs(window0 - window1) > {SETTLED} * abs(window1)", "bad")
             lines += [f"let standby_{name}_{state}_ua = -window1 * 1e6", f"if standby_{name}_{state}_ua > worst",
                       f"  let worst = standby_{name}_{state}_ua", "end"]
     lines += ["echo \"latches, levels or windows wrong, or a measure failed: $&bad\"", "if bad = 0"]

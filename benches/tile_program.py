@@ -302,9 +302,9 @@ def macro_cell(row, column):
     return f"xtile.xcore.xarray.xr{row}q{column // 4}.xc{column % 4}"
 
 
-def counted(failed):
-    """Control lines that add one to errors when the condition failed holds."""
-    return [f"if {failed}", "  let errors = errors + 1", "end"]
+def counted(failed, total="errors"):
+    """Control lines that add one to total when the condition failed holds."""
+    return [f"if {failed}", f"  let {total} = {total} + 1", "end"]
 
 
 def macro_samples():
