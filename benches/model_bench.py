@@ -575,7 +575,7 @@ def main(column=False):
     parameters.update(fit_leakage(found))
 
     if column:
-        return column_main(directory, parameters, vdd, vito)
+        return column_main(directory, environment, parameters, vdd, vito)
 
     # TILE
     names = ["supply", "latches_bad", "electrodes_high", "t_pin", "t_holdb0", "t_holdb15"]
@@ -615,9 +615,8 @@ def main(column=False):
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
-def column_main(directory, parameters, vdd, vito):
+def column_main(directory, environment, parameters, vdd, vito):
     """Row 63 of the column with its four Hold pins tied, against the model with four banks."""
-    environment = dict(os.environ)
     t_column = column_figures(spice(directory, "column", column_deck(environment)))
     parameters.update({"VDD_V": vdd, "VITO_V": vito})
     figures, pixels = model_results(run_model(directory, parameters, banks=4), rows=4 * ROWS)
