@@ -13,10 +13,10 @@ bcharge_vdrv 0 charge_vdrv i=i(vsource_vdrv)
 ccharge_vdrv charge_vdrv 0 1
 .save charge_vdd charge_vdrv
 
-* At the default reltol of 1e-3 the extracted tile stopped at ss with a timestep too small,
-* and 1e-4 took over 20 minutes a corner. 5e-4 read the energy within 0.8 % of 3e-4, but with
-* the shared column control it stopped at sf on the a0 edge at 321.6 ns, and 4e-4 runs through.
-.options klu reltol=4e-4
+* Trapezoidal integration at reltol 5e-4 runs every corner through, in 28 % less CPU than gear
+* at 4e-4 at tt and with the energy within 0.8 %. Gear at 5e-4 stopped at sf on the a0 edge at
+* 321.6 ns, and trap at 1e-3 stopped at ss on the a0 edge at 26.4 ns, both with a timestep too small.
+.options klu reltol=5e-4 method=trap
 .tran 1n {frame_end} 0 20n uic
 
 .control
