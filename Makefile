@@ -23,7 +23,7 @@ signoff: layout cosim
 	$(SIGNOFF) run signoff/column.toml > build/column_signoff.log 2>&1 & column=$$!; \
 	status=0; \
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|signoff/column.toml) continue ;; esac; \
+	  case $$config in *.limits.toml|signoff/column.toml|signoff/column_long.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || { status=1; break; }; \
 	done; \
 	wait $$column || status=1; \
@@ -48,14 +48,14 @@ layout:
 	$(KLAYOUT) layout/bank_select.py
 	$(KLAYOUT) layout/pixel_tile.py
 
-# Self-test logic and its tester, compiled for d_cosim in the march_cosim bench
-COSIM_SOURCES = benches/cosim/march_tester.sv rtl/pixel_tile_bist.sv rtl/march_c_bist.sv rtl/test_mux.sv
+# Self-test logic and its testers, compiled for d_cosim in the march_cosim and column_march_cosim benches
+LOGIC_SOURCES = rtl/pixel_tile_bist.sv rtl/march_c_bist.sv rtl/test_mux.sv
 
-cosim: build/cosim/march_tester.vvp
+cosim: build/cosim/march_tester.vvp build/cosim/column_march_tester.vvp
 
-build/cosim/march_tester.vvp: $(COSIM_SOURCES)
+build/cosim/%.vvp: benches/cosim/%.sv $(LOGIC_SOURCES)
 	mkdir -p build/cosim
-	iverilog -g2012 -o $@ $(COSIM_SOURCES)
+	iverilog -g2012 -o $@ $< $(LOGIC_SOURCES)
 
 # The project's own Python environment, with matplotlib from PyPI for the datasheet plots
 VENV = build/venv
@@ -88,11 +88,12 @@ crossings: layout
 	done; \
 	exit $$status
 
-# The column's benches at the corners that CI leaves out, each run's figures in build/column
+# The column's benches at the corners that CI leaves out, and its long runs, each run's figures in build/column
 COLUMN_CORNERS = tt ff sf fs
 
-column: layout
+column: layout cosim
 	@status=0; \
+	$(SIGNOFF) sim signoff/column_long.toml column_march_cosim --corner ss -j 1 --out build/column/march-ss || status=1; \
 	for corner in tt ff; do \
 	  $(SIGNOFF) sim signoff/column.toml column_rw --corner $$corner -j 1 --out build/column/rw-$$corner || status=1; \
 	done; \

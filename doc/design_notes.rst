@@ -1350,3 +1350,30 @@ bist_flow, column flow     127 s and 144 s of flow CPU
 =========================  ================================================
 
 The frame's reltol went from 5e-4 to 4e-4 in this change (section Frame at sf), which raised its time from about 13 to about 17.5 minutes a corner, and the column adds about 27 minutes of CPU. Both are listed in signoff/pending with the levers not yet tried.
+
+Column March element through d_cosim
+------------------------------------
+The column_march_cosim bench (benches/column_march_cosim.sp) runs the column's self-test logic in Icarus inside ngspice through d_cosim, as the march_cosim bench does on the tile, against the column of ip/pixel_column.sp with every leaf drawn and extracted with capacitance only and the column level from its schematic. It uses the column harness of the column_rw bench, and every latch starts at one. The tester (benches/cosim/column_march_tester.sv) builds the logic with the column's ADDRESS_BITS = 6 and BANKS = 4 and with ROWS = 4, and adds 30 to the controller's address, so its four words land on rows 30 to 33. The controller and the test multiplexer are the product's, unchanged. The tester refuses an odd first row, because the controller takes a word's row parity for the striped backgrounds from its own address bit 0. ``make cosim`` compiles both testers into build/cosim.
+
+The run covers ⇕(w0) and ⇑(r0,w1) of the solid background, twelve memory cycles, as on the tile. Rows 30 and 31 sit in bank 1 on the upper bit lines, and rows 32 and 33 in bank 2 on the lower ones, so a[5] rises with the third write, and the third read is the first through the lower strip. The bench counts as errors:
+
+- a read whose sae rise at the column's pin is not 5 ns (within 0.3 ns) after its wl_en rise
+- a q bit that is not 0 at 4 ns after a read's sae rise
+- a latch of rows 30 to 33 that does not hold one before the first word line, 0 after the first element or 1 after the second
+- a latch of any other row of the column that does not hold one after either element
+- bist_fail if it is not low at the end
+- a failed measure of the cycle times, which keeps a failing sentinel, as do the level and latch measures
+
+Every read of ⇑(r0,w1) expects 0, so the q checks alone cannot tell a correct read of row 32 from an output left on the upper strip's last word. The column_rw bench covers that path with opposite words, and here the latch checks see a write that lands in the wrong half. tests/test_column_march_tester.py runs the tester over its whole test (five backgrounds, 200 word lines) against an ideal 64-row memory in Icarus. Every word line falls on rows 30 to 33, the first element runs 30, 31, 32, 33, the other rows and the Hold pins stay untouched and bist_fail stays low. A stuck bit in row 31 or in row 32 raises bist_fail.
+
+signoff/column_long.toml includes signoff/column.toml and adds the bench and its row, column_march_on_transistors (errors at most 0 at ss). `make column` runs it first, into build/column/march-ss. `make signoff` leaves the file out, as it does signoff/column.toml.
+
+==========  ======  ===============================================  ====================================
+Corner      Errors  sae rise after wl_en rise, at the column's pins  CPU
+==========  ======  ===============================================  ====================================
+ss          0       4.96 ns (all four reads)                         1,146 s (ngspice elapsed 1,126 s)
+==========  ======  ===============================================  ====================================
+
+The figures come from ``signoff sim signoff/column_long.toml column_march_cosim --corner ss -j 1 --out build/cosim_col_ss`` on the extracted leaves. The CPU is user plus system time from /usr/bin/time around that command, including the extraction of the seven leaves. Up to seven other simulations shared the eight cores. signoff's table reports the row as met on the schematic, and its run notes name the kit's sg13g2_buf_2 as a schematic. The run's cells.spice holds every leaf extracted.
+
+The 277 ns took 2,396 accepted time points and about 4.1 s of CPU a nanosecond, or 82 s a memory cycle, within the 25 minutes set for this run, so both elements were kept. The run met no failure. Before it, we checked the control block on a copy of the run deck cut at 55 ns (``ngspice -b``, 213 s of CPU). The copy passed its first write and had no later cycle, every measure after the cut failed, and the bench counted 2,118 errors, so a read or latch that the run does not reach is never a pass.

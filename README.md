@@ -63,8 +63,8 @@ The model and the self-test logic run in Icarus Verilog, which has every real-nu
     make layout   # every leaf's GDS, the macro's GDS and its LEF, in build/gds and build/lef
     make test     # the project's tests and signoff run on every configuration in signoff/
     make crossings  # hold, col_io, standby and margins at the three crossing cases, outside CI
-    make column   # the column's benches at tt, ff, sf and fs, outside CI, in build/column
-    make cosim    # the self-test logic compiled for the d_cosim bench
+    make column   # the column's benches at tt, ff, sf and fs and its March element at ss, outside CI, in build/column
+    make cosim    # the self-test logic and its tile and column testers, compiled for the d_cosim benches
     make plots    # the datasheet plots from the last signoff run, in a venv with matplotlib
 
 The sign-off tool `signoff` is needed and is not part of this project. Only SIGNOFF PASS is signed off. The project also needs ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts (FLOW_HOME) and the IHP SG13G2 PDK (PDK_ROOT).
