@@ -47,10 +47,11 @@ def printed(names, log, summary):
     return [name for name in names if re.search(rf"^{name} = \S+", log, re.M) or f"{name}=" in summary]
 
 
-@pytest.fixture
-def intact(tmp_path):
+# Each copy builds the layout, so a module's tests share their copies.
+@pytest.fixture(scope="module")
+def intact(tmp_path_factory):
     tool("ngspice")
-    return copy_project(tmp_path)
+    return copy_project(tmp_path_factory.mktemp("intact"))
 
 
 def patched_copy(target, patch):
@@ -62,9 +63,9 @@ def patched_copy(target, patch):
     return project
 
 
-@pytest.fixture
-def unset(tmp_path):
-    return patched_copy(tmp_path, PATCH)
+@pytest.fixture(scope="module")
+def unset(tmp_path_factory):
+    return patched_copy(tmp_path_factory.mktemp("unset"), PATCH)
 
 
 def test_intact_margins_print_their_figures(intact):
