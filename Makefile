@@ -8,24 +8,38 @@ CORNER ?= tt
 frame: layout
 	$(SIGNOFF) sim signoff/tile.toml frame --corner $(CORNER)
 
-test: unit signoff
+# The unit tests run beside the sign-off, and their report is printed at the end
+test:
+	@mkdir -p build; \
+	$(MAKE) --no-print-directory unit > build/unit.log 2>&1 & unit=$$!; \
+	status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$unit || status=1; \
+	cat build/unit.log; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop. The column's two
-# long runs use two cores for most of the run, so its configuration runs beside the others and
-# its report is printed at the end.
+# Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR fail the target. The tile's
+# frames hold most of the cores for most of the run, so the column and the other configurations
+# run beside it on two cores each, and their reports are printed at the end.
+OWN_CORES = 2
+
 signoff: layout cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@mkdir -p build; \
-	$(SIGNOFF) run signoff/column.toml > build/column_signoff.log 2>&1 & column=$$!; \
-	status=0; \
+	@mkdir -p build; rm -f build/others_failed; \
+	$(SIGNOFF) run -j $(OWN_CORES) signoff/column.toml > build/column_signoff.log 2>&1 & column=$$!; \
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|signoff/column.toml|signoff/column_long.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || { status=1; break; }; \
-	done; \
+	  case $$config in *.limits.toml|signoff/tile.toml|signoff/column.toml|signoff/column_long.toml) continue ;; esac; \
+	  $(SIGNOFF) run -j $(OWN_CORES) $$config || echo "$$config failed" >> build/others_failed; \
+	done > build/others_signoff.log 2>&1 & others=$$!; \
+	status=0; \
+	$(SIGNOFF) run signoff/tile.toml || status=1; \
+	wait $$others; \
+	cat build/others_signoff.log; \
+	[ ! -e build/others_failed ] || status=1; \
 	wait $$column || status=1; \
 	cat build/column_signoff.log; \
 	exit $$status
