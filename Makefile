@@ -35,7 +35,8 @@ generate:
 	$(PYTHON) benches/column_program.py
 	$(PYTHON) ip/write_pixel_column.py
 
-# Every leaf's GDS, the macro's GDS and its LEF, from the kit's PCells, into build/gds and build/lef
+# Every leaf's GDS, the macro's GDS and its LEF, from the kit's PCells, into build/gds and build/lef,
+# and the 64-row column assembled from the leaves' GDS
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 layout:
@@ -47,6 +48,7 @@ layout:
 	$(KLAYOUT) layout/sense_amp.py
 	$(KLAYOUT) layout/bank_select.py
 	$(KLAYOUT) layout/pixel_tile.py
+	$(KLAYOUT) layout/pixel_column.py
 
 # Self-test logic and its tester, compiled for d_cosim in the march_cosim bench
 COSIM_SOURCES = benches/cosim/march_tester.sv rtl/pixel_tile_bist.sv rtl/march_c_bist.sv rtl/test_mux.sv
