@@ -6,8 +6,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pixel_tile import ports, strip_texts  # noqa: E402
 from primitives import (  # noqa: E402
-    ARRAY_HEIGHT, ARRAY_WIDTH, COLUMNS, LAYERS, PIN_LAYERS, PITCH, PLATE_GAP, STRIP_VDD_X, STRIP_VSS_X, TRACK,
-    VDD_Y, box, column_left, label, new_layout, place, square, stack, strip_left)
+    ARRAY_HEIGHT, ARRAY_WIDTH, COLUMNS, LAYERS, PIN_LAYERS, PITCH, STRIP_VDD_X, STRIP_VSS_X, TRACK, VDD_Y, box, column_left, label, new_layout, place, square, stack, strip_left)
 
 GDS = "build/gds"
 BANKS = 4
@@ -25,7 +24,6 @@ PIN_DEPTH = 0.5
 # array, the Hold column and the right channel.
 LEFT = 9.2  # left channel
 DECODER = 10.72
-HOLD = 6.20
 COL_IO = 11.51
 SENSE = 23.19
 STRIP = COL_IO + SENSE
@@ -41,13 +39,16 @@ SELECT_Y = UPPER_SENSE + SENSE + SELECT_GAP - SELECT_DATA_ROW * PITCH
 TOP_ROWS = SELECT_Y + SELECT_HEIGHT + 0.8  # first Metal4 row of the top channel
 PITCH_ROUTE = 0.41
 
-# Left channel: the two supply straps on Metal3, then Metal4 tracks. The first four tracks carry
-# the strip controls from the top channel, the first highest.
+# Left channel: the two supply straps on Metal3, then Metal4 tracks, left to right. Each line
+# that runs past bank 1 has a shorter line or none beside it there, to halve its coupling.
+# The strip controls come from the top channel on rows in the order of their tracks, the first
+# highest.
 VSS_STRAP = 0.4
 VDD_STRAP = 1.0
-LEFT_TRACKS = ["pre_n_upper", "pre_n_lower", "we_upper", "we_lower", "a2_banks", "a3_banks"]
-LEFT_TRACKS += ["%s_bank%d" % (name, bank) for bank in range(BANKS) for name in ("a0", "a1", "wl_en")]
-WEST = LEFT_TRACKS[:4]
+LEFT_TRACKS = ["pre_n_lower", "pre_n_upper", "we_lower", "a0_bank0", "a2_banks", "we_upper", "a3_banks",
+               "a1_bank0", "a0_bank3", "a0_bank2", "a1_bank3", "a1_bank2", "wl_en_bank3", "wl_en_bank2",
+               "wl_en_bank0", "a0_bank1", "a1_bank1", "wl_en_bank1"]
+WEST = [net for net in LEFT_TRACKS if net.startswith(("pre_n", "we_"))]
 DECODER_PINS = {"a0": 3.15, "a1": 7.65, "a2": 30.15, "a3": 34.65, "wl_en": 39.15}
 CONTROL_PINS = {"pre_n": 8.43, "we": 7.98}
 
@@ -68,10 +69,14 @@ LOW_Q_Y = 1.5  # q_lower stack on the lower sense_amp's q
 BUS_Y = 2.2  # first lower bus row
 SELECT_TRUNK_TOP = 30.69  # bank_select's select trunks over the q_upper and q_lower lanes
 
+# Right channel: Metal5 tracks every second pitch from over the Hold column, and Metal3 tracks
+# between them once clear of the hold stages' Metal3, so no two neighbours share a metal
 EAST = ["d_lower%d" % bit for bit in range(COLUMNS)] + ["q_lower%d" % bit for bit in range(COLUMNS)]
 EAST += ["sae_lower"]
-RIGHT_X = HOLD_X + 0.5  # right channel, Metal5 tracks over the Hold column and beyond
-WIDTH = round(RIGHT_X + (len(EAST) - 1) * PITCH_ROUTE + 0.4, 2)
+RIGHT_X = HOLD_X + 0.5
+RIGHT_TRACKS = sorted([("m5", RIGHT_X + 2 * PITCH_ROUTE * k) for k in range(19)]
+                      + [("m3", RIGHT_X + PITCH_ROUTE * (2 * k + 1)) for k in range(5, 19)], key=lambda t: t[1])
+WIDTH = round(RIGHT_TRACKS[-1][1] + 0.4, 2)
 HEIGHT = round(TOP_ROWS + (len(EAST) + len(WEST) - 1) * PITCH_ROUTE + 0.5, 2)
 
 
@@ -123,7 +128,6 @@ class Column:
         self.leaves = {name: read_leaf(self.layout, name) for name in names}
         self.select_ports = ports(self.leaves["bank_select"])
         self.top = self.layout.create_cell("pixel_column")
-        self.pins = []
         self.escapes = {}
 
         # Cut variants. Bank 1's last row ends its bit lines 0.21 um short of bank 2, and the
@@ -170,7 +174,6 @@ class Column:
         stack(self.top, x, y, bottom, top, pad=PAD)
 
     def pin(self, name, metal, x1, y1, x2, y2):
-        self.pins.append(name)
         label(self.top, metal, name, (x1 + x2) / 2, (y1 + y2) / 2)
 
     def escape(self, net, highest=None, target=None):
@@ -324,11 +327,12 @@ class Column:
         for index, net in enumerate(EAST):
             x, y = self.rows[net]
             row = TOP_ROWS + index * PITCH_ROUTE
-            track = RIGHT_X + index * PITCH_ROUTE
+            metal, track = RIGHT_TRACKS[index]
+            via = "via4" if metal == "m5" else "via3"
             self.wire("m5", [(x, y), (x, row)])
             self.wire("m4", [(x, row), (track, row)])
             square(self.top, "via4", x, row, 0.19)
-            square(self.top, "via4", track, row, 0.19)
+            square(self.top, via, track, row, 0.19)
             if net == "sae_lower":
                 bus = 0.86
                 target = ARRAY_X + strip_left(3) + SAE_GAP_X
@@ -336,8 +340,8 @@ class Column:
                 bit = int(net[len(net.rstrip("0123456789")):])
                 bus = BUS_Y + (2 * bit + net.startswith("d")) * PITCH_ROUTE
                 target = ARRAY_X + column_left(bit) + (D_X if net.startswith("d") else Q_X)
-            self.wire("m5", [(track, row), (track, bus)])
-            square(self.top, "via4", track, bus, 0.19)
+            self.wire(metal, [(track, row), (track, bus)])
+            square(self.top, via, track, bus, 0.19)
             self.wire("m4", [(track, bus), (target, bus)])
             if net == "sae_lower":
                 self.stack(target, bus, 2, 4)
@@ -367,16 +371,16 @@ class Column:
         # bank_select's inputs in the decoder column: pins at the left edge, bank lines onto
         # their tracks
         lows = {}
-        for net in EDGE_PINS + LEFT_TRACKS[4:]:
+        for net in EDGE_PINS + [net for net in LEFT_TRACKS if net not in WEST]:
             x, y = self.escape(net)
             self.stack(x, y, 3, 5)
             row = self.select_ports[net][2] + SELECT_Y + STAGGER.get(net, 0) * PITCH_ROUTE
             if net in EDGE_PINS:
-                self.wire("m5", [(x, y), (x, row), (END, row)] if abs(row - y) > 1e-6 else [(x, row), (END, row)])
+                self.wire("m5", [(x, y), (x, row), (END, row)])
                 self.pin(net, "m5", 0, row - HALF, PIN_DEPTH, row + HALF)
             else:
                 track = self.left_track(net)
-                self.wire("m5", [(x, y), (x, row), (track, row)] if abs(row - y) > 1e-6 else [(x, row), (track, row)])
+                self.wire("m5", [(x, y), (x, row), (track, row)])
                 square(self.top, "via4", track, row, 0.19)
                 lows[net] = row
 
@@ -447,4 +451,4 @@ class Column:
 if __name__ == "__main__":
     column = Column()
     column.build(os.environ.get("PIXEL_COLUMN_GDS", os.path.join(GDS, "pixel_column.gds")))
-    print("column %.2f x %.2f um, plate gap %.2f um" % (WIDTH, HEIGHT, PLATE_GAP))
+    print("pixel_column %.2f x %.2f um" % (WIDTH, HEIGHT))
