@@ -1350,3 +1350,107 @@ bist_flow, column flow     127 s and 144 s of flow CPU
 =========================  ================================================
 
 The frame's reltol went from 5e-4 to 4e-4 in this change (section Frame at sf), which raised its time from about 13 to about 17.5 minutes a corner, and the column adds about 27 minutes of CPU. Both are listed in signoff/pending with the levers not yet tried.
+
+Column layout
+-------------
+layout/pixel_column.py assembles the 64-row column from the leaves' GDS in build/gds into build/gds/pixel_column.gds, and `make layout` runs it after the macro. It places the leaves, makes two cut variants, and draws straps, vias and the pins. It draws no device. The column is 107.99 x 392.76 um.
+
+Floorplan
+~~~~~~~~~
+Heights are from the column's bottom edge.
+
+=================================  ==================  =====================================================
+Part                               y (um)              Contents
+=================================  ==================  =====================================================
+Lower strip                        0 to 34.70          sense_amp (array edge up), col_io mirrored above it
+Banks 3, 2, 1, 0                   34.70 to 322.70     72 um each, mirrored, row 0 of each bank at its top
+Upper strip                        322.70 to 357.40    col_io, sense_amp mirrored above it
+bank_select                        336.20 to 376.70    nine rows in the decoder column, data rows from 358.70
+Top channel                        377.50 to 392.26    37 Metal4 rows at 0.41 um pitch
+=================================  ==================  =====================================================
+
+Across the column there are the left channel (0 to 9.20 um), the decoder column (9.20 to 19.92 um), the array (19.92 to 91.92 um), the Hold column (91.92 to 98.12 um) and the right channel over and beyond the Hold column (to 107.99 um).
+
+Each bank is placed mirrored in y, so rows run 0 to 63 from the top, and rows 31 and 32 meet where bank 1 sits on bank 2. The four arrays abut directly, so bit lines, shields and the strip supply tracks continue across every bank boundary on Metal3. The script makes two cut variants of the drawn leaves:
+
+- pixel_array_cut, used for bank 1, whose last row of quads uses pixel9t_cut. Its bl and blb Metal3 end at 4.29 um instead of 4.5 um, which leaves the 0.21 um of M3.b to bank 2's row 0. This is the only cut of the bit lines.
+- hold_stage_cut, the last stage of every bank, whose hout ends at 4.29 um, so that a bank's last stage does not drive the next bank's first hin.
+
+The variants drop the leaf's pin shapes, since a label box would otherwise sit off the shortened metal.
+
+Both strips keep col_io next to the array, so the bit lines cross only col_io (11.51 um) on Metal4, at x = 0.55 and 3.70 um of each column, with a via at each end onto col_io's and sense_amp's bit-line stubs. col_ctrl sits beside each col_io in the decoder column, mirrored in the lower strip.
+
+bank_select is placed at the decoder column's left edge, so its data bits fall on the array's columns. Its five lower rows in the decoder column sit beside the upper sense_amp, and its data rows sit 1.3 um above sense_amp. With a gap of 1.5 to 2.1 um, its Metal2 stubs at the right edge of the decoder column come within 0.21 um of sense_amp's full-width lines. Its n-wells in rows 2 and 3 end 0.55 um short of sense_amp's, so the script joins them with NWell boxes.
+
+Wiring
+~~~~~~
+The column has no router. Each net below has its own fixed path, and the track of every long line is listed in the script.
+
+====================================================  ============================================================
+Nets                                                  Path
+====================================================  ============================================================
+d0 to d15, q0 to q15                                  Metal5 from bank_select straight up to the top edge
+d_upper0 to d_upper15                                 Metal4 down into the gap, across to x = 2.71 um and over sense_amp to col_io's d
+q_upper0 to q_upper15                                 Metal5 down into the gap, Metal3 onto sense_amp's q
+sae_upper                                             Metal5 down over sense_amp to the filler of quad 1, a via stack onto the sae line
+d_lower0 to d_lower15, q_lower0 to q_lower15          Metal5 up to the top channel, a Metal4 row east, a track down the right channel, a Metal4 row of the lower bus west, and a Metal5 drop onto col_io's d or sense_amp's q
+sae_lower                                             as the lower data lines, onto the sae line in the filler of quad 3
+pre_n_upper, we_upper, pre_n_lower, we_lower          Metal5 up to the top channel, a Metal4 row west, a Metal4 track down the left channel, Metal2 onto col_ctrl's pins
+a0_bankK, a1_bankK, wl_en_bankK, a2_banks, a3_banks   Metal5 west from bank_select's lanes in the decoder column, a Metal4 track down the left channel, Metal2 onto each decoder's pins
+a0 to a5, wl_en, pre_n, we, sae                       Metal5 west from bank_select's lanes to the left edge
+vdd, vss                                              the leaves' rails and strip tracks as in the tile, and two Metal3 straps in the left channel from bank 0's top decoder row to bank_select's first row
+====================================================  ============================================================
+
+bank_select's ports are Metal3 lanes 0.72 um long. The script reads their labels and puts each via3 on its lane where a Metal4 pad clears bank_select's trunks, and stretches the lane on Metal3 where it must. The q_upper and q_lower lanes lie under the select trunks, so their vias are up to 0.49 um below the lanes. Ports at one height in the decoder column are staggered by 0.41 um before they turn west.
+
+The right channel has Metal5 tracks every 0.82 um from over the Hold column and Metal3 tracks between them beyond the hold stages' Metal3, so no two neighbouring tracks share a metal. In the left channel each line that runs past bank 1 has a line beside it that ends at bank 0, at bank 1 or at the upper col_ctrl. Below bank 2 the long lines are therefore 0.82 um apart.
+
+Pins
+~~~~
+
+=====================================  ======  ==============================================
+Pins                                   Metal   Place
+=====================================  ======  ==============================================
+a0 to a5, wl_en, pre_n, we, sae        M5      left edge
+d0 to d15, q0 to q15                   M5      top edge
+hold0 to hold3                         M4      right edge, at the first row of each bank
+vdd, vss                               M3      bottom edge, on the lower strip's supply tracks
+e0_0 to e63_15                         M5      the electrode plates
+=====================================  ======  ==============================================
+
+The drawing keeps the hierarchy of ip/pixel_column.sp, so ip/write_pixel_column.py was not changed.
+
+Checks
+~~~~~~
+Each check below ran as ``signoff run signoff/column_layout.toml --only GROUP`` on commit 1dc7c2c. The CPU figures are user and system time from /usr/bin/time. KLayout's DRC runs on more than one thread.
+
+==========  ===================================================  =============  ========
+Check       Result                                               CPU            Wall
+==========  ===================================================  =============  ========
+drc         0 errors                                             86.7 + 2.0 s   54 s
+lvs         12,692 devices and 1,072 ports match                 39.2 + 5.5 s   45 s
+pex         15,580 fF of wiring, capacitance only                39.8 + 4.6 s   44 s
+==========  ===================================================  =============  ========
+
+Extracted wiring of the column's own lines, as the sum of Magic's capacitors on each net in the pex netlist:
+
+==========================================  ==============  ==========================
+Net                                         Wiring (fF)     Floorplan estimate (fF)
+==========================================  ==============  ==========================
+d_lower0 to d_lower15                       73 to 138       about 50
+q_lower0 to q_lower15                       71 to 146       about 50
+sae_lower, we_lower, pre_n_lower            105, 98, 66     about 50
+a0, a1 and wl_en of banks 2 and 3           73 to 103       up to 44
+a2_banks, a3_banks                          68, 68          up to 44
+a0, a1 and wl_en of banks 0 and 1           25 to 57        7 to 25
+d_upper, q_upper                            4 to 6
+bl and blb of either half                   27 to 51
+==========================================  ==============  ==========================
+
+Most of each long line's wiring is coupling to the lines beside it. The first drawing had all 33 right-channel tracks on Metal5 at 0.41 um and gave 180 to 227 fF on the lower data lines, about 100 fF of it to each neighbour. Spreading the tracks as described above halved it. What is left is mostly the 0.41 um pitch of the top channel and of the lower bus, and in the left channel the lines to bank 2 beside those to bank 3. The lower strip's lines carry up to twice the 75 fF that benches/bank_select.sp gives them.
+
+Failures met
+~~~~~~~~~~~~
+- The first assembly had Metal4 and Metal5 spacing errors (M4.b, M5.b) where a wire turned onto a track or a staggered port ran beside an unstaggered one. Every segment was drawn as a box extended 0.145 um at both ends, which left a stub past each corner 0.165 um from the next track. Wires are now paths, extended only at their two ends.
+- NW.b and M2.b between bank_select's decoder rows and the upper sense_amp, described under Floorplan.
+- Pin.f_M3 in bank 1: the array's pin label boxes stayed in the cut variant beyond the shortened bit lines.

@@ -31,5 +31,5 @@ render("build/gds/pixel_array.gds", (("pixel_quad", "doc/pixel_quad.png", 1200, 
                                      ("pixel_array", "doc/pixel_array.png", 640, 640)))
 render("build/gds/pixel_tile.gds", (("pixel_tile", "doc/pixel_tile.png", 560, 800),))
 
-# The column's own wiring is on Metal4 (bit-line crossings, channels) and Metal5 over the periphery
+# The column adds Metal4 of its own (bit-line crossings, channel rows), so that layer is shown too
 render("build/gds/pixel_column.gds", (("pixel_column", "doc/pixel_column.png", 240, 880),), extra=("50/0",))

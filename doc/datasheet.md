@@ -236,7 +236,7 @@ The same RTL serves the 64-row column with ROWS = 64, ADDRESS_BITS = 6 and BANKS
 
 ## Column
 
-The 64-row column (ip/pixel_column.sp, written by ip/write_pixel_column.py) is the tile's successor for real panel sizes. It stacks four banks of 16 rows, each with the tile's drawn pixel_array, row_decoder and its own 16-stage Hold chain, over one set of 16 bit-line pairs that is cut between rows 31 and 32. Banks 0 and 1 are served by a column strip (col_ctrl, 16 col_io and 16 sense_amp) at the top edge and banks 2 and 3 by a second strip at the bottom edge, so each bit line carries 32 cells. bank_select (ip/bank_select.sp, layout/bank_select.py) decodes a[5:4], passes wl_en and a[1:0] to the addressed bank only, gates each strip's d, we, pre_n and sae with a[5], and holds the q multiplexer's select from a[5] while sae is high, so q keeps the last read word until the next read. The column is judged on its drawn leaves, each extracted with capacitance only (signoff/column.toml). The column itself is not assembled as a layout yet, and signoff/pending lists it.
+The 64-row column (ip/pixel_column.sp, written by ip/write_pixel_column.py) is the tile's successor for real panel sizes. It stacks four banks of 16 rows, each with the tile's drawn pixel_array, row_decoder and its own 16-stage Hold chain, over one set of 16 bit-line pairs that is cut between rows 31 and 32. Banks 0 and 1 are served by a column strip (col_ctrl, 16 col_io and 16 sense_amp) at the top edge and banks 2 and 3 by a second strip at the bottom edge, so each bit line carries 32 cells. bank_select (ip/bank_select.sp, layout/bank_select.py) decodes a[5:4], passes wl_en and a[1:0] to the addressed bank only, gates each strip's d, we, pre_n and sae with a[5], and holds the q multiplexer's select from a[5] while sae is high, so q keeps the last read word until the next read. The column is judged on its drawn leaves, each extracted with capacitance only (signoff/column.toml). The assembled column (layout/pixel_column.py, 107.99 x 392.76 um) is DRC clean and matches ip/pixel_column.sp in signoff/column_layout.toml, and its rows are still judged on the leaves.
 
 ```
                  d[15:0]  q[15:0]  pre_n we sae
