@@ -1449,6 +1449,27 @@ bl and blb of either half                   27 to 51
 
 Most of each long line's wiring is coupling to the lines beside it. The first drawing had all 33 right-channel tracks on Metal5 at 0.41 um and gave 180 to 227 fF on the lower data lines, about 100 fF of it to each neighbour. Spreading the tracks as described above halved it. What is left is mostly the 0.41 um pitch of the top channel and of the lower bus, and in the left channel the lines to bank 2 beside those to bank 3. The lower strip's lines carry up to twice the 75 fF that benches/bank_select.sp gives them.
 
+signoff/column_layout.toml has no bench row yet, so its spec check is OPEN on a row of signoff/pending, and a whole ``signoff run`` of it took 139.8 s of user and 4.8 s of system CPU (60 s of wall time).
+
+Write and read on the extracted column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+column_rw ran once at ss on the whole column extracted with capacitance only, from a local copy of signoff/column.toml that lists pixel_column with its layout (``signoff sim COPY column_rw --corner ss -j 1``, commit 1dc7c2c). It took 1,134 s of user and 5 s of system CPU, 1,051 s of it ngspice's analysis, and printed 1,056 errors. 1,024 of them are latch checks that read nothing. signoff renames the deck's probes into the flat names of the extracted netlist (xcol.xcore_xbank0_xarray_xr0q0_xc0_q), but the names that the deck builds in its foreach loops come out half renamed, so their save fails and no latch is kept. A scratch copy of the run's deck with those names corrected, run by ngspice in the same folder layout (1,061 s of user CPU), gave 33 errors: 32 q errors and 1 latch error.
+
+==========================  ==================  ====================================================================
+Cycle                       Errors              What was seen (times from the cycle's start, sae rises at 15 ns)
+==========================  ==================  ====================================================================
+read row 0 (upper)          0                   sae_upper at 50 % at 15.93 ns, q at 18.6 ns
+read row 31 (upper)         8                   the rising bits of q at 0.49 to 0.71 V at the 19 ns sample, q at 50 % at 18.9 ns
+row 31 held into cycle 7    0
+read row 32 (lower)         8                   sae_lower at 50 % at 16.26 ns, the output latch at 18.8 ns, q_lower1 at 50 % at 19.95 ns, so q still shows the lower latches' starting state (all ones)
+read row 63 (lower)         16                  q still shows row 32's word at 19 ns
+latches after the last      1                   row 63 holds 0 in column 1, which was written 1 (d_lower1, 138 fF)
+==========================  ==================  ====================================================================
+
+The bit lines of both halves were fully split by 15 ns in every read, and every latch that was not written kept its data, so the array, the cut and the banks are not the cause. The lower strip's lines are. q_lower reaches the q multiplexer over 71 to 146 fF of wiring, driven by the sense amplifier's static output latch, sae_lower carries 105 fF against the 75 fF that bank_select was sized for, and d_lower1's 138 fF left the write of row 63 short in that column. The schematic column level, where these lines carry no wiring, gives 0 errors at ss (section The 64-row column on transistors). The read of row 31 is slowed by the upper sae line, and q reaches 50 % only 0.06 ns before the sample.
+
+The levers, not yet tried, are a lighter bus for the lower strip (the top channel's and the lower bus's rows at 0.82 um pitch, shorter rows by turning down a channel at each side), a buffer between each lower sense amplifier and its q_lower line, and wider strip drivers in bank_select. The row is in signoff/pending as column_layout:spec.
+
 Failures met
 ~~~~~~~~~~~~
 - The first assembly had Metal4 and Metal5 spacing errors (M4.b, M5.b) where a wire turned onto a track or a staggered port ran beside an unstaggered one. Every segment was drawn as a box extended 0.145 um at both ends, which left a stub past each corner 0.165 um from the next track. Wires are now paths, extended only at their two ends.
