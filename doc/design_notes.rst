@@ -1502,3 +1502,34 @@ Failures met
 - The first assembly had Metal4 and Metal5 spacing errors (M4.b, M5.b) where a wire turned onto a track or a staggered port ran beside an unstaggered one. Every segment was drawn as a box extended 0.145 um at both ends, which left a stub past each corner 0.165 um from the next track. Wires are now paths, extended only at their two ends.
 - NW.b and M2.b between bank_select's decoder rows and the upper sense_amp, described under Floorplan.
 - Pin.f_M3 in bank 1: the array's pin label boxes stayed in the cut variant beyond the shortened bit lines.
+
+CI run time with trapezoidal integration
+----------------------------------------
+The frame at reltol 4e-4 with gear integration was the largest part of the 3.71 CPU-hours of the clean-clone CI run of 48f1389. We ran the frame and the other long benches with ``.options method=trap`` at reltol 5e-4 in a worktree, one ``signoff sim ... --corner C -j 1`` run each, with five to seven runs sharing the eight cores:
+
+=====================================  ======================  ======================  =========================================
+Bench and corner                       Gear (as before)        Trap, reltol 5e-4       Figures
+=====================================  ======================  ======================  =========================================
+frame, tt                              796 s (4e-4)            571 s                   55.22 and 55.38 pJ, 0 errors in both
+frame, ss, ff, sf, fs                                          587, 541, 558, 581 s    43.95, 71.29, 44.65, 43.99 pJ, 0 errors
+column_rw, ss                          765 s (5e-4)            630 s                   0 errors in both
+march_cosim, tt                        300 s (5e-4)            265 s (248 s at ss)     0 errors in all three
+sense_amp, tt, 4 samples               2.56 s a sample         1.75 s a sample         0 errors, split 99.74 and 99.80 mV
+array, ss (two runs)                   244 s (1e-4)            196 s                   row 15 t90 1.404 and 1.360 ns
+macro, tt                              117 s (5e-4)            107 s                   0 errors in both
+column_model, ss (column deck only)    224 s (1e-4)            148 s                   t90 6.703 and 7.038 ns, agreement 1.74 and 6.41 %
+=====================================  ======================  ======================  =========================================
+
+CPU is user plus system time from /usr/bin/time, extraction included. The frame, column_rw, march_cosim and sense_amp benches now use trap at 5e-4, because their figures are error counts and the frame's energy, which moved by 0.3 % at tt and by at most 0.8 % at the other corners. The array and the column's Hold edge stay on gear at 1e-4, because trap moved their edge times by 3 % and 5 %, and the macro keeps gear because trap saved only 9 %. Looser settings failed:
+
+- Trap at reltol 1e-3 stopped the frame at ss with a timestep too small on the a0 edge at 26.4 ns.
+- Trap at reltol 1e-3 gave column_rw 9 errors at ss. The q outputs of the later reads stood at 0.90 to 0.97 V at their sample time against 0.972 V, where 5e-4 read them above it.
+
+The first clean-clone CI run after this change (0678186) ended SIGNOFF FAIL on signoff/periphery.toml. The decoder, col_io and bank_select runs at tt had not finished within their time-outs of 2, 1 and 2 minutes, while other work shared the machine (load average about 6 on 8 cores), so the tile configuration was never run. Their CPU is 90, 55 and 110 s, and a time-out counts wall time, so it tripped on load, not on the design. Every bench's time-out is now about three times its CPU time, and the CPU budgets stay recorded here and in signoff/pending.
+
+The next clean-clone run, of f1baaf7, exited 0 after 45 min 24 s of wall time and 9,388 s of user plus 115 s of system CPU (2.64 CPU-hours), inside the 3 CPU-hours, with tile, array, macro and column SIGNOFF PASS and periphery OPEN on its listed row. Other work shared the machine for the whole run (load average 6 to 13 on 8 cores), which raised each run's CPU as well as its wall time. The frames took 1,003 to 1,088 s of ngspice time each, against 541 to 587 s with fewer runs beside them, for the same 5,072 time points at tt. The wall time was over the 40 minutes, for two reasons besides the load:
+
+- The unit tests took 4.5 minutes on one core before the sign-off started.
+- array, macro and periphery ran one after the other before the tile, about 14 minutes in all, while the tile's frames are the longest runs.
+
+`make test` now runs the unit tests, the column and the other configurations beside the tile's sign-off, each of the others on two cores (OWN_CORES), and prints their reports at the end. A failure in any of them fails the target, which we checked with a stand-in signoff that fails one configuration at a time. The latch-check tests share their project copies within a module, which saves two layout builds.

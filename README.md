@@ -27,7 +27,7 @@ The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement
 | Row | Worst figure | Limit | Source |
 |---|---|---|---|
 | function_typical, function_corners, write_read_50mhz | 0 errors at all five corners | 0 | extracted tile |
-| frame_energy | 55.22 pJ (tt) | 60 pJ | extracted tile |
+| frame_energy | 55.38 pJ (tt) | 60 pJ | extracted tile |
 | hold_delay | 6.65 ns (ss) | 10 ns | extracted tile |
 | hold_peak_ratio | 24.5 % (tt) | 35 % | extracted tile |
 | standby_current | 0.721 uA (ff, 85 C) | 1 uA | extracted tile |

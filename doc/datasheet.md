@@ -2,7 +2,7 @@
 
 PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, built from sg13_lv devices on IHP SG13G2 and run from one core supply. Each pixel stores one bit in a 6T latch and drives its electrode rail to rail through a NOR driver gated by its row's Hold line. The common electrode (VCOM) swaps between vito and VDD - vito on the inverted sub-frame, as in the hybrid control scheme of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" (section II-A), so the pixel only swings 0 to VDD while the liquid crystal sees the same magnitude with both signs. A March C- self-test controller, started by one tester pin, reads the array back through the sense amplifiers.
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 48f1389, which runs `signoff run` on every configuration in signoff/. In every tile bench each leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile"). Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every tile row, because every tile deck also holds the PDK's pin buffers (sg13g2_buf_2), which are simulated from their SPICE netlist. The tables here name the source of each figure in full.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit f1baaf7, which runs `signoff run` on every configuration in signoff/. In every tile bench each leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile"). Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every tile row, because every tile deck also holds the PDK's pin buffers (sg13g2_buf_2), which are simulated from their SPICE netlist. The tables here name the source of each figure in full.
 
 Every row of the specification is met on the drawn tile in that run. The rows of our own that are still open, and the parts of the column not built yet, are listed in signoff/pending.
 
@@ -152,7 +152,7 @@ Worst value of each row over its corners. The margins rows are judged on one pix
 |---|---|---|---|---|---|---|---|
 | function_typical, function_corners (frame errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile |
 | write_read_50mhz (read errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile |
-| frame_energy | at most 60 pJ | 55.22 pJ | | | | | extracted tile |
+| frame_energy | at most 60 pJ | 55.38 pJ | | | | | extracted tile |
 | hold_delay | at most 10 ns | 3.97 ns | 6.65 ns | 3.02 ns | 4.72 ns | 5.02 ns | extracted tile |
 | hold_peak_ratio | at most 35 % | 24.5 % | | | | | extracted tile |
 | standby_current (85 C) | at most 1 uA | | | 0.721 uA | | | extracted tile |
@@ -169,7 +169,7 @@ Worst value of each row over its corners. The margins rows are judged on one pix
 | bist_hold_slack | at least 0 ns | 0.079 ns | | | | | routed logic, slow and fast Liberty |
 | bist_column_route, bist_column_setup_slack, bist_column_hold_slack (our own rows) | 0, at least 0 ns | 0, 1.526 ns, 0.089 ns | | | | | column's routed logic, slow and fast Liberty |
 
-The frame energy is 44.29 pJ at ss, 71.02 pJ at ff, 44.40 pJ at sf and 44.13 pJ at fs in the same run, and the driver supply of the benches adds 7.03 pJ at tt. The column control is one generator shared by the 16 columns, which took the figure at tt from 99.62 pJ to 55.22 pJ (design notes, "Frame energy of the drawn tile"). The drawn blocks are judged alone in signoff/array.toml (row 15's electrode 0.89, 1.40 and 0.68 ns after its holdb edge at tt, ss and ff, 0 read errors at ss, 1.0 V, 0 C, and 4.15 % worst bit-line coupling between columns), in signoff/periphery.toml (every leaf clean in DRC and LVS and its own row met at tt, ss and ff, except bank_select's word-line delay of 1.624 ns at ss against 1.5 ns, which is listed in signoff/pending) and in signoff/macro.toml (the macro clean in DRC and LVS, its LEF checked, and rows 0 and 15 written and read back with 0 errors at tt, ss and ff), array and macro SIGNOFF PASS and periphery OPEN in the same run.
+The frame energy is 43.95 pJ at ss, 71.29 pJ at ff, 44.65 pJ at sf and 43.99 pJ at fs in the same run, and the driver supply of the benches adds 7.05 pJ at tt. The column control is one generator shared by the 16 columns, which took the figure at tt from 99.62 pJ to 55.22 pJ (design notes, "Frame energy of the drawn tile"). The frame bench now integrates with the trapezoidal method, which reads 55.38 pJ for the same circuit (design notes, "CI run time with trapezoidal integration"). The drawn blocks are judged alone in signoff/array.toml (row 15's electrode 0.89, 1.40 and 0.68 ns after its holdb edge at tt, ss and ff, 0 read errors at ss, 1.0 V, 0 C, and 4.15 % worst bit-line coupling between columns), in signoff/periphery.toml (every leaf clean in DRC and LVS and its own row met at tt, ss and ff, except bank_select's word-line delay of 1.624 ns at ss against 1.5 ns, which is listed in signoff/pending) and in signoff/macro.toml (the macro clean in DRC and LVS, its LEF checked, and rows 0 and 15 written and read back with 0 errors at tt, ss and ff), array and macro SIGNOFF PASS and periphery OPEN in the same run.
 
 The margins plot below was drawn from an earlier run of the same pixel schematic with 1 mV sweep steps.
 
@@ -186,7 +186,7 @@ Standby current is the average VDD current with clocks stopped and pins at rest,
 | all zeros, Hold low | 0.477 uA | 8.6 nA |
 | all zeros, Hold high | 0.536 uA | 10.1 nA |
 
-A frame pair with 1 us displays takes 55.22 pJ from VDD at tt on the drawn tile, read cycles excluded, against the 60 pJ of the specification. A longer display adds VDD x I_standby for its time, 14.6 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 84 pJ at tt on the drawn tile. At ff and 85 C the same term is about 1 nJ per ms of display.
+A frame pair with 1 us displays takes 55.38 pJ from VDD at tt on the drawn tile, read cycles excluded, against the 60 pJ of the specification. A longer display adds VDD x I_standby for its time, 14.6 pJ per ms at tt with Hold high, so a pair with two 1 ms displays takes about 85 pJ at tt on the drawn tile. At ff and 85 C the same term is about 1 nJ per ms of display.
 
 ## Real-number model
 
@@ -286,14 +286,14 @@ Row 63 reaches 0.9 VDD within 1 % of the tile's row 15 at every corner, because 
 - VCOM may move only while the tile is blanked (Hold low, every electrode held at VSS by its Hold NMOS), and never faster than the 100 ns ramp of the benches for its full swing (36 V/us at vito = 2.4 V and VDD = 1.2 V). A step through 50 ohm into the 1.28 pF of the tile's loads kicks every electrode by about 2.8 V, past the rails, and puts 2 V across the driver's gate oxide, above its 1.65 V rating. With the 100 ns ramp the electrodes stayed within 1.6 mV of VSS at every corner.
 - Blanking is not charge-balanced. The liquid crystal sees -vito while sub-frame A is blanked and vito - VDD while sub-frame B is blanked, so a frame pair leaves a mean voltage of about VDD x t_blank over the pair's length. The display time must therefore be long enough for the balance the application needs:
 
-| Balance needed, mean liquid-crystal voltage | Shortest display |
-|---|---|
-| 5 mV | 68 us |
-| 1 mV | 340 us |
-| 0.5 mV | 680 us |
-| 0.34 mV | 1 ms |
+| Balance needed, mean liquid-crystal voltage | Shortest display, tile | Shortest display, 64-row column |
+|---|---|---|
+| 5 mV | 68 us | 194 us |
+| 1 mV | 340 us | 972 us |
+| 0.5 mV | 680 us | 1.94 ms |
+| 0.34 mV | 1 ms | 2.86 ms |
 
-  The table scales the model's worst figure, 0.339 mV at ff with 1 ms displays, inversely with the display time, which holds while the display is much longer than the half microsecond blanked in each sub-frame.
+  The table scales the model's worst figure with 1 ms displays inversely with the display time, which holds while the display is much longer than the time blanked in each sub-frame. For the tile that figure is 0.339 mV at ff. The column loads its banks in turn after each swap, so bank 3 stays dark for 64 write cycles, and its worst figure is 0.972 mV at ff (0.875 mV at tt and 0.788 mV at ss, sf and fs), from the model with four banks in the model bench of the same run.
 
 - Writing a row while Hold is high updates its electrodes at once. This is allowed, but the benches do not use it.
 - The self-test drives the tile pins and holds Hold low while bist_active is high, so the display is blanked for the whole test.
