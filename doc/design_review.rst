@@ -141,7 +141,7 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - The rolling update cannot span the VCOM swap, so every bank stays dark after the swap until its own reload, and the worst pixel's blanking imbalance is not cut by the banks.
      - Minor
      - The rolling update serves reloads within one VCOM polarity, and the model's mean-voltage figure runs the column's real bank order.
-     - The model with four banks in the model bench's column frame pair (column_mean_vlc_mv, 0.875 mV at tt against the tile's 0.300 mV, printed only).
+     - The model with four banks in the model bench's column frame pair (column_mean_vlc_mv, 0.875 mV at tt and 0.972 mV at ff against the tile's 0.300 and 0.339 mV, printed only, clean-clone CI run of f1baaf7), and the column's shortest displays in the datasheet's balance table.
    * - R27
      - With one sae for both strips and a q multiplexer switched by a[5] at the cycle start, a read of row 31 followed by a write to row 40 showed a random word 10 ns into the next cycle.
      - Minor
@@ -156,7 +156,7 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - The model timed Hold's falling edge with the rising edge's fit, about 40 % late on that edge, so its blanked intervals and mean liquid-crystal voltage were off.
      - Minor
      - The model bench fits the falling edge on its own (first row, stage, electrode) at each corner, and the model uses it.
-     - fall_error_pct beside hold_error_pct in the model bench (1.88 % at tt on the drawn tile; the other corners not yet run with it).
+     - fall_error_pct beside hold_error_pct in the model bench, printed at every corner in CI: 1.91, 1.73, 0.62, 2.27 and 1.81 % at tt, ss, ff, sf and fs on the drawn tile (clean-clone CI run of f1baaf7). It gates nothing.
    * - R30
      - bl of column k + 1 ran beside blb of column k, 10.4 fF of 18 fF, so a read of ones failed at ss and 0 C from 1.04 V down.
      - Serious
