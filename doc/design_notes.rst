@@ -1517,7 +1517,7 @@ march_cosim, tt                        300 s (5e-4)            265 s (248 s at s
 sense_amp, tt, 4 samples               2.56 s a sample         1.75 s a sample         0 errors, split 99.74 and 99.80 mV
 array, ss (two runs)                   244 s (1e-4)            196 s                   row 15 t90 1.404 and 1.360 ns
 macro, tt                              117 s (5e-4)            107 s                   0 errors in both
-column_model, ss (trap in column deck)  224 s (1e-4)            148 s                   t90 6.703 and 7.038 ns, agreement 1.74 and 6.41 %
+column_model, ss, trap in Hold deck    224 s (1e-4)            148 s                   t90 6.703 and 7.038 ns, agreement 1.74 and 6.41 %
 =====================================  ======================  ======================  =========================================
 
 CPU is user plus system time from /usr/bin/time, extraction included. The frame, column_rw, march_cosim and sense_amp benches now use trap at 5e-4, because their figures are error counts and the frame's energy, which moved by 0.3 % at tt and by at most 0.8 % at the other corners. The array and the column's Hold edge stay on gear at 1e-4, because trap moved their edge times by 3 % and 5 %, and the macro keeps gear because trap saved only 9 %. Looser settings failed:
