@@ -113,7 +113,7 @@ def test_standby_reads_both_states_of_both_data_and_checks_settling():
     lines = plan.standby_samples()
     text = "\n".join(lines)
     assert text.count("avg i(vsource_vdd)") == 8
-    assert "from=15000n to=17500n" in text and "from=17500n to=20000n" in text
+    assert "from=3000n to=3500n" in text and "from=3500n to=4000n" in text
     assert text.count("abs(window0 - window1) > 0.05 * abs(window1)") == 4
     assert lines.index("alterparam data=0") > lines.index("let standby_ones_high_ua = -window1 * 1e6")
 
@@ -135,6 +135,56 @@ def test_standby_figures_only_when_nothing_failed():
 def test_standby_hold_pins_rise_at_the_second_state():
     lines = plan.standby_stimulus()
     edge = next(line for line in lines if line.startswith("vsource_hold "))
-    assert "10000n 0 10000.1n {vdd}" in edge
+    assert "2000n 0 2000.1n {vdd}" in edge
+    assert any(line.startswith(".ic v(xcol.xcore.bl_upper0)={vdd}") for line in lines)
     assert sum(line.startswith("vtie_hold") for line in lines) == 4
     assert ".ic v(xcol.xcore.xbank3.xarray.xr15q3_xc3_q)={data*vdd} v(xcol.xcore.xbank3.xarray.xr15q3_xc3_qb)={vdd-data*vdd}" in lines
+
+
+# FRAME PAIR
+def test_frame_loads_every_row_of_both_subframes_before_its_display():
+    events = plan.frame_timeline()
+    for subframe in "AB":
+        writes = [(start, row, data) for start, kind, row, data in plan.frame_cycles()
+                  if kind == "write" and events[f"load_{subframe}"] <= start < events[f"hold_rise_{subframe}"]]
+        assert [row for start, row, data in writes] == list(range(64))
+        assert all(data == [plan.tile.bit(subframe, row, column) for column in range(16)] for start, row, data in writes)
+    assert events["end"] == 5020.0
+
+
+def test_frame_pins_address_each_row():
+    program = plan.frame_cycles()
+    for start, kind, row, data in program:
+        assert sum(level_at(f"a{bit}", program, start + 12) << bit for bit in range(6)) == row
+        assert level_at("we", program, start + 12) == (kind == "write")
+
+
+def test_frame_reads_alternate_and_cross_the_cut():
+    reads = [(row, data) for start, kind, row, data in plan.frame_cycles() if kind == "read"]
+    assert [row for row, data in reads] == [0, 31, 32, 63, 63, 32, 31, 0]
+    for (_, earlier), (_, later) in zip(reads, reads[1:]):
+        assert all(a != b for a, b in zip(earlier, later))
+
+
+def test_frame_windows_leave_out_the_reads_only():
+    events = plan.frame_timeline()
+    windows = plan.frame_windows()
+    assert [name for name, start, end in windows] == ["load_a", "display_a", "ramp_a", "load_b", "display_b", "ramp_b"]
+    covered = sum(end - start for name, start, end in windows)
+    assert covered == events["end"] - events["load_A"] - 2 * len(plan.FRAME_READS) * plan.CYCLE
+    for (_, _, end), (_, start, _) in zip(windows, windows[1:]):
+        assert start >= end
+
+
+def test_frame_hold_pins_rise_together_and_vcom_ramps():
+    lines = plan.frame_stimulus()
+    hold = next(line for line in lines if line.startswith("vsource_hold "))
+    assert "1300n {0*vdd} 1300.1n {1*vdd} 2300n {1*vdd} 2300.1n {0*vdd} 3800n" in hold
+    assert sum(line.startswith("vtie_hold") for line in lines) == 4
+    vcom = next(line for line in lines if line.startswith("vsource_vcom"))
+    assert "2400n {vito} 2500n {vdd-vito}" in vcom and "4900n {vdd-vito} 5000n {vito}" in vcom
+
+
+def test_frame_charge_refuses_a_failed_end():
+    text = "\n".join(plan.frame_samples())
+    assert text.count("if before = 1e+30 | after = 1e+30") == 2 * len(plan.frame_windows())
