@@ -16,6 +16,7 @@ unit:
 # Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR stop. The column's two
 # long runs use two cores for most of the run, so its configuration runs beside the others and
 # its report is printed at the end.
+# signoff/column_long.toml is left out, since CI cannot afford its runs; `make column` runs them.
 signoff: layout cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -23,7 +24,7 @@ signoff: layout cosim
 	$(SIGNOFF) run signoff/column.toml > build/column_signoff.log 2>&1 & column=$$!; \
 	status=0; \
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|signoff/column.toml) continue ;; esac; \
+	  case $$config in *.limits.toml|signoff/column.toml|signoff/column_long.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || { status=1; break; }; \
 	done; \
 	wait $$column || status=1; \
@@ -88,8 +89,10 @@ crossings: layout
 	done; \
 	exit $$status
 
-# The column's benches at the corners that CI leaves out, each run's figures in build/column
+# The column's benches at the corners that CI leaves out, and those of signoff/column_long.toml,
+# each run's figures in build/column. The frame pair alone takes about two hours of CPU.
 COLUMN_CORNERS = tt ff sf fs
+COLUMN_LONG_RUNS = column_frame:tt column_rolling:tt column_rolling:ss column_peak:tt column_standby:ff
 
 column: layout
 	@status=0; \
@@ -98,6 +101,10 @@ column: layout
 	done; \
 	for corner in $(COLUMN_CORNERS); do \
 	  $(SIGNOFF) sim signoff/column.toml column_model --corner $$corner -j 1 --out build/column/model-$$corner || status=1; \
+	done; \
+	for run in $(COLUMN_LONG_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; \
+	  $(SIGNOFF) sim signoff/column_long.toml $$bench --corner $$corner -j 1 --out build/column/$$bench-$$corner || status=1; \
 	done; \
 	exit $$status
 
