@@ -188,3 +188,69 @@ def test_frame_hold_pins_rise_together_and_vcom_ramps():
 def test_frame_charge_refuses_a_failed_end():
     text = "\n".join(plan.frame_samples())
     assert text.count("if before = 1e+30 | after = 1e+30") == 2 * len(plan.frame_windows())
+
+
+# ROLLING UPDATE
+def test_rolling_reloads_two_rows_of_bank_0_with_the_inverse_while_blanked():
+    program = plan.roll_cycles()
+    assert [(kind, row) for start, kind, row, data in program] == [("write", 0), ("write", 15)]
+    for start, kind, row, data in program:
+        assert plan.ROLL_BLANK < start and start + plan.CYCLE < plan.roll_show() < plan.ROLL_END
+        assert data == [1 - plan.tile.bit("A", row, column) for column in range(16)]
+        assert level_at("a4", program, start + 12) == 0 and level_at("a5", program, start + 12) == 0
+    assert plan.roll_expected(15, 3) != plan.tile.bit("A", 15, 3)
+    assert plan.roll_expected(16, 3) == plan.tile.bit("A", 16, 3)
+
+
+def test_rolling_blanks_bank_0_only():
+    lines = plan.roll_stimulus()
+    sources = {line.split()[0]: line for line in lines if line.startswith("vsource_hold")}
+    assert "40n {1*vdd} 40.1n {0*vdd} 120n {0*vdd} 120.1n {1*vdd}" in sources["vsource_hold0"]
+    for bank in (1, 2, 3):
+        assert sources[f"vsource_hold{bank}"].endswith("pwl(0 {0*vdd} 2n {0*vdd} 2.1n {1*vdd})")
+    assert not any(line.startswith("vtie_") for line in lines)
+
+
+def test_rolling_deviation_is_taken_both_ways_on_displayed_rows_only():
+    text = "\n".join(plan.roll_samples())
+    assert "max v(e16_0) from=40n to=140n" in text and "min v(e63_15) from=40n to=140n" in text
+    assert "max v(e15_0) from=" not in text
+    high_level = "let deviation = high - 1 * level\nif 1 * level - low > deviation"
+    low_level = "let deviation = high - 0 * level\nif 0 * level - low > deviation"
+    assert high_level in text and low_level in text
+
+
+def test_rolling_figures_only_when_nothing_failed():
+    lines = plan.roll_samples()
+    gate = lines.index("if bad = 0")
+    assert {"  print rolling_worst_mv", "  print rolling_worst_pct", "  print rolling_errors"} <= set(lines[gate:])
+    assert not any(line.strip().startswith("print") for line in lines[:gate])
+
+
+# CHAINED AGAINST STAR
+NETLIST = (Path(__file__).resolve().parents[1] / "ip" / "pixel_column.sp").read_text()
+
+
+def test_star_column_feeds_every_stage_from_its_bank_pin():
+    lines = plan.star_column(NETLIST)
+    text = "\n".join(lines)
+    assert all(f"xs{row} hold out{row} holdb{row} vdd vss hold_stage" in lines for row in range(16))
+    assert "hold_chain" not in text and "column_strip" in text and ".subckt column_strip" not in text
+    assert text.count("column_bank_star") == 6 and ".subckt pixel_column_star" in text
+    assert text.count("cparasitic c=0.8f") == 16
+
+
+def test_star_column_refuses_a_netlist_without_the_column():
+    with pytest.raises(ValueError):
+        plan.star_column(NETLIST.replace(".subckt column_core", ".subckt renamed_core"))
+
+
+def test_peak_sets_both_columns_and_gates_its_figures():
+    stimulus = plan.peak_stimulus()
+    assert ".ic v(xstar.xcore.xbank3.xarray.xr15q3_xc3_q)={vdd} v(xstar.xcore.xbank3.xarray.xr15q3_xc3_qb)=0" in stimulus
+    assert ".ic v(xcol.xcore.xbank0.xarray.xr0q0_xc0_q)={vdd} v(xcol.xcore.xbank0.xarray.xr0q0_xc0_qb)=0" in stimulus
+    lines = plan.peak_samples()
+    gate = lines.index("if bad = 0")
+    assert "  let column_peak_ratio_pct = 100 * peak_chain / peak_star" in lines[gate:]
+    assert "meas tran peak_star min i(vsource_star) from=2n to=8n" in lines
+    assert sum("xstar.xcore.xbank{$bank}" in line for line in lines) == 3
