@@ -191,20 +191,33 @@ def hold_samples():
 # Every pin at rest, all ones and then all zeros, with the four Hold pins low for the first state
 # and high for the second. The supply current is read in two windows late in each state, which
 # must agree. The column's operating point does not converge, so the run starts under uic with
-# the latches and the floating bit lines set by .ic, the bit lines at VDD as after a precharge.
+# the latches set by .ic. Each half's bit lines are then precharged once (pre_n low with a5 low,
+# then with a5 high), so they float from VDD as after a cycle. Set to VDD by .ic alone, the
+# start kicked them to about 1.4 V at ff, and the solver crept through the microseconds that
+# they took to leak back.
 STATE = 2000.0  # ns, each state
 WINDOWS = ((1000.0, 1500.0), (1500.0, 2000.0))  # ns into a state
 STANDBY_STEP = 100.0  # ns
 SETTLED = 0.05
-BIT_LINES = [f"{line}_{half}{column}" for half in ("upper", "lower") for line in ("bl", "blb") for column in range(COLUMNS)]
+PRECHARGES = ((0.0, 0), (10.0, 1))  # ns, pre_n falls, and the level of a5
+
+
+def standby_pin(pin):
+    """A pin's source at rest, after the precharge of each half."""
+    if pin == "pre_n":
+        edges = [(start + 5, 1) for start, half in PRECHARGES] + [(start, 0) for start, half in PRECHARGES[1:]]
+    elif pin == "a5":
+        edges = [(start - 2, half) for start, half in PRECHARGES[1:]] + [(PRECHARGES[-1][0] + 8, 0)]
+    else:
+        return tile.pwl(pin, [], [])
+    return hold_source(pin, sorted(edges))
 
 
 def standby_stimulus():
-    lines = [tile.pwl(pin, [], []) for pin in INPUTS if pin not in HOLDS]
+    lines = [standby_pin(pin) for pin in INPUTS if pin not in HOLDS]
     lines.append(f"vsource_hold source_hold 0 pwl(0 0 {tile.ns(STATE)} 0 {tile.ns(STATE + tile.EDGE)} {{vdd}})")
     lines += [f"vtie_{pin} source_{pin} source_hold 0" for pin in HOLDS]
     lines += ["vsource_vcom source_vcom 0 {vito}", ".ic v(source_vcom)={vito} v(vcom)={vito}", ".param data=1"]
-    lines += [".ic " + " ".join(f"v(xcol.xcore.{line})={{vdd}}" for line in BIT_LINES[index:index + 4]) for index in range(0, len(BIT_LINES), 4)]
     for row in range(ROWS):
         for column in range(COLUMNS):
             prefix = cell(row, column)
