@@ -136,7 +136,15 @@ def test_standby_hold_pins_rise_at_the_second_state():
     lines = plan.standby_stimulus()
     edge = next(line for line in lines if line.startswith("vsource_hold "))
     assert "2000n 0 2000.1n {vdd}" in edge
-    assert any(line.startswith(".ic v(xcol.xcore.bl_upper0)={vdd}") for line in lines)
+    assert not any("bl_upper" in line for line in lines)
+
+
+def test_standby_precharges_each_half_once_then_rests():
+    lines = plan.standby_stimulus()
+    sources = {line.split()[0]: line for line in lines if line.startswith("vsource_")}
+    assert sources["vsource_pre_n"].endswith("pwl(0 {0*vdd} 5n {0*vdd} 5.1n {1*vdd} 10n {1*vdd} 10.1n {0*vdd} 15n {0*vdd} 15.1n {1*vdd})")
+    assert sources["vsource_a5"].endswith("pwl(0 {0*vdd} 8n {0*vdd} 8.1n {1*vdd} 18n {1*vdd} 18.1n {0*vdd})")
+    assert sources["vsource_we"].endswith("pwl(0 {0*vdd})") and sources["vsource_wl_en"].endswith("pwl(0 {0*vdd})")
     assert sum(line.startswith("vtie_hold") for line in lines) == 4
     assert ".ic v(xcol.xcore.xbank3.xarray.xr15q3_xc3_q)={data*vdd} v(xcol.xcore.xbank3.xarray.xr15q3_xc3_qb)={vdd-data*vdd}" in lines
 
