@@ -193,10 +193,10 @@ def hold_samples():
 # must agree. The column's operating point does not converge, so the run starts under uic with
 # the latches set by .ic. Each half's bit lines are then precharged once (pre_n low with a5 low,
 # then with a5 high), so they float from VDD as after a cycle. Set to VDD by .ic alone, the
-# start kicked them to about 1.4 V at ff, and the solver crept through the microseconds that
-# they took to leak back.
-STATE = 2000.0  # ns, each state
-WINDOWS = ((1000.0, 1500.0), (1500.0, 2000.0))  # ns into a state
+# start kicked them to about 1.4 V at ff. The states are short, because the solver does not
+# stride at rest (steps of 0.6 to 6 ns at ff, about 2.5 s of CPU a nanosecond).
+STATE = 200.0  # ns, each state
+WINDOWS = ((100.0, 150.0), (150.0, 200.0))  # ns into a state
 STANDBY_STEP = 100.0  # ns
 SETTLED = 0.05
 PRECHARGES = ((0.0, 0), (10.0, 1))  # ns, pre_n falls, and the level of a5

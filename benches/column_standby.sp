@@ -4,7 +4,9 @@ Column standby: all ones and all zeros at both Hold levels, pins at rest
 .include lib/column_harness.inc
 .include lib/column_standby_stimulus.inc
 
-.options klu reltol=1e-3
+* Newton needs 25 to 30 iterations a step at rest, so itl4 is raised from 10, which cut the step
+* after every failed point. With trap the rest costs a fifth less CPU than with gear.
+.options klu reltol=1e-3 method=trap itl4=60
 
 .include lib/column_standby_samples.inc
 .end

@@ -113,7 +113,7 @@ def test_standby_reads_both_states_of_both_data_and_checks_settling():
     lines = plan.standby_samples()
     text = "\n".join(lines)
     assert text.count("avg i(vsource_vdd)") == 8
-    assert "from=3000n to=3500n" in text and "from=3500n to=4000n" in text
+    assert "from=300n to=350n" in text and "from=350n to=400n" in text
     assert text.count("abs(window0 - window1) > 0.05 * abs(window1)") == 4
     assert lines.index("alterparam data=0") > lines.index("let standby_ones_high_ua = -window1 * 1e6")
 
@@ -135,7 +135,7 @@ def test_standby_figures_only_when_nothing_failed():
 def test_standby_hold_pins_rise_at_the_second_state():
     lines = plan.standby_stimulus()
     edge = next(line for line in lines if line.startswith("vsource_hold "))
-    assert "2000n 0 2000.1n {vdd}" in edge
+    assert "200n 0 200.1n {vdd}" in edge
     assert not any("bl_upper" in line for line in lines)
 
 
