@@ -4,8 +4,8 @@ Column standby: all ones and all zeros at both Hold levels, pins at rest
 .include lib/column_harness.inc
 .include lib/column_standby_stimulus.inc
 
-* Newton needs 25 to 30 iterations a step at rest, so itl4 is raised from 10, which cut the step
-* after every failed point. With trap the rest costs a fifth less CPU than with gear.
+* At rest Newton takes 25 to 30 iterations a step. trap took a fifth less CPU there than gear, and
+* itl4 = 60 left the gear run's steps exactly as they were at the default of 10.
 .options klu reltol=1e-3 method=trap itl4=60
 
 .include lib/column_standby_samples.inc
