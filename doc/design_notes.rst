@@ -1415,3 +1415,18 @@ column_standby  ff      no figure, stopped by hand in its first state (precharge
 ==============  ======  =================================================================  ======  ========
 
 The column's peak ratio is 1.6 points above the tile's hold_peak_ratio (24.5 % at tt on the drawn tile), close to it as expected, because each of the four chains spreads its 16 rows over the same time. Both columns drew 44 to 45 uA in the 0.45 ns before the edge, about 1 % of the chained peak, so the uic start had settled. In the rolling update no displayed electrode moved by more than 4.5 mV, and every latch of the column held its expected bit after the reload.
+
+Standby at rest
+~~~~~~~~~~~~~~~
+The first column_standby at ff (20 us of uic settling a data state, section The 64-row column on transistors) gave no figure, and the next two runs, with 2 us states, were stopped by hand in their first state. To see why, copies of the generated ff deck were run in ngspice alone with every node written out over a late stretch of the first state (all ones, Hold low):
+
+=====================================  ==========  ==========  ===========  ========  =====================================
+Copy                                   Stretch     Points      Iterations   CPU       Seen
+=====================================  ==========  ==========  ===========  ========  =====================================
+bit lines at VDD by .ic, gear          60-100 ns   55          779          101 s     bit lines at 1.40 to 1.44 V, falling
+precharge of each half first, gear     400-600 ns  533         17,097       1,706 s   steps of 0.63 to 5 ns, 2.37 uA drawn
+as above, gear, itl4 = 60              400-600 ns  533         17,097       1,618 s   the same steps
+as above, trap, itl4 = 60              400-600 ns  435         14,086       1,331 s   steps of 0.77 to 6.2 ns, 2.37 uA drawn
+=====================================  ==========  ==========  ===========  ========  =====================================
+
+Set to VDD by .ic alone, the floating bit lines were kicked above the rail by the uic start, about 80 to 120 mV at ff, and leaked back for microseconds. The bench now precharges each half once (pre_n low with a5 low, then with a5 high) before the pins rest, as after a cycle. The solver still does not stride at rest. It takes 25 to 30 Newton iterations a point, and its step runs up and is cut again between about 0.6 and 6 ns, while stack nodes in col_io that float at rest (dl_nm) drift by about 0.2 V over 200 ns. The supply current itself had settled, 2.377 uA at 400 ns and 2.371 uA at 600 ns in the ones state with Hold low, which is under the 3 uA aim, but a diagnostic copy gives no figure. At about 2.5 s of CPU a nanosecond, 2 us states would take about 3 hours, so the states are now 200 ns long, with windows at 100 to 150 and 150 to 200 ns that must agree within 5 %, and the deck uses trap.
