@@ -1429,4 +1429,4 @@ as above, gear, itl4 = 60              400-600 ns  533         17,097       1,61
 as above, trap, itl4 = 60              400-600 ns  435         14,086       1,331 s   steps of 0.77 to 6.2 ns, 2.37 uA drawn
 =====================================  ==========  ==========  ===========  ========  =====================================
 
-Set to VDD by .ic alone, the floating bit lines were kicked above the rail by the uic start, about 80 to 120 mV at ff, and leaked back for microseconds. The bench now precharges each half once (pre_n low with a5 low, then with a5 high) before the pins rest, as after a cycle. The solver still does not stride at rest. It takes 25 to 30 Newton iterations a point, and its step runs up and is cut again between about 0.6 and 6 ns, while stack nodes in col_io that float at rest (dl_nm) drift by about 0.2 V over 200 ns. The supply current itself had settled, 2.377 uA at 400 ns and 2.371 uA at 600 ns in the ones state with Hold low, which is under the 3 uA aim, but a diagnostic copy gives no figure. At about 2.5 s of CPU a nanosecond, 2 us states would take about 3 hours, so the states are now 200 ns long, with windows at 100 to 150 and 150 to 200 ns that must agree within 5 %, and the deck uses trap.
+Set to VDD by .ic alone, the floating bit lines were kicked above the rail by the uic start, about 80 to 120 mV at ff, and leaked back for microseconds. The bench now precharges each half once (pre_n low with a5 low, then with a5 high) before the pins rest, as after a cycle. The solver still does not stride at rest. It takes 25 to 30 Newton iterations a point, and its step runs up and is cut again between about 0.6 and 6 ns, while stack nodes in col_io that float at rest (dl_nm) drift by about 0.2 V over 200 ns. The supply current itself had settled, 2.377 uA at 400 ns and 2.371 uA at 600 ns in the ones state with Hold low, which is under the 3 uA aim, but a diagnostic copy gives no figure. At about 2.5 s of CPU a nanosecond, the four 2 us states would take about 5 hours, so the states are now 200 ns long, with windows at 100 to 150 and 150 to 200 ns that must agree within 5 %, and the deck uses trap.
