@@ -53,7 +53,7 @@ In that run signoff/tile.toml, signoff/array.toml, signoff/macro.toml and signof
 
 Seven planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), a down element of the March controller running up (bist_bench), one of its data backgrounds repeating another (bist_bench), and every bank's Hold chain of the column wired from row 15 (column_model_agreement). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
 
-The 64-row column (ip/pixel_column.sp) is built from the tile's drawn leaves and the new bank_select leaf, and is judged on its leaves, each extracted. Its layout is not assembled yet. `make column` runs its benches at the corners that CI leaves out.
+The 64-row column (ip/pixel_column.sp) is built from the tile's drawn leaves and the new bank_select leaf, and is judged on its leaves, each extracted. Its layout is not assembled yet. `make column` runs its benches at the corners that CI leaves out, and the benches of signoff/column_long.toml (frame pair, rolling update, chained against star peak, standby), which CI cannot afford.
 
 The model and the self-test logic run in Icarus Verilog, which has every real-number feature the model uses, so Verilator is not needed.
 
@@ -63,7 +63,7 @@ The model and the self-test logic run in Icarus Verilog, which has every real-nu
     make layout   # every leaf's GDS, the macro's GDS and its LEF, in build/gds and build/lef
     make test     # the project's tests and signoff run on every configuration in signoff/
     make crossings  # hold, col_io, standby and margins at the three crossing cases, outside CI
-    make column   # the column's benches at tt, ff, sf and fs, outside CI, in build/column
+    make column   # the column's benches outside CI, in build/column (hours of CPU)
     make cosim    # the self-test logic compiled for the d_cosim bench
     make plots    # the datasheet plots from the last signoff run, in a venv with matplotlib
 
