@@ -226,7 +226,7 @@ def standby_stimulus():
 
 
 def standby_samples():
-    lines = [".control"] + saves(["v(vdd)", "i(vsource_vdd)"]) + ["let bad = 0", "let worst = 0"]
+    lines = [".control"] + saves(["v(vdd)", "v(charge_vdd)"]) + ["let bad = 0", "let worst = 0"]
     for data, name in ((1, "ones"), (0, "zeros")):
         if data == 0:
             lines += ["alterparam data=0", "reset"]
@@ -238,7 +238,10 @@ def standby_samples():
             sign = 1 if data else -1
             lines += grid(latch_measures(LOOP_CELL, at) + tile.counted(latch_failed(sign), "bad"))
             for index, (begin, end) in enumerate(WINDOWS):
-                lines += tile.measured(f"window{index}", f"avg i(vsource_vdd) from={tile.ns(offset + begin)} to={tile.ns(offset + end)}")
+                lines += tile.measured("before", f"find v(charge_vdd) at={tile.ns(offset + begin)}")
+                lines += tile.measured("after", f"find v(charge_vdd) at={tile.ns(offset + end)}")
+                lines += [f"let window{index} = (after - before) / {(end - begin) * 1e-9:g}",
+                          f"if before = {MISSING:g} | after = {MISSING:g}", f"  let window{index} = {MISSING:g}", "end"]
             lines += tile.counted(f"window0 > {MISSING / 10:g} | window1 > {MISSING / 10:g}", "bad")
             lines += tile.counted(f"abs(window0 - window1) > {SETTLED} * abs(window1)", "bad")
             lines += [f"let standby_{name}_{state}_ua = -window1 * 1e6", f"if standby_{name}_{state}_ua > worst",

@@ -112,8 +112,9 @@ def test_generated_files_match_the_generator(tmp_path):
 def test_standby_reads_both_states_of_both_data_and_checks_settling():
     lines = plan.standby_samples()
     text = "\n".join(lines)
-    assert text.count("avg i(vsource_vdd)") == 8
-    assert "from=300n to=350n" in text and "from=350n to=400n" in text
+    assert text.count("find v(charge_vdd)") == 16
+    assert text.count("let window1 = (after - before) / 5e-08") == 4
+    assert "find v(charge_vdd) at=300n" in text and "find v(charge_vdd) at=400n" in text
     assert text.count("abs(window0 - window1) > 0.05 * abs(window1)") == 4
     assert lines.index("alterparam data=0") > lines.index("let standby_ones_high_ua = -window1 * 1e6")
 
