@@ -226,7 +226,10 @@ def standby_stimulus():
 
 
 def standby_samples():
-    lines = [".control"] + saves(["v(vdd)", "v(charge_vdd)"]) + ["let bad = 0", "let worst = 0"]
+    # Vectors made before the first tran live in the constant plot, so they are still there after
+    # the reset. One first made after a tran belongs to that plot and is lost with it.
+    figures = [f"standby_{name}_{state}_ua" for name in ("ones", "zeros") for state in ("low", "high")]
+    lines = [".control"] + saves(["v(vdd)", "v(charge_vdd)"]) + ["let bad = 0", "let worst = 0"] + [f"let {name} = 0" for name in figures]
     for data, name in ((1, "ones"), (0, "zeros")):
         if data == 0:
             lines += ["alterparam data=0", "reset"]

@@ -263,3 +263,10 @@ def test_peak_sets_both_columns_and_gates_its_figures():
     assert "  let column_peak_ratio_pct = 100 * peak_chain / peak_star" in lines[gate:]
     assert "meas tran peak_star min i(vsource_star) from=2n to=8n" in lines
     assert sum("xstar.xcore.xbank{$bank}" in line for line in lines) == 3
+
+
+def test_standby_figures_exist_before_the_first_run():
+    lines = plan.standby_samples()
+    first = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    for name in ("ones_low", "ones_high", "zeros_low", "zeros_high"):
+        assert f"let standby_{name}_ua = 0" in lines[:first]
