@@ -1413,6 +1413,7 @@ column_rolling  ss      rolling_worst_mv 3.74 (0.35 % of VDD), rolling_errors 0 
 column_standby  ff      no figure, stopped by hand in its first state (bit lines by .ic)   no      763 s
 column_standby  ff      no figure, stopped by hand in its first state (precharge first)    no      224 s
 column_standby  ff      no figure: both zeros windows failed (200 ns states, trap)         no      1,345 s
+column_standby  ff      standby_worst_ua 2.905 printed, voided by signoff (see below)      no      1,431 s
 ==============  ======  =================================================================  ======  ========
 
 The column's peak ratio is 1.6 points above the tile's hold_peak_ratio (24.5 % at tt on the drawn tile), close to it as expected, because each of the four chains spreads its 16 rows over the same time. Both columns drew 44 to 45 uA in the 0.45 ns before the edge, about 1 % of the chained peak, so the uic start had settled. In the rolling update no displayed electrode moved by more than 4.5 mV, and every latch of the column held its expected bit after the reload.
@@ -1433,3 +1434,5 @@ as above, trap, itl4 = 60              400-600 ns  435         14,086       1,33
 Set to VDD by .ic alone, the floating bit lines were kicked above the rail by the uic start, about 80 to 120 mV at ff, and leaked back for microseconds. The bench now precharges each half once (pre_n low with a5 low, then with a5 high) before the pins rest, as after a cycle. The solver still does not stride at rest. It takes 25 to 30 Newton iterations a point, and its step runs up and is cut again between about 0.6 and 6 ns, while stack nodes in col_io that float at rest (dl_nm) drift by about 0.2 V over 200 ns. The supply current itself had settled, 2.377 uA at 400 ns and 2.371 uA at 600 ns in the ones state with Hold low, which is under the 3 uA aim, but a diagnostic copy gives no figure. At about 2.5 s of CPU a nanosecond, the four 2 us states would take about 5 hours, so the states are now 200 ns long, with windows at 100 to 150 and 150 to 200 ns that must agree within 5 %, and the deck uses trap.
 
 The third run (build/col_standby_ff_3) went through both data runs, and the ones states settled: 2.569 then 2.466 uA with Hold low (4.2 % apart) and 2.903 then 2.905 uA with Hold high. The ones run took about 1,150 s of CPU for its 400 ns, and the zeros run 93 s. After the alterparam and reset between them, every avg of i(vsource_vdd) in the zeros run failed with "out of interval", while the latch voltages were measured as before, so the bench printed no figure. The windows are now read from a charge integrator in the deck (a B source into 1 F, as in the frame), whose node is saved like any other.
+
+The fourth run (build/col_standby_ff_4) passed every latch check and every settling check, and printed standby_zeros_low_ua 2.059, standby_zeros_high_ua 2.158 and standby_worst_ua 2.905 uA. The ones figures, read from its log, are 2.468 uA with Hold low and 2.905 uA with Hold high, so the worst state is all ones with Hold high, as on the tile, and it is under the 3 uA aim. ngspice could not print standby_ones_low_ua and standby_ones_high_ua, because a vector first made after a tran belongs to that run's plot and is gone after the reset, and signoff voids a run with such an error. The generator now makes the four figure vectors before the first tran, where they live in the constant plot, as bad and worst already did. The corrected deck has not been run yet, so the row stays in signoff/pending with 2.905 uA as its best figure.
