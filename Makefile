@@ -24,6 +24,7 @@ unit:
 # Every configuration in signoff/, whole; OPEN passes, FAIL and ERROR fail the target. The tile's
 # frames hold most of the cores for most of the run, so the column and the other configurations
 # run beside it on two cores each, and their reports are printed at the end.
+# signoff/column_long.toml is left out, since CI cannot afford its runs; `make column` runs them.
 OWN_CORES = 2
 
 signoff: layout cosim
@@ -104,8 +105,11 @@ crossings: layout
 	done; \
 	exit $$status
 
-# The column's benches at the corners that CI leaves out, and its long runs, each run's figures in build/column
+# The column's benches at the corners that CI leaves out, its March element and the runs of
+# signoff/column_long.toml, each run's figures in build/column. The frame pair alone takes about
+# two hours of CPU.
 COLUMN_CORNERS = tt ff sf fs
+COLUMN_LONG_RUNS = column_frame:tt column_rolling:tt column_rolling:ss column_peak:tt column_standby:ff
 
 column: layout cosim
 	@status=0; \
@@ -115,6 +119,10 @@ column: layout cosim
 	done; \
 	for corner in $(COLUMN_CORNERS); do \
 	  $(SIGNOFF) sim signoff/column.toml column_model --corner $$corner -j 1 --out build/column/model-$$corner || status=1; \
+	done; \
+	for run in $(COLUMN_LONG_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; \
+	  $(SIGNOFF) sim signoff/column_long.toml $$bench --corner $$corner -j 1 --out build/column/$$bench-$$corner || status=1; \
 	done; \
 	exit $$status
 
