@@ -1575,7 +1575,7 @@ reltol 5e-4, trap        410 s     715 (126 rejected)    3,829
 reltol 5e-4, gear        520 s     944 (263 rejected)    5,022
 =======================  ========  ====================  ==========================
 
-With trap the cut copy spent 376 s in the transient, about 54 s a cycle with the uic start counted as one. The 136 cycles of the pair then take about 7,300 s, and the displays, ramps and measures a few hundred seconds more, so about 2.1 hours of CPU were predicted. reltol 1e-3 was not tried, because it stopped the extracted tile with a timestep too small. The full run was started with ``nohup /usr/bin/time -v signoff sim signoff/column_long.toml column_frame --corner tt -j 1 --out build/col_frame_tt`` beside the other runs below. It was still in its transient after 7,900 s of CPU, about 4 % over the prediction, so its figures are not yet recorded and signoff/pending keeps column_frame_pair.
+With trap the cut copy spent 376 s in the transient, about 54 s a cycle with the uic start counted as one. The 136 cycles of the pair then take about 7,300 s, and the displays, ramps and measures a few hundred seconds more, so about 2.1 hours of CPU were predicted. reltol 1e-3 was not tried, because it stopped the extracted tile with a timestep too small. The full run was started with ``nohup /usr/bin/time -v signoff sim signoff/column_long.toml column_frame --corner tt -j 1 --out build/col_frame_tt`` beside the other runs below. It was still in its transient after 7,900 s of CPU, about 4 % over the prediction, and then stopped without a figure, because its process ended with the session that had started it (its log ends inside the transient, with no error from ngspice). A new run needs about 2.2 hours of CPU on a core of its own, which did not fit in the time left, so signoff/pending keeps column_frame_pair. The run must be started from a shell that outlives it.
 
 Rolling update and peak
 ~~~~~~~~~~~~~~~~~~~~~~~
