@@ -131,7 +131,7 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - The column's energy budget left out the long d, we and pre_n lines to the lower strip and the idle banks' predecode lines.
      - Serious
      - bank_select gates the lower strip's d, we, pre_n and sae with a[5] (and the upper strip's likewise), and gates a[1:0] and wl_en into the addressed bank only.
-     - The bank_select bench's strip and idle-bank checks (signoff/periphery.toml). The column frame pair of `make column`, which would give the energy split, is not built and is listed in signoff/pending.
+     - The bank_select bench's strip and idle-bank checks (signoff/periphery.toml). The column frame pair (column_frame in signoff/column_long.toml, run by `make column`) splits the energy by window and supply, but its first run ended with its session before the end of its transient, so it has no figure and signoff/pending lists it. The drawn column (signoff/column_layout.toml) puts 66 to 146 fF on the lower strip's lines against the plan's 50 fF, and its write and read fail on them (signoff/pending, column_layout:spec).
    * - R25
      - The extracted periphery, the sense amplifier's 200 mismatch runs and the macro's row would take CI to about 4 CPU-hours, over CI's two hours on a 2-core machine.
      - Serious
