@@ -1597,6 +1597,7 @@ column_standby  ff      no figure, stopped by hand in its first state (bit lines
 column_standby  ff      no figure, stopped by hand in its first state (precharge first)    no      224 s
 column_standby  ff      no figure: both zeros windows failed (200 ns states, trap)         no      1,345 s
 column_standby  ff      standby_worst_ua 2.905 printed, voided by signoff (see below)      no      1,431 s
+column_standby  ff      standby_worst_ua 2.905 (all ones, Hold high), both rows judged     yes     1,361 s
 ==============  ======  =================================================================  ======  ========
 
 The column's peak ratio is 1.6 points above the tile's hold_peak_ratio (24.5 % at tt on the drawn tile), close to it as expected, because each of the four chains spreads its 16 rows over the same time. Both columns drew 44 to 45 uA in the 0.45 ns before the edge, about 1 % of the chained peak, so the uic start had settled. In the rolling update no displayed electrode moved by more than 4.5 mV, and every latch of the column held its expected bit after the reload.
@@ -1618,4 +1619,17 @@ Set to VDD by .ic alone, the floating bit lines were kicked above the rail by th
 
 The third run (build/col_standby_ff_3) went through both data runs, and the ones states settled: 2.569 then 2.466 uA with Hold low (4.2 % apart) and 2.903 then 2.905 uA with Hold high. The ones run took about 1,150 s of CPU for its 400 ns, and the zeros run 93 s. After the alterparam and reset between them, every avg of i(vsource_vdd) in the zeros run failed with "out of interval", while the latch voltages were measured as before, so the bench printed no figure. The windows are now read from a charge integrator in the deck (a B source into 1 F, as in the frame), whose node is saved like any other.
 
-The fourth run (build/col_standby_ff_4) passed every latch check and every settling check, and printed standby_zeros_low_ua 2.059, standby_zeros_high_ua 2.158 and standby_worst_ua 2.905 uA. The ones figures, read from its log, are 2.468 uA with Hold low and 2.905 uA with Hold high, so the worst state is all ones with Hold high, as on the tile, and it is under the 3 uA aim. ngspice could not print standby_ones_low_ua and standby_ones_high_ua, because a vector first made after a tran belongs to that run's plot and is gone after the reset, and signoff voids a run with such an error. The generator now makes the four figure vectors before the first tran, where they live in the constant plot, as bad and worst already did. The corrected deck has not been run yet, so the row stays in signoff/pending with 2.905 uA as its best figure.
+The fourth run (build/col_standby_ff_4) passed every latch check and every settling check, and printed standby_zeros_low_ua 2.059, standby_zeros_high_ua 2.158 and standby_worst_ua 2.905 uA. The ones figures, read from its log, are 2.468 uA with Hold low and 2.905 uA with Hold high, so the worst state is all ones with Hold high, as on the tile, and it is under the 3 uA aim. ngspice could not print standby_ones_low_ua and standby_ones_high_ua, because a vector first made after a tran belongs to that run's plot and is gone after the reset, and signoff voids a run with such an error. The generator now makes the four figure vectors before the first tran, where they live in the constant plot, as bad and worst already did. The corrected deck then ran at ff from main at 0e02c90 (``/usr/bin/time -v signoff sim signoff/column_long.toml column_standby --corner ff -j 1 --out build/column/column_standby-ff``), beside the clean-clone CI run of the same commit, in 1,361 s of user CPU. It printed 2.468 and 2.905 uA for all ones with Hold low and high, and 2.059 and 2.158 uA for all zeros, so both column_standby (4 uA) and column_standby_aim (3 uA) are met at 2.905 uA, on the extracted leaves. That is 2.84 nA a pixel, against the tile's 0.721 uA for 256 pixels (2.82 nA a pixel).
+
+The clean-clone run of 0e02c90, the first with the new `make test`, exited 0 after 27 min 29 s of wall time and 9,875 s of user plus 128 s of system CPU (2.78 CPU-hours) on 8 cores, inside both budgets. The column's standby run above shared the machine with it. signoff/tile.toml, signoff/array.toml, signoff/macro.toml and signoff/column.toml ended SIGNOFF PASS, and signoff/periphery.toml and signoff/column_layout.toml ended OPEN on their listed rows. The unit tests (164) took 7.6 minutes beside the sign-off. ngspice time of the main benches in that run:
+
+==========================  ===================================================
+Bench                       ngspice analysis time
+==========================  ===================================================
+frame                       947 s at tt, 911 to 956 s at the other corners
+column_rw (ss)              929 s
+march_cosim                 267 s (tt), 276 s (ss)
+column_model (ss)           244 s of CPU, and 217 s again for its planted fault
+==========================  ===================================================
+
+The frame at tt stays under its 18 minutes a corner with every other run beside it. The column still adds about 24 minutes of CPU against its 15, and the March element about 4.5 minutes against 2, which signoff/pending lists.

@@ -135,8 +135,8 @@ The tile plan was reviewed before any design work by reviewers who read only the
    * - R25
      - The extracted periphery, the sense amplifier's 200 mismatch runs and the macro's row would take CI to about 4 CPU-hours, over CI's two hours on a 2-core machine.
      - Serious
-     - The frame is budgeted at 18 minutes of CPU a corner and CI at 3 CPU-hours and 40 minutes on 8 cores, summed over every configuration. The margins sweeps step in 4 mV in place of 1 mV. The column's configuration runs beside the others.
-     - Open. The clean-clone CI run of 48f1389 took 42 min 56 s and 3.71 CPU-hours, with the frame at about 17.5 minutes a corner and the column at about 27 minutes of CPU (signoff/pending, ci_cpu_time and column_ci_cpu_time).
+     - The frame is budgeted at 18 minutes of CPU a corner and CI at 3 CPU-hours and 40 minutes on 8 cores, summed over every configuration. The margins sweeps step in 4 mV in place of 1 mV. The frame and the other long error-count benches integrate with the trapezoidal method, and `make test` runs the unit tests and the other configurations beside the tile.
+     - The clean-clone CI run of 0e02c90: 27 min 29 s and 2.78 CPU-hours on 8 cores, with the frame at 911 to 956 s of ngspice time a corner (trapezoidal integration) and the unit tests, the column and the other configurations run beside the tile. The column alone still takes about 24 minutes of CPU against its 15 (signoff/pending, column_ci_cpu_time).
    * - R26
      - The rolling update cannot span the VCOM swap, so every bank stays dark after the swap until its own reload, and the worst pixel's blanking imbalance is not cut by the banks.
      - Minor

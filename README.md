@@ -22,7 +22,7 @@ The tile is a hard macro of 88.92 x 106.70 um with a LEF abstract. Every block i
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement, the cycle table, the operating conditions, the figures at every corner, the column and the usage rules. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 48f1389, which runs `signoff run` on each configuration in signoff/. In the tile rows every leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile").
+The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement, the cycle table, the operating conditions, the figures at every corner, the column and the usage rules. Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 0e02c90, which runs `signoff run` on each configuration in signoff/ except signoff/column_long.toml. In the tile rows every leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile").
 
 | Row | Worst figure | Limit | Source |
 |---|---|---|---|
@@ -48,12 +48,13 @@ Four more configurations judge the drawn blocks and the column, each with rows o
 | signoff/periphery.toml | DRC and LVS of every leaf, hold_stage_delay, decoder_wl_delay, decoder_other_wl, bank_select_wl_delay, col_io_write, col_io_precharge, sense_amp_split (100 samples, 1.08 V, 0 and 85 C) | 0.336 ns, 1.367 ns, 0, 1.624 ns (unmet, listed), 1.980 ns, 2.830 ns, 0 errors (each worst at ss) | 0.35 ns, 1.5 ns, 0, 1.5 ns, 2.5 ns, 4 ns, 0 errors |
 | signoff/macro.toml | DRC, LVS of the whole macro against ip/pixel_tile.sp, LEF, macro_errors | 0 errors at tt, ss and ff | 0 errors |
 | signoff/column.toml | column_rw_errors, column_row63_t90, column_model_agreement, at ss | 0, 6.703 ns, 1.74 % | 0, 10 ns, 15 % |
+| signoff/column_layout.toml | DRC and LVS of the assembled column | 0 errors, match (no bench row yet, listed) | 0 errors, match |
 
-In that run signoff/tile.toml, signoff/array.toml, signoff/macro.toml and signoff/column.toml ended SIGNOFF PASS, and signoff/periphery.toml ended OPEN on bank_select's word-line delay, which signoff/pending lists. The run took 42 min 56 s of wall time and 3.71 CPU-hours on 8 cores, over the budget of 40 minutes and 3 CPU-hours (signoff/pending, ci_cpu_time).
+In that run signoff/tile.toml, signoff/array.toml, signoff/macro.toml and signoff/column.toml ended SIGNOFF PASS, and signoff/periphery.toml and signoff/column_layout.toml ended OPEN on rows that signoff/pending lists (bank_select's word-line delay, and the drawn column's missing bench row). The run took 27 min 29 s of wall time and 2.78 CPU-hours on 8 cores, inside the budget of 40 minutes and 3 CPU-hours.
 
 Seven planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), a down element of the March controller running up (bist_bench), one of its data backgrounds repeating another (bist_bench), and every bank's Hold chain of the column wired from row 15 (column_model_agreement). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
 
-The 64-row column (ip/pixel_column.sp) is built from the tile's drawn leaves and the new bank_select leaf, and is judged on its leaves, each extracted. Its assembled layout (layout/pixel_column.py) is DRC and LVS clean in signoff/column_layout.toml. `make column` runs its benches at the corners that CI leaves out, its March element through d_cosim, and the benches of signoff/column_long.toml (frame pair, rolling update, chained against star peak, standby), which CI cannot afford.
+The 64-row column (ip/pixel_column.sp) is built from the tile's drawn leaves and the new bank_select leaf, and is judged on its leaves, each extracted. Its assembled layout (layout/pixel_column.py) is DRC and LVS clean in signoff/column_layout.toml. `make column` runs its benches at the corners that CI leaves out, its March element through d_cosim, and the benches of signoff/column_long.toml (frame pair, rolling update, chained against star peak, standby), which CI cannot afford. Those runs, on the extracted leaves, gave 0 errors in the March element at ss, a chained against star peak of 26.2 % at tt, a rolling update within 4.5 mV at tt and 3.7 mV at ss, and 2.905 uA of standby at ff (design notes, "Column benches outside CI"). The frame pair has no figure yet, and the write and read on the assembled, extracted column fails on the lower strip's long lines, as signoff/pending lists.
 
 The model and the self-test logic run in Icarus Verilog, which has every real-number feature the model uses, so Verilator is not needed.
 

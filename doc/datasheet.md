@@ -2,7 +2,7 @@
 
 PulsePixelTile is a 16 x 16 pixel-memory tile for a liquid-crystal-on-silicon spatial light modulator, built from sg13_lv devices on IHP SG13G2 and run from one core supply. Each pixel stores one bit in a 6T latch and drives its electrode rail to rail through a NOR driver gated by its row's Hold line. The common electrode (VCOM) swaps between vito and VDD - vito on the inverted sub-frame, as in the hybrid control scheme of "1V, 1.13 um pixel pitch Liquid Crystal Driver with Charge-Balancing Scheme for SLM Applications" (section II-A), so the pixel only swings 0 to VDD while the liquid crystal sees the same magnitude with both signs. A March C- self-test controller, started by one tester pin, reads the array back through the sense amplifiers.
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit f1baaf7, which runs `signoff run` on every configuration in signoff/. In every tile bench each leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile"). Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every tile row, because every tile deck also holds the PDK's pin buffers (sg13g2_buf_2), which are simulated from their SPICE netlist. The tables here name the source of each figure in full.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 0e02c90, which runs `signoff run` on every configuration in signoff/. In every tile bench each leaf is drawn and extracted with capacitance only, and the tile level comes from its schematic ("extracted tile"). Each table says whether its figures come from the model, the schematic or the extracted layout. The run's table of values is build/signoff/tile/spec/values.csv, and its run folders hold the waveforms behind the plots, which `make plots` draws again. Its netlist column reads "schematic" for every tile row, because every tile deck also holds the PDK's pin buffers (sg13g2_buf_2), which are simulated from their SPICE netlist. The tables here name the source of each figure in full.
 
 Every row of the specification is met on the drawn tile in that run. The rows of our own that are still open, and the parts of the column not built yet, are listed in signoff/pending.
 
@@ -278,7 +278,16 @@ The column's figures below come from its leaves, each drawn and extracted with c
 | column_row63_t90, four Hold pins tied | at most 10 ns | 4.01 ns | 6.70 ns | 3.05 ns | 4.76 ns | 5.07 ns | extracted leaves |
 | column_model_agreement | at most 15 % | 1.56 % | 1.74 % | 1.73 % | 1.97 % | 1.84 % | model against extracted leaves |
 
-Row 63 reaches 0.9 VDD within 1 % of the tile's row 15 at every corner, because each bank's chain starts from its own pin. The following figures of the column are not measured yet, and signoff/pending lists them: the chained against star peak, the standby current at ff (limit 4 uA, aim 3 uA), the rolling update and the frame pair's energy. The plan's estimate for the frame pair at tt is about 290 pJ (0.28 pJ a pixel against the tile's 55.22 pJ, or 0.22 pJ a pixel), with the lower strip's lines gated by a[5]. bank_select's wl_en path misses its own 1.5 ns at ss (1.624 ns extracted), and is listed in signoff/pending.
+Row 63 reaches 0.9 VDD within 1 % of the tile's row 15 at every corner, because each bank's chain starts from its own pin. The runs of `make column`'s long benches, each a separate `signoff sim` on the extracted leaves, gave the figures below.
+
+| Row (our own) | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| column_peak_ratio, chained against star | at most 35 % | 26.2 % | tt | extracted leaves |
+| column_rolling_deviation, banks 1 to 3 while rows 0 and 15 of bank 0 are reloaded | within 0.1 VDD | 4.47 mV, 3.74 mV | tt, ss | extracted leaves |
+| column_standby (85 C), all ones with Hold high the worst of four states | at most 4 uA, aim 3 uA | 2.905 uA | ff | extracted leaves |
+| column_march_on_transistors, rows 30 to 33 | 0 errors | 0 | ss | logic in d_cosim, extracted leaves |
+
+The column's standby is 2.84 nA a pixel, as the tile's. The frame pair's energy has no figure yet, since its first run ended before the end of its transient. The plan's estimate for the frame pair at tt is about 290 pJ (0.28 pJ a pixel, against 0.22 pJ a pixel for the tile's 55.38 pJ), with the lower strip's lines gated by a[5]. The assembled column (layout/pixel_column.py, 107.99 x 392.76 um with two routing channels) is DRC clean and matches its schematic, but its lower strip's lines carry 66 to 146 fF of wiring against the plan's 50 fF, and the write and read bench on the whole extracted column gave 32 q errors and 1 latch error at ss, so the column is not yet usable as drawn. bank_select's wl_en path misses its own 1.5 ns at ss (1.624 ns extracted). signoff/pending lists all three.
 
 ## Usage rules
 
