@@ -269,20 +269,7 @@ def frame_reads(subframe):
 
 
 def frame_timeline():
-    events, time = {}, START
-    for subframe in "AB":
-        events[f"load_{subframe}"] = time
-        time += ROWS * CYCLE
-        events[f"hold_rise_{subframe}"] = time
-        time += tile.DISPLAY
-        events[f"hold_fall_{subframe}"] = time
-        time += CYCLE
-        events[f"read_{subframe}"] = time
-        time += len(FRAME_READS) * CYCLE
-        events[f"ramp_{subframe}"] = time
-        time += tile.RAMP + CYCLE
-    events["end"] = time
-    return events
+    return tile.timeline(ROWS, len(FRAME_READS))
 
 
 def frame_cycles():

@@ -33,17 +33,17 @@ def read_rows(subframe):
 # Every latch starts from .ic with the inverse of sub-frame A, so that every cell flips in
 # the first counted load. Each sub-frame: 16 write cycles, Hold high for the display, Hold
 # low, two reads, then the VCOM ramp while every electrode is held at VSS.
-def timeline():
+def timeline(rows=ROWS, reads=2):
     events, time = {}, START
     for subframe in "AB":
         events[f"load_{subframe}"] = time
-        time += ROWS * CYCLE
+        time += rows * CYCLE
         events[f"hold_rise_{subframe}"] = time
         time += DISPLAY
         events[f"hold_fall_{subframe}"] = time
         time += CYCLE
         events[f"read_{subframe}"] = time
-        time += 2 * CYCLE
+        time += reads * CYCLE
         events[f"ramp_{subframe}"] = time
         time += RAMP + CYCLE
     events["end"] = time
