@@ -1628,7 +1628,7 @@ Bench                       ngspice analysis time
 ==========================  ===================================================
 frame                       947 s at tt, 911 to 956 s at the other corners
 column_rw (ss)              929 s
-march_cosim                 267 s (tt), 276 s (ss)
+march_cosim                 276 s (tt), 267 s (ss)
 column_model (ss)           244 s of CPU, and 217 s again for its planted fault
 ==========================  ===================================================
 
