@@ -1632,4 +1632,4 @@ march_cosim                 276 s (tt), 267 s (ss)
 column_model (ss)           244 s of CPU, and 217 s again for its planted fault
 ==========================  ===================================================
 
-The frame at tt stays under its 18 minutes a corner with every other run beside it. The column still adds about 24 minutes of CPU against its 15, and the March element about 4.5 minutes against 2, which signoff/pending lists.
+The clean-clone run of 2c4a18d, whose only change to a bench is a generator refactor with byte-identical decks, exited 0 after 25 min 27 s and 9,303 s of user plus 119 s of system CPU (2.62 CPU-hours), with the same verdicts and 164 unit tests passed. The frame at tt stays under its 18 minutes a corner with every other run beside it. The column still adds about 24 minutes of CPU against its 15, and the March element about 4.5 minutes against 2, which signoff/pending lists.
