@@ -205,12 +205,12 @@ PRECHARGES = ((0.0, 0), (10.0, 1))  # ns, pre_n falls, and the level of a5
 def standby_pin(pin):
     """A pin's source at rest, after the precharge of each half."""
     if pin == "pre_n":
-        edges = [(start + 5, 1) for start, half in PRECHARGES] + [(start, 0) for start, half in PRECHARGES[1:]]
+        edges = [(start + 5, 1) for start, half in PRECHARGES] + [(start, 0) for start, half in PRECHARGES]
     elif pin == "a5":
         edges = [(start - 2, half) for start, half in PRECHARGES[1:]] + [(PRECHARGES[-1][0] + 8, 0)]
     else:
         return tile.pwl(pin, [], [])
-    return hold_source(pin, sorted(edges))
+    return tile.pwl(pin, [], edges)
 
 
 def standby_stimulus():
@@ -241,10 +241,7 @@ def standby_samples():
             sign = 1 if data else -1
             lines += grid(latch_measures(LOOP_CELL, at) + tile.counted(latch_failed(sign), "bad"))
             for index, (begin, end) in enumerate(WINDOWS):
-                lines += tile.measured("before", f"find v(charge_vdd) at={tile.ns(offset + begin)}")
-                lines += tile.measured("after", f"find v(charge_vdd) at={tile.ns(offset + end)}")
-                lines += [f"let window{index} = (after - before) / {(end - begin) * 1e-9:g}",
-                          f"if before = {MISSING:g} | after = {MISSING:g}", f"  let window{index} = {MISSING:g}", "end"]
+                lines += tile.charge_between(f"window{index}", "vdd", offset + begin, offset + end, (end - begin) * 1e-9)
             lines += tile.counted(f"window0 > {MISSING / 10:g} | window1 > {MISSING / 10:g}", "bad")
             lines += tile.counted(f"abs(window0 - window1) > {SETTLED} * abs(window1)", "bad")
             lines += [f"let standby_{name}_{state}_ua = -window1 * 1e6", f"if standby_{name}_{state}_ua > worst",
@@ -297,17 +294,12 @@ def frame_windows():
     return windows
 
 
-def hold_source(pin, edges):
-    """The pwl of one Hold pin's source, edges as (time, level)."""
-    return tile.pwl("hold", [], edges).replace("vsource_hold source_hold", f"vsource_{pin} source_{pin}", 1)
-
-
 def frame_stimulus():
     events = frame_timeline()
     program = frame_cycles()
     edges = [(events[f"hold_{edge}_{subframe}"], int(edge == "rise")) for subframe in "AB" for edge in ("rise", "fall")]
     lines = [tile.pwl(pin, program, []) for pin in INPUTS if pin not in HOLDS]
-    lines.append(hold_source("hold", edges))
+    lines.append(tile.pwl("hold", [], edges))
     lines += [f"vtie_{pin} source_{pin} source_hold 0" for pin in HOLDS]
     lines += [tile.vcom(events[f"ramp_{subframe}"] for subframe in "AB"), ".ic v(source_vcom)={vito} v(vcom)={vito}"]
     lines += [f".param frame_end={tile.ns(events['end'] + CYCLE)}"]
@@ -346,10 +338,7 @@ def frame_samples():
     # charge of each supply in each window, from the deck's integrators
     for supply in ("vdd", "vdrv"):
         for name, start, end in frame_windows():
-            lines += tile.measured("before", f"find v(charge_{supply}) at={tile.ns(start)}")
-            lines += tile.measured("after", f"find v(charge_{supply}) at={tile.ns(end)}")
-            lines += ["let value = after - before", f"if before = {MISSING:g} | after = {MISSING:g}", f"  let value = {MISSING:g}", "end",
-                      f"echo \"charge_{supply} {name} 0 0 $&value\" >> samples.txt"]
+            lines += tile.charge_between("value", supply, start, end) + [f"echo \"charge_{supply} {name} 0 0 $&value\" >> samples.txt"]
     return lines + ["rusage all", ".endc"]
 
 
@@ -382,8 +371,8 @@ def roll_expected(row, column):
 
 def roll_stimulus():
     lines = [tile.pwl(pin, roll_cycles(), []) for pin in INPUTS if pin not in HOLDS]
-    lines.append(hold_source("hold0", [(ROLL_EDGE, 1), (ROLL_BLANK, 0), (roll_show(), 1)]))
-    lines += [hold_source(pin, [(ROLL_EDGE, 1)]) for pin in HOLDS[1:]]
+    lines.append(tile.pwl("hold0", [], [(ROLL_EDGE, 1), (ROLL_BLANK, 0), (roll_show(), 1)]))
+    lines += [tile.pwl(pin, [], [(ROLL_EDGE, 1)]) for pin in HOLDS[1:]]
     lines += ["vsource_vcom source_vcom 0 {vito}", ".ic v(source_vcom)={vito} v(vcom)={vito}"]
     return lines + latch_ic(lambda row, column: tile.bit("A", row, column))
 

@@ -91,7 +91,7 @@ def standby_hold_edges():
 
 # PIN WAVEFORMS
 def levels(pin, program_cycles, edges):
-    """(time, level) steps of one pin at its source, level 0 or 1."""
+    """(time, level) steps of one pin at its source, level 0 or 1, with edges as the pin's own extra steps."""
     steps = [(0.0, 1 if pin == "pre_n" else 0)]
     if pin == "we":
         steps += [(start + CYCLE, 0) for start, kind, row, data in program_cycles]
@@ -108,8 +108,7 @@ def levels(pin, program_cycles, edges):
             steps += [(start + 10, 1), (start + 15, 0)]
         elif pin == "sae" and kind == "read":
             steps += [(start + 15, 1), (start + 20, 0)]
-    if pin == "hold":
-        steps += edges
+    steps += edges
     # a later step at the same time wins, so a cycle start overrides the end of the one before
     return sorted(dict(steps).items())
 
@@ -235,6 +234,14 @@ def electrode_samples(kind, label, measure):
     return [f"foreach row {ROW_NUMBERS}", f"  foreach column {COLUMN_NUMBERS}"] + [f"    {line}" for line in body] + ["  end", "end"]
 
 
+def charge_between(name, supply, start, end, per=None):
+    """Control lines setting name to the charge drawn from supply between start and end, over per
+    seconds if given, or to MISSING if either end's measure failed."""
+    change = "after - before" if per is None else f"(after - before) / {per:g}"
+    lines = measured("before", f"find v(charge_{supply}) at={ns(start)}") + measured("after", f"find v(charge_{supply}) at={ns(end)}")
+    return lines + [f"let {name} = {change}", f"if before = {MISSING:g} | after = {MISSING:g}", f"  let {name} = {MISSING:g}", "end"]
+
+
 def supply_samples():
     lines = measured("value", f"find v(vdd) at={ns(START)}") + ["echo \"level_vdd 0 0 0 $&value\" > samples.txt"]
     return lines + measured("value", f"find v(vdrv) at={ns(START)}") + ["echo \"level_vdrv 0 0 0 $&value\" >> samples.txt"]
@@ -258,8 +265,7 @@ def frame_samples():
     # of every device charge. Integrating the sampled supply current instead read 4 % low.
     for supply in ("vdd", "vdrv"):
         for index, (start, end) in enumerate(energy_windows()):
-            lines += measured("before", f"find v(charge_{supply}) at={ns(start)}") + measured("after", f"find v(charge_{supply}) at={ns(end)}")
-            lines += ["let value = after - before", f"if before = {MISSING:g} | after = {MISSING:g}", f"  let value = {MISSING:g}", "end", f"echo \"charge_{supply} {index} 0 0 $&value\" >> samples.txt"]
+            lines += charge_between("value", supply, start, end) + [f"echo \"charge_{supply} {index} 0 0 $&value\" >> samples.txt"]
     return lines + ["rusage all", ".endc"]
 
 
@@ -348,12 +354,12 @@ def main(folder):
         "ones_xstar.sp": latch_ic("xstar.xcore.xarray"),
         "ones_xarray.sp": latch_ic("xarray"),
         "output_loads.inc": output_loads(),
-        "frame_stimulus.inc": [pwl(pin, cycles(), hold_edges()) for pin in INPUTS]
+        "frame_stimulus.inc": [pwl(pin, cycles(), hold_edges() if pin == "hold" else []) for pin in INPUTS]
         + [vcom(start for start, end in ramp_windows()), f".param frame_end={ns(timeline()['end'] + CYCLE)}"]
         + saves(["vdd", "vdrv"] + [f"q{column}" for column in range(COLUMNS)] + electrodes() + latch_nodes()),
         "frame_samples.inc": frame_samples(),
         "frame_start.inc": latch_ic("xtile.xcore.xarray", lambda row, column: bit("B", row, column)),
-        "standby_stimulus.inc": [pwl(pin, [], standby_hold_edges()) for pin in INPUTS] + [vcom([])]
+        "standby_stimulus.inc": [pwl(pin, [], standby_hold_edges() if pin == "hold" else []) for pin in INPUTS] + [vcom([])]
         + latch_ic("xtile.xcore.xarray", lambda row, column: "data"),
         "standby_control.inc": standby_control(),
         "macro_stimulus.inc": [pwl(pin, macro_cycles(), []) for pin in INPUTS] + [vcom([])]
