@@ -278,7 +278,7 @@ The column's figures below come from its leaves, each drawn and extracted with c
 | column_row63_t90, four Hold pins tied | at most 10 ns | 4.01 ns | 6.70 ns | 3.05 ns | 4.76 ns | 5.07 ns | extracted leaves |
 | column_model_agreement | at most 15 % | 1.56 % | 1.74 % | 1.73 % | 1.97 % | 1.84 % | model against extracted leaves |
 
-Row 63 reaches 0.9 VDD within 1 % of the tile's row 15 at every corner, because each bank's chain starts from its own pin. The runs of `make column`'s long benches, each a separate `signoff sim` on the extracted leaves, gave the figures below. The design notes (sections "Column benches outside CI" and "Column March element through d_cosim") name each run, its commit and its CPU time.
+Row 63 reaches 0.9 VDD within 1 % of the tile's row 15 at every corner, because each bank's chain starts from its own pin. The runs of `make column`'s long benches, each a separate `signoff sim` on the extracted leaves, gave the figures below. The design notes (sections "Column benches outside CI" and "Column March element through d_cosim") name each run by its command and run folder, with its CPU time. The runs were made before the merge that joined them to main, on the same column circuits.
 
 | Row (our own) | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
