@@ -16,6 +16,10 @@ PROBE_AMPS = 1e-6  # test current of the driver resistance probe
 LEAK_STATE_ROWS = 8  # rows 0 to 7 driven high, rows 8 to 15 blanked
 LEAK_WINDOWS = (("12u", "16u"), ("16u", "19.5u"))
 LEAK_AGREEMENT = 0.05
+READS = 2  # every q flips in both reads, so each column rises once and falls once
+READ_CYCLE_NS = 10.0  # the tile's cycle from its precharge, cut short ahead of the split
+SPLIT_NS = 2.0  # zero-side line pulled down
+SAE_NS = 5.0  # sae rise, and the tile's wl_en fall
 MODEL = ROOT / "model" / "pixel_tile.sv"
 FRAME_BENCH = ROOT / "benches" / "model" / "frame_tb.sv"
 FIXTURES = ROOT / "benches" / "lib"
@@ -26,6 +30,8 @@ MODEL_LINE = re.compile(r"^model (\w+) (\S+)$")
 PIXEL_LINE = re.compile(r"^model pixel (\d+) (\d+) mean_vlc_mv (\S+)$")
 FAILURE = re.compile(r"error|timestep too small", re.I)
 FALL_NAMES = ["t_pin_fall"] + [f"t_el{column}_fall" for column in range(COLUMNS)]
+READ_NAMES = ["supply"] + [f"t_sae{read}" for read in range(READS)] + [
+    f"{name}{column}_{read}" for name in ("t_q", "q_end") for column in range(COLUMNS) for read in range(READS)]
 
 
 class BenchError(Exception):
@@ -88,7 +94,7 @@ def model_results(text, rows=ROWS):
         if not match:
             raise BenchError(f"model: unreadable line '{line}'")
         figures[match.group(1)] = number(match.group(2), match.group(1))
-    for name in ("hold_t90_ns", "fall_t10_ns", "read_errors", "frame_ns"):
+    for name in ("hold_t90_ns", "fall_t10_ns", "sense_ns", "read_errors", "frame_ns"):
         if name not in figures:
             raise BenchError(f"model: no value for {name}")
     if len(pixels) != rows * COLUMNS:
@@ -166,6 +172,41 @@ def fit_leakage(found):
     driven = [-found[f"i_b_e{row}_{column}"] for row in range(LEAK_STATE_ROWS) for column in range(COLUMNS)]
     blanked = [found[f"i_b_e{row}_{column}"] for row in range(LEAK_STATE_ROWS, ROWS) for column in range(COLUMNS)]
     return {"I_LEAK_HIGH_PA": 1e12 * max(driven), "I_LEAK_LOW_PA": 1e12 * max(blanked)}
+
+
+def read_bit(column, read):
+    """Word of each read: odd columns hold a one in read 0, even columns in read 1."""
+    return (column + read) % 2 == 1
+
+
+def sense_delay(found, vdd):
+    """Slowest q at VDD/2 after the sae pin at VDD/2, over every column and read, in ns.
+
+    Every q must end its cycle at its word's level and cross only after its sae edge."""
+    worst = None
+    for read in range(READS):
+        t_sae = found[f"t_sae{read}"]
+        if t_sae <= 0:
+            raise BenchError(f"read {read}: the sae rise was not found")
+        for column in range(COLUMNS):
+            level = found[f"q_end{column}_{read}"]
+            expected = vdd if read_bit(column, read) else 0.0
+            if abs(level - expected) > 0.1 * vdd:
+                raise BenchError(f"read {read}: q{column} ends at {level:g} V, its word wants {expected:g} V")
+            t_q = found[f"t_q{column}_{read}"]
+            if t_q <= 0:
+                raise BenchError(f"read {read}: the q{column} crossing was not found")
+            if t_q <= t_sae:
+                raise BenchError(f"read {read}: q{column} crossed VDD/2 ahead of sae")
+            worst = t_q - t_sae if worst is None else max(worst, t_q - t_sae)
+    return 1e9 * worst
+
+
+def sense_lag_ps(model_ns, circuit_ns):
+    """How much later the model shows the word than the transistors, negative where it is sooner."""
+    if circuit_ns <= 0 or model_ns < 0:
+        raise BenchError(f"sense delays must be positive ({model_ns:g}, {circuit_ns:g} ns)")
+    return 1e3 * (model_ns - circuit_ns)
 
 
 def worst_pixel(pixels):
@@ -385,6 +426,77 @@ def leakage_deck(environment):
     return "\n".join(lines)
 
 
+def read_deck(environment):
+    """The tile's 16 sense amplifiers on one sae line, each q loaded by a kit buffer's input, reading
+    two words that flip every q."""
+    lines = [
+        preamble("Sense amplifier reads on the extracted sense amplifiers", environment),
+        "* SUPPLIES",
+        "vtile vpwr 0 {vdd}",
+        "vdrive drive 0 {vdd}",
+        "",
+        "* SAE",
+        "vsae_src sae_src 0 pwl(0 0 " + " ".join(
+            point for read in range(READS)
+            for point in pulses(SAE_NS + READ_CYCLE_NS * read, READ_CYCLE_NS * (read + 1))) + ")",
+        "xbuf_sae sae sae_src drive 0 sg13g2_buf_2",
+        "",
+        "* BIT LINES",
+        "* Both lines of a column are high from the cycle start and the zero side is pulled down 3 ns",
+        "* ahead of sae, so sae meets the tile's full split. One buffer drives each line of a word.",
+    ]
+    for parity in (0, 1):
+        for line, low_when in (("bl", False), ("blb", True)):
+            lows = [read for read in range(READS) if read_bit(parity, read) == low_when]
+            points = []
+            for read in lows:
+                points += pulses(SPLIT_NS + READ_CYCLE_NS * read, READ_CYCLE_NS * (read + 1), high="0", low="{vdd}")
+            lines.append(f"v{line}_src{parity} {line}_src{parity} 0 pwl(0 {{vdd}} " + " ".join(points) + ")")
+            lines.append(f"xdrive_{line}{parity} {line}_{parity} {line}_src{parity} drive 0 sg13g2_buf_2")
+    lines += ["", "* SENSE AMPLIFIERS AND Q LOADS"]
+    for column in range(COLUMNS):
+        lines.append(f"xsense{column} bl_{column % 2} blb_{column % 2} sae q{column} vpwr 0 sense_amp")
+        lines.append(f"xload_q{column} open_q{column} q{column} drive 0 sg13g2_buf_2")
+    lines += [
+        "",
+        "* The output latches start opposite to the first word, so the first read flips every q too.",
+    ]
+    for column in range(COLUMNS):
+        start = "0" if read_bit(column, 0) else "{vdd}"
+        other = "{vdd}" if read_bit(column, 0) else "0"
+        lines.append(f".ic v(xsense{column}.latq)={start} v(xsense{column}.latqb)={other}")
+    stop = READ_CYCLE_NS * READS
+    lines += [
+        "",
+        ".options klu noinit",
+        "",
+        ".control",
+        "save v(vpwr) v(sae) " + " ".join(f"v(q{column})" for column in range(COLUMNS)),
+        f"tran 20p {stop:g}n 0 0.2n",
+        "let supply = 0",
+        "meas tran supply find v(vpwr) at=1n",
+        "let half = 0.5 * supply",
+        'echo "meas supply = $&supply"',
+    ]
+    for read in range(READS):
+        start = READ_CYCLE_NS * read + SAE_NS - 1.0
+        lines += crossing(f"t_sae{read}", "sae", "half", "rise", f"{start:g}n")
+        for column in range(COLUMNS):
+            edge = "rise" if read_bit(column, read) else "fall"
+            lines += crossing(f"t_q{column}_{read}", f"q{column}", "half", edge, f"{start:g}n")
+            name = f"q_end{column}_{read}"
+            lines += [f"let {name} = -1",
+                      f"meas tran {name} find v(q{column}) at={READ_CYCLE_NS * (read + 1) - 0.2:g}n",
+                      f'echo "meas {name} = $&{name}"']
+    lines += ["rusage all", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulses(rise_ns, fall_ns, high="{vdd}", low="0"):
+    """PWL points of one pulse with the benches' 0.1 ns source edges."""
+    return [f"{rise_ns:g}n {low}", f"{rise_ns + 0.1:g}n {high}", f"{fall_ns:g}n {high}", f"{fall_ns + 0.1:g}n {low}"]
+
+
 def tile_deck(environment):
     """Hold edge of the whole tile, all ones, as the hold bench runs it."""
     pins = ([f"a{bit}" for bit in range(4)] + [f"d{column}" for column in range(COLUMNS)]
@@ -477,9 +589,13 @@ def column_figures(text):
     return found["row63_t90_ns"]
 
 
-def check_supply(found, vdd, what):
+def check_level(found, vdd, what):
     if abs(found["supply"] - vdd) > 0.01 * vdd:
         raise BenchError(f"{what}: supply at {found['supply']:g} V, expected {vdd:g} V")
+
+
+def check_supply(found, vdd, what):
+    check_level(found, vdd, what)
     if found["latches_bad"] != 0:
         raise BenchError(f"{what}: {found['latches_bad']:g} latches do not hold their ones")
 
@@ -574,6 +690,10 @@ def main(column=False):
     check_supply(found, vdd, "leakage")
     parameters.update(fit_leakage(found))
 
+    found = measures(spice(directory, "read", read_deck(environment)), READ_NAMES, "read")
+    check_level(found, vdd, "read")
+    sense_ns = sense_delay(found, vdd)
+
     if column:
         return column_main(directory, environment, parameters, vdd, vito)
 
@@ -606,6 +726,9 @@ def main(column=False):
     print(f"tile_fall_t10_ns = {t_tile_fall:.4f}")
     print(f"model_fall_t10_ns = {figures['fall_t10_ns']:.4f}")
     print(f"fall_error_pct = {hold_error_pct(figures['fall_t10_ns'], t_tile_fall):.3f}")
+    print(f"sense_circuit_ns = {sense_ns:.4f}")
+    print(f"model_sense_ns = {figures['sense_ns']:.4f}")
+    print(f"sense_lag_ps = {sense_lag_ps(figures['sense_ns'], sense_ns):.2f}")
     print(f"worst_pixel_row = {row}")
     print(f"worst_pixel_column = {column}")
     print(f"mean_vlc_mv = {abs(mean):.4f}")

@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+READ_LOG_SENSE_NS = 6.52635 - 5.19093  # q1 rising in the first read
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 bench = importlib.util.module_from_spec(spec)
@@ -274,7 +275,7 @@ def test_fall_error_is_relative_to_the_tile():
 # COLUMN MODEL
 def column_log(rows=64, worst=(50, 3)):
     lines = ["model hold_t90_ns 3.98", "model fall_t10_ns 2.70", "model frame_ns 2002920.0",
-             "model read_errors 0"]
+             "model sense_ns 1.5", "model read_errors 0"]
     for row in range(rows):
         for column in range(16):
             value = -0.87 if (row, column) == worst else -0.30
@@ -350,3 +351,80 @@ def test_column_garbled_or_unreached_value_fails():
         bench.column_figures(COLUMN_LOG.replace("6.7708220000e+00", "6.77.08"))
     with pytest.raises(bench.BenchError, match="did not reach"):
         bench.column_figures(COLUMN_LOG.replace("6.7708220000e+00", "1.0e+21"))
+
+
+# SENSE AMPLIFIER READ
+def read_measures(slow=(5, 1), vdd=1.2):
+    found = {"supply": vdd}
+    for read in range(bench.READS):
+        t_sae = (5.1 + 10.0 * read) * 1e-9
+        found[f"t_sae{read}"] = t_sae
+        for column in range(16):
+            found[f"t_q{column}_{read}"] = t_sae + (1.5e-9 if (column, read) == slow else 1.3e-9)
+            found[f"q_end{column}_{read}"] = vdd if bench.read_bit(column, read) else 0.0
+    return found
+
+
+@pytest.mark.parametrize("slow", [(0, 0), (15, 1)])
+def test_sense_delay_takes_the_slowest_q_of_every_read(slow):
+    assert bench.sense_delay(read_measures(slow), 1.2) == pytest.approx(1.5)
+
+
+def test_read_words_flip_every_q():
+    for read in range(1, bench.READS):
+        assert all(bench.read_bit(column, read) != bench.read_bit(column, read - 1) for column in range(16))
+    assert bench.read_bit(1, 0) and not bench.read_bit(0, 0)
+
+
+def test_sense_delay_rejects_wrong_words_early_q_and_missing_edges():
+    found = read_measures()
+    found["q_end3_1"] = 1.2 - found["q_end3_1"]
+    with pytest.raises(bench.BenchError, match="q3 ends"):
+        bench.sense_delay(found, 1.2)
+    found = read_measures()
+    found["t_q7_1"] = found["t_sae1"] - 0.1e-9
+    with pytest.raises(bench.BenchError, match="ahead of sae"):
+        bench.sense_delay(found, 1.2)
+    found = read_measures()
+    found["t_q9_0"] = -1
+    with pytest.raises(bench.BenchError, match="q9 crossing was not found"):
+        bench.sense_delay(found, 1.2)
+    found = read_measures()
+    found["t_sae1"] = -1
+    with pytest.raises(bench.BenchError, match="sae rise was not found"):
+        bench.sense_delay(found, 1.2)
+
+
+def test_sense_lag_sign():
+    assert bench.sense_lag_ps(1.0, 1.37) == pytest.approx(-370.0)
+    assert bench.sense_lag_ps(1.37, 1.0) == pytest.approx(370.0)
+    with pytest.raises(bench.BenchError):
+        bench.sense_lag_ps(1.0, 0.0)
+
+
+def test_read_log_known_answer():
+    found = bench.measures((CASES / "model_read.log").read_text(), bench.READ_NAMES, "read")
+    bench.check_level(found, 1.2, "read")
+    assert bench.sense_delay(found, 1.2) == pytest.approx(READ_LOG_SENSE_NS, abs=1e-4)
+
+
+def test_read_log_garbled_or_short_fails():
+    text = (CASES / "model_read.log").read_text()
+    with pytest.raises(bench.BenchError, match="no value for t_q4_1"):
+        bench.measures(text.replace("meas t_q4_1 =", "meas t_qx_1 ="), bench.READ_NAMES, "read")
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.measures(text.replace("meas t_sae1 = 1.51902E-08", "meas t_sae1 = 1.5e-0#"), bench.READ_NAMES, "read")
+
+
+def test_model_log_without_sense_delay_fails():
+    text = (CASES / "model_frame.log").read_text()
+    with pytest.raises(bench.BenchError, match="no value for sense_ns"):
+        bench.model_results(text.replace("model sense_ns", "model sense_ps"))
+
+
+def test_read_deck_stays_on_the_sense_amplifiers():
+    environment = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+    deck = bench.read_deck(environment)
+    assert "pixel_tile.sp" not in deck and "pixel_array" not in deck
+    assert deck.count(" sense_amp\n") == 16 and deck.count(" sg13g2_buf_2\n") == 1 + 4 + 16
+    assert "xbuf_sae sae sae_src drive 0 sg13g2_buf_2" in deck

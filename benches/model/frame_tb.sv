@@ -50,6 +50,16 @@ module frame_tb;
 
   int read_errors = 0;
 
+  // Earliest new word on q after a sae rise, over the reads. q changes to 'x at the rise and then
+  // to the word, so its last change within the cycle is the word's arrival.
+  real t_sae_ns;
+  real t_q_ns = 0.0;
+  real sense_ns = 0.0;
+  int  reads_timed = 0;
+
+  always @(q)
+    t_q_ns = $realtime;
+
   // CYCLES
   task automatic write_cycle(input int row, input logic [15:0] word);
     a = row; d = word; we = 1; pre_n = 0;
@@ -60,14 +70,21 @@ module frame_tb;
   endtask
 
   task automatic read_cycle(input int row, input logic [15:0] expected);
+    real delay_ns;
     a = row; we = 0; pre_n = 0;
     #5 pre_n = 1;
     #5 wl_en = 1;
     #5 wl_en = 0; sae = 1;
+    t_sae_ns = $realtime;
     #5 sae = 0;
     if (q !== expected) begin
       read_errors++;
       $display("read of row %0d gave %h, expected %h", row, q, expected);
+    end else begin
+      delay_ns = (t_q_ns > t_sae_ns) ? t_q_ns - t_sae_ns : 0.0;
+      if (reads_timed == 0 || delay_ns < sense_ns)
+        sense_ns = delay_ns;
+      reads_timed++;
     end
   endtask
 
@@ -213,6 +230,8 @@ module frame_tb;
       $display("model pixel %0d %0d mean_vlc_mv %.6f", k / 16, k % 16, mean_mv);
     end
     $display("model frame_ns %.3f", t_end_ns - t_start_ns);
+    if (reads_timed > 0)
+      $display("model sense_ns %.6f", sense_ns);
     $display("model read_errors %0d", read_errors);
     $fclose(plot);
     $finish;
