@@ -202,6 +202,11 @@ def sense_delay(found, vdd):
     return 1e9 * worst
 
 
+def sense_fit(circuit_ns):
+    """The model's sae-to-q delay, rounded up to its 1 ps time step so that it is never sooner."""
+    return math.ceil(round(1e3 * circuit_ns, 6)) / 1e3
+
+
 def sense_lag_ps(model_ns, circuit_ns):
     """How much later the model shows the word than the transistors, negative where it is sooner."""
     if circuit_ns <= 0 or model_ns < 0:
@@ -690,12 +695,13 @@ def main(column=False):
     check_supply(found, vdd, "leakage")
     parameters.update(fit_leakage(found))
 
+    if column:
+        return column_main(directory, environment, parameters, vdd, vito)
+
     found = measures(spice(directory, "read", read_deck(environment)), READ_NAMES, "read")
     check_level(found, vdd, "read")
     sense_ns = sense_delay(found, vdd)
-
-    if column:
-        return column_main(directory, environment, parameters, vdd, vito)
+    parameters["T_SENSE_NS"] = sense_fit(sense_ns)
 
     # TILE
     names = ["supply", "latches_bad", "electrodes_high", "t_pin", "t_holdb0", "t_holdb15"]

@@ -358,7 +358,7 @@ Tile model
 ----------
 The real-number model (model/pixel_tile.sv) has the tile's digital pins and one real voltage for each electrode, index 16 x row + column. It runs in Icarus Verilog 13 with ``iverilog -g2012``. Every latch powers up unknown.
 
-A write stores d in the row addressed at the wl_en rise when wl_en falls. A read puts that row's word on q 1 ns after sae rises, and q holds it until the next sae rise. q is unknown between a sae rise and the word, so a controller must sample q at least 5 ns after the sae rise. The model turns pin timing off the 5 ns table into unknown data:
+A write stores d in the row addressed at the wl_en rise when wl_en falls. A read puts that row's word on q T_SENSE_NS after sae rises, and q holds it until the next sae rise. q is unknown between a sae rise and the word, so a controller must sample q at least 4 ns after the sae rise, where the benches sample it. The model turns pin timing off the 5 ns table into unknown data:
 
 =====================================================  ===========================================
 Pins during a wl_en pulse                              Result
@@ -386,14 +386,15 @@ A driven zero takes the blanked droop. Its own leakage, through M_PD0 alone, is 
 
 Model bench
 -----------
-The model bench (benches/model_bench.py, bench ``model``) fits the model at one corner and compares it with the transistor tile at the same corner. It lists pixel_array, hold_stage, row_decoder, col_io and sense_amp, so its decks run the extracted array (C only) with the schematic periphery. Each deck includes the corner's header, then the cell netlist, then its fixtures, and the ngspice logs stay in the run folder. The bench runs four simulations:
+The model bench (benches/model_bench.py, bench ``model``) fits the model at one corner and compares it with the transistor tile at the same corner. It lists pixel_array, hold_stage, row_decoder, col_io and sense_amp, so its decks run the extracted array (C only) with the schematic periphery. Each deck includes the corner's header, then the cell netlist, then its fixtures, and the ngspice logs stay in the run folder. The bench runs five simulations:
 
 - Blocks (ngspice, about 30 s at tt). A kit buffer on its own driver supply raises the hold pin into two hold_stage instances, a third stage loads the second, and each link carries the chain's 0.8 fF of wire. Each stage's holdb drives a row of the extracted array holding ones, with its 5 fF loads. T_FIRST_NS is the hold pin to holdb0, T_STAGE_NS holdb0 to holdb1, both at VDD/2. TAU_EL_NS is the time from holdb1 at VDD/2 to the slowest of row 1's electrodes at 0.9 VDD, divided by ln 10. After the edge, 1 uA is drawn from each electrode of one quad, and R_UP_KOHM is the drop against the next quad. The shared Hold PMOS then carries four times the current of one electrode, as it does under leakage. After Hold falls, 1 uA is pushed into the same electrodes for R_DOWN_KOHM.
 - Leakage (ngspice, about 4 s). The array alone, all ones, rows 0 to 7 with holdb low and rows 8 to 15 blanked, every electrode held at its rail by an ammeter. With the electrode exactly at its rail the driver's on device carries nothing, so the ammeter carries the off devices' leakage. The largest current of each state, averaged over 150 to 175 us and 175 to 200 us, which must agree within 5 %, gives I_LEAK_HIGH_PA and I_LEAK_LOW_PA.
+- Read (ngspice, about 11 s at tt). The tile's 16 extracted sense amplifiers share one sae line, driven by a kit buffer as the tile benches drive the sae pin, and each q is loaded by a kit buffer's input as in the tile benches. A kit buffer drives each bit line of a word, high from the cycle start, and the zero side falls 3 ns ahead of sae, so sae meets the tile's full split. The output latches start opposite to the first word, and two 10 ns reads of words that flip every q make each column rise once and fall once. sense_circuit_ns is the slowest q at VDD/2 after the sae pin at VDD/2, and every q must end each cycle within 0.1 VDD of its word. T_SENSE_NS is that time rounded up to the model's 1 ps step.
 - Tile (ngspice, about 45 s). The whole tile's Hold edge with all ones, as the hold bench runs it, from ip/pixel_tile.sp and the shared fixtures. Every latch must hold its one and every row-15 electrode must sit below 0.1 VDD before the edge. t_tile is the hold pin at VDD/2 to the slowest row-15 electrode at 0.9 VDD.
-- Model (Icarus, about 2 s). One Hold edge with all ones gives t_model in the same way. The frame pair follows the frame bench's timeline: 16 writes of the checkerboard with VCOM at vito, Hold high for 1 ms, one idle cycle, reads of rows 0 and 15, VCOM ramped to VDD - vito in 100 ns and one idle cycle, then the inverse pattern in the same way with VCOM ramped back. Each pixel's mean of electrode minus VCOM over the pair is printed, and mean_vlc_mv is the largest magnitude. model_frame.csv keeps electrode (0, 0) and VCOM for a plot.
+- Model (Icarus, about 2 s). One Hold edge with all ones gives t_model in the same way. Every read of the frame pair times the model's new word on q from its sae rise, and model_sense_ns is the earliest. The frame pair follows the frame bench's timeline: 16 writes of the checkerboard with VCOM at vito, Hold high for 1 ms, one idle cycle, reads of rows 0 and 15, VCOM ramped to VDD - vito in 100 ns and one idle cycle, then the inverse pattern in the same way with VCOM ramped back. Each pixel's mean of electrode minus VCOM over the pair is printed, and mean_vlc_mv is the largest magnitude. model_frame.csv keeps electrode (0, 0) and VCOM for a plot.
 
-The block decks never include ip/pixel_tile.sp or ip/hold_chain.sp, so a fault planted in either moves t_tile and leaves the fits alone. hold_error_pct is 100 x abs(t_model - t_tile) / t_tile. The bench exits non-zero, and prints no figure, when a simulation fails, a log line carries an error, a measure is missing, a holdb edge comes ahead of the hold pin or a latch is wrong. Rows that switch in the wrong order still give a figure, with a negative tile stage delay, because that is the tile's own behaviour and the row must judge it.
+The block decks never include ip/pixel_tile.sp or ip/hold_chain.sp, so a fault planted in either moves t_tile and leaves the fits alone. hold_error_pct is 100 x abs(t_model - t_tile) / t_tile, and sense_lag_ps is model_sense_ns less sense_circuit_ns, which the row model_read_delay (our own) holds at 0 ps or more at every corner. The bench exits non-zero, and prints no figure, when a simulation fails, a log line carries an error, a measure is missing, a holdb edge comes ahead of the hold pin or a latch is wrong. Rows that switch in the wrong order still give a figure, with a negative tile stage delay, because that is the tile's own behaviour and the row must judge it.
 
 Early leakage read
 ------------------

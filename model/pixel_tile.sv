@@ -16,6 +16,7 @@ module pixel_tile #(
   parameter real R_DOWN_KOHM = 2.89,     // driver resistance, electrode held at VSS
   parameter real I_LEAK_HIGH_PA = 10.6,  // leakage out of an electrode driven to VDD
   parameter real I_LEAK_LOW_PA = 6.2,    // leakage into an electrode held at VSS
+  parameter real T_SENSE_NS = 1.336,     // sae pin 50 % to the slowest q 50 %, rounded up to 1 ps
   parameter real T_STEP_NS = 0.01        // electrode sample step while it moves
 ) (
   input  logic [3 + $clog2(BANKS):0] a,
@@ -35,7 +36,6 @@ module pixel_tile #(
   // CYCLE TABLE
   localparam real T_SAE_NS = 5.0;       // wl_en rise to sae rise
   localparam real T_SAE_TOL_NS = 0.25;
-  localparam real T_SENSE_NS = 1.0;     // sae rise to q
 
   // ELECTRODE LEVELS
   // The droop is the leakage current times the driver resistance (pA x kohm = nV).

@@ -428,3 +428,9 @@ def test_read_deck_stays_on_the_sense_amplifiers():
     assert "pixel_tile.sp" not in deck and "pixel_array" not in deck
     assert deck.count(" sense_amp\n") == 16 and deck.count(" sg13g2_buf_2\n") == 1 + 4 + 16
     assert "xbuf_sae sae sae_src drive 0 sg13g2_buf_2" in deck
+
+
+@pytest.mark.parametrize("circuit, fit", [(1.3354, 1.336), (1.336, 1.336), (2.1681, 2.169), (0.9999, 1.0)])
+def test_sense_fit_rounds_up_to_the_model_step(circuit, fit):
+    assert bench.sense_fit(circuit) == pytest.approx(fit, abs=1e-12)
+    assert bench.sense_fit(circuit) >= circuit

@@ -18,6 +18,7 @@ module frame_tb;
   parameter real R_DOWN_KOHM = 20.0;
   parameter real I_LEAK_HIGH_PA = 100.0;
   parameter real I_LEAK_LOW_PA = 100.0;
+  parameter real T_SENSE_NS = 1.5;
 
   // FRAME TIMING
   localparam real CYCLE_NS = 20.0;
@@ -43,7 +44,7 @@ module frame_tb;
     .VDD_V(VDD_V), .T_FIRST_NS(T_FIRST_NS), .T_STAGE_NS(T_STAGE_NS), .TAU_EL_NS(TAU_EL_NS),
     .T_FIRST_FALL_NS(T_FIRST_FALL_NS), .T_STAGE_FALL_NS(T_STAGE_FALL_NS), .TAU_FALL_NS(TAU_FALL_NS),
     .R_UP_KOHM(R_UP_KOHM), .R_DOWN_KOHM(R_DOWN_KOHM),
-    .I_LEAK_HIGH_PA(I_LEAK_HIGH_PA), .I_LEAK_LOW_PA(I_LEAK_LOW_PA)
+    .I_LEAK_HIGH_PA(I_LEAK_HIGH_PA), .I_LEAK_LOW_PA(I_LEAK_LOW_PA), .T_SENSE_NS(T_SENSE_NS)
   ) dut (
     .a, .d, .q, .pre_n, .wl_en, .we, .sae, .hold, .electrode
   );

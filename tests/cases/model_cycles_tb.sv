@@ -11,7 +11,7 @@ module model_cycles_tb;
   int          failures = 0;
   int          checks = 0;
 
-  pixel_tile #(.T_FIRST_NS(1.5), .T_STAGE_NS(0.2), .TAU_EL_NS(0.4)) dut (
+  pixel_tile #(.T_FIRST_NS(1.5), .T_STAGE_NS(0.2), .TAU_EL_NS(0.4), .T_SENSE_NS(2.0)) dut (
     .a, .d, .q, .pre_n, .wl_en, .we, .sae, .hold, .electrode
   );
 
@@ -64,14 +64,14 @@ module model_cycles_tb;
     read_cycle(4'd12, 0.2);
     expect_word("read row 12, sae 0.2 ns late", q, 16'h0FF0);
 
-    // q UNKNOWN UNTIL 1 NS AFTER SAE
+    // q UNKNOWN UNTIL T_SENSE_NS AFTER SAE
     a = 4'd3; we = 0; pre_n = 0;
     #5 pre_n = 1;
     #5 wl_en = 1;
     #5 wl_en = 0; sae = 1;
-    #0.5 expect_word("q 0.5 ns after sae", q, 16'hxxxx);
-    #0.6 expect_word("q 1.1 ns after sae", q, 16'hA5C3);
-    #3.9 sae = 0;
+    #1.9 expect_word("q 1.9 ns after sae", q, 16'hxxxx);
+    #0.2 expect_word("q 2.1 ns after sae", q, 16'hA5C3);
+    #2.9 sae = 0;
     #10 expect_word("q held after sae falls", q, 16'hA5C3);
 
     // SAE OFF THE TABLE
