@@ -404,6 +404,12 @@ Frame integral across a display
 -------------------------------
 The first frame run on the model gave -12.06 mV for every pixel, against about -0.30 mV expected from the blanked intervals. The bench integrated each electrode by trapezoids between the model's samples. At the end of a display the first new sample comes 10 ps after the edge, already on its way down, and the trapezoid from the last sample before the display spread that drop over the whole millisecond. The model holds every sample until the next one, so the bench now counts each sample over its own duration, and VCOM, which moves in straight steps, keeps its trapezoids.
 
+Model read ahead of the sense amplifiers
+----------------------------------------
+The model put a read's word on q a fixed 1 ns after the sae rise, a figure that was never compared with the transistors. After sae the read passes four stages (the sae input buffer, the clocked latch, the NAND output latch and the output inverter). On the extracted sense amplifiers, with the benches' kit buffer on sae and on each q, that takes 1.33 ns at tt and 2.17 ns at ss, so a controller that sampled q between 1 ns and that time passed on the model and would read stale data on the chip. Every tile bench samples q 4 ns after the sae rise and the model bench read at the end of the cycle, so no bench timed q.
+
+The read deck of the model bench and the row model_read_delay came first. On the model as it was, a first version of the deck with three 20 ns reads gave sense_lag_ps of -329.3 at tt and -1168.7 at ss (``signoff sim signoff/tile.toml model --corner tt`` and ``--corner ss``, 222 s and 234 s of CPU), so the row failed at both. The deck was then cut to two 10 ns reads, 11 s against 24 s of ngspice time at tt, which read 1.3354 ns where the longer deck read 1.3293 ns. The model now takes T_SENSE_NS from the deck at each corner, rounded up to its 1 ps step, and the row holds at every corner (datasheet, section Real-number model). No circuit was changed.
+
 Model figures
 -------------
 The figures below come from ``signoff sim signoff/tile.toml model --corner CORNER -j 1``, one run at each corner, with other runs sharing the machine. The fits come from the extracted array (C only) with schematic hold_stage instances and the kit buffer, t_tile from the extracted array with the schematic periphery, and t_model and the mean LC voltage from the model in Icarus with that corner's fit.
@@ -429,7 +435,7 @@ sf      0.306          0.223             4.577        4.507        1.53         
 fs      0.282          0.227             4.794        4.743        1.06            0.270        100
 ======  =============  ================  ===========  ===========  ==============  ===========  =====
 
-The tile's stage delay is 1 % to 2 % longer than the pair's, and the model is early by that much at every corner. Its row-15 electrode follows its holdb like the pair's row-1 electrode. The CPU column is the bench's own simulations (ngspice and Icarus), of which the tile deck takes about half. The bench's ``minutes`` is 4, twice the slowest run.
+The tile's stage delay is 1 % to 2 % longer than the pair's, and the model is early by that much at every corner. Its row-15 electrode follows its holdb like the pair's row-1 electrode. The CPU column is the bench's own simulations (ngspice and Icarus), of which the tile deck takes about half. The bench's ``minutes`` was then 4, twice the slowest run.
 
 Every pixel has the same mean LC voltage in the model, because the checkerboard and its inverse give each pixel one display high and one display low, and each row's Hold delay cancels between its rise and its fall. The mean is set by the blanked intervals, 380 ns a sub-frame at -vito and then at vito - VDD, and by the two VCOM ramps. The droop shifts it by under 0.02 mV even at ff.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tile plan was reviewed before any design work by reviewers who read only the specification and the plan, the first landing was reviewed again from its netlists, benches and runs (R12 to R18), the signed-off tile was reviewed from a clean clone (R19 to R23), and the plan for the macro and the column was reviewed from the plan, the notes and the netlists (R24 to R28). R29 and R30 were found after that review. Each finding below is a failing case, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
+The tile plan was reviewed before any design work by reviewers who read only the specification and the plan, the first landing was reviewed again from its netlists, benches and runs (R12 to R18), the signed-off tile was reviewed from a clean clone (R19 to R23), and the plan for the macro and the column was reviewed from the plan, the notes and the netlists (R24 to R28). R29 to R31 were found after that review. Each finding below is a failing case, and the plan now carries its fix. No limit of the specification was eased. The last column names the test or run that covers the finding, and "open" where that test is not built yet, in which case signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The tile plan was reviewed before any design work by reviewers who read only the
      - Serious
      - A vss Metal3 shield between the bit lines of neighbouring columns (the strip's own supply straps where a strip lies between them).
      - The rows bitline_coupling (worst 4.15 % of a bit line, 57.6 % on the first array) and array_read_1v0 (the array bench at ss, 1.0 V, 0 C, 0 read errors; 22 on the first array) of signoff/array.toml.
+   * - R31
+     - The model showed a read's word on q 1 ns after sae, while the extracted sense amplifiers take up to 2.18 ns (ss).
+     - Minor
+     - T_SENSE_NS is fitted at each corner from the sense amplifiers.
+     - model_read_delay, every corner.

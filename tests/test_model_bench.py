@@ -376,22 +376,16 @@ def test_read_words_flip_every_q():
     assert bench.read_bit(1, 0) and not bench.read_bit(0, 0)
 
 
-def test_sense_delay_rejects_wrong_words_early_q_and_missing_edges():
+@pytest.mark.parametrize("name, value, message", [
+    ("q_end3_1", lambda found: 1.2 - found["q_end3_1"], "q3 ends"),
+    ("t_q7_1", lambda found: found["t_sae1"] - 0.1e-9, "ahead of sae"),
+    ("t_q9_0", lambda found: -1, "q9 crossing was not found"),
+    ("t_sae1", lambda found: -1, "sae rise was not found"),
+])
+def test_sense_delay_rejects_wrong_words_early_q_and_missing_edges(name, value, message):
     found = read_measures()
-    found["q_end3_1"] = 1.2 - found["q_end3_1"]
-    with pytest.raises(bench.BenchError, match="q3 ends"):
-        bench.sense_delay(found, 1.2)
-    found = read_measures()
-    found["t_q7_1"] = found["t_sae1"] - 0.1e-9
-    with pytest.raises(bench.BenchError, match="ahead of sae"):
-        bench.sense_delay(found, 1.2)
-    found = read_measures()
-    found["t_q9_0"] = -1
-    with pytest.raises(bench.BenchError, match="q9 crossing was not found"):
-        bench.sense_delay(found, 1.2)
-    found = read_measures()
-    found["t_sae1"] = -1
-    with pytest.raises(bench.BenchError, match="sae rise was not found"):
+    found[name] = value(found)
+    with pytest.raises(bench.BenchError, match=message):
         bench.sense_delay(found, 1.2)
 
 

@@ -40,6 +40,8 @@ The datasheet (doc/datasheet.md) gives the pins, the macro and its pin placement
 | march_on_transistors (our own) | 0 errors (tt, ss) | 0 | logic in d_cosim, extracted tile |
 | bist_column_route, bist_column_setup_slack, bist_column_hold_slack (our own) | 0, 1.526 ns, 0.089 ns | 0, 0 ns | the column's routed logic |
 
+The row model_read_delay (our own) came after that run. It holds the model's sae rise to q at or after the extracted sense amplifiers' slowest q, and `signoff sim signoff/tile.toml model` at each corner on commit a0f77fd gave 0.09 ps at worst (ss), against at least 0 ps (model against the extracted sense amplifiers).
+
 Four more configurations judge the drawn blocks and the column, each with rows of our own:
 
 | Configuration | Checks and rows | Worst figure | Limit |

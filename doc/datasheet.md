@@ -116,7 +116,7 @@ A memory cycle is 20 ns (50 MHz), and every pin edge lies on a 5 ns grid. At res
 | 15 ns | wl_en falls, and on a read sae rises |
 | 20 ns | sae falls, next cycle |
 
-A read must sample q at least 1 ns after the sae rise and q holds until the next sae rise. The self-test controller samples q at the edge that ends the cycle, 5 ns after the sae rise. The real-number model turns a read whose sae rise is not 5 ns after its wl_en rise, or a write with pre_n low under wl_en, into unknown data.
+A read must sample q at least 4 ns after the sae rise, where the benches sample it, and q holds until the next sae rise. On the extracted sense amplifiers, with sae driven by sg13g2_buf_2 and each q loaded by an sg13g2_buf_2 input, the slowest q crosses VDD/2 up to 2.18 ns after the sae rise (ss, T_SENSE_NS in the model's table below). Each q is driven by a minimum inverter, so wiring on q delays it further. The self-test controller samples q at the edge that ends the cycle, 5 ns after the sae rise. The real-number model turns a read whose sae rise is not 5 ns after its wl_en rise, or a write with pre_n low under wl_en, into unknown data.
 
 The hold chain delays each row's Hold after the one above it, which spreads the supply current of the electrodes over the chain.
 
@@ -190,22 +190,32 @@ A frame pair with 1 us displays takes 55.38 pJ from VDD at tt on the drawn tile,
 
 ## Real-number model
 
-The model (model/pixel_tile.sv) has the tile's digital pins and one real voltage for each electrode, index 16 x row + column, and runs in Icarus Verilog 13 (`iverilog -g2012`). Every latch powers up unknown. It writes and reads rows on the cycle table above, delays row r's Hold by T_FIRST_NS + r x T_STAGE_NS on the rising pin and by T_FIRST_FALL_NS + r x T_STAGE_FALL_NS on the falling pin, moves each electrode exponentially towards its level with TAU_EL_NS on a rise and TAU_FALL_NS on a fall, and holds it one driver resistance away from its rail by the leakage current. Pin timing off the table gives unknown data.
+The model (model/pixel_tile.sv) has the tile's digital pins and one real voltage for each electrode, index 16 x row + column, and runs in Icarus Verilog 13 (`iverilog -g2012`). Every latch powers up unknown. It writes and reads rows on the cycle table above, puts a read's word on q T_SENSE_NS after the sae rise with q unknown until then, delays row r's Hold by T_FIRST_NS + r x T_STAGE_NS on the rising pin and by T_FIRST_FALL_NS + r x T_STAGE_FALL_NS on the falling pin, moves each electrode exponentially towards its level with TAU_EL_NS on a rise and TAU_FALL_NS on a fall, and holds it one driver resistance away from its rail by the leakage current. Pin timing off the table gives unknown data.
 
-The model bench fits the parameters at each corner from block simulations of the drawn leaves, extracted (a hold_stage pair loaded by pixel rows, the quads with their liquid-crystal loads, and the leakage of the standby states), and compares the model's last-row Hold delay with the whole extracted tile at the same corner. From the run above:
+The model bench fits the parameters at each corner from block simulations of the drawn leaves, extracted: a hold_stage pair loaded by pixel rows, the quads with their liquid-crystal loads, the leakage of the standby states, and the 16 sense amplifiers on one sae line with sg13g2_buf_2 driving sae and an sg13g2_buf_2 input on each q. It compares the model's last-row Hold delay on both edges with the whole extracted tile, and the model's read with the sense amplifiers, at the same corner. The table comes from `signoff sim signoff/tile.toml model --corner CORNER -j 1` at each corner on commit a0f77fd, whose Hold figures on both edges are those of the CI run above to the digits given here.
 
-| Parameter | Unit | tt | ss | ff | sf | fs |
+| Parameter or figure | Unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | T_FIRST_NS | ns | 0.239 | 0.377 | 0.182 | 0.313 | 0.288 |
 | T_STAGE_NS | ns | 0.193 | 0.331 | 0.148 | 0.231 | 0.242 |
 | TAU_EL_NS | ns | 0.348 | 0.541 | 0.260 | 0.378 | 0.454 |
-| model, hold pin to row 15 at 0.9 VDD | ns | 3.946 | 6.587 | 2.996 | 4.663 | 4.973 |
+| T_FIRST_FALL_NS | ns | 0.455 | 0.721 | 0.359 | 0.513 | 0.581 |
+| T_STAGE_FALL_NS | ns | 0.177 | 0.317 | 0.132 | 0.216 | 0.228 |
+| TAU_FALL_NS | ns | 0.172 | 0.289 | 0.117 | 0.228 | 0.204 |
+| T_SENSE_NS | ns | 1.336 | 2.180 | 0.990 | 1.724 | 1.658 |
+| model, hold pin rise to row 15 at 0.9 VDD | ns | 3.946 | 6.587 | 2.996 | 4.663 | 4.973 |
 | extracted tile, the same | ns | 3.970 | 6.650 | 3.024 | 4.716 | 5.014 |
-| agreement | % | 0.61 | 0.95 | 0.93 | 1.12 | 0.82 |
+| agreement (model_hold_agreement) | % | 0.61 | 0.95 | 0.93 | 1.12 | 0.82 |
+| model, hold pin fall to row 15 at 0.1 VDD | ns | 3.506 | 6.141 | 2.612 | 4.289 | 4.474 |
+| extracted tile, the same | ns | 3.574 | 6.249 | 2.628 | 4.389 | 4.556 |
+| agreement, printed only | % | 1.91 | 1.73 | 0.62 | 2.27 | 1.81 |
+| extracted sense amplifiers, sae to the slowest q at VDD/2 | ns | 1.3354 | 2.1799 | 0.9890 | 1.7235 | 1.6571 |
+| model, sae to q | ns | 1.336 | 2.180 | 0.990 | 1.724 | 1.658 |
+| model_read_delay (our own row), model less transistors | ps | 0.58 | 0.09 | 0.95 | 0.51 | 0.93 |
 
-The falling edge has its own fit. At tt, from `signoff sim signoff/tile.toml model --corner tt -j 1` on the drawn leaves, the fall fit is T_FIRST_FALL_NS = 0.455 ns, T_STAGE_FALL_NS = 0.177 ns and TAU_FALL_NS = 0.172 ns, and the hold pin's fall reaches row 15's slowest electrode at 0.1 VDD after 3.506 ns in the model against 3.573 ns on the extracted tile (fall_error_pct 1.88 %). In the CI run the fall-edge agreement is 1.91, 1.73, 0.62, 2.27 and 1.81 % at tt, ss, ff, sf and fs. The module's parameter defaults are this tt fit.
+T_SENSE_NS is the slowest q rounded up to the model's 1 ps step, so the model never shows a word sooner than the sense amplifiers with this driver and load. A heavier q load or a weaker sae driver makes the transistors slower than the fit. The module's parameter defaults are the tt fit.
 
-With BANKS = 4 the model is the 64-row column: a[5:0], one Hold pin a bank, each bank's rows timed by their own 16-stage chain, and 1,024 electrodes. In the column's frame pair each bank is loaded and raised in turn, all four pins fall before VCOM moves, and each bank stays dark after the swap until its own reload. Its worst mean liquid-crystal voltage with 1 ms displays is 0.875 mV at tt (model, bank 3), against 0.300 mV for the tile in the same run. The droop of an electrode is under 21 uV at every corner of the first array's fits. The plot below is the model's frame pair with 1 ms displays at tt, drawn from an earlier run. Over such a pair every pixel's mean liquid-crystal voltage is 0.27 to 0.34 mV at tt, ff and fs, all of it from the blanked intervals and the VCOM ramps.
+With BANKS = 4 the model is the 64-row column: a[5:0], one Hold pin a bank, each bank's rows timed by their own 16-stage chain, and 1,024 electrodes. It keeps the tile's T_SENSE_NS, which leaves out the column's q multiplexer and its longer q lines. In the column's frame pair each bank is loaded and raised in turn, all four pins fall before VCOM moves, and each bank stays dark after the swap until its own reload. Its worst mean liquid-crystal voltage with 1 ms displays is 0.875 mV at tt (model, bank 3), against 0.300 mV for the tile in the same run. The droop of an electrode is under 21 uV at every corner of the first array's fits. The plot below is the model's frame pair with 1 ms displays at tt, drawn from an earlier run. Over such a pair every pixel's mean liquid-crystal voltage is 0.27 to 0.34 mV at tt, ff and fs, all of it from the blanked intervals and the VCOM ramps.
 
 ![Electrode and VCOM over a frame pair with 1 ms displays](model_frame.png)
 
