@@ -52,7 +52,7 @@ Four more configurations judge the drawn blocks and the column, each with rows o
 | signoff/column.toml | column_rw_errors, column_row63_t90, column_model_agreement, at ss | 0, 6.703 ns, 1.74 % | 0, 10 ns, 15 % |
 | signoff/column_layout.toml | DRC and LVS of the assembled column | 0 errors, match (no bench row yet, listed) | 0 errors, match |
 
-In that run signoff/tile.toml, signoff/array.toml, signoff/macro.toml and signoff/column.toml ended SIGNOFF PASS, and signoff/periphery.toml and signoff/column_layout.toml ended OPEN on rows that signoff/pending lists (bank_select's word-line delay, and the drawn column's missing bench row). The run took 27 min 29 s of wall time and 2.78 CPU-hours on 8 cores, inside the budget of 40 minutes and 3 CPU-hours.
+In that run signoff/tile.toml, signoff/array.toml, signoff/macro.toml and signoff/column.toml ended SIGNOFF PASS, and signoff/periphery.toml and signoff/column_layout.toml ended OPEN on rows that signoff/pending lists (bank_select's word-line delay, and the drawn column's missing bench row). The run took 27 min 29 s of wall time and 2.78 CPU-hours on 8 cores, inside the budget of 40 minutes and 3 CPU-hours. On the slower host of the clean-clone run of fa14b7e the same CI took 44 min 15 s and 4.74 CPU-hours, over that budget, with every verdict the same, and signoff/pending lists it.
 
 Seven planted faults are listed in the configurations, and each must fail its check: a wide pull-up (write_margin), the hold chain wired to the rows in reverse order (model_hold_agreement), an unmirrored bit-line via in the array (LVS), the column circuits stepped on the electrode pitch in the macro (LVS), a down element of the March controller running up (bist_bench), one of its data backgrounds repeating another (bist_bench), and every bank's Hold chain of the column wired from row 15 (column_model_agreement). The rows and parts still open, with their reasons, are listed in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) give the sizing, the layout, the failures met on the way, the crossings and the run times.
 
