@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from tile_program import COLUMNS, ROWS, electrodes, wrap  # noqa: E402
+from tile_program import COLUMNS, EDGE, ROWS, electrodes, wrap  # noqa: E402
 
 STAGE_ROWS = 3  # a pair of hold stages and the third stage that loads the second
 QUAD_ROW = 1  # electrodes timed and probed on the second stage's row
@@ -279,10 +279,13 @@ end
 """
 
 
+def printed(name, measure):
+    """A measure that starts at -1 and is echoed as `meas NAME = VALUE`, so one that fails reads as missing."""
+    return [f"let {name} = -1", f"meas tran {name} {measure}", f'echo "meas {name} = $&{name}"']
+
+
 def crossing(name, node, level, edge, start="1.95n"):
-    """A time measure that starts at -1, so a crossing that is not found reads as missing."""
-    return [f"let {name} = -1", f"meas tran {name} when v({node})=$&{level} {edge}=1 from={start}",
-            f'echo "meas {name} = $&{name}"']
+    return printed(name, f"when v({node})=$&{level} {edge}=1 from={start}")
 
 
 def edge_times(pin, holdb, rows, electrode):
@@ -364,11 +367,7 @@ def blocks_deck(environment):
     for name, node, start, stop in (
             ("v_up_probe", probe[0], "11n", "12n"), ("v_up_ref", reference, "11n", "12n"),
             ("v_down_probe", probe[0], "25n", "26n"), ("v_down_ref", reference, "25n", "26n")):
-        lines += [
-            f"let {name} = -1",
-            f"meas tran {name} avg v({node}) from={start} to={stop}",
-            f'echo "meas {name} = $&{name}"',
-        ]
+        lines += printed(name, f"avg v({node}) from={start} to={stop}")
     lines += ['echo "meas supply = $&supply"', "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -489,17 +488,14 @@ def read_deck(environment):
         for column in range(COLUMNS):
             edge = "rise" if read_bit(column, read) else "fall"
             lines += crossing(f"t_q{column}_{read}", f"q{column}", "half", edge, f"{start:g}n")
-            name = f"q_end{column}_{read}"
-            lines += [f"let {name} = -1",
-                      f"meas tran {name} find v(q{column}) at={READ_CYCLE_NS * (read + 1) - 0.2:g}n",
-                      f'echo "meas {name} = $&{name}"']
+            lines += printed(f"q_end{column}_{read}", f"find v(q{column}) at={READ_CYCLE_NS * (read + 1) - 0.2:g}n")
     lines += ["rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
 def pulses(rise_ns, fall_ns, high="{vdd}", low="0"):
-    """PWL points of one pulse with the benches' 0.1 ns source edges."""
-    return [f"{rise_ns:g}n {low}", f"{rise_ns + 0.1:g}n {high}", f"{fall_ns:g}n {high}", f"{fall_ns + 0.1:g}n {low}"]
+    """PWL points of one pulse with the benches' source edges."""
+    return [f"{rise_ns:g}n {low}", f"{rise_ns + EDGE:g}n {high}", f"{fall_ns:g}n {high}", f"{fall_ns + EDGE:g}n {low}"]
 
 
 def tile_deck(environment):
